@@ -1,0 +1,45 @@
+* noise.sp  Noise figure across the band from .noise
+.include cells/coil.spice
+.include cells/lna.spice
+
+* ------------------------------------------------------------------------------
+* Supplies and reference
+* ------------------------------------------------------------------------------
+vcc   vcc  0    {vdd}
+vpd   pdi  0    0
+rpd   pdi  pd   1k
+biref iref 0    i = 100u*(temper+273.15)/300.15
+riref iref 0    1meg
+
+* ------------------------------------------------------------------------------
+* Source at 290 K, noiseless load
+* ------------------------------------------------------------------------------
+* The source resistor is held at 290 K whatever the corner temperature, and
+* the load is noiseless, so NF counts the amplifier alone. loadnoise=1 puts
+* the load's noise back for comparison.
+.param loadnoise=0
+vs    vs   0    dc 0 ac 1
+rs    vs   rfin 50 temp=16.85
+xdut  rfin rfout vcc 0 iref pd lna
+xdi1  vcc rfin  0 diodevdd_2kv
+xdi2  vcc rfin  0 diodevss_2kv
+xdo1  vcc rfout 0 diodevdd_2kv
+xdo2  vcc rfout 0 diodevss_2kv
+rl    rfout 0   50 noisy={loadnoise}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+
+* contributions by device at 5.5 GHz
+noise v(rfout) vs lin 1 5.5e9 5.5e9 1
+set filetype=ascii
+write noise_parts.raw
+
+* 25 MHz steps put points on both band edges
+noise v(rfout) vs lin 32 5.15e9 5.925e9
+setplot noise2
+wrdata noise.dat inoise_spectrum
+.endc
+.end

@@ -1,0 +1,33 @@
+* sp.sp  Two-port S-parameters and stability, 0.1 to 20 GHz
+.include cells/coil.spice
+.include cells/lna.spice
+
+* ------------------------------------------------------------------------------
+* Supplies and reference
+* ------------------------------------------------------------------------------
+vcc   vcc  0    {vdd}
+vpd   pdi  0    0
+rpd   pdi  pd   1k
+biref iref 0    i = 100u*(temper+273.15)/300.15
+riref iref 0    1meg
+
+* ------------------------------------------------------------------------------
+* Amplifier between the two 50 ohm ports
+* ------------------------------------------------------------------------------
+xdut  rfin rfout vcc 0 iref pd lna
+xdi1  vcc rfin  0 diodevdd_2kv
+xdi2  vcc rfin  0 diodevss_2kv
+xdo1  vcc rfout 0 diodevdd_2kv
+xdo2  vcc rfout 0 diodevss_2kv
+vp1   rfin  0 dc 0 ac 1 portnum 1 z0 50
+vp2   rfout 0 dc 0 ac 0 portnum 2 z0 50
+
+.control
+* 25 MHz steps put points on both band edges
+sp lin 797 0.1e9 20e9
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata sp.dat s_1_1 s_2_1 s_1_2 s_2_2
+.endc
+.end

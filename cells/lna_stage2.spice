@@ -1,0 +1,25 @@
+* ------------------------------------------------------------------------------
+* lna_stage2.spice  Shunt-feedback gain stage and output coupling
+* ------------------------------------------------------------------------------
+
+.subckt lna_stage2 c1 b2 c2 rfout gnd
+
+* interstage coupling
+* 2.2 pF, 13 ohm at 5.5 GHz against the feedback input impedance
+xc2   c1 b2  cap_cmim w=38.30e-6 l=38.30e-6
+
+* gain device, Nx=10 at 7 mA for the output compression point
+xq2   c2 b2 e2 gnd npn13G2 Nx=10
+
+* emitter degeneration
+* 13 ohm; more cost the mirror its headroom at ss_cold, less cost P1dB
+xre2  e2 gnd gnd rppd w=15.385e-6 l=0.5e-6
+
+* shunt feedback, 160 ohm, Cf 2.0 pF blocks DC
+xrf   c2 fb gnd rppd w=2e-6 l=0.962e-6
+xcf   fb b2  cap_cmim w=36.5e-6 l=36.5e-6
+
+* output match
+* 1.0 pF in series, with LC to vcc, brings 50 ohm up to the collector
+xc3   c2 rfout  cap_cmim w=25.82e-6 l=25.82e-6
+.ends lna_stage2

@@ -1,0 +1,74 @@
+# ------------------------------------------------------------------------------
+# sp.py  S-parameter gain, match and stability figures
+# ------------------------------------------------------------------------------
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# Run as a script from the repository root: put the root on the path so the
+# package imports resolve.
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure import band, report, wrdata  # noqa: E402
+
+FORMATS = {
+    "s21_min_db":    "{:.4f}",
+    "s21_ripple_db": "{:.4f}",
+    "s11_max_db":    "{:.4f}",
+    "s22_max_db":    "{:.4f}",
+    "mu_min":        "{:#.8g}",
+}
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def db(values):
+    return 20 * np.log10(np.abs(values))
+
+
+def mu(s11, s21, s12, s22):
+    delta = s11 * s22 - s12 * s21
+    return (1 - np.abs(s11) ** 2) / (np.abs(s22 - np.conj(s11) * delta) + np.abs(s12 * s21))
+
+
+def figures(freq, s11, s21, s12, s22):
+    inside = band.select(freq, *band.BAND)
+    span = band.select(freq, *band.STABILITY)
+
+    s21_db = db(s21[inside])
+    return {
+        "s21_min_db":    float(s21_db.min()),
+        "s21_ripple_db": float(s21_db.max() - s21_db.min()),
+        "s11_max_db":    float(db(s11[inside]).max()),
+        "s22_max_db":    float(db(s22[inside]).max()),
+        "mu_min":        float(mu(s11, s21, s12, s22)[span].min()),
+    }
+
+
+def measure(path):
+    freq, vectors = wrdata.read(path, scale="frequency")
+    s = [wrdata.column(vectors, name, complex_=True)
+         for name in ("s_1_1", "s_2_1", "s_1_2", "s_2_2")]
+    return figures(freq, *s)
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="sp.py",
+                                     description="S-parameter figures from an ngspice wrdata file")
+    parser.add_argument("file", help="wrdata file: frequency s_1_1 s_2_1 s_1_2 s_2_2")
+    args = parser.parse_args(argv)
+    return report.run("sp.py", lambda: measure(args.file), FORMATS)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

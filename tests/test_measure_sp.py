@@ -1,0 +1,181 @@
+# ------------------------------------------------------------------------------
+# test_measure_sp.py  S-parameter figures on known networks
+# ------------------------------------------------------------------------------
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+import skrf
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# plain pytest puts tests/ on the path, not the repository root
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError, sp, wrdata  # noqa: E402
+
+NAMES = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
+
+
+def write(path, freq, s11, s21, s12, s22):
+    shape = np.shape(freq)
+    parts = [np.broadcast_to(np.asarray(s, dtype=complex), shape) for s in (s11, s21, s12, s22)]
+    wrdata.write(path, "frequency", freq, dict(zip(NAMES, parts)))
+    return path
+
+
+def run(capsys, *argv):
+    code = sp.main([str(arg) for arg in argv])
+    out, err = capsys.readouterr()
+    return code, out, err
+
+
+def pad(values, edge):
+    return np.concatenate([[edge], values, [edge]])
+
+
+def sweep(points=400):
+    return np.linspace(0.05e9, 25e9, points)
+
+
+# ------------------------------------------------------------------------------
+# Known networks
+# ------------------------------------------------------------------------------
+
+def test_series_resistor(tmp_path):
+    # 10 ohm in series between 50 ohm ports: S11 = 1/11, S21 = 10/11, mu = 1
+    frequency = skrf.Frequency(0.1, 20, 400, unit="GHz")
+    network = skrf.media.DefinedGammaZ0(frequency, z0=50).resistor(10)
+    s = network.s
+    path = write(tmp_path / "sp.txt", frequency.f, s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1])
+
+    result = sp.measure(path)
+    assert result["s21_min_db"] == pytest.approx(20 * np.log10(10 / 11), abs=1e-6)
+    assert result["s21_ripple_db"] == pytest.approx(0, abs=1e-6)
+    assert result["s11_max_db"] == pytest.approx(-20 * np.log10(11), abs=1e-6)
+    assert result["s22_max_db"] == pytest.approx(-20 * np.log10(11), abs=1e-6)
+    assert result["mu_min"] == pytest.approx(1.0, abs=1e-7)
+
+
+def test_mu_general_point():
+    s11, s21, s12, s22 = 0.3j, 2.0, 0.1, 0.4
+    # delta = -0.2 + 0.12j, S22 - conj(S11) delta = 0.364 - 0.06j
+    expected = (1 - 0.09) / (abs(0.364 - 0.06j) + 0.2)
+    assert sp.mu(s11, s21, s12, s22) == pytest.approx(expected, rel=1e-12)
+    assert abs(sp.mu(s22, s21, s12, s11) - expected) > 0.01
+
+
+def test_unilateral_mu_is_inverse_s22():
+    freq = sweep()
+    s22 = 0.5 + 0.3 * (freq - freq[0]) / (freq[-1] - freq[0])
+    result = sp.figures(freq, 0.2j + 0 * freq, 4.0 + 0 * freq, 0 * freq + 0j, s22 + 0j)
+    inside = (freq >= 0.1e9) & (freq <= 20e9)
+    assert result["mu_min"] == pytest.approx(1 / s22[inside].max(), rel=1e-12)
+
+
+def test_mu_near_one_printed(tmp_path, capsys):
+    # S11 = 0.1, S22 = 0.5, S12 S21 = p real: mu = 0.99 / (0.495 + 1.1 p)
+    freq = np.linspace(0.1e9, 20e9, 200)
+    s12s21 = (0.99 / 1.00004 - 0.495) / 1.1
+    path = write(tmp_path / "sp.txt", freq, 0.1, 3.0, s12s21 / 3.0, 0.5)
+
+    code, out, err = run(capsys, path)
+    assert code == 0, err
+    lines = dict(line.split(" = ") for line in out.splitlines())
+    assert list(lines) == ["s21_min_db", "s21_ripple_db", "s11_max_db", "s22_max_db", "mu_min"]
+    assert lines["mu_min"] == "1.0000400"
+    assert lines["s21_min_db"] == "9.5424"
+
+
+# ------------------------------------------------------------------------------
+# Worst point at either end of the band
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_band_worst_at_either_end(rising):
+    freq = np.linspace(5.0e9, 6.1e9, 221)
+    low, high = 5.15e9, 5.925e9
+    slope = (freq - low) / (high - low) if rising else (high - freq) / (high - low)
+    s21_db = 14 + 2 * slope
+    s11_db = -20 + 5 * slope
+    s22_db = -18 + 3 * slope
+
+    s21 = 10 ** (s21_db / 20) * np.exp(-1j * freq / 1e9)
+    s11 = 10 ** (s11_db / 20) * np.exp(0.5j)
+    s22 = 10 ** (s22_db / 20) + 0j
+    # out-of-band points are worse still and must not count
+    wide = np.concatenate([[0.1e9], freq, [20e9]])
+    result = sp.figures(wide, pad(s11, 0.9), pad(s21, 0.1), 0 * wide + 0j, pad(s22, 0.5))
+
+    assert result["s21_min_db"] == pytest.approx(14, abs=1e-6)
+    assert result["s21_ripple_db"] == pytest.approx(2, abs=1e-6)
+    assert result["s11_max_db"] == pytest.approx(-15, abs=1e-6)
+    assert result["s22_max_db"] == pytest.approx(-15, abs=1e-6)
+    assert result["mu_min"] == pytest.approx(2, rel=1e-9)
+
+
+def test_mu_worst_at_either_end_of_span():
+    freq = np.linspace(0.1e9, 20e9, 300)
+    for s22 in (np.linspace(0.9, 0.5, 300), np.linspace(0.5, 0.9, 300)):
+        result = sp.figures(freq, 0 * freq + 0.1j, 0 * freq + 5, 0 * freq + 0j, s22 + 0j)
+        assert result["mu_min"] == pytest.approx(1 / 0.9, rel=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Failures
+# ------------------------------------------------------------------------------
+
+def test_band_not_covered():
+    freq = np.linspace(0.1e9, 5.5e9, 100)
+    with pytest.raises(MeasureError, match="5.925"):
+        sp.figures(freq, *[0.1 + 0 * freq + 0j] * 4)
+
+
+def test_span_not_covered():
+    freq = np.linspace(0.5e9, 20e9, 500)
+    with pytest.raises(MeasureError):
+        sp.figures(freq, *[0.1 + 0 * freq + 0j] * 4)
+
+
+def test_too_few_band_points():
+    freq = np.array([0.1e9, 5.2e9, 5.8e9, 20e9])
+    with pytest.raises(MeasureError, match="need 3"):
+        sp.figures(freq, *[0.1 + 0 * freq + 0j] * 4)
+
+
+def test_edges_within_tolerance():
+    freq = np.array([0.1e9 * (1 + 5e-7), 5.15e9 * (1 + 5e-7), 5.5e9, 5.925e9 * (1 - 5e-7), 20e9 * (1 - 5e-7)])
+    result = sp.figures(freq, *[0.1 + 0 * freq + 0j] * 4)
+    assert result["s21_ripple_db"] == 0
+
+
+def test_cli_failures(tmp_path, capsys):
+    freq = np.linspace(0.1e9, 20e9, 50)
+    good = write(tmp_path / "good.txt", freq, 0.1, 3, 0.01, 0.1)
+    text = good.read_text().splitlines()
+
+    (tmp_path / "empty.txt").write_text("")
+    (tmp_path / "garbled.txt").write_text("\n".join(text[:5] + [text[5].replace("e", "x", 1)] + text[6:]))
+    (tmp_path / "short.txt").write_text("\n".join(text[:4]))
+    wrdata.write(tmp_path / "missing.txt", "frequency", freq,
+                 {name: 0.1 + 0 * freq + 0j for name in NAMES[:3]})
+
+    for name in ("absent.txt", "empty.txt", "garbled.txt", "short.txt", "missing.txt"):
+        code, out, err = run(capsys, tmp_path / name)
+        assert code != 0 and out == "" and "error" in err, name
+
+
+def test_command_from_root(tmp_path):
+    freq = np.linspace(0.1e9, 20e9, 200)
+    path = write(tmp_path / "sp.txt", freq, 0.1, 3, 0.01, 0.1)
+    done = subprocess.run([sys.executable, "measure/sp.py", str(path)], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines()[0] == "s21_min_db = 9.5424"
+
+    done = subprocess.run([sys.executable, "measure/sp.py", str(tmp_path / "absent.txt")], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode != 0 and done.stdout == "" and done.stderr
