@@ -2,17 +2,22 @@
 # ------------------------------------------------------------------------------
 # p1db.py  Single-tone compression ramp on the schematic core
 # ------------------------------------------------------------------------------
+
 import os
 import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
+# signoff hands the core over as $SIGNOFF_NETLIST, the schematic with its wire
+# loads while the core is undrawn; the top and its coils are included here
 TOP = ["cells/coil.spice", "cells/lna.spice"]
 
 # ------------------------------------------------------------------------------
 # Ramp
 # ------------------------------------------------------------------------------
+# A slow ramp, 0.25 dB a window of six periods, keeps the bias network
+# settled, so one transient stands in for a stepped power sweep.
 F0         = 5.5e9
 SETTLE_NS  = 10.0
 START_DBM  = -36.0

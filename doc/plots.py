@@ -1,0 +1,86 @@
+# ------------------------------------------------------------------------------
+# plots.py  Datasheet curves from the sign-off run folders
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from measure import p1db, sp, wrdata  # noqa: E402
+from measure.noise import noise_factor  # noqa: E402
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+BAND    = (5.15, 5.925)
+
+
+def shade(axis):
+    axis.axvspan(*BAND, color="0.9", zorder=0)
+    axis.grid(True, color="0.8", linewidth=0.5)
+
+
+def sparameters(spec, out):
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
+    for corner in CORNERS:
+        freq, vectors = wrdata.read(spec / "sp" / corner / "sp.dat", scale="frequency")
+        ghz = freq / 1e9
+        left.plot(ghz, sp.db(vectors["s_2_1"]), label=corner)
+        right.plot(ghz, sp.db(vectors["s_1_1"]), label=corner)
+    for axis, title in ((left, "S21 (dB)"), (right, "S11 (dB)")):
+        shade(axis)
+        axis.set_xlim(1, 12)
+        axis.set_xlabel("frequency (GHz)")
+        axis.set_title(title, fontsize=10)
+    left.set_ylim(-10, 20)
+    right.set_ylim(-30, 0)
+    left.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "sparameters.png", dpi=90)
+
+
+def noise(spec, out):
+    figure, axis = plt.subplots(figsize=(4.5, 3.2))
+    for corner in CORNERS:
+        freq, vectors = wrdata.read(spec / "noise" / corner / "noise.dat", scale="frequency")
+        axis.plot(freq / 1e9, 10 * np.log10(noise_factor(vectors["inoise_spectrum"])), label=corner)
+    axis.axhline(4, color="k", linewidth=0.8)
+    axis.grid(True, color="0.8", linewidth=0.5)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_title("noise figure (dB)", fontsize=10)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "noise.png", dpi=90)
+
+
+def compression(spec, out, start_ns=10.0, cycles=6):
+    figure, axis = plt.subplots(figsize=(4.5, 3.2))
+    for corner in CORNERS:
+        time, vectors = wrdata.read(spec / "p1db" / corner / "p1db.dat", scale="time")
+        vs1, vout1 = p1db.window_fundamentals(time, vectors["v(vs)"], vectors["v(rfout)"],
+                                              start_ns * 1e-9, p1db.F0, cycles)
+        pin, pout = p1db.powers_dbm(vs1, vout1)
+        axis.plot(pin, pout - pin, label=corner)
+    axis.axvline(-18, color="k", linewidth=0.8)
+    axis.grid(True, color="0.8", linewidth=0.5)
+    axis.set_xlabel("available input power (dBm)")
+    axis.set_title("gain at 5.5 GHz (dB)", fontsize=10)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "compression.png", dpi=90)
+
+
+def main(build, out):
+    spec = Path(build) / "bohvane" / "spec"
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    sparameters(spec, out)
+    noise(spec, out)
+    compression(spec, out)
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:3])
