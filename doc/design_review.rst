@@ -95,3 +95,31 @@ Two more cases were found by reading the plan. Each was checked as follows.
      - The model would limit 3 dB below P1dB, so its own P1dB would read about 2 dB low.
      - The model's limiting is to follow the transistor compression curve through and beyond P1dB, and its bench is to fail if the model's P1dB differs from the transistors' by over 0.5 dB.
      - Not built yet: the rule stands in the ``model`` row of signoff/pending.
+
+3. Departures from the plan's budgets
+-------------------------------------
+
+The first cut leaves the plan's budgets where the rows required it. These departures have had no review of their own yet. They are listed below with the runs that show them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - Item
+     - Plan
+     - First cut
+   * - Q1
+     - two Nx = 8 devices at 2.5 mA, up to 3.5 mA
+     - three Nx = 8 devices at 3.6 mA, for NF at ss_hot (section 3 of doc/failures.rst)
+   * - Q2
+     - 3.5 mA, up to 5 mA
+     - 7 mA with RE2 of 13 ohm and Rf of 160 ohm, for P1dB at the cold corners (section 2)
+   * - Total current at tt
+     - at most 10 mA
+     - about 11.4 mA, 13.65 mW in dc at tt against the 16 mW row
+   * - Supply power at ff_hot
+     - about 15 mW
+     - 17.6 mW from ``signoff sim signoff/bohvane.toml dc --corner ff_hot``; the power row is held at tt alone
+   * - PMOS mirror
+     - L of at least 0.5 um
+     - 16 um by 2 um fingers, 1,520 um of width in all, for P2's headroom (section 4); wake-up from pd takes 92 to 144 ns over the corners
