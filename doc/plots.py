@@ -23,6 +23,15 @@ def shade(axis):
     axis.grid(True, color="0.8", linewidth=0.5)
 
 
+def finish(figure, axis, xlabel, title, path):
+    axis.grid(True, color="0.8", linewidth=0.5)
+    axis.set_xlabel(xlabel)
+    axis.set_title(title, fontsize=10)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
 def sparameters(spec, out):
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
     for corner in CORNERS:
@@ -48,12 +57,7 @@ def noise(spec, out):
         freq, vectors = wrdata.read(spec / "noise" / corner / "noise.dat", scale="frequency")
         axis.plot(freq / 1e9, 10 * np.log10(noise_factor(vectors["inoise_spectrum"])), label=corner)
     axis.axhline(4, color="k", linewidth=0.8)
-    axis.grid(True, color="0.8", linewidth=0.5)
-    axis.set_xlabel("frequency (GHz)")
-    axis.set_title("noise figure (dB)", fontsize=10)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out / "noise.png", dpi=90)
+    finish(figure, axis, "frequency (GHz)", "noise figure (dB)", out / "noise.png")
 
 
 def compression(spec, out, start_ns=10.0, cycles=6):
@@ -65,12 +69,7 @@ def compression(spec, out, start_ns=10.0, cycles=6):
         pin, pout = p1db.powers_dbm(vs1, vout1)
         axis.plot(pin, pout - pin, label=corner)
     axis.axvline(-18, color="k", linewidth=0.8)
-    axis.grid(True, color="0.8", linewidth=0.5)
-    axis.set_xlabel("available input power (dBm)")
-    axis.set_title("gain at 5.5 GHz (dB)", fontsize=10)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out / "compression.png", dpi=90)
+    finish(figure, axis, "available input power (dBm)", "gain at 5.5 GHz (dB)", out / "compression.png")
 
 
 def main(build, out):
