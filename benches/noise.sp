@@ -39,6 +39,9 @@ write noise_parts.raw
 
 * 25 MHz steps put points on both band edges
 noise v(rfout) vs lin 32 5.15e9 5.925e9
+
+* The one-point run with its summary made plot noise1 alone, so the band
+* run's densities are noise2 and its integrated noise the current plot.
 setplot noise2
 wrdata noise.dat inoise_spectrum
 .endc

@@ -89,7 +89,7 @@ Two more cases were found by reading the plan. Each was checked as follows.
      - serious
      - No bench checked the powered-down state. A pull-up too weak for the reference current that the receiver keeps drawing leaves the mirror gate low, and P1 and P2 feed the NMOS clamps.
      - The tran bench holds pd high before release and after re-assertion with iref still drawn, and measures the supply current beyond iref and the gain there. The pull-up is a 20 um by 0.13 um PMOS.
-     - Own rows pd_leakage (at most 5 uA) and pd_isolation (at most -20 dB), met at every corner (0.31 uA and -30.8 dB at worst). The planted fault weak_pullup, a minimum pull-up, reads 1026 uA at ff_hot and fails pd_leakage. Fixed.
+     - Own rows pd_leakage (at most 5 uA) and pd_isolation (at most -20 dB), met at every corner (0.31 uA and -30.8 dB at worst). In the fault run of ``signoff run``, the planted fault weak_pullup, a minimum pull-up, reads 628 uA (ff_cold) to 3814 uA (ss_hot) on the schematic and fails pd_leakage. Fixed.
    * - P2
      - moderate
      - The model would limit 3 dB below P1dB, so its own P1dB would read about 2 dB low.
