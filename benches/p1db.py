@@ -21,7 +21,7 @@ TOP = ["cells/coil.spice", "cells/lna.spice"]
 F0         = 5.5e9
 SETTLE_NS  = 10.0
 START_DBM  = -36.0
-STOP_DBM   = -4.0
+STOP_DBM   = -8.0
 CYCLES     = 6
 DB_PER_WIN = 0.25
 STEPS      = 32
@@ -57,11 +57,11 @@ xdo2  vcc rfout 0 diodevss_2kv
 rl    rfout 0   50
 
 .control
-save v(vs) v(rfout) v(xdut.c1) v(xdut.e1) v(xdut.c2) v(xdut.xcore.xs2.e2)
+save v(vs) v(rfout) v(xdut.xcore.xs1.cq) v(xdut.c1) v(xdut.e1) v(xdut.c2) v(xdut.xcore.xs2.cq2) v(xdut.xcore.xs2.e2)
 tran {PERIOD_NS / STEPS:.6f}n {STOP_NS:.3f}n 0 {PERIOD_NS / STEPS:.6f}n
 linearize
-let vce1 = v(xdut.c1) - v(xdut.e1)
-let vce2 = v(xdut.c2) - v(xdut.xcore.xs2.e2)
+let vce1 = v(xdut.xcore.xs1.cq) - v(xdut.e1)
+let vce2 = v(xdut.xcore.xs2.cq2) - v(xdut.xcore.xs2.e2)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
