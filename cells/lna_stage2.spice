@@ -9,8 +9,8 @@
 xc2   c1 b2  cap_cmim w=38.30e-6 l=38.30e-6
 
 * gain device, 7 mA for the output compression point. Two Nx=5 devices,
-* not one Nx=10: the kit draws each instance's area apart, so two cut the
-* area error against QR2 by a factor of 1.4.
+* not one Nx=10: the kit draws each instance's area apart, so two cut
+* Q2's share of the mirror error by a factor of 1.4.
 xq2a  cq2 b2 e2 gnd npn13G2 Nx=5
 xq2b  cq2 b2 e2 gnd npn13G2 Nx=5
 
