@@ -12,14 +12,15 @@ biref iref 0    i = 100u*(temper+273.15)/300.15
 riref iref 0    1meg
 
 * ------------------------------------------------------------------------------
-* Source at 290 K, noiseless load
+* Noiseless source and load
 * ------------------------------------------------------------------------------
-* The source resistor is held at 290 K whatever the corner temperature, and
-* the load is noiseless, so NF counts the amplifier alone. loadnoise=1 puts
-* the load's noise back for comparison.
+* ngspice 45 takes a resistor's instance temp relative to 27 C for its noise,
+* so no setting holds the source at 290 K at every corner. The source is
+* noiseless instead, inoise is the amplifier's own, and noise.py adds the
+* 290 K source term. loadnoise=1 puts the load's noise back for comparison.
 .param loadnoise=0
 vs    vs   0    dc 0 ac 1
-rs    vs   rfin 50 temp=16.85
+rs    vs   rfin 50 noisy=0
 xdut  rfin rfout vcc 0 iref pd lna
 xdi1  vcc rfin  0 diodevdd_2kv
 xdi2  vcc rfin  0 diodevss_2kv

@@ -30,8 +30,8 @@ FORMATS = {
 # ------------------------------------------------------------------------------
 
 def noise_factor(inoise, rs=RS, t0=T0):
-    """Noise factor from the input-referred density, source resistor noise included."""
-    return np.asarray(inoise) ** 2 / (4 * BOLTZMANN * t0 * rs)
+    """Noise factor from the amplifier's own input-referred density, source noiseless."""
+    return 1 + np.asarray(inoise) ** 2 / (4 * BOLTZMANN * t0 * rs)
 
 
 def figures(freq, inoise, rs=RS, t0=T0):
@@ -58,7 +58,7 @@ def measure(path, rs=RS, t0=T0):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="noise.py",
                                      description="Noise figure from an ngspice wrdata file")
-    parser.add_argument("file", help="wrdata file: frequency inoise_spectrum")
+    parser.add_argument("file", help="wrdata file: frequency inoise_spectrum, noiseless source")
     parser.add_argument("--rs", type=float, default=RS, help="source resistance, ohm (%(default)g)")
     parser.add_argument("--t0", type=float, default=T0, help="source temperature, K (%(default)g)")
     args = parser.parse_args(argv)

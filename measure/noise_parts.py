@@ -3,19 +3,29 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import math
 import sys
 from collections import defaultdict
 from pathlib import Path
+
+import numpy as np
 
 # Run as a script from the repository root: put the root on the path so the
 # package imports resolve.
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import MeasureError  # noqa: E402
+from measure import MeasureError, noise, report, wrdata  # noqa: E402
 
 TOTAL  = "onoise_spectrum"
+INPUT  = "inoise_spectrum"
 PREFIX = "onoise_"
+SOURCE = "rs"
+
+FORMATS = {
+    "nf_point_db":       "{:.4f}",
+    "nf_point_error_db": "{:.4f}",
+}
 
 
 # ------------------------------------------------------------------------------
@@ -86,8 +96,8 @@ def device_of(source):
     return ".".join(parts[:-1]) if len(parts) > 1 else rest
 
 
-def shares(values):
-    """Share of the output noise power of each device, largest first."""
+def device_powers(values):
+    """Output noise power of each device; they must add up to the total."""
     if TOTAL not in values or values[TOTAL] <= 0:
         raise MeasureError(f"no positive {TOTAL}")
     sources = [name for name in values if name.startswith(PREFIX) and name != TOTAL]
@@ -102,11 +112,55 @@ def shares(values):
     power = defaultdict(float)
     for name in leaves:
         power[device_of(name)] += values[name] ** 2
-    total = values[TOTAL] ** 2
-    if abs(sum(power.values()) / total - 1) > 0.01:
+    if abs(sum(power.values()) / values[TOTAL] ** 2 - 1) > 0.01:
         raise MeasureError("device noise does not add up to the total")
+    return power
+
+
+def shares(values):
+    """Share of the output noise power of each device, largest first."""
+    power = device_powers(values)
+    total = values[TOTAL] ** 2
     return sorted(((device, value / total) for device, value in power.items()),
                   key=lambda item: -item[1])
+
+
+# ------------------------------------------------------------------------------
+# Noise figure from the device parts
+# ------------------------------------------------------------------------------
+# The amplifier's devices alone, referred to the input by the run's own gain,
+# give F by the formula of noise.py. A source resistor that makes noise is left
+# out here but not in the band run's inoise, so the two then disagree.
+
+def point_nf_db(values, source=SOURCE, rs=noise.RS, t0=noise.T0):
+    power = device_powers(values)
+    if values.get(INPUT, 0) <= 0:
+        raise MeasureError(f"no positive {INPUT}")
+    gain_squared = (values[TOTAL] / values[INPUT]) ** 2
+
+    amplifier = sum(value for device, value in power.items() if device != source)
+    density = math.sqrt(amplifier / gain_squared)
+    return float(10 * np.log10(noise.noise_factor(density, rs, t0)))
+
+
+def band_nf_db(path, frequency, rs=noise.RS, t0=noise.T0):
+    freq, vectors = wrdata.read(path, scale="frequency")
+    inoise = wrdata.column(vectors, "inoise_spectrum")
+    if not freq[0] <= frequency <= freq[-1]:
+        raise MeasureError(f"{path} spans {freq[0]:.6g} to {freq[-1]:.6g} Hz, "
+                           f"not {frequency:.6g} Hz")
+    factor = np.interp(frequency, freq, noise.noise_factor(inoise, rs, t0))
+    return float(10 * np.log10(factor))
+
+
+def figures(values, band=None, source=SOURCE):
+    result = {"nf_point_db": point_nf_db(values, source)}
+    if band is not None:
+        if "frequency" not in values:
+            raise MeasureError("rawfile holds no frequency")
+        nf_band = band_nf_db(band, values["frequency"])
+        result["nf_point_error_db"] = abs(result["nf_point_db"] - nf_band)
+    return result
 
 
 # ------------------------------------------------------------------------------
@@ -117,10 +171,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="noise_parts.py",
                                      description="Noise shares by device from an ASCII rawfile")
     parser.add_argument("file", help="rawfile of a one-point .noise with its device sources")
+    parser.add_argument("--band", metavar="FILE",
+                        help="wrdata file of the band run, compared at the same frequency")
+    parser.add_argument("--source", default=SOURCE,
+                        help="source resistor, left out of the amplifier (%(default)s)")
     parser.add_argument("--top", type=int, default=12, help="devices listed (%(default)d)")
     args = parser.parse_args(argv)
     try:
-        table = shares(read_raw(args.file))
+        values = read_raw(args.file)
+        table = shares(values)
     except MeasureError as error:
         print(f"noise_parts.py: error: {error}", file=sys.stderr)
         return 1
@@ -129,8 +188,7 @@ def main(argv=None):
     print("output noise by device at one frequency")
     for device, share in table[:args.top]:
         print(f"  {100 * share:6.2f} %  {device}")
-    return 0
-
+    return report.run("noise_parts.py", lambda: figures(values, args.band, args.source), FORMATS)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -20,7 +20,8 @@ BOLTZMANN = 1.380649e-23
 
 
 def density(factor, rs=50.0, t0=290.0):
-    return np.sqrt(4 * BOLTZMANN * t0 * rs * np.asarray(factor))
+    """Amplifier's own input-referred density for noise factor F, source noiseless."""
+    return np.sqrt(4 * BOLTZMANN * t0 * rs * (np.asarray(factor) - 1))
 
 
 def write(path, freq, factor, rs=50.0):
@@ -38,11 +39,18 @@ def run(capsys, *argv):
 # Known noise factors
 # ------------------------------------------------------------------------------
 
-def test_source_noise_alone_is_zero_db():
+def test_quiet_amplifier_is_near_zero_db():
     freq = np.linspace(5e9, 6e9, 21)
-    result = noise.figures(freq, density(np.ones_like(freq)))
-    assert result["nf_max_db"] == pytest.approx(0, abs=1e-9)
-    assert result["nf_mid_db"] == pytest.approx(0, abs=1e-9)
+    result = noise.figures(freq, density(1 + 1e-6 + 0 * freq))
+    assert result["nf_max_db"] == pytest.approx(10 * np.log10(1 + 1e-6), abs=1e-12)
+    assert result["nf_mid_db"] == pytest.approx(10 * np.log10(1 + 1e-6), abs=1e-12)
+
+
+def test_source_noise_is_added_once():
+    # an amplifier as noisy as the 290 K source doubles F: 3.0103 dB, not 0 or 4.77
+    freq = np.linspace(5e9, 6e9, 21)
+    own = np.sqrt(4 * BOLTZMANN * 290 * 50) + 0 * freq
+    assert noise.figures(freq, own)["nf_mid_db"] == pytest.approx(3.0103, abs=1e-4)
 
 
 def test_factor_two_is_three_db(tmp_path, capsys):
@@ -77,7 +85,7 @@ def test_source_resistance_and_temperature_options(tmp_path, capsys):
     assert out.splitlines()[0] == "nf_max_db = 3.0103"
 
     code, out, _ = run(capsys, path)
-    assert out.splitlines()[0] == f"nf_max_db = {10 * np.log10(2 * 100 * 300 / (50 * 290)):.4f}"
+    assert out.splitlines()[0] == f"nf_max_db = {10 * np.log10(1 + 100 * 300 / (50 * 290)):.4f}"
 
 
 # ------------------------------------------------------------------------------

@@ -2,16 +2,20 @@
 # test_measure_noise_parts.py  Noise shares from a known rawfile
 # ------------------------------------------------------------------------------
 
+import math
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasureError, noise_parts  # noqa: E402
+from measure import MeasureError, noise_parts, wrdata  # noqa: E402
+
+FOUR_KT0_RS = 4 * 1.380649e-23 * 290 * 50
 
 
 def rawfile(path, values, points=1):
@@ -77,3 +81,73 @@ def test_command_fails_on_missing_file(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "measure/noise_parts.py"), str(tmp_path / "none.raw")],
                             capture_output=True, text=True)
     assert result.returncode != 0 and result.stdout == ""
+
+
+# ------------------------------------------------------------------------------
+# Noise figure from the parts
+# ------------------------------------------------------------------------------
+# KNOWN refers 1 V^2/Hz of device noise to the input with a gain of 1e9, so
+# the amplifier's own density is 1 nV/rtHz.
+
+def band_file(path, nf_db, freq=np.linspace(5.15e9, 5.925e9, 32)):
+    own = math.sqrt(FOUR_KT0_RS * (10 ** (nf_db / 10) - 1))
+    wrdata.write(path, "frequency", freq, {"inoise_spectrum": own + 0 * freq})
+    return path
+
+
+def known_nf_db(power=1.0):
+    return 10 * math.log10(1 + power * 1e-18 / FOUR_KT0_RS)
+
+
+def test_point_nf_known(tmp_path):
+    values = noise_parts.read_raw(rawfile(tmp_path / "n.raw", KNOWN))
+    assert noise_parts.point_nf_db(values) == pytest.approx(known_nf_db(), abs=1e-9)
+    assert noise_parts.point_nf_db(values) == pytest.approx(3.5195, abs=1e-4)
+
+
+def test_noisy_source_left_out_of_the_point(tmp_path):
+    # the source takes half the output power; the amplifier keeps the other half
+    noisy = {name: value * 0.5 ** 0.5 if name.startswith("onoise_") and name != "onoise_spectrum"
+             else value for name, value in KNOWN.items()}
+    noisy["onoise_rs"] = 0.5 ** 0.5
+    values = noise_parts.read_raw(rawfile(tmp_path / "n.raw", noisy))
+    assert noise_parts.point_nf_db(values) == pytest.approx(known_nf_db(0.5), abs=1e-9)
+    assert noise_parts.shares(values)[0] == ("rs", pytest.approx(0.5))
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.1, -0.1])
+def test_point_against_band(tmp_path, offset):
+    values = noise_parts.read_raw(rawfile(tmp_path / "n.raw", KNOWN))
+    band = band_file(tmp_path / "band.dat", known_nf_db() + offset)
+    result = noise_parts.figures(values, band)
+    assert result["nf_point_db"] == pytest.approx(known_nf_db(), abs=1e-9)
+    assert result["nf_point_error_db"] == pytest.approx(abs(offset), abs=1e-6)
+
+
+def test_band_missing_the_point_fails(tmp_path):
+    values = noise_parts.read_raw(rawfile(tmp_path / "n.raw", KNOWN))
+    band = band_file(tmp_path / "band.dat", 3.0, freq=np.linspace(5.6e9, 5.925e9, 14))
+    with pytest.raises(MeasureError, match="spans"):
+        noise_parts.figures(values, band)
+
+
+def test_missing_input_density_fails(tmp_path):
+    short = {name: value for name, value in KNOWN.items() if name != "inoise_spectrum"}
+    with pytest.raises(MeasureError, match="inoise"):
+        noise_parts.point_nf_db(noise_parts.read_raw(rawfile(tmp_path / "n.raw", short)))
+
+
+def test_command_prints_table_and_figures(tmp_path):
+    raw = rawfile(tmp_path / "n.raw", KNOWN)
+    band = band_file(tmp_path / "band.dat", known_nf_db() + 0.02)
+    done = subprocess.run([sys.executable, "measure/noise_parts.py", str(raw), "--band", str(band)],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    assert lines[1].split() == ["50.00", "%", "xdut.xlb"]
+    assert lines[-2:] == ["nf_point_db = 3.5195", "nf_point_error_db = 0.0200"]
+
+    (tmp_path / "garbled.dat").write_text(band.read_text().replace("e+09", "x+09", 1))
+    done = subprocess.run([sys.executable, "measure/noise_parts.py", str(raw), "--band",
+                           str(tmp_path / "garbled.dat")], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0 and "nf_point" not in done.stdout
