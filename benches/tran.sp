@@ -5,10 +5,13 @@
 * ------------------------------------------------------------------------------
 * Supplies, reference and power-down
 * ------------------------------------------------------------------------------
-* pd starts high, is released at 90 ns and asserted again at 290 ns. The
+* pd starts high, is released at 90 ns and asserted again at 440 ns. The
 * reference keeps drawing its current all the time, as the receiver does.
+* The gain window (340 to 380 ns) leaves 250 ns for wake-up, 106 ns more than
+* the slowest corner so far (144 ns at ff_cold), because the bias may still
+* change; tran.py fails a run that settles inside the window.
 vcc   vcc   0     pwl(0 0 5n {vdd})
-vpd   pdi   0     pwl(0 0 5n {vdd} 90n {vdd} 90.1n 0 290n 0 290.1n {vdd})
+vpd   pdi   0     pwl(0 0 5n {vdd} 90n {vdd} 90.1n 0 440n 0 440.1n {vdd})
 rpd   pdi   pd    1k
 vref  iref  irefs 0
 biref irefs 0     i = 100u*(temper+273.15)/300.15
@@ -17,7 +20,10 @@ riref irefs 0     1meg
 * ------------------------------------------------------------------------------
 * Tone at -30 dBm through 50 ohm, 50 ohm load
 * ------------------------------------------------------------------------------
-vs    vs    0     sin(0 20m 5.5e9)
+* The tone is gated off from 380 to 430 ns, both whole periods, so the kick
+* rings down at rfout on a quiet output.
+vgate gate  0     pwl(0 1 380n 1 380.01n 0 430n 0 430.01n 1)
+bvs   vs    0     v = 20m*sin(6.283185307*5.5e9*time)*v(gate)
 rs    vs    rfin  50
 xdut  rfin  rfout vcc 0 iref pd lna
 xdi1  vcc   rfin  0 diodevdd_2kv
@@ -26,9 +32,18 @@ xdo1  vcc   rfout 0 diodevdd_2kv
 xdo2  vcc   rfout 0 diodevss_2kv
 rl    rfout 0     50
 
+* ------------------------------------------------------------------------------
+* Kick into stage 2
+* ------------------------------------------------------------------------------
+* A 10 V step in 20 ps through 1 fF puts 0.5 mA for 20 ps, 10 fC, into the
+* base of Q2 at 400 ns. The capacitor is small so it neither loads the base
+* node at RF nor draws on its bias; 10 fF already moved the gain by 0.04 dB.
+vkick kick  0     pwl(0 0 400n 0 400.02n 10)
+ckick kick  xdut.xcore.b2 1f
+
 .control
 save v(vs) v(rfout) v(pd) vcc#branch vref#branch
-tran 5.6p 370n 0 5.6p
+tran 5.6p 520n 0 5.6p
 
 * supply current less the reference current that leaves by the iref pin
 let i_vcc = -vcc#branch - vref#branch

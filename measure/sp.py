@@ -16,11 +16,12 @@ if __package__ in (None, ""):
 from measure import band, report, wrdata  # noqa: E402
 
 FORMATS = {
-    "s21_min_db":    "{:.4f}",
-    "s21_ripple_db": "{:.4f}",
-    "s11_max_db":    "{:.4f}",
-    "s22_max_db":    "{:.4f}",
-    "mu_min":        "{:#.8g}",
+    "s21_min_db":        "{:.4f}",
+    "s21_ripple_db":     "{:.4f}",
+    "s11_max_db":        "{:.4f}",
+    "s22_max_db":        "{:.4f}",
+    "mu_min":            "{:#.8g}",
+    "mu_min_above_1ghz": "{:#.8g}",
 }
 
 
@@ -40,14 +41,17 @@ def mu(s11, s21, s12, s22):
 def figures(freq, s11, s21, s12, s22):
     inside = band.select(freq, *band.BAND)
     span = band.select(freq, *band.STABILITY)
+    upper = band.select(freq, *band.ABOVE_1GHZ)
 
     s21_db = db(s21[inside])
+    stability = mu(s11, s21, s12, s22)
     return {
-        "s21_min_db":    float(s21_db.min()),
-        "s21_ripple_db": float(s21_db.max() - s21_db.min()),
-        "s11_max_db":    float(db(s11[inside]).max()),
-        "s22_max_db":    float(db(s22[inside]).max()),
-        "mu_min":        float(mu(s11, s21, s12, s22)[span].min()),
+        "s21_min_db":        float(s21_db.min()),
+        "s21_ripple_db":     float(s21_db.max() - s21_db.min()),
+        "s11_max_db":        float(db(s11[inside]).max()),
+        "s22_max_db":        float(db(s22[inside]).max()),
+        "mu_min":            float(stability[span].min()),
+        "mu_min_above_1ghz": float(stability[upper].min()),
     }
 
 

@@ -16,12 +16,16 @@ if __package__ in (None, ""):
 
 from measure import MeasureError, report, tone, wrdata  # noqa: E402
 
-F0        = 5.5e9
-SETTLE_DB = 1.0
-VS        = "v(vs)"
-VOUT      = "v(rfout)"
-PD        = "v(pd)"
-SUPPLY    = "i_vcc"
+F0            = 5.5e9
+SETTLE_DB     = 1.0
+RING_FRACTION = 0.01
+RING_FLOOR    = 1e-4
+TAIL_FLOOR    = 1e-10
+QUIET         = 5e-9
+VS            = "v(vs)"
+VOUT          = "v(rfout)"
+PD            = "v(pd)"
+SUPPLY        = "i_vcc"
 
 FORMATS = {
     "gain_db":        "{:.4f}",
@@ -29,6 +33,9 @@ FORMATS = {
     "off_gain_db":    "{:.4f}",
     "off_current_ua": "{:.6g}",
     "on_current_ma":  "{:.6g}",
+    "ring_ns":        "{:.4f}",
+    "ring_peak_mv":   "{:.4g}",
+    "ring_tail_db":   "{:.1f}",
 }
 
 Window = namedtuple("Window", "gain_db amplitude current pd_level")
@@ -108,11 +115,63 @@ def wake_time(time, vout, edge, stop, settled, f0):
 
 
 # ------------------------------------------------------------------------------
+# Ring-down after a kick
+# ------------------------------------------------------------------------------
+
+def mean_over(time, values, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"too few samples from {start * 1e9:g} to {stop * 1e9:g} ns")
+    span, level = time[inside], values[inside]
+    area = np.sum(np.diff(span) * (level[1:] + level[:-1]) / 2)
+    return float(area / (span[-1] - span[0])), inside
+
+
+def ring_down(time, vout, kick, stop, fraction=RING_FRACTION):
+    """Return (time to stay below fraction of the peak, peak, tail over peak) after a kick."""
+    slack = tone.SLACK * (stop - kick)
+    if time[0] > kick - QUIET + slack or time[-1] < stop - slack:
+        raise MeasureError(f"data spans {time[0] * 1e9:g} to {time[-1] * 1e9:g} ns, "
+                           f"not {(kick - QUIET) * 1e9:g} to {stop * 1e9:g} ns")
+
+    # quiet level before the kick
+    baseline, before = mean_over(time, vout, kick - QUIET, kick)
+    quiet = float(np.abs(vout[before] - baseline).max())
+
+    # disturbance and its peak
+    after = (time >= kick) & (time <= stop)
+    instants = time[after]
+    size = np.abs(vout[after] - baseline)
+    peak = float(size.max())
+    if not quiet < fraction * peak:
+        raise MeasureError(f"{VOUT} moves {quiet * 1e3:.4g} mV before the kick against a "
+                           f"{peak * 1e3:.4g} mV peak after it")
+
+    # The last quarter must lie below the threshold and still be falling,
+    # unless it sits far below, where the solver's own error takes over.
+    threshold = fraction * peak
+    quarter = (stop - kick) / 4
+    third = float(size[(instants >= stop - 2 * quarter) & (instants < stop - quarter)].max())
+    tail = float(size[instants >= stop - quarter].max())
+    if tail >= threshold:
+        raise MeasureError(f"{VOUT} is still above {fraction:g} of its kick peak in the last "
+                           f"quarter of the window to {stop * 1e9:g} ns")
+    if tail > third and tail > RING_FLOOR * peak:
+        raise MeasureError(f"{VOUT} grows again in the last quarter of the ring-down window")
+
+    # last fall through the threshold
+    last = int(np.nonzero(size >= threshold)[0][-1])
+    share = (size[last] - threshold) / (size[last] - size[last + 1])
+    settled = instants[last] + share * (instants[last + 1] - instants[last])
+    return settled - kick, peak, max(tail / peak, TAIL_FLOOR)
+
+
+# ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 
-def figures(time, vs, vout, pd, supply, on, release, pd_windows, f0=F0):
-    """Times in seconds; on and each pd window are (start, stop)."""
+def figures(time, vs, vout, pd, supply, on, release, pd_windows, f0=F0, kick=None):
+    """Times in seconds; on, each pd window and kick are (start, stop)."""
     if not pd_windows:
         raise MeasureError("no pd window given")
     if release >= on[0]:
@@ -132,19 +191,30 @@ def figures(time, vs, vout, pd, supply, on, release, pd_windows, f0=F0):
     if edge >= on[0]:
         raise MeasureError(f"{PD} falls at {edge * 1e9:g} ns, inside or after the on window")
 
-    return {
+    # The gain window must follow the wake-up, or its gain is read on a bias
+    # still settling.
+    wake = wake_time(time, vout, edge, on[1], on_window.amplitude, f0)
+    if edge + wake > on[0]:
+        raise MeasureError(f"{VOUT} settles {wake * 1e9:.4g} ns after the pd edge, "
+                           f"inside the on window")
+
+    result = {
         "gain_db":        on_window.gain_db,
-        "wake_ns":        wake_time(time, vout, edge, on[1], on_window.amplitude, f0) * 1e9,
+        "wake_ns":        wake * 1e9,
         "off_gain_db":    max(window.gain_db for window in off_windows),
         "off_current_ua": max(window.current for window in off_windows) * 1e6,
         "on_current_ma":  on_window.current * 1e3,
     }
+    if kick is not None:
+        ring, peak, tail = ring_down(time, vout, *kick)
+        result.update(ring_ns=ring * 1e9, ring_peak_mv=peak * 1e3, ring_tail_db=20 * np.log10(tail))
+    return result
 
 
-def measure(path, on, release, pd_windows, f0=F0):
+def measure(path, on, release, pd_windows, f0=F0, kick=None):
     time, vectors = wrdata.read(path, scale="time")
     columns = [wrdata.column(vectors, name) for name in (VS, VOUT, PD, SUPPLY)]
-    return figures(time, *columns, on, release, pd_windows, f0)
+    return figures(time, *columns, on, release, pd_windows, f0, kick)
 
 
 # ------------------------------------------------------------------------------
@@ -173,6 +243,8 @@ def main(argv=None):
                         help="time pd is released low")
     parser.add_argument("--pd-windows", type=span_ns, nargs="+", required=True,
                         metavar="START:STOP", help="windows in ns where pd is high")
+    parser.add_argument("--kick", type=span_ns, metavar="START:STOP",
+                        help="kick edge and end of its ring-down window in ns, tone off")
     parser.add_argument("--f0", type=float, default=F0, metavar="HZ",
                         help="tone frequency (%(default)g)")
     args = parser.parse_args(argv)
@@ -183,8 +255,9 @@ def main(argv=None):
 
     on = (args.on_start * 1e-9, args.on_stop * 1e-9)
     spans = [(start * 1e-9, stop * 1e-9) for start, stop in args.pd_windows]
+    kick = None if args.kick is None else (args.kick[0] * 1e-9, args.kick[1] * 1e-9)
     return report.run("tran.py",
-                      lambda: measure(args.file, on, args.release * 1e-9, spans, args.f0),
+                      lambda: measure(args.file, on, args.release * 1e-9, spans, args.f0, kick),
                       FORMATS)
 
 

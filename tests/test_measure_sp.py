@@ -85,7 +85,8 @@ def test_mu_near_one_printed(tmp_path, capsys):
     code, out, err = run(capsys, path)
     assert code == 0, err
     lines = dict(line.split(" = ") for line in out.splitlines())
-    assert list(lines) == ["s21_min_db", "s21_ripple_db", "s11_max_db", "s22_max_db", "mu_min"]
+    assert list(lines) == ["s21_min_db", "s21_ripple_db", "s11_max_db", "s22_max_db", "mu_min",
+                           "mu_min_above_1ghz"]
     assert lines["mu_min"] == "1.0000400"
     assert lines["s21_min_db"] == "9.5424"
 
@@ -122,6 +123,26 @@ def test_mu_worst_at_either_end_of_span():
     for s22 in (np.linspace(0.9, 0.5, 300), np.linspace(0.5, 0.9, 300)):
         result = sp.figures(freq, 0 * freq + 0.1j, 0 * freq + 5, 0 * freq + 0j, s22 + 0j)
         assert result["mu_min"] == pytest.approx(1 / 0.9, rel=1e-12)
+
+
+@pytest.mark.parametrize("dip", [0.5e9, 3e9])
+def test_mu_above_1ghz_leaves_the_low_end_out(dip):
+    # unilateral, mu = 1 / |S22|: 0.9 at the dip, 0.5 elsewhere
+    freq = np.linspace(0.1e9, 20e9, 797)
+    s22 = np.where(np.isclose(freq, dip, rtol=0, atol=1e6), 0.9, 0.5)
+    assert np.count_nonzero(s22 == 0.9) == 1
+    result = sp.figures(freq, 0 * freq + 0.1j, 0 * freq + 5, 0 * freq + 0j, s22 + 0j)
+    assert result["mu_min"] == pytest.approx(1 / 0.9, rel=1e-12)
+    expected = 1 / 0.9 if dip > 1e9 else 2.0
+    assert result["mu_min_above_1ghz"] == pytest.approx(expected, rel=1e-12)
+
+
+def test_mu_point_at_1ghz_counts():
+    freq = np.linspace(0.1e9, 20e9, 797)
+    s22 = np.where(np.isclose(freq, 1e9, rtol=0, atol=1e6), 0.8, 0.5)
+    assert np.count_nonzero(s22 == 0.8) == 1
+    result = sp.figures(freq, 0 * freq + 0.1j, 0 * freq + 5, 0 * freq + 0j, s22 + 0j)
+    assert result["mu_min_above_1ghz"] == pytest.approx(1.25, rel=1e-12)
 
 
 # ------------------------------------------------------------------------------

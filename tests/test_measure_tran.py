@@ -192,3 +192,110 @@ def test_cli_failures(tmp_path, capsys):
 
     code, out, err = run(capsys, tmp_path / "good.txt", *FLAGS)
     assert code == 0 and len(out.splitlines()) == 5
+
+
+# ------------------------------------------------------------------------------
+# Ring-down after a kick
+# ------------------------------------------------------------------------------
+# A sinusoid of 8 GHz decaying with TAU_RING after KICK; its envelope falls to
+# 1 % of the first crest after TAU_RING ln(100) less the crest's own delay.
+
+KICK     = 30 * NS
+RING_END = 60 * NS
+TAU_RING = 0.4 * NS
+F_RING   = 8e9
+
+
+def kicked(time, tau=TAU_RING, amplitude=0.02, offset=-0.01):
+    since = np.clip(time - KICK, 0, None)
+    ring = amplitude * np.exp(-since / tau) * np.sin(2 * np.pi * F_RING * since)
+    return offset + np.where(time >= KICK, ring, 0.0)
+
+
+def expected_ring(tau=TAU_RING):
+    # first crest near a quarter period, where the envelope is exp(-T/4 / tau)
+    return tau * np.log(100) - 1 / (4 * F_RING)
+
+
+def ring_time(per_period=64, stop=RING_END):
+    return np.arange(round(stop * F_RING * per_period) + 1) / (F_RING * per_period)
+
+
+@pytest.mark.parametrize("tau", [0.4 * NS, 2.0 * NS])
+def test_decaying_ring_known_time(tau):
+    time = ring_time()
+    ring, peak, tail = tran.ring_down(time, kicked(time, tau), KICK, RING_END)
+    assert ring / NS == pytest.approx(expected_ring(tau) / NS, abs=1 / (2 * F_RING) / NS)
+    crest = np.exp(-1 / (4 * F_RING * tau))
+    assert peak == pytest.approx(0.02 * crest, rel=1e-3)
+    # the last quarter starts 22.5 ns after the kick
+    assert tail == pytest.approx(max(np.exp(-22.5 * NS / tau) / crest, 1e-10), rel=0.05)
+
+
+def test_sign_and_offset_do_not_matter():
+    time = ring_time()
+    ring, *_ = tran.ring_down(time, -kicked(time, offset=0.3), KICK, RING_END)
+    assert ring / NS == pytest.approx(expected_ring() / NS, abs=1 / (2 * F_RING) / NS)
+
+
+def test_growing_ring_fails():
+    time = ring_time()
+    with pytest.raises(MeasureError, match="still above"):
+        tran.ring_down(time, kicked(time, tau=-20 * NS), KICK, RING_END)
+
+
+def test_barely_damped_ring_fails():
+    time = ring_time()
+    with pytest.raises(MeasureError, match="still above"):
+        tran.ring_down(time, kicked(time, tau=20 * NS), KICK, RING_END)
+
+
+def test_late_growth_below_threshold_fails():
+    # a well-damped kick with a slow mode growing from 1e-6 of the peak, still
+    # under the 1 % threshold at the end
+    time = ring_time()
+    since = np.clip(time - KICK, 0, None)
+    growing = 2e-8 * np.exp(since / (4 * NS)) * np.sin(2 * np.pi * 1e9 * since)
+    with pytest.raises(MeasureError, match="grows"):
+        tran.ring_down(time, kicked(time) + growing, KICK, RING_END)
+
+
+def test_no_kick_fails():
+    time = ring_time()
+    with pytest.raises(MeasureError, match="before the kick"):
+        tran.ring_down(time, 1e-4 * np.sin(2 * np.pi * F0 * time), KICK, RING_END)
+
+
+def test_ring_window_beyond_data_fails():
+    time = ring_time(stop=50 * NS)
+    with pytest.raises(MeasureError, match="data spans"):
+        tran.ring_down(time, kicked(time), KICK, RING_END)
+
+
+def test_kick_figures_from_the_command(tmp_path, capsys):
+    # the power-up waves to 60 ns, with the tone gated off for a kick at 30 ns
+    time = uniform_time(per_period=64)
+    vs, vout, pd, supply = waves(time)
+    gate = (time < 24 * NS) | (time > 45 * NS)
+    columns = (vs * gate, np.where(gate, vout, -0.05) + kicked(time, offset=0), pd, supply)
+    path = write(tmp_path / "tran.txt", time, columns)
+
+    flags = ["--on-start", "20", "--on-stop", "24", "--release", "10", "--pd-windows", "2:10", "51:60",
+             "--kick", "30:45"]
+    code, out, err = run(capsys, path, *flags)
+    assert code == 0, err
+    lines = dict(line.split(" = ") for line in out.splitlines())
+    assert list(lines)[-3:] == ["ring_ns", "ring_peak_mv", "ring_tail_db"]
+    assert float(lines["ring_ns"]) == pytest.approx(expected_ring() / NS, abs=0.07)
+    assert float(lines["ring_tail_db"]) < -100
+
+    missing = tmp_path / "missing.txt"
+    wrdata.write(missing, "time", time, dict(zip(("v(vs)", "v(pd)", "i_vcc"), (vs, pd, supply))))
+    code, out, err = run(capsys, missing, *flags)
+    assert code != 0 and out == "" and "v(rfout)" in err
+
+
+def test_gain_window_before_wake_fails():
+    time = uniform_time()
+    with pytest.raises(MeasureError, match="inside the on window"):
+        tran.figures(time, *waves(time), (12 * NS, 49.9 * NS), RELEASE, WINDOWS)
