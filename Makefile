@@ -5,10 +5,11 @@
 PYTHON  ?= python3
 CONFIG  := signoff/bohvane.toml
 BENCHES := dc sp noise tran p1db
+CORNER  ?= ss_cold
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: sim test measure-test signoff noise-load plots clean
+.PHONY: sim test measure-test signoff noise-load p1db-steps plots clean
 
 # every bench at the typical corner, then the results table
 sim:
@@ -30,6 +31,10 @@ signoff:
 # NF with the load noiseless and with its noise, one netlist
 noise-load:
 	signoff sim $(CONFIG) noise --corner tt --at loadnoise=0,1
+
+# settled tones from -21 to -15 dBm against the ramp's P1dB, outside CI
+p1db-steps:
+	signoff sim $(CONFIG) p1db --corner $(CORNER) --at steps=1 --out build/signoff/p1db-steps-$(CORNER)
 
 # curves for the README, from the typical runs of make sim
 plots:

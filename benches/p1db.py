@@ -1,17 +1,31 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# p1db.py  Single-tone compression ramp on the schematic core
+# p1db.py  Single-tone compression on the schematic core
 # ------------------------------------------------------------------------------
 
 import os
+import re
 import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
 
-# signoff hands the core over as $SIGNOFF_NETLIST, the schematic with its wire
-# loads while the core is undrawn; the top and its coils are included here
-TOP = ["cells/coil.spice", "cells/lna.spice"]
+from measure import MeasureError, p1db, report  # noqa: E402
+
+# Compression stays on the schematic transistors. The core's schematic files
+# are included here, and the wiring capacitance comes from $SIGNOFF_NETLIST:
+# the extracted core once it is drawn, the schematic with its estimated wire
+# loads until then.
+CORE      = "cells/lna_core.spice"
+BLOCKS    = ["cells/lna_stage1.spice", "cells/lna_stage2.spice", "cells/lna_bias.spice"]
+TOP       = ["cells/coil.spice", "cells/lna.spice"]
+CORE_NAME = "lna_core"
+
+# core ports that are bench nets; the others are nets of the lna top
+BENCH_NETS = {"rfout": "rfout", "vcc": "vcc", "gnd": "0", "iref": "iref", "pd": "pd"}
+TOP_PATH   = "xdut."
+CORE_PATH  = "xdut.xcore."
 
 # ------------------------------------------------------------------------------
 # Ramp
@@ -30,24 +44,214 @@ PERIOD_NS = 1e9 / F0
 RATE      = DB_PER_WIN / (CYCLES * PERIOD_NS)
 STOP_NS   = SETTLE_NS + (STOP_DBM - START_DBM) / RATE
 
+# ------------------------------------------------------------------------------
+# Held tones
+# ------------------------------------------------------------------------------
+# One run a level, from the operating point with a 2 ns soft start. The bias
+# settles within about 30 ns at ss_cold, so 80 ns holds with room; the last
+# two 10 ns windows must agree or the run fails.
+HELD_LEVELS = [-36.0] + [float(level) for level in range(-21, -14)]
+HOLD_NS     = 80.0
+RISE_NS     = 2.0
+WINDOW_NS   = 10.0
 
-def deck(header, netlist, vdd):
-    includes = "\n".join(f".include {os.path.join(ROOT, name)}" for name in TOP)
-    # available power P dBm from 50 ohm needs an open-circuit amplitude of
-    # sqrt(8 * 50 * 1 mW) * 10^(P/20)
-    amplitude = f"0.632456*exp(0.115129*({START_DBM}+{RATE}*max(time*1e9-{SETTLE_NS},0)))"
-    return f"""* p1db ramp
-.include {header}
-.include {netlist}
-{includes}
 
+# ------------------------------------------------------------------------------
+# Netlist reading
+# ------------------------------------------------------------------------------
+
+def spice_lines(text):
+    """Logical lines, lower case, with continuations joined and comments dropped."""
+    lines = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = re.split(r"\s[$;]", raw)[0].strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise MeasureError(f"line {number}: continuation with nothing before it")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+        else:
+            lines.append((number, line))
+    return lines
+
+
+def subcircuits(text, where):
+    """{name: (ports, [(line number, fields)])}, and the element lines outside any."""
+    found, outside, current = {}, [], None
+    for number, line in spice_lines(text):
+        fields = line.split()
+        if fields[0] == ".subckt":
+            if current is not None or len(fields) < 2:
+                raise MeasureError(f"{where}:{number}: misplaced .subckt")
+            current = fields[1]
+            ports = [field for field in fields[2:] if "=" not in field]
+            found[current] = (ports, [])
+        elif fields[0] == ".ends":
+            if current is None:
+                raise MeasureError(f"{where}:{number}: .ends outside a subcircuit")
+            current = None
+        elif current is not None:
+            found[current][1].append((number, fields))
+        elif not fields[0].startswith("."):
+            outside.append((number, fields))
+    if current is not None:
+        raise MeasureError(f"{where}: subcircuit {current} has no .ends")
+    return found, outside
+
+
+NET_COUNT = {"m": 4, "q": 3, "j": 3}
+
+
+def element_nets(fields):
+    """Nets of an element line, and the model or subcircuit of an instance."""
+    if fields[0].startswith("x"):
+        positional = [field for field in fields[1:] if "=" not in field]
+        return positional[:-1], positional[-1]
+    return fields[1:1 + NET_COUNT.get(fields[0][0], 2)], None
+
+
+# ------------------------------------------------------------------------------
+# Flat names to schematic nodes
+# ------------------------------------------------------------------------------
+# The extracted core is flat with the schematic's net names, an inner net x1/n
+# becoming x1_n. Each is looked up among the schematic's own nets, so a name
+# that the schematic lacks is refused, never guessed.
+
+def schematic_blocks():
+    blocks = {}
+    for name in [CORE] + BLOCKS:
+        with open(os.path.join(ROOT, name)) as handle:
+            found, _ = subcircuits(handle.read(), name)
+        blocks.update(found)
+    return blocks
+
+
+def node_map(blocks):
+    """{flat net name: ngspice node of the bench deck} for the schematic core."""
+    ports, lines = blocks[CORE_NAME]
+    mapping = {port: BENCH_NETS.get(port, TOP_PATH + port) for port in ports}
+
+    def walk(name, flat, path, outer):
+        inner_ports, inner_lines = blocks[name]
+        local = dict(zip(inner_ports, outer))
+        for _, fields in inner_lines:
+            nets, model = element_nets(fields)
+            for net in nets:
+                if net not in local:
+                    local[net] = path + net
+                    mapping[flat + net] = path + net
+            if model in blocks:
+                walk(model, f"{flat}{fields[0]}_", f"{path}{fields[0]}.", [local[net] for net in nets])
+
+    walk(CORE_NAME, "", CORE_PATH, [mapping[port] for port in ports])
+    return mapping
+
+
+# ------------------------------------------------------------------------------
+# Wiring capacitance from $SIGNOFF_NETLIST
+# ------------------------------------------------------------------------------
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+            "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+VALUE    = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?f?$")
+
+
+def farads(text):
+    match = VALUE.match(text)
+    if not match:
+        return None
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def wiring_capacitors(text, mapping, where="netlist"):
+    """[(name, node, node, farads)] of the core's capacitors, mapped to bench nodes."""
+    found, outside = subcircuits(text, where)
+    if CORE_NAME not in found:
+        raise MeasureError(f"{where}: no subcircuit {CORE_NAME}")
+    ports, lines = found[CORE_NAME]
+    expected = schematic_blocks()[CORE_NAME][0]
+    if ports != expected:
+        raise MeasureError(f"{where}: {CORE_NAME} ports {' '.join(ports)}, "
+                           f"schematic has {' '.join(expected)}")
+
+    # capacitors elsewhere would be lost, so they are refused
+    for name, (_, others) in found.items():
+        for number, fields in others:
+            if name != CORE_NAME and fields[0].startswith("c"):
+                raise MeasureError(f"{where}:{number}: capacitor {fields[0]} inside {name}, "
+                                   f"not at the core level")
+    for number, fields in outside:
+        if fields[0].startswith("c"):
+            raise MeasureError(f"{where}:{number}: capacitor {fields[0]} outside {CORE_NAME}")
+
+    capacitors = []
+    for number, fields in lines:
+        if not fields[0][0].isalpha() or len(fields) < 3:
+            raise MeasureError(f"{where}:{number}: cannot read line {' '.join(fields)!r}")
+        if not fields[0].startswith("c"):
+            continue
+        value = farads(fields[3]) if len(fields) == 4 else None
+        if value is None or value < 0:
+            raise MeasureError(f"{where}:{number}: cannot read capacitor {' '.join(fields)!r}")
+        nodes = []
+        for net in fields[1:3]:
+            if net not in mapping:
+                raise MeasureError(f"{where}:{number}: capacitor {fields[0]} on net {net}, "
+                                   f"which the schematic does not have")
+            nodes.append(mapping[net])
+        capacitors.append((fields[0], *nodes, value))
+
+    if not capacitors:
+        raise MeasureError(f"{where}: {CORE_NAME} holds no capacitors; an extracted core "
+                           f"without wiring capacitance is refused")
+    return capacitors
+
+
+def bare_core():
+    """The core's schematic with its own capacitors left out, since they come from the netlist."""
+    kept, inside, dropping = [], False, False
+    with open(os.path.join(ROOT, CORE)) as handle:
+        for line in handle.read().splitlines():
+            words = line.split()
+            first = words[0].lower() if words else ""
+            if first == ".subckt":
+                inside = True
+            elif first == ".ends":
+                inside = False
+            if first.startswith("+") and dropping:
+                continue
+            dropping = inside and first.startswith("c")
+            if not dropping:
+                kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
+def wiring_lines(capacitors, netlist):
+    lines = [f"cwire{index} {first} {second} {value:.6g}"
+             for index, (_, first, second, value) in enumerate(capacitors)]
+    total = sum(value for *_, value in capacitors)
+    return [f"* schematic transistors with extracted wiring capacitance from {netlist}",
+            f"* {len(capacitors)} capacitors, {total * 1e15:.4g} fF in all"] + lines
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def deck(title, header, wiring, vdd, source, stop_ns, data, uniform=True):
+    includes = [header, "lna_core.spice"] + [os.path.join(ROOT, name) for name in BLOCKS + TOP]
+    step = PERIOD_NS / STEPS
+    resample = "linearize" if uniform else "* the simulator's own points"
+    return "\n".join([f"* {title}"] + [f".include {name}" for name in includes] + [""]
+                     + wiring + ["", f"""
 vcc   vcc  0    {vdd}
 vpd   pdi  0    0
 rpd   pdi  pd   1k
 biref iref 0    i = 100u*(temper+273.15)/300.15
 riref iref 0    1meg
 
-bvs   vs   0    v = {amplitude}*sin(6.283185307*{F0}*time)
+bvs   vs   0    v = {source}*sin(6.283185307*{F0}*time)
 rs    vs   rfin 50
 xdut  rfin rfout vcc 0 iref pd lna
 xdi1  vcc rfin  0 diodevdd_2kv
@@ -58,17 +262,31 @@ rl    rfout 0   50
 
 .control
 save v(vs) v(rfout) v(xdut.c1) v(xdut.e1) v(xdut.c2) v(xdut.xcore.xs2.e2)
-tran {PERIOD_NS / STEPS:.6f}n {STOP_NS:.3f}n 0 {PERIOD_NS / STEPS:.6f}n
-linearize
+tran {step:.6f}n {stop_ns:.3f}n 0 {step:.6f}n
+{resample}
 let vce1 = v(xdut.c1) - v(xdut.e1)
 let vce2 = v(xdut.c2) - v(xdut.xcore.xs2.e2)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata p1db.dat v(vs) v(rfout) vce1 vce2
+wrdata {data} v(vs) v(rfout) vce1 vce2
 .endc
 .end
-"""
+"""])
+
+
+def amplitude(level_dbm):
+    # available power P dBm from 50 ohm needs an open-circuit amplitude of
+    # sqrt(8 * 50 * 1 mW) * 10^(P/20)
+    return f"0.632456*exp(0.115129*({level_dbm}))"
+
+
+def ramp_source():
+    return amplitude(f"{START_DBM}+{RATE}*max(time*1e9-{SETTLE_NS},0)")
+
+
+def held_source(level_dbm):
+    return f"{amplitude(level_dbm)}*min(time*1e9/{RISE_NS},1)"
 
 
 def spiceinit(pdk_root):
@@ -79,35 +297,85 @@ def spiceinit(pdk_root):
     return "\n".join(lines) + "\n"
 
 
+def simulate(run_dir, name, text):
+    """Run one deck; ngspice exits 0 after a failed control line, so the data file is the test."""
+    with open(os.path.join(run_dir, f"{name}.sp"), "w") as handle:
+        handle.write(text)
+    data = os.path.join(run_dir, f"{name}.dat")
+    if os.path.exists(data):
+        os.remove(data)
+
+    log_path = os.path.join(run_dir, f"{name}.log")
+    with open(log_path, "w") as log:
+        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir,
+                                stdout=log, stderr=subprocess.STDOUT).returncode
+    if status != 0 or not os.path.exists(data):
+        sys.exit(f"p1db: ngspice failed (exit {status}); see {log_path}")
+    with open(log_path) as log:
+        errors = [line for line in log if line.lower().startswith("error")]
+    if errors:
+        sys.exit(f"p1db: ngspice reported: {errors[0].strip()}")
+    return data
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def run_ramp(run_dir, header, wiring, vdd):
+    text = deck("p1db ramp", header, wiring, vdd, ramp_source(), STOP_NS, "p1db.dat")
+    data = simulate(run_dir, "p1db", text)
+    command = [sys.executable, os.path.join(ROOT, "measure/p1db.py"), data,
+               "--start", str(SETTLE_NS), "--cycles", str(CYCLES),
+               "--vce", "vce1", "vce2"]
+    return subprocess.run(command).returncode
+
+
+def run_held(run_dir, header, wiring, vdd):
+    runs = []
+    for index, level in enumerate(HELD_LEVELS):
+        name = f"held{index}"
+        text = deck(f"p1db held tone at {level:g} dBm", header, wiring, vdd,
+                    held_source(level), HOLD_NS, f"{name}.dat", uniform=False)
+        runs.append(simulate(run_dir, name, text))
+
+    windows = [(HOLD_NS - 2 * WINDOW_NS) * 1e-9, (HOLD_NS - WINDOW_NS) * 1e-9, HOLD_NS * 1e-9]
+    try:
+        table, figures = p1db.measure_held(runs, windows, vce=("vce1", "vce2"))
+    except MeasureError as error:
+        print(f"p1db: error: {error}", file=sys.stderr)
+        return 1
+
+    # a table, not 'name = number' lines, so none of it is taken as a figure
+    print("held tones at 5.5 GHz, gain from the last window")
+    print("  input dBm  gain dB  compression dB  drift dB")
+    for row in table:
+        print(f"  {row.pin_dbm:9.3f}  {row.gain_db:7.4f}  {row.compression_db:14.4f}  {row.drift_db:8.4f}")
+    return report.run("p1db", lambda: figures, p1db.FORMATS)
+
+
 def main():
     run_dir = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
     vdd = os.environ["SIGNOFF_VDD"]
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    held = float(os.environ.get("SIGNOFF_STEPS", "0")) != 0
 
+    # schematic core with the handed netlist's capacitors
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    try:
+        with open(netlist) as handle:
+            capacitors = wiring_capacitors(handle.read(), node_map(schematic_blocks()), netlist)
+    except (OSError, MeasureError) as error:
+        sys.exit(f"p1db: {error}")
+    with open(os.path.join(run_dir, "lna_core.spice"), "w") as handle:
+        handle.write(bare_core())
     with open(os.path.join(run_dir, ".spiceinit"), "w") as handle:
         handle.write(spiceinit(pdk_root))
-    with open(os.path.join(run_dir, "p1db.sp"), "w") as handle:
-        handle.write(deck(header, os.environ["SIGNOFF_NETLIST"], vdd))
 
-    # ngspice exits 0 after a failed control line, so the data file is the test
-    data = os.path.join(run_dir, "p1db.dat")
-    if os.path.exists(data):
-        os.remove(data)
-    with open(os.path.join(run_dir, "ngspice.log"), "w") as log:
-        status = subprocess.run(["ngspice", "-b", "p1db.sp"], cwd=run_dir,
-                                stdout=log, stderr=subprocess.STDOUT).returncode
-    if status != 0 or not os.path.exists(data):
-        sys.exit(f"p1db: ngspice failed (exit {status}); see {run_dir}/ngspice.log")
-    with open(os.path.join(run_dir, "ngspice.log")) as log:
-        errors = [line for line in log if line.lower().startswith("error")]
-    if errors:
-        sys.exit(f"p1db: ngspice reported: {errors[0].strip()}")
-
-    command = [sys.executable, os.path.join(ROOT, "measure/p1db.py"), data,
-               "--start", str(SETTLE_NS), "--cycles", str(CYCLES),
-               "--vce", "vce1", "vce2"]
-    sys.exit(subprocess.run(command).returncode)
+    wiring = wiring_lines(capacitors, netlist)
+    run = run_held if held else run_ramp
+    sys.exit(run(run_dir, header, wiring, vdd))
 
 
 if __name__ == "__main__":

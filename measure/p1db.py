@@ -5,6 +5,7 @@
 import argparse
 import math
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -23,6 +24,8 @@ RS             = 50.0
 RL             = 50.0
 COMPRESSION_DB = 1.0
 HEADROOM_DB    = 15.0
+SETTLED_DB     = 0.02
+HARMONICS      = 7
 VS             = "v(vs)"
 VOUT           = "v(rfout)"
 
@@ -134,6 +137,101 @@ def measure(path, vce=(), vce_pairs=(), **options):
     for collector, emitter in vce_pairs:
         vce_columns.append(wrdata.column(vectors, collector) - wrdata.column(vectors, emitter))
     return figures(time, vs, vout, vce_columns, **options)
+
+
+# ------------------------------------------------------------------------------
+# Held tones
+# ------------------------------------------------------------------------------
+# One run a level. The first run is the small-signal reference; each run's
+# gain comes from its last window, and the window before must agree with it.
+
+Held = namedtuple("Held", "pin_dbm gain_db compression_db drift_db")
+
+
+def samples_in(time, start, stop, f0):
+    """Mask of the simulator's own points over whole periods from start."""
+    stop = start + tone.periods_in(start, stop, f0) / f0
+    if start < time[0] or stop > time[-1] * (1 + tone.SLACK):
+        raise MeasureError(f"data spans {time[0] * 1e9:g} to {time[-1] * 1e9:g} ns, "
+                           f"not {start * 1e9:g} to {stop * 1e9:g} ns")
+    inside = (time >= start) & (time < stop)
+    steps = np.diff(time[inside])
+    if steps.size == 0 or steps.max() > (1 + tone.SLACK) / (f0 * tone.MIN_PER_PERIOD):
+        raise MeasureError(f"time step in {start * 1e9:g} to {stop * 1e9:g} ns is coarser than "
+                           f"1/{tone.MIN_PER_PERIOD} of a period at {f0:g} Hz")
+    return inside
+
+
+def held_tone(time, vs, vout, windows, f0=F0, rs=RS, rl=RL):
+    """Input power and gain in the last window, and the gain change from the one before."""
+    # Fitted on the simulator's own points, harmonics included: interpolating a
+    # sine onto another grid loses up to 0.04 dB, which would shift the input power.
+    first, middle, last = windows
+    pins, gains = [], []
+    for start, stop in ((first, middle), (middle, last)):
+        inside = samples_in(time, start, stop, f0)
+        vs1 = tone.fundamental(time[inside], vs[inside], f0, HARMONICS)
+        vout1 = tone.fundamental(time[inside], vout[inside], f0, HARMONICS)
+        pin, pout = powers_dbm(np.array([vs1]), np.array([vout1]), rs, rl)
+        pins.append(float(pin[0]))
+        gains.append(float(pout[0] - pin[0]))
+    return pins[1], gains[1], gains[1] - gains[0]
+
+
+def held_figures(tones, vce_peaks):
+    """tones: (pin, gain, drift) by rising level, the first the reference; vce_peaks alike."""
+    if len(tones) < 3 or len(vce_peaks) != len(tones):
+        raise MeasureError(f"{len(tones)} held tones, need a reference and two levels")
+    pins = np.array([pin for pin, _, _ in tones])
+    if np.any(np.diff(pins) <= 0):
+        raise MeasureError("held tone levels do not rise from run to run")
+    for pin, _, drift in tones:
+        if abs(drift) > SETTLED_DB:
+            raise MeasureError(f"gain at {pin:.2f} dBm still moves {drift:+.4f} dB between "
+                               f"its last two windows; hold the tone longer")
+
+    gain_ss = tones[0][1]
+    compression = gain_ss - np.array([gain for _, gain, _ in tones])
+    table = [Held(pin, gain, float(drop), drift)
+             for (pin, gain, drift), drop in zip(tones, compression)]
+
+    # first level past 1 dB, as in the ramp
+    past = np.nonzero(compression[1:] >= COMPRESSION_DB)[0]
+    if past.size == 0:
+        raise MeasureError(f"gain never falls {COMPRESSION_DB:g} dB below {gain_ss:.4f} dB "
+                           f"up to {pins[-1]:.2f} dBm")
+    index = int(past[0]) + 1
+    if index == 1:
+        raise MeasureError(f"the lowest level, {pins[1]:.2f} dBm, is already {compression[1]:.3f} dB "
+                           f"compressed; start the levels lower")
+
+    fraction = (COMPRESSION_DB - compression[index - 1]) / (compression[index] - compression[index - 1])
+    ip1db = float(pins[index - 1] + fraction * (pins[index] - pins[index - 1]))
+    if pins[0] > ip1db - HEADROOM_DB:
+        raise MeasureError(f"reference tone at {pins[0]:.2f} dBm lies within {HEADROOM_DB:g} dB "
+                           f"of the {ip1db:.2f} dBm compression point")
+
+    return table, {
+        "ip1db_dbm":  ip1db,
+        "op1db_dbm":  ip1db + gain_ss - COMPRESSION_DB,
+        "gain_ss_db": gain_ss,
+        "vce_peak_v": max(vce_peaks[index - 1], vce_peaks[index]),
+    }
+
+
+def measure_held(paths, windows, vce=(), f0=F0):
+    """Table and figures of one wrdata file a level; windows are three instants in seconds."""
+    if not vce:
+        raise MeasureError("no collector-emitter column given")
+    tones, peaks = [], []
+    for path in paths:
+        time, vectors = wrdata.read(path, scale="time")
+        vs = wrdata.column(vectors, VS)
+        vout = wrdata.column(vectors, VOUT)
+        tones.append(held_tone(time, vs, vout, windows, f0))
+        columns = [wrdata.column(vectors, name) for name in vce]
+        peaks.append(vce_peak(time, columns, windows[0], windows[2]))
+    return held_figures(tones, peaks)
 
 
 # ------------------------------------------------------------------------------

@@ -17,11 +17,15 @@ SLACK          = 1e-6
 # Fits
 # ------------------------------------------------------------------------------
 
-def fundamental(time, values, f0):
-    """Complex amplitude A of values ~ dc + Re(A exp(j 2 pi f0 time)), least squares."""
+def fundamental(time, values, f0, harmonics=1):
+    """Complex amplitude A of values ~ dc + Re(A exp(j 2 pi f0 time)) + harmonics, least squares."""
+    # On uneven points the harmonics are not orthogonal to the fundamental,
+    # so they must be fitted with it.
     phase = 2 * np.pi * f0 * np.asarray(time)
-    basis = np.column_stack([np.ones_like(phase), np.cos(phase), np.sin(phase)])
-    (_, cosine, sine), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    columns = [np.ones_like(phase)]
+    for order in range(1, harmonics + 1):
+        columns += [np.cos(order * phase), np.sin(order * phase)]
+    (_, cosine, sine, *_), *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
     return complex(cosine, -sine)
 
 

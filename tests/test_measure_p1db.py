@@ -171,3 +171,101 @@ def test_command_from_root(tmp_path):
     done = subprocess.run([sys.executable, "measure/p1db.py", str(path)], cwd=ROOT,
                           capture_output=True, text=True)
     assert done.returncode != 0 and done.stdout == ""
+
+
+# ------------------------------------------------------------------------------
+# Held tones
+# ------------------------------------------------------------------------------
+# One file a level, each the cubic stage driven at one amplitude; its points
+# come unevenly, as ngspice writes them without linearize.
+
+HELD_LEVELS  = [-36.0] + list(range(-21, -14))
+HELD_WINDOWS = (2 * NS, 4 * NS, 6 * NS)
+
+
+def held_wave(level, shaper=cubic, drift=0.0, seed=3):
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.6, 1.0, 5000) / (F0 * 32)
+    time = np.concatenate([[0], np.cumsum(steps)])
+    time = time[time <= 6.2 * NS]
+    u = amplitude(level) * np.cos(2 * np.pi * F0 * time - 0.3)
+    # a gain drift of `drift` dB a window, to test the settling check
+    scale = 10 ** (drift * (time - 4 * NS) / (2 * NS) / 20)
+    return time, 2 * u, shaper(u) * scale + 0.05, 1.0 + 3 * u
+
+
+def held_files(tmp_path, levels=HELD_LEVELS, **options):
+    paths = []
+    for index, level in enumerate(levels):
+        time, vs, vout, vce = held_wave(level, seed=index, **options)
+        path = tmp_path / f"held{index}.dat"
+        wrdata.write(path, "time", time, {"v(vs)": vs, "v(rfout)": vout, "vce1": vce, "vce2": vce - 0.1})
+        paths.append(path)
+    return paths
+
+
+def exact_held(shaper, levels):
+    """Compression at each level from the closed-form fundamental, then the same interpolation."""
+    ratio = fundamental_ratio(shaper, amplitude(np.array(levels)))
+    compression = 20 * np.log10(ratio[0] / ratio)
+    index = int(np.nonzero(compression[1:] >= 1)[0][0]) + 1
+    share = (1 - compression[index - 1]) / (compression[index] - compression[index - 1])
+    return levels[index - 1] + share * (levels[index] - levels[index - 1]), index
+
+
+def test_held_tone_reads_power_exactly_on_uneven_points():
+    time, vs, vout, _ = held_wave(-18.0, shaper=lambda u: GAIN * u)
+    pin, gain, drift = p1db.held_tone(time, vs, vout, HELD_WINDOWS)
+    assert pin == pytest.approx(-18.0, abs=1e-6)
+    assert gain == pytest.approx(20 * np.log10(GAIN), abs=1e-6)
+    assert drift == pytest.approx(0, abs=1e-6)
+
+
+def test_held_known_answer(tmp_path):
+    expected, index = exact_held(cubic, HELD_LEVELS)
+    table, result = p1db.measure_held(held_files(tmp_path), HELD_WINDOWS, vce=("vce1", "vce2"))
+    assert [round(row.pin_dbm, 6) for row in table] == HELD_LEVELS
+    assert result["ip1db_dbm"] == pytest.approx(expected, abs=1e-3)
+    # the reference at -36 dBm is already 0.024 dB compressed
+    gain_ss = 20 * np.log10(fundamental_ratio(cubic, amplitude(np.array([-36.0])))[0])
+    assert result["gain_ss_db"] == pytest.approx(gain_ss, abs=1e-4)
+    assert result["op1db_dbm"] == pytest.approx(expected + gain_ss - 1, abs=1e-3)
+    assert result["vce_peak_v"] == pytest.approx(1.0 + 3 * amplitude(HELD_LEVELS[index]), rel=1e-3)
+
+
+def test_held_linear_compression_exact():
+    # 0.25 dB a dB from -22 dBm: 1 dB exactly at -18 dBm
+    tones = [(level, 14.0 - max(0.0, 0.25 * (level + 22)), 0.0) for level in HELD_LEVELS]
+    table, result = p1db.held_figures(tones, [1.0 + 0.01 * k for k in range(len(tones))])
+    assert result["ip1db_dbm"] == pytest.approx(-18.0, abs=1e-12)
+    assert result["vce_peak_v"] == pytest.approx(1.0 + 0.01 * HELD_LEVELS.index(-18), abs=1e-12)
+    assert table[-1].compression_db == pytest.approx(1.75)
+
+
+def test_held_unsettled_fails(tmp_path):
+    with pytest.raises(MeasureError, match="hold the tone longer"):
+        p1db.measure_held(held_files(tmp_path, drift=0.05), HELD_WINDOWS, vce=("vce1",))
+
+
+def test_held_levels_out_of_order_fail(tmp_path):
+    paths = held_files(tmp_path)
+    paths[3], paths[4] = paths[4], paths[3]
+    with pytest.raises(MeasureError, match="do not rise"):
+        p1db.measure_held(paths, HELD_WINDOWS, vce=("vce1",))
+
+
+def test_held_never_compresses():
+    tones = [(level, 14.0, 0.0) for level in HELD_LEVELS]
+    with pytest.raises(MeasureError, match="never falls"):
+        p1db.held_figures(tones, [1.0] * len(tones))
+
+
+def test_held_first_level_already_past():
+    tones = [(level, 14.0 - (0 if level < -30 else 1.5), 0.0) for level in HELD_LEVELS]
+    with pytest.raises(MeasureError, match="start the levels lower"):
+        p1db.held_figures(tones, [1.0] * len(tones))
+
+
+def test_held_missing_column_fails(tmp_path):
+    with pytest.raises(MeasureError, match="vce9"):
+        p1db.measure_held(held_files(tmp_path), HELD_WINDOWS, vce=("vce1", "vce9"))
