@@ -13,10 +13,10 @@ sys.path.insert(0, ROOT)
 
 from measure import MeasureError, p1db, report  # noqa: E402
 
-# Compression stays on the schematic transistors. The core's schematic files
-# are included here, and the wiring capacitance comes from $SIGNOFF_NETLIST:
-# the extracted core once it is drawn, the schematic with its estimated wire
-# loads until then.
+# Schematic transistors with extracted wiring capacitance. The core's
+# schematic files are included here, and its capacitors come from
+# $SIGNOFF_NETLIST: the extracted core once it is drawn, the schematic with
+# its estimated wire loads until then.
 CORE      = "cells/lna_core.spice"
 BLOCKS    = ["cells/lna_stage1.spice", "cells/lna_stage2.spice", "cells/lna_bias.spice"]
 TOP       = ["cells/coil.spice", "cells/lna.spice"]

@@ -7,9 +7,9 @@
 * ------------------------------------------------------------------------------
 * pd starts high, is released at 90 ns and asserted again at 440 ns. The
 * reference keeps drawing its current all the time, as the receiver does.
-* The gain window (340 to 380 ns) leaves 250 ns for wake-up, 106 ns more than
-* the slowest corner so far (144 ns at ff_cold), because the bias may still
-* change; tran.py fails a run that settles inside the window.
+* The gain window (340 to 380 ns) starts 250 ns after the release, about
+* 105 ns beyond the slowest wake-up so far (145 ns at ff_cold), because the
+* bias may still change. tran.py fails a run that settles inside the window.
 vcc   vcc   0     pwl(0 0 5n {vdd})
 vpd   pdi   0     pwl(0 0 5n {vdd} 90n {vdd} 90.1n 0 440n 0 440.1n {vdd})
 rpd   pdi   pd    1k
@@ -36,8 +36,8 @@ rl    rfout 0     50
 * Kick into stage 2
 * ------------------------------------------------------------------------------
 * A 10 V step in 20 ps through 1 fF puts 0.5 mA for 20 ps, 10 fC, into the
-* base of Q2 at 400 ns. The capacitor is small so it neither loads the base
-* node at RF nor draws on its bias; 10 fF already moved the gain by 0.04 dB.
+* base of Q2 at 400 ns. The capacitor is kept small because it loads the
+* base node: 10 fF driven the same way moved the gain by 0.04 dB at tt.
 vkick kick  0     pwl(0 0 400n 0 400.02n 10)
 ckick kick  xdut.xcore.b2 1f
 
