@@ -35,7 +35,7 @@ CORE_PATH  = "xdut.xcore."
 F0         = 5.5e9
 SETTLE_NS  = 10.0
 START_DBM  = -36.0
-STOP_DBM   = -4.0
+STOP_DBM   = -8.0
 CYCLES     = 6
 DB_PER_WIN = 0.25
 STEPS      = 32
@@ -260,12 +260,16 @@ xdo1  vcc rfout 0 diodevdd_2kv
 xdo2  vcc rfout 0 diodevss_2kv
 rl    rfout 0   50
 
+* Past compression the trapezoidal rule stalls in Q1 at the hot fast corners
+* with "timestep too small"; gear integrates through it.
+.options method=gear
+
 .control
-save v(vs) v(rfout) v(xdut.c1) v(xdut.e1) v(xdut.c2) v(xdut.xcore.xs2.e2)
+save v(vs) v(rfout) v(xdut.xcore.xs1.cq) v(xdut.e1) v(xdut.xcore.xs2.cq2) v(xdut.xcore.xs2.e2)
 tran {step:.6f}n {stop_ns:.3f}n 0 {step:.6f}n
 {resample}
-let vce1 = v(xdut.c1) - v(xdut.e1)
-let vce2 = v(xdut.c2) - v(xdut.xcore.xs2.e2)
+let vce1 = v(xdut.xcore.xs1.cq) - v(xdut.e1)
+let vce2 = v(xdut.xcore.xs2.cq2) - v(xdut.xcore.xs2.e2)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

@@ -7,11 +7,12 @@
 * ------------------------------------------------------------------------------
 * PMOS mirror
 * ------------------------------------------------------------------------------
-* 16 um by 2 um fingers, 10 uA each. Long and wide, so P2 still copies
-* within a few % with 0.15 V across it at ss_cold.
-xp0   iref iref vcc vcc sg13_lv_pmos w=160e-6  l=2e-6 ng=10  as=35.2e-12  ad=30.4e-12  ps=196.4e-6 pd=163.8e-6
-xp1   n1   iref vcc vcc sg13_lv_pmos w=480e-6  l=2e-6 ng=30  as=96e-12    ad=96e-12    ps=524e-6   pd=524e-6
-xp2   n2   iref vcc vcc sg13_lv_pmos w=2240e-6 l=2e-6 ng=140 as=435.2e-12 ad=425.6e-12 ps=2358e-6  pd=2294e-6
+* 8 um by 1 um fingers, 10 uA each. The iref current alone pulls the shared
+* gate down after pd is released, so the gate area sets the wake-up time.
+* P2 copies about 7% low at ss_cold with 0.14 V across it.
+xp0   iref iref vcc vcc sg13_lv_pmos w=80e-6   l=1e-6 ng=10  as=17.76e-12  ad=14.8e-12   ps=100.44e-6  pd=83.7e-6
+xp1   n1   iref vcc vcc sg13_lv_pmos w=240e-6  l=1e-6 ng=30  as=47.36e-12  ad=44.4e-12   ps=267.84e-6  pd=251.1e-6
+xp2   n2   iref vcc vcc sg13_lv_pmos w=1120e-6 l=1e-6 ng=140 as=210.16e-12 ad=207.2e-12  ps=1188.54e-6 pd=1171.8e-6
 
 * ------------------------------------------------------------------------------
 * Stage 1 mirror, 1:12, PTAT
@@ -34,11 +35,14 @@ xrb1  n1  b1  gnd rhigh w=1e-6      l=2e-6
 * QR2 is two Nx=1 devices at Q2's current density, so Q2's own re and rb
 * drops cancel over process. The emitter rhigh (-2300 ppm/K) against RE2's
 * rsil (+3100 ppm/K) offsets the PTAT reference and Q2's self-heating: Ic2
-* moves about 2% from -40 to 85 C. 40 um wide so its length is not a
-* few tenths of a um.
+* moves about 7% from -40 to 85 C where the reference moves 54%. A fifth of
+* the resistance is rppd, because rhigh alone spreads further than rsil over
+* process and left Ic2 13% low with bcs resistors. 40 um wide, so the rhigh
+* is not a few tenths of a um long.
 xqr2a n2 bq2 eq2 gnd npn13G2 Nx=1
 xqr2b n2 bq2 eq2 gnd npn13G2 Nx=1
-xrer2 eq2 gnd gnd rhigh w=40e-6     l=1.6e-6
+xrer2 eq2 eqm gnd rhigh w=40e-6     l=1.3e-6
+xrer2p eqm gnd gnd rppd w=20e-6     l=0.8e-6
 xrbr2 n2  bq2 gnd rhigh w=1e-6      l=2.95e-6
 xcb2  n2  gnd     cap_cmim w=36.5e-6 l=36.5e-6
 

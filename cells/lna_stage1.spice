@@ -21,9 +21,13 @@ xcex  b1 e1  cap_cmim w=16.33e-6 l=16.33e-6
 
 * collector feed drop
 * 15 ohm lowers Q1's Vce by 40 to 70 mV, so its collector peak at the P1dB
-* drive stays under 1.55 V at ff_hot. 20 pF keeps it out of the L1 tank.
-* A bypassed resistor in the emitter instead would make the emitter look
-* capacitive below the LE resonance and the base resistance negative.
+* drive stays under 1.55 V at ff_hot. 20 pF, four devices under the MIM
+* area rule, keeps it out of the L1 tank. A bypassed resistor in the emitter
+* instead would look capacitive below the LE resonance and make the base
+* resistance negative.
 xrc1  c1 cq gnd rppd w=20e-6 l=1e-6
-xcc1  c1 cq  cap_cmim w=115e-6 l=115e-6
+xcc1a c1 cq cap_cmim w=57.5e-6 l=57.5e-6
+xcc1b c1 cq cap_cmim w=57.5e-6 l=57.5e-6
+xcc1c c1 cq cap_cmim w=57.5e-6 l=57.5e-6
+xcc1d c1 cq cap_cmim w=57.5e-6 l=57.5e-6
 .ends lna_stage1
