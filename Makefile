@@ -9,7 +9,7 @@ CORNER  ?= ss_cold
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: sim test measure-test signoff noise-load p1db-steps plots clean
+.PHONY: sim test measure-test signoff noise-load p1db-steps crossings plots clean
 
 # every bench at the typical corner, then the results table
 sim:
@@ -35,6 +35,11 @@ noise-load:
 # settled tones from -21 to -15 dBm against the ramp's P1dB, outside CI
 p1db-steps:
 	signoff sim $(CONFIG) p1db --corner $(CORNER) --at steps=1 --out build/signoff/p1db-steps-$(CORNER)
+
+# every bench once at the crossings of the ranges, outside CI
+CROSSINGS := ss_cold,ff_cold,ss_cold_rcbcs,ff_hot_low,ss_rcbcs_hot,ff_rcwcs_hot
+crossings:
+	signoff sim benches/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 
 # curves for the README, from the typical runs of make sim
 plots:
