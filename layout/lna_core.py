@@ -356,8 +356,8 @@ via("Metal1", "Metal2", row_end + 3.15, BUS["s"])
 
 # NMOS: sources to the tie below, drains to pdb, n2 and n1
 put("ptap1", {"w": "8u", "l": "1u"}, 1.5, 64.8)
-rect("Metal1", -3.4, 64.9, 2.0, 65.6)
-via("Metal1", "Metal2", -3.0, 65.25)
+rect("Metal1", -3.4, 64.83, 9.32, 65.77)
+via("Metal1", "Metal2", -3.0, 65.3)
 for name in ("invn", "cl2", "cl1"):
     x, y = MOS[name][4:]
     rect("Metal1", x, 65.5, x + 0.3, y + 0.5)
@@ -383,20 +383,23 @@ pin("Metal1", "pd", 6.0, 69.47, 7.0, 69.73)
 rect("Metal2", 2.51, 67.5, 2.81, 73.0)
 via("Metal1", "Metal2", 2.66, 67.5)
 via("Metal1", "Metal2", 2.66, 73.0)
-x, y = MOS["pu"][4:]
-rect("GatPoly", x + 0.34, 71.3, x + 0.34 + 3 * 0.51 + 0.13, 71.82)
+_, finger, length, count, x, y = MOS["pu"]
+step = length + 0.38
+rect("GatPoly", x + 0.34, 71.3, x + 0.34 + (count - 1) * step + length, 71.82)
 via("GatPoly", "Metal1", x + 1.3, 71.5)
 via("Metal1", "Metal2", x + 1.3, 71.5)
 rect("Metal1", x + 1.05, 71.4, x + 1.55, 71.6)
 rect("Metal2", 2.51, 71.35, x + 1.5, 71.65)
 
 # pull-up drains to iref, sources and INVP to vcc through the well tie
-for strip in (1, 3):
-    via("Metal1", "Metal2", x + 0.15 + strip * 0.51, 76.0)
-rect("Metal2", x + 0.4, 75.85, MIRROR_X - 3.85, 76.15)
-via("Metal1", "Metal2", MIRROR_X - 4.0, 76.0)
-for strip in (0, 2, 4):
-    rect("Metal1", x + strip * 0.51, 76.5, x + strip * 0.51 + 0.3, 79.0)
+middle = y + finger / 2
+for strip in range(1, count + 1, 2):
+    via("Metal1", "Metal2", x + 0.15 + strip * step, middle)
+    rect("Metal1", x + strip * step, middle - 0.2, x + strip * step + 0.3, middle + 0.2)
+rect("Metal2", x + step, middle - 0.15, MIRROR_X - 3.85, middle + 0.15)
+via("Metal1", "Metal2", MIRROR_X - 4.0, middle)
+for strip in range(0, count + 1, 2):
+    rect("Metal1", x + strip * step, middle, x + strip * step + 0.3, 79.0)
 x, y = MOS["invp"][4:]
 rect("Metal1", x, y + 1.5, x + 0.3, 79.0)
 put("ntap1", {"w": "8u", "l": "1u"}, 1.0, 78.5)
