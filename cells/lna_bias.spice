@@ -8,31 +8,38 @@
 * PMOS mirror
 * ------------------------------------------------------------------------------
 * 16 um by 2 um fingers, 10 uA each. Long and wide, so P2 still copies
-* within 2% with 0.2 V across it, the drop left above Q2's base bias.
-xp0   iref iref vcc vcc sg13_lv_pmos w=160e-6  l=2e-6 ng=10 as=35.2e-12  ad=30.4e-12  ps=196.4e-6 pd=163.8e-6
-xp1   n1   iref vcc vcc sg13_lv_pmos w=240e-6  l=2e-6 ng=15 as=48e-12    ad=48e-12    ps=262e-6   pd=262e-6
-xp2   n2   iref vcc vcc sg13_lv_pmos w=1120e-6 l=2e-6 ng=70 as=217.6e-12 ad=212.8e-12 ps=1179e-6  pd=1147e-6
+* within a few % with 0.15 V across it at ss_cold.
+xp0   iref iref vcc vcc sg13_lv_pmos w=160e-6  l=2e-6 ng=10  as=35.2e-12  ad=30.4e-12  ps=196.4e-6 pd=163.8e-6
+xp1   n1   iref vcc vcc sg13_lv_pmos w=480e-6  l=2e-6 ng=30  as=96e-12    ad=96e-12    ps=524e-6   pd=524e-6
+xp2   n2   iref vcc vcc sg13_lv_pmos w=2240e-6 l=2e-6 ng=140 as=435.2e-12 ad=425.6e-12 ps=2358e-6  pd=2294e-6
 
 * ------------------------------------------------------------------------------
-* Stage 1 mirror, 1:24
+* Stage 1 mirror, 1:12, PTAT
 * ------------------------------------------------------------------------------
-* QR1 Nx=1 against three Nx=8. Its emitter rppd is 24 x 1.38 ohm, the series
-* resistance of LE, and its base rhigh is 24 x RB1, so the drops match.
-xqr1  n1 bq1 eq1 gnd npn13G2 Nx=1
-xrer1 eq1 gnd gnd rppd  w=6.029e-6 l=0.5e-6
-xrbr1 n1  bq1 gnd rhigh w=1e-6     l=50.58e-6
+* QR1 is two Nx=1 devices at Q1's current density; the kit draws each
+* instance's area apart, so two average better than one. Emitter 12 x R(LE),
+* base compensation 12 x RB1.
+xqr1a n1 bq1 eq1 gnd npn13G2 Nx=1
+xqr1b n1 bq1 eq1 gnd npn13G2 Nx=1
+xrer1 eq1 gnd gnd rppd  w=36e-6     l=2e-6
+xrbr1 n1  bq1 gnd rhigh w=1e-6      l=25.3e-6
 xcb1  n1  gnd     cap_cmim w=36.5e-6 l=36.5e-6
 
 * ballast, 3.0 kohm keeps its noise current small at b1
-xrb1  n1  b1  gnd rhigh w=1e-6     l=2e-6
+xrb1  n1  b1  gnd rhigh w=1e-6      l=2e-6
 
 * ------------------------------------------------------------------------------
-* Stage 2 mirror, 1:10
+* Stage 2 mirror, 1:5, near constant over temperature
 * ------------------------------------------------------------------------------
-* QR2 Nx=1 against Nx=10, emitter 10 x RE2 and base 10 x RB2
-xqr2  n2 bq2 eq2 gnd npn13G2 Nx=1
-xrer2 eq2 gnd gnd rppd  w=1.5385e-6 l=0.5e-6
-xrbr2 n2  bq2 gnd rhigh w=1e-6      l=6.02e-6
+* QR2 is two Nx=1 devices at Q2's current density, so Q2's own re and rb
+* drops cancel over process. The emitter rhigh (-2300 ppm/K) against RE2's
+* rsil (+3100 ppm/K) offsets the PTAT reference and Q2's self-heating: Ic2
+* moves about 2% from -40 to 85 C. 40 um wide so its length is not a
+* few tenths of a um.
+xqr2a n2 bq2 eq2 gnd npn13G2 Nx=1
+xqr2b n2 bq2 eq2 gnd npn13G2 Nx=1
+xrer2 eq2 gnd gnd rhigh w=40e-6     l=1.6e-6
+xrbr2 n2  bq2 gnd rhigh w=1e-6      l=2.95e-6
 xcb2  n2  gnd     cap_cmim w=36.5e-6 l=36.5e-6
 
 * ballast, 0.87 kohm, short to save headroom

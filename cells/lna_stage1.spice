@@ -11,11 +11,19 @@ xc1   rf1 b1  cap_cmim w=36.51e-6 l=36.51e-6
 * transconductor
 * three Nx=8 devices at 1.2 mA each: rb and re sit inside the Cex loop, and
 * the third device lowers them enough to hold NF at ss_hot
-xq1a  c1 b1 e1 gnd npn13G2 Nx=8
-xq1b  c1 b1 e1 gnd npn13G2 Nx=8
-xq1c  c1 b1 e1 gnd npn13G2 Nx=8
+xq1a  cq b1 e1 gnd npn13G2 Nx=8
+xq1b  cq b1 e1 gnd npn13G2 Nx=8
+xq1c  cq b1 e1 gnd npn13G2 Nx=8
 
 * base-emitter padding
 * 0.4 pF, Ctot near 0.65 pF with the junctions, sets gm/Ctot for 50 ohm with LE
 xcex  b1 e1  cap_cmim w=16.33e-6 l=16.33e-6
+
+* collector feed drop
+* 15 ohm lowers Q1's Vce by 40 to 70 mV, so its collector peak at the P1dB
+* drive stays under 1.55 V at ff_hot. 20 pF keeps it out of the L1 tank.
+* A bypassed resistor in the emitter instead would make the emitter look
+* capacitive below the LE resonance and the base resistance negative.
+xrc1  c1 cq gnd rppd w=20e-6 l=1e-6
+xcc1  c1 cq  cap_cmim w=115e-6 l=115e-6
 .ends lna_stage1

@@ -9,17 +9,24 @@
 xc2   c1 b2  cap_cmim w=38.30e-6 l=38.30e-6
 
 * gain device, Nx=10 at 7 mA for the output compression point
-xq2   c2 b2 e2 gnd npn13G2 Nx=10
+xq2   cq2 b2 e2 gnd npn13G2 Nx=10
 
 * emitter degeneration
-* 13 ohm; more cost the mirror its headroom at ss_cold, less cost P1dB
-xre2  e2 gnd gnd rppd w=15.385e-6 l=0.5e-6
+* rsil, 11 ohm, 80 mV at 7 mA. Its +3100 ppm/K against the rhigh of QR2's
+* emitter turns the PTAT reference into a near-constant Ic2.
+xre2  e2 gnd gnd rsil w=10e-6 l=15e-6
 
 * shunt feedback, 160 ohm, Cf 2.0 pF blocks DC
-xrf   c2 fb gnd rppd w=2e-6 l=0.962e-6
+xrf   cq2 fb gnd rppd w=2e-6 l=0.962e-6
 xcf   fb b2  cap_cmim w=36.5e-6 l=36.5e-6
 
 * output match
 * 1.0 pF in series, with LC to vcc, brings 50 ohm up to the collector
-xc3   c2 rfout  cap_cmim w=25.82e-6 l=25.82e-6
+xc3   cq2 rfout  cap_cmim w=25.82e-6 l=25.82e-6
+
+* collector feed drop
+* 8 ohm lowers Q2's Vce by about 60 mV for the ff_cold P1dB drive; 20 pF
+* keeps it out of the output match
+xrc2  c2 cq2 gnd rppd w=40e-6 l=1e-6
+xcc2  c2 cq2  cap_cmim w=115e-6 l=115e-6
 .ends lna_stage2

@@ -14,13 +14,14 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/lna_core.gds"
 
 # ------------------------------------------------------------------------------
-# Layers
+# Layers and drawing steps
 # ------------------------------------------------------------------------------
 
 LAYERS = {
     "GatPoly": 5, "NWell": 31, "Metal1": 8, "Metal2": 10, "Metal3": 30,
     "Metal4": 50, "Metal5": 67, "TopMetal1": 126,
 }
+STACK = ["GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -35,18 +36,19 @@ def grid(value):
     return round(value / 0.005) * 0.005
 
 
+def um(value):
+    # 10 nm steps keep a PCell's centred shapes on the 5 nm grid
+    return f"{round(value * 100) / 100:.6g}u"
+
+
 def rect(name, x1, y1, x2, y2):
     x1, y1, x2, y2 = map(grid, (x1, y1, x2, y2))
-    box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-    top.shapes(layer(name)).insert(box)
+    top.shapes(layer(name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
 def put(pcell, params, x, y, rot=0):
     cell = layout.create_cell(pcell, "SG13_dev", params)
     top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, rot, False, grid(x), grid(y))))
-
-
-STACK = ["GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 
 
 def via(bottom, top_layer, x, y, columns=1, rows=1):
@@ -56,9 +58,8 @@ def via(bottom, top_layer, x, y, columns=1, rows=1):
     put("via_stack", params, x, y)
 
     # the stack's inner pads are under the minimum metal area
-    inner = STACK[STACK.index(bottom) + 1:STACK.index(top_layer)]
-    for name in inner:
-        if name.startswith("Metal") and name != "Metal1":
+    for name in STACK[STACK.index(bottom) + 1:STACK.index(top_layer)]:
+        if name not in ("Metal1", "Metal5"):
             rect(name, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
 
 
@@ -68,77 +69,103 @@ def pin(name, net, x1, y1, x2, y2):
     top.shapes(layer(name, 25)).insert(db.DText(net, db.DTrans(box.center().x, box.center().y)))
 
 
-def um(value):
-    # 10 nm steps keep a PCell's centred shapes on the 5 nm grid
-    return f"{round(value * 100) / 100:.6g}u"
-
-
 # ------------------------------------------------------------------------------
-# Devices
+# Placement
 # ------------------------------------------------------------------------------
-# Sizes follow cells/; each entry is (x, y) of the PCell origin. An npn13G2's
-# origin is its first emitter, a resistor's the lower left of its body.
+# Sizes are those of cells/. An npn13G2's origin is its first emitter, a
+# resistor's the corner of its body before rotation, a cap_cmim's its lower
+# left corner.
 
+# Nx, x, y
 NPN = {
-    "qr1": (1, 45.0, 0.0),
-    "q1a": (8, 52.7, 0.0),
-    "q1b": (8, 73.35, 0.0),
-    "q1c": (8, 94.0, 0.0),
-    "qr2": (1, 163.5, 0.0),
-    "q2":  (10, 171.2, 0.0),
+    "qr1a": (1,  45.0,  0.0),
+    "qr1b": (1,  52.7,  0.0),
+    "q1a":  (8,  60.4,  0.0),
+    "q1b":  (8,  81.05, 0.0),
+    "q1c":  (8,  101.7, 0.0),
+    "qr2a": (1,  174.5, 0.0),
+    "qr2b": (1,  182.2, 0.0),
+    "q2":   (10, 189.9, 0.0),
 }
 
+# side, x, y; CC1 and CC2 are drawn as 2 by 2 arrays of 57.5 um squares, since
+# the kit allows at most 5625 um2 in one MIM (MIM.g)
 CAP = {
-    "c1":  (36.51, 0.0, -18.0),
-    "cex": (16.33, 80.0, -33.0),
-    "c2":  (38.30, 114.0, -18.0),
-    "cf":  (36.50, 201.0, -18.0),
-    "c3":  (25.82, 244.0, -3.0),
-    "cb1": (36.50, 50.0, 27.0),
-    "cb2": (36.50, 158.0, 27.0),
+    "c1":  (36.51, 0.0,   -18.0),
+    "cex": (16.33, 96.0,  -35.0),
+    "cc1": (115.0, 40.0,  27.0),
+    "c2":  (38.30, 126.0, -18.0),
+    "cc2": (115.0, 165.0, 27.0),
+    "cf":  (36.50, 219.0, -18.0),
+    "c3":  (25.82, 261.0, -3.0),
+    "cb1": (36.50, 295.0, 27.0),
+    "cb2": (36.50, 295.0, 70.0),
 }
+CAP_LARGEST = 75.0
+CAP_GAP = 2.0
 
 # kind, w, l, x, y, rotation
 RES = {
-    "rer1": ("rppd",  6.029,  0.5,   38.0,   7.9,   0),
-    "rb1":  ("rhigh", 1.0,    2.0,   97.22,  -8.2,  90),
-    "rbr1": ("rhigh", 1.0,    50.58, 97.22,  -10.2, 90),
-    "rb2":  ("rhigh", 1.0,    0.5,   154.0,  -8.0,  0),
-    "rbr2": ("rhigh", 1.0,    6.02,  156.2,  -8.0,  0),
-    "rer2": ("rppd",  1.5385, 0.5,   170.1,  -9.5,  0),
-    "re2":  ("rppd",  15.385, 0.5,   172.5,  -9.5,  0),
-    "rf":   ("rppd",  2.0,    0.962, 196.0,  7.0,   0),
+    "rer1": ("rppd",  36.0, 2.0,   41.0,   7.5,   0),
+    "rb1":  ("rhigh", 1.0,  2.0,   80.58,  -8.2,  90),
+    "rbr1": ("rhigh", 1.0,  25.3,  80.58,  -10.2, 90),
+    "rc1":  ("rppd",  20.0, 1.0,   120.3,  24.0,  270),
+    "rb2":  ("rhigh", 1.0,  0.5,   166.0,  -8.0,  0),
+    "rbr2": ("rhigh", 1.0,  2.95,  168.2,  -8.0,  0),
+    "rer2": ("rhigh", 40.0, 1.6,   171.0,  -11.0, 0),
+    "re2":  ("rsil",  10.0, 15.0,  193.2,  -31.0, 0),
+    "rf":   ("rppd",  2.0,  0.962, 213.7,  7.0,   0),
+    "rc2":  ("rppd",  40.0, 1.0,   214.0,  24.0,  0),
 }
 
-# kind, finger width, l, fingers, x, y
+# kind, finger width, l, fingers, x, y of the power-down block
 MOS = {
-    "invn": ("nmos", 1.0, 0.13, 1, 2.0, 67.0),
-    "cl2":  ("nmos", 2.0, 0.13, 1, 5.0, 67.0),
-    "cl1":  ("nmos", 2.0, 0.13, 1, 8.0, 67.0),
-    "invp": ("pmos", 2.0, 0.13, 1, 2.0, 72.0),
-    "pu":   ("pmos", 5.0, 0.13, 4, 6.0, 72.0),
+    "invn": ("nmos", 1.0, 0.13, 1, 2.0, 2.2),
+    "cl2":  ("nmos", 2.0, 0.13, 1, 5.0, 2.2),
+    "cl1":  ("nmos", 2.0, 0.13, 1, 8.0, 2.2),
+    "invp": ("pmos", 2.0, 0.13, 1, 2.0, 7.2),
+    "pu":   ("pmos", 5.0, 0.13, 4, 6.0, 7.2),
 }
+BLOCK_X, BLOCK_Y = 300.0, 120.0
 
-# PMOS mirror, one row with a common gate and source: each character owns one
-# drain strip of two fingers (0 P0, 1 P1, 2 P2). The row starts with a lone
-# P1 finger, because P1 has an odd count.
-MIRROR_X, MIRROR_Y = 20.0, 73.0
+# PMOS mirror, one row with a common gate and source. Each character owns one
+# drain strip, which two fingers share: 0 for P0, 1 for P1, 2 for P2.
+MIRROR_X, MIRROR_Y = 0.0, 154.0
 MIRROR_FINGER = (16.0, 2.0)
-MIRROR_LONE = "1"
-MIRROR_DRAINS = "21222022212220222122212220222122212220222122202"
-MIRROR_FINGERS = {"0": 10, "1": 15, "2": 70}
+MIRROR_DRAINS = ("2212222212202212222212222212202212222212222212202212222212222212"
+                 "20221222221222221220221222")
+MIRROR_FINGERS = {"0": 10, "1": 30, "2": 140}
 
 for name, (nx, x, y) in NPN.items():
     put("npn13G2", {"Nx": nx}, x, y)
 
 for name, (side, x, y) in CAP.items():
-    put("cmim", {"w": um(side), "l": um(side)}, x, y)
+    count = 1
+    while side / count > CAP_LARGEST:
+        count += 1
+    part = side / count
+    pitch = part + CAP_GAP
+    for row in range(count):
+        for column in range(count):
+            put("cmim", {"w": um(part), "l": um(part)}, x + column * pitch, y + row * pitch)
+
+    # one bottom plate under the array, top plates strapped across the gaps
+    if count > 1:
+        span = count * pitch - CAP_GAP
+        rect("Metal5", x - 0.6, y - 0.6, x + span + 0.6, y + span + 0.6)
+        for k in range(count - 1):
+            gap = k * pitch + part
+            for j in range(count):
+                middle = j * pitch + part / 2
+                rect("TopMetal1", x + gap - 1.0, y + middle - 5.0, x + gap + CAP_GAP + 1.0, y + middle + 5.0)
+                rect("TopMetal1", x + middle - 5.0, y + gap - 1.0, x + middle + 5.0, y + gap + CAP_GAP + 1.0)
+        CAP[name] = (span, x, y)
 
 for name, (kind, w, l, x, y, rot) in RES.items():
     put(kind, {"w": um(w), "l": um(l), "b": "0"}, x, y, rot)
 
 for name, (kind, w, l, fingers, x, y) in MOS.items():
-    put(kind, {"w": um(w * fingers), "l": um(l), "ng": str(fingers)}, x, y)
+    put(kind, {"w": um(w * fingers), "l": um(l), "ng": str(fingers)}, BLOCK_X + x, BLOCK_Y + y)
 
 
 def npn_bar(name, which):
@@ -153,9 +180,12 @@ def npn_bar(name, which):
 
 def res_end(name, end):
     kind, w, l, x, y, rot = RES[name]
-    offset = -0.28 if end == "a" else l + 0.28
+    pad = 0.2 if kind == "rsil" else 0.28
+    offset = -pad if end == "a" else l + pad
     if rot == 90:
         return x - offset, y + w / 2
+    if rot == 270:
+        return x + offset, y - w / 2
     return x + w / 2, y + offset
 
 
@@ -164,48 +194,61 @@ def cap_box(name):
     return x, y, x + side, y + side
 
 
+def block(x, y):
+    return BLOCK_X + x, BLOCK_Y + y
+
+
 # ------------------------------------------------------------------------------
 # Stage 1
 # ------------------------------------------------------------------------------
 
-# Q1 collectors on one strap, then up to C2's top plate
+# Q1 collectors (cq) on one strap, up to CC1's bottom plate and RC1
 for name in ("q1a", "q1b", "q1c"):
     x1, y1, x2, _ = npn_bar(name, "c")
     rect("Metal1", x1, y1, x2, 5.5)
-rect("Metal1", npn_bar("q1a", "c")[0], 4.0, 113.0, 5.5)
-via("Metal1", "TopMetal1", 112.0, 4.75, 2, 2)
-rect("TopMetal1", 110.95, 3.7, cap_box("c2")[0] + 0.5, 5.8)
-pin("Metal1", "c1", 60.0, 4.2, 62.0, 5.3)
+rect("Metal1", npn_bar("q1a", "c")[0], 4.0, res_end("rc1", "a")[0] + 0.13, 5.5)
+for x in (92.0, 101.0, 110.0):
+    via("Metal1", "Metal5", x, 4.75, 4, 2)
+rect("Metal5", 88.0, 4.0, 114.0, cap_box("cc1")[1])
+
+# c1: RC1 to C2's and CC1's top plates
+bx, by = res_end("rc1", "b")
+rect("Metal1", bx - 0.13, by - 0.4, 122.7, by + 0.4)
+via("Metal1", "TopMetal1", 122.3, by, 2, 2)
+rect("TopMetal1", 121.25, by - 1.05, cap_box("c2")[0] + 1.0, by + 1.05)
+rect("TopMetal1", 128.0, cap_box("c2")[3] - 0.5, 133.0, cap_box("cc1")[1] + 0.5)
+pin("TopMetal1", "c1", 128.5, 21.5, 132.5, 25.0)
 
 # Q1 bases on one strap, fed by C1's bottom plate and Cex's top plate
 for name in ("q1a", "q1b", "q1c"):
     x1, _, x2, y2 = npn_bar(name, "b")
     rect("Metal1", x1, -6.0, x2, y2)
 rect("Metal1", npn_bar("q1a", "b")[0], -6.0, npn_bar("q1c", "b")[2], -4.5)
-rect("Metal5", cap_box("c1")[2], -6.2, 54.2, -4.3)
-via("Metal1", "Metal5", 53.5, -5.25, 2, 2)
-via("Metal1", "TopMetal1", 88.0, -5.25, 2, 2)
-rect("TopMetal1", 86.95, cap_box("cex")[3] - 0.5, 89.05, -4.2)
+rect("Metal5", cap_box("c1")[2], -6.2, 62.2, -4.3)
+via("Metal1", "Metal5", 61.5, -5.25, 2, 2)
+via("Metal1", "TopMetal1", 104.0, -5.25, 2, 2)
+rect("TopMetal1", 102.95, cap_box("cex")[3] - 0.5, 105.05, -4.2)
 pin("TopMetal1", "rf1", 15.0, 0.0, 20.0, 5.0)
 
 # emitter strap, wide, down to Cex's bottom plate
-rect("Metal2", npn_bar("q1a", "e")[0], -0.785, 110.5, 0.77)
-rect("Metal2", 108.5, -25.0, 110.5, 0.77)
-via("Metal2", "Metal5", 109.5, -24.0, 4, 4)
-rect("Metal5", cap_box("cex")[2] - 0.5, -25.0, 110.4, -23.0)
-pin("Metal2", "e1", 108.7, -20.0, 110.3, -18.0)
+rect("Metal2", npn_bar("q1a", "e")[0], -0.785, 118.0, 0.77)
+rect("Metal2", 116.0, -25.0, 118.0, 0.77)
+via("Metal2", "Metal5", 117.0, -24.0, 4, 4)
+rect("Metal5", cap_box("cex")[2] - 0.5, -25.0, 117.9, -23.0)
+pin("Metal2", "e1", 116.2, -21.0, 117.8, -19.0)
 
-# QR1: collector to n1, emitter up to RER1, base down to RBR1
-x1, y1, x2, _ = npn_bar("qr1", "c")
-rect("Metal1", x1, y1, x2, 4.5)
-via("Metal1", "Metal3", 45.0, 4.0)
-rect("Metal3", 44.6, 3.6, 97.9, 4.4)
-rect("Metal2", 39.6, -0.4, 44.5, 0.4)
-rect("Metal2", 39.6, -0.4, 40.4, 7.9)
-via("Metal1", "Metal2", 40.0, res_end("rer1", "a")[1])
-x1, _, x2, y2 = npn_bar("qr1", "b")
-rect("Metal1", x1, -10.18, x2, y2)
-rect("Metal1", x1, -10.18, res_end("rbr1", "b")[0] + 0.13, -9.22)
+# QR1 pair: collectors to n1, emitters up to RER1, bases down to RBR1
+for name in ("qr1a", "qr1b"):
+    nx, x, y = NPN[name]
+    x1, y1, x2, _ = npn_bar(name, "c")
+    rect("Metal1", x1, y1, x2, 4.5)
+    via("Metal1", "Metal3", x, 4.0)
+    x1, _, x2, y2 = npn_bar(name, "b")
+    rect("Metal1", x1, -10.18, x2, y2)
+rect("Metal2", 41.1, -0.4, npn_bar("qr1b", "e")[2], 0.4)
+rect("Metal2", 41.1, -0.4, 41.9, res_end("rer1", "a")[1] + 0.23)
+via("Metal1", "Metal2", 41.5, res_end("rer1", "a")[1])
+rect("Metal1", npn_bar("qr1a", "b")[0], -10.18, res_end("rbr1", "b")[0] + 0.13, -9.22)
 
 # RB1 and RBR1 side by side, n1 ends joined
 bx, by = res_end("rb1", "b")
@@ -213,103 +256,126 @@ rect("Metal1", bx - 0.4, by - 0.2, bx + 0.13, -5.0)
 ax = res_end("rb1", "a")[0]
 rect("Metal1", ax - 0.3, res_end("rbr1", "a")[1] - 0.2, ax + 0.3, res_end("rb1", "a")[1] + 0.2)
 via("Metal1", "Metal3", ax, -8.7)
-rect("Metal3", 97.1, -9.0, 97.9, 68.2)
-via("Metal2", "Metal3", 97.5, 67.8)
+
+# n1 from the mirror row down the left edge of CC1
+rect("Metal3", ax - 0.4, -9.0, ax + 0.4, 4.4)
+rect("Metal3", 37.6, 3.6, ax + 0.4, 4.4)
+rect("Metal3", 37.6, 3.6, 38.4, 149.2)
+via("Metal2", "Metal3", 38.0, 148.8)
 
 # ------------------------------------------------------------------------------
 # Stage 2
 # ------------------------------------------------------------------------------
 
-# Q2 collector to Rf and, above Cf, to C3's top plate
+# Q2 collector (cq2) to CC2's bottom plate, Rf, RC2, and above Cf to C3
 x1, y1, x2, _ = npn_bar("q2", "c")
 rect("Metal1", x1, y1, x2, 5.5)
-rect("Metal1", x1, 4.0, 197.0, 5.5)
-rect("Metal1", 192.0, 4.0, 194.0, 23.5)
-via("Metal1", "TopMetal1", 193.0, 22.45, 2, 2)
-rect("TopMetal1", 191.95, 20.4, cap_box("c3")[0] + 2.0, 22.8)
+rect("Metal1", x1, 4.0, 215.5, 5.5)
+for x in (195.0, 204.0):
+    via("Metal1", "Metal5", x, 4.75, 4, 2)
+rect("Metal5", 192.0, 4.0, 208.0, cap_box("cc2")[1])
+rect("Metal1", 210.5, 4.0, 212.5, 24.0)
+via("Metal1", "TopMetal1", 211.5, 21.6, 2, 2)
+rect("TopMetal1", 210.45, 20.4, cap_box("c3")[0] + 2.0, 22.8)
 ax, ay = res_end("rf", "a")
 rect("Metal1", ax - 0.8, 4.0, ax + 0.8, ay + 0.1)
 bx, by = res_end("rf", "b")
 via("Metal1", "TopMetal1", bx, by + 0.1, 2, 2)
 rect("TopMetal1", bx - 1.05, by - 0.95, cap_box("cf")[0] + 0.5, by + 1.15)
-pin("Metal1", "c2", 180.0, 4.2, 182.0, 5.3)
+rect("Metal1", 210.5, 23.4, 214.5, 24.0)
+
+# c2: RC2 to CC2's top plate
+bx, by = res_end("rc2", "b")
+rect("Metal1", bx, by - 0.15, 284.4, 26.3)
+via("Metal1", "TopMetal1", 284.0, 26.0, 2, 2)
+rect("TopMetal1", cap_box("cc2")[2] - 2.0, 24.95, 285.05, 30.0)
+pin("TopMetal1", "c2", 282.0, 25.2, 284.8, 27.8)
 
 # Q2 base: C2 and Cf bottom plates, RB2
 x1, _, x2, y2 = npn_bar("q2", "b")
 rect("Metal1", x1, -6.0, x2, y2)
 rect("Metal5", cap_box("c2")[2], -6.2, cap_box("cf")[0], -4.3)
-via("Metal1", "Metal5", 187.0, -5.25, 2, 2)
+via("Metal1", "Metal5", 206.0, -5.25, 2, 2)
 bx, by = res_end("rb2", "b")
 via("Metal1", "Metal5", bx, by)
 rect("Metal5", bx - 0.8, by - 0.4, bx + 0.8, -4.3)
 
-# Q2 emitter to RE2
-rect("Metal2", 178.5, res_end("re2", "b")[1], 180.5, 0.0)
-via("Metal1", "Metal2", 179.5, res_end("re2", "b")[1], 3, 1)
+# Q2 emitter down to RE2 under the ground rail
+ex = NPN["q2"][1] + 4.5 * 1.85
+ey = res_end("re2", "a")[1]
+rect("Metal2", ex - 1.0, ey, ex + 1.0, 0.0)
+via("Metal1", "Metal2", ex, ey, 3, 1)
 
-# QR2: collector to n2, emitter to RER2, base to RBR2
-x1, y1, x2, _ = npn_bar("qr2", "c")
-rect("Metal1", x1, y1, x2, 4.5)
-via("Metal1", "Metal3", 163.5, 4.0)
-rect("Metal3", 155.2, 3.6, 163.9, 4.4)
-ex, ey = res_end("rer2", "b")
-rect("Metal2", 163.0, -3.5, 164.0, 0.0)
-rect("Metal2", 163.0, -3.5, ex + 0.4, -2.7)
-rect("Metal2", ex - 0.4, ey, ex + 0.4, -2.7)
-via("Metal1", "Metal2", ex, ey)
-x1, _, x2, y2 = npn_bar("qr2", "b")
-rect("Metal1", x1, -2.2, x2, y2)
-rect("Metal1", res_end("rbr2", "b")[0] - 0.4, -2.2, x2, -1.2)
+# QR2 pair: collectors to n2, emitters to RER2, bases to RBR2
+for name in ("qr2a", "qr2b"):
+    nx, x, y = NPN[name]
+    x1, y1, x2, _ = npn_bar(name, "c")
+    rect("Metal1", x1, y1, x2, 4.5)
+    via("Metal1", "Metal3", x, 4.0)
+    x1, _, x2, y2 = npn_bar(name, "b")
+    rect("Metal1", x1, -5.2, x2, y2)
+rect("Metal1", res_end("rbr2", "b")[0] - 0.4, -5.2, npn_bar("qr2b", "b")[2], -4.2)
+rect("Metal2", npn_bar("qr2a", "e")[0], -0.4, npn_bar("qr2b", "e")[2], 0.4)
+qx, qy = 178.0, res_end("rer2", "b")[1]
+rect("Metal2", qx - 0.4, qy, qx + 0.4, 0.0)
+via("Metal1", "Metal2", qx, qy)
 
-# RB2 and RBR2 n2 ends joined
+# RB2 and RBR2 n2 ends joined, n2 from the mirror row between CC1 and CC2
 ax, ay = res_end("rb2", "a")
 rect("Metal1", ax - 0.2, ay - 0.15, res_end("rbr2", "a")[0] + 0.2, ay + 0.15)
-via("Metal1", "Metal3", 155.6, ay)
-rect("Metal3", 155.2, ay - 0.2, 156.0, 66.6)
-via("Metal2", "Metal3", 155.6, 66.2)
+via("Metal1", "Metal3", 167.6, ay)
+rect("Metal3", 167.2, ay - 0.2, 168.0, 23.4)
+rect("Metal3", 167.2, 3.6, npn_bar("qr2b", "c")[2], 4.4)
+rect("Metal3", 159.6, 22.6, 168.0, 23.4)
+rect("Metal3", 159.6, 22.6, 160.4, 147.6)
+via("Metal2", "Metal3", 160.0, 147.2)
 
 # ------------------------------------------------------------------------------
 # Ground
 # ------------------------------------------------------------------------------
-# One Metal1 rail over a substrate tie along the bottom, a Metal2 spine up the
-# left edge to the power-down switches, a Metal4 column to RER1 and CB1.
+# One Metal1 rail over a substrate tie along the bottom. A Metal4 column takes
+# RER1 down to it, a Metal5 column takes it up through CB1 and CB2 to the
+# power-down block.
 
-RAIL = (-3.4, -14.5, 272.0, -12.5)
+RAIL = (-3.4, -14.5, 302.0, -12.5)
 rect("Metal1", *RAIL)
 put("ptap1", {"w": um(RAIL[2] - RAIL[0] - 0.4), "l": "1.2u"}, RAIL[0] + 0.2, RAIL[1] + 0.4)
 pin("Metal1", "gnd", 2.0, -14.3, 4.0, -12.7)
 
-for name in ("re2", "rer2"):
-    kind, w, l, x, y, rot = RES[name]
-    rect("Metal1", x + 0.02, RAIL[3] - 0.1, x + w - 0.02, res_end(name, "a")[1])
+kind, w, l, x, y, rot = RES["rer2"]
+rect("Metal1", x + 0.02, RAIL[3] - 0.1, x + w - 0.02, res_end("rer2", "a")[1])
+kind, w, l, x, y, rot = RES["re2"]
+rect("Metal1", x + 0.02, res_end("re2", "b")[1], x + w - 0.02, RAIL[1] + 0.1)
 
-gx, gy = res_end("rer1", "b")
-via("Metal1", "Metal4", 41.5, gy)
-via("Metal1", "Metal4", 41.5, -13.5)
-rect("Metal4", 41.1, -13.5, 41.9, 30.4)
-via("Metal4", "Metal5", 41.5, 30.0)
-rect("Metal5", 41.1, 29.6, cap_box("cb1")[0], 30.4)
-rect("Metal5", cap_box("cb1")[2], 33.0, cap_box("cb2")[0], 35.0)
+gy = res_end("rer1", "b")[1]
+via("Metal1", "Metal4", 43.0, gy)
+via("Metal1", "Metal4", 43.0, -13.5)
+rect("Metal4", 42.6, -13.5, 43.4, gy)
 
-via("Metal1", "Metal2", -3.0, -13.5)
-rect("Metal2", -3.4, -14.0, -2.6, 65.6)
+via("Metal1", "Metal5", 300.0, -13.5, 2, 2)
+rect("Metal5", 299.0, -14.0, 301.0, BLOCK_Y + 0.8)
 
 # ------------------------------------------------------------------------------
 # Bias caps
 # ------------------------------------------------------------------------------
 
-rect("TopMetal1", cap_box("cb1")[2] - 0.5, 43.95, 98.55, 46.05)
-via("Metal3", "TopMetal1", 97.5, 45.0, 2, 2)
-rect("TopMetal1", 154.55, 43.95, cap_box("cb2")[0] + 0.5, 46.05)
-via("Metal3", "TopMetal1", 155.6, 45.0, 2, 2)
+via("Metal3", "TopMetal1", 292.5, 48.0, 2, 2)
+rect("TopMetal1", 291.45, 46.95, cap_box("cb1")[0] + 0.5, 49.05)
+rect("Metal3", 292.1, 48.0, 292.9, 149.2)
+via("Metal2", "Metal3", 292.5, 148.8)
+
+via("Metal3", "TopMetal1", 289.0, 90.0, 2, 2)
+rect("TopMetal1", 287.95, 88.95, cap_box("cb2")[0] + 0.5, 91.05)
+rect("Metal3", 288.6, 90.0, 289.4, 147.6)
+via("Metal2", "Metal3", 289.0, 147.2)
 
 # ------------------------------------------------------------------------------
 # PMOS mirror
 # ------------------------------------------------------------------------------
 
-fingers = len(MIRROR_LONE) + 2 * len(MIRROR_DRAINS)
+fingers = 2 * len(MIRROR_DRAINS)
 for owner, count in MIRROR_FINGERS.items():
-    drawn = MIRROR_LONE.count(owner) + 2 * MIRROR_DRAINS.count(owner)
+    drawn = 2 * MIRROR_DRAINS.count(owner)
     assert drawn == count, f"P{owner} has {drawn} fingers drawn, {count} in the schematic"
 
 width, length = MIRROR_FINGER
@@ -318,15 +384,15 @@ put("pmos", {"w": um(width * fingers), "l": um(length), "ng": str(fingers)}, MIR
 row_end = MIRROR_X + fingers * pitch + 0.3
 
 # buses under the row: vcc, iref (P0), n1 (P1), n2 (P2)
-BUS = {"s": 71.0, "0": 69.4, "1": 67.8, "2": 66.2}
-rect("Metal2", 17.1, BUS["s"] - 0.4, row_end + 3.3, BUS["s"] + 0.4)
-rect("Metal2", 15.6, BUS["0"] - 0.4, row_end, BUS["0"] + 0.4)
-rect("Metal2", 8.5, BUS["1"] - 0.4, row_end, BUS["1"] + 0.4)
-rect("Metal2", 5.5, BUS["2"] - 0.4, row_end, BUS["2"] + 0.4)
-pin("Metal2", "vcc", 30.0, 70.7, 32.0, 71.3)
-pin("Metal2", "iref", 30.0, 69.1, 32.0, 69.7)
+BUS = {"s": MIRROR_Y - 2.0, "0": MIRROR_Y - 3.6, "1": MIRROR_Y - 5.2, "2": MIRROR_Y - 6.8}
+rect("Metal2", MIRROR_X, BUS["s"] - 0.4, row_end + 3.3, BUS["s"] + 0.4)
+rect("Metal2", MIRROR_X - 4.4, BUS["0"] - 0.4, row_end, BUS["0"] + 0.4)
+for owner in "12":
+    rect("Metal2", MIRROR_X, BUS[owner] - 0.4, row_end, BUS[owner] + 0.4)
+pin("Metal2", "vcc", 30.0, BUS["s"] - 0.3, 32.0, BUS["s"] + 0.3)
+pin("Metal2", "iref", 30.0, BUS["0"] - 0.3, 32.0, BUS["0"] + 0.3)
 
-owners = MIRROR_LONE + "".join("s" + drain for drain in MIRROR_DRAINS) + "s"
+owners = "s" + "".join(drain + "s" for drain in MIRROR_DRAINS)
 for strip, owner in enumerate(owners):
     x = MIRROR_X + 0.15 + strip * pitch
     rect("Metal1", x - 0.15, BUS[owner], x + 0.15, MIRROR_Y + 0.5)
@@ -337,9 +403,10 @@ gate_top = MIRROR_Y + width + 0.18
 rect("GatPoly", MIRROR_X - 2.11, MIRROR_Y - 0.18, MIRROR_X - 0.11, gate_top)
 rect("GatPoly", row_end + 0.11, MIRROR_Y - 0.18, row_end + 2.11, gate_top)
 rect("GatPoly", MIRROR_X - 2.11, gate_top, row_end + 2.11, gate_top + 0.6)
-for finger in range(0, fingers, 5):
+contacts = range(0, fingers, 5)
+for finger in contacts:
     via("GatPoly", "Metal1", MIRROR_X + 1.34 + finger * pitch, gate_top + 0.3)
-rect("Metal1", MIRROR_X - 4.15, gate_top + 0.2, MIRROR_X + 1.34 + (fingers - 1) // 5 * 5 * pitch, gate_top + 0.4)
+rect("Metal1", MIRROR_X - 4.15, gate_top + 0.2, MIRROR_X + 1.34 + contacts[-1] * pitch, gate_top + 0.4)
 rect("Metal1", MIRROR_X - 4.15, BUS["0"], MIRROR_X - 3.85, gate_top + 0.4)
 via("Metal1", "Metal2", MIRROR_X - 4.0, BUS["0"])
 
@@ -354,65 +421,71 @@ via("Metal1", "Metal2", row_end + 3.15, BUS["s"])
 # Power-down
 # ------------------------------------------------------------------------------
 
-# NMOS: sources to the tie below, drains to pdb, n2 and n1
-put("ptap1", {"w": "8u", "l": "1u"}, 1.5, 64.8)
-rect("Metal1", -3.4, 64.83, 9.32, 65.77)
-via("Metal1", "Metal2", -3.0, 65.3)
+# NMOS sources to the tie below, ground up from CB2
+put("ptap1", {"w": "8u", "l": "1u"}, *block(1.5, 0.0))
+rect("Metal1", *block(-1.0, 0.03), *block(9.32, 0.97))
+via("Metal1", "Metal5", *block(0.0, 0.5), 2, 2)
 for name in ("invn", "cl2", "cl1"):
-    x, y = MOS[name][4:]
-    rect("Metal1", x, 65.5, x + 0.3, y + 0.5)
-x, y = MOS["cl2"][4:]
-rect("Metal1", x + 0.51, 66.0, x + 0.81, y + 0.5)
-via("Metal1", "Metal2", x + 0.66, BUS["2"])
-x, y = MOS["cl1"][4:]
-via("Metal1", "Metal2", x + 0.66, BUS["1"])
+    x, y = block(*MOS[name][4:])
+    rect("Metal1", x, BLOCK_Y + 0.7, x + 0.3, y + 0.5)
 
 # pd to every gate in the block
 for name in ("invn", "cl2", "cl1"):
-    x, y = MOS[name][4:]
-    rect("GatPoly", x + 0.34, y + 0.5, x + 0.47, 69.6)
-    via("GatPoly", "Metal1", x + 0.405, 69.6)
-rect("Metal1", 2.2, 69.45, 8.6, 69.75)
-x, y = MOS["invp"][4:]
-rect("GatPoly", x + 0.34, 71.4, x + 0.47, y + 0.5)
-via("GatPoly", "Metal1", x + 0.405, 71.4)
-rect("Metal1", x + 0.28, 69.6, x + 0.53, 71.5)
-pin("Metal1", "pd", 6.0, 69.47, 7.0, 69.73)
+    x, y = block(*MOS[name][4:])
+    rect("GatPoly", x + 0.34, y + 0.5, x + 0.47, BLOCK_Y + 4.8)
+    via("GatPoly", "Metal1", x + 0.405, BLOCK_Y + 4.8)
+rect("Metal1", *block(2.2, 4.65), *block(8.6, 4.95))
+x, y = block(*MOS["invp"][4:])
+rect("GatPoly", x + 0.34, BLOCK_Y + 6.6, x + 0.47, y + 0.5)
+via("GatPoly", "Metal1", x + 0.405, BLOCK_Y + 6.6)
+rect("Metal1", x + 0.28, BLOCK_Y + 4.8, x + 0.53, BLOCK_Y + 6.7)
+pin("Metal1", "pd", *block(6.0, 4.67), *block(7.0, 4.93))
 
 # pdb from the inverter to the pull-up gates
-rect("Metal2", 2.51, 67.5, 2.81, 73.0)
-via("Metal1", "Metal2", 2.66, 67.5)
-via("Metal1", "Metal2", 2.66, 73.0)
+rect("Metal2", *block(2.51, 2.7), *block(2.81, 8.2))
+via("Metal1", "Metal2", *block(2.66, 2.7))
+via("Metal1", "Metal2", *block(2.66, 8.2))
 _, finger, length, count, x, y = MOS["pu"]
+x, y = block(x, y)
 step = length + 0.38
-rect("GatPoly", x + 0.34, 71.3, x + 0.34 + (count - 1) * step + length, 71.82)
-via("GatPoly", "Metal1", x + 1.3, 71.5)
-via("Metal1", "Metal2", x + 1.3, 71.5)
-rect("Metal1", x + 1.05, 71.4, x + 1.55, 71.6)
-rect("Metal2", 2.51, 71.35, x + 1.5, 71.65)
+rect("GatPoly", x + 0.34, BLOCK_Y + 6.5, x + 0.34 + (count - 1) * step + length, BLOCK_Y + 7.02)
+via("GatPoly", "Metal1", x + 1.3, BLOCK_Y + 6.7)
+via("Metal1", "Metal2", x + 1.3, BLOCK_Y + 6.7)
+rect("Metal1", x + 1.05, BLOCK_Y + 6.6, x + 1.55, BLOCK_Y + 6.8)
+rect("Metal2", BLOCK_X + 2.51, BLOCK_Y + 6.55, x + 1.5, BLOCK_Y + 6.85)
 
-# pull-up drains to iref, sources and INVP to vcc through the well tie
+# pull-up drains up to the iref bus, sources and INVP to the well tie
 middle = y + finger / 2
 for strip in range(1, count + 1, 2):
     via("Metal1", "Metal2", x + 0.15 + strip * step, middle)
     rect("Metal1", x + strip * step, middle - 0.2, x + strip * step + 0.3, middle + 0.2)
-rect("Metal2", x + step, middle - 0.15, MIRROR_X - 3.85, middle + 0.15)
-via("Metal1", "Metal2", MIRROR_X - 4.0, middle)
+rect("Metal2", x + step, middle - 0.15, BLOCK_X + 11.2, middle + 0.15)
+via("Metal2", "Metal3", BLOCK_X + 11.0, middle)
+rect("Metal3", BLOCK_X + 10.6, middle, BLOCK_X + 11.4, BUS["0"] + 0.4)
+via("Metal2", "Metal3", BLOCK_X + 11.0, BUS["0"])
 for strip in range(0, count + 1, 2):
-    rect("Metal1", x + strip * step, middle, x + strip * step + 0.3, 79.0)
-x, y = MOS["invp"][4:]
-rect("Metal1", x, y + 1.5, x + 0.3, 79.0)
-put("ntap1", {"w": "8u", "l": "1u"}, 1.0, 78.5)
-rect("NWell", 0.5, 70.8, 14.0, 80.2)
-via("Metal1", "Metal2", 8.3, 79.0)
-rect("Metal2", 8.0, 78.7, 17.9, 79.3)
-rect("Metal2", 17.1, BUS["s"], 17.9, 79.3)
+    rect("Metal1", x + strip * step, middle, x + strip * step + 0.3, BLOCK_Y + 14.2)
+x, y = block(*MOS["invp"][4:])
+rect("Metal1", x, y + 1.5, x + 0.3, BLOCK_Y + 14.2)
+put("ntap1", {"w": "8u", "l": "1u"}, *block(1.0, 13.7))
+rect("NWell", *block(0.5, 6.0), *block(14.0, 15.4))
+rect("Metal1", *block(8.0, 13.9), *block(13.3, 14.5))
+via("Metal1", "Metal3", *block(13.0, 14.2))
+rect("Metal3", *block(12.6, 14.2), BLOCK_X + 13.4, BUS["s"] + 0.4)
+via("Metal2", "Metal3", BLOCK_X + 13.0, BUS["s"])
+
+# clamp drains up to the n1 and n2 buses
+for name, owner in (("cl1", "1"), ("cl2", "2")):
+    x, y = block(*MOS[name][4:])
+    via("Metal1", "Metal3", x + 0.66, y + 1.0)
+    rect("Metal3", x + 0.26, y + 1.0, x + 1.06, BUS[owner] + 0.4)
+    via("Metal2", "Metal3", x + 0.66, BUS[owner])
 
 # ------------------------------------------------------------------------------
-# Ports and output
+# Output
 # ------------------------------------------------------------------------------
 
-pin("Metal5", "rfout", 255.0, 0.0, 258.0, 3.0)
+pin("Metal5", "rfout", 272.0, 5.0, 275.0, 8.0)
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 layout.write(OUT)
