@@ -8,8 +8,11 @@
 * 2.2 pF, 13 ohm at 5.5 GHz against the feedback input impedance
 xc2   c1 b2  cap_cmim w=38.30e-6 l=38.30e-6
 
-* gain device, Nx=10 at 7 mA for the output compression point
-xq2   cq2 b2 e2 gnd npn13G2 Nx=10
+* gain device, 7 mA for the output compression point. Two Nx=5 devices,
+* not one Nx=10: the kit draws each instance's area apart, so two cut
+* Q2's share of the mirror error by a factor of 1.4.
+xq2a  cq2 b2 e2 gnd npn13G2 Nx=5
+xq2b  cq2 b2 e2 gnd npn13G2 Nx=5
 
 * emitter degeneration
 * rsil, 11 ohm, 80 mV at 7 mA. Its +3100 ppm/K against the rhigh of QR2's

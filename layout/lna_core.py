@@ -85,7 +85,8 @@ NPN = {
     "q1c":  (8,  101.7, 0.0),
     "qr2a": (1,  174.5, 0.0),
     "qr2b": (1,  182.2, 0.0),
-    "q2":   (10, 189.9, 0.0),
+    "q2a":  (5,  189.9, 0.0),
+    "q2b":  (5,  205.0, 0.0),
 }
 
 # side, x, y; CC1 and CC2 are drawn as 2 by 2 arrays of 57.5 um squares, since
@@ -96,8 +97,8 @@ CAP = {
     "cc1": (115.0, 40.0,  27.0),
     "c2":  (38.30, 126.0, -18.0),
     "cc2": (115.0, 165.0, 27.0),
-    "cf":  (36.50, 219.0, -18.0),
-    "c3":  (25.82, 261.0, -3.0),
+    "cf":  (36.50, 225.0, -18.0),
+    "c3":  (25.82, 267.0, -3.0),
     "cb1": (36.50, 295.0, 27.0),
     "cb2": (36.50, 295.0, 70.0),
 }
@@ -113,9 +114,9 @@ RES = {
     "rb2":  ("rhigh", 1.0,  0.5,   166.0,  -8.0,  0),
     "rbr2": ("rhigh", 1.0,  2.95,  168.2,  -8.0,  0),
     "rer2": ("rhigh", 40.0, 1.6,   171.0,  -11.0, 0),
-    "re2":  ("rsil",  10.0, 15.0,  193.2,  -31.0, 0),
-    "rf":   ("rppd",  2.0,  0.962, 213.7,  7.0,   0),
-    "rc2":  ("rppd",  40.0, 1.0,   214.0,  24.0,  0),
+    "re2":  ("rsil",  10.0, 15.0,  196.15, -31.0, 0),
+    "rf":   ("rppd",  2.0,  0.962, 219.7,  7.0,   0),
+    "rc2":  ("rppd",  40.0, 1.0,   220.0,  24.0,  0),
 }
 
 # kind, finger width, l, fingers, x, y of the power-down block
@@ -267,22 +268,23 @@ via("Metal2", "Metal3", 38.0, 148.8)
 # Stage 2
 # ------------------------------------------------------------------------------
 
-# Q2 collector (cq2) to CC2's bottom plate, Rf, RC2, and above Cf to C3
-x1, y1, x2, _ = npn_bar("q2", "c")
-rect("Metal1", x1, y1, x2, 5.5)
-rect("Metal1", x1, 4.0, 215.5, 5.5)
-for x in (195.0, 204.0):
+# Q2 collectors (cq2) to CC2's bottom plate, Rf, RC2, and above Cf to C3
+for name in ("q2a", "q2b"):
+    x1, y1, x2, _ = npn_bar(name, "c")
+    rect("Metal1", x1, y1, x2, 5.5)
+rect("Metal1", npn_bar("q2a", "c")[0], 4.0, 221.5, 5.5)
+for x in (195.0, 203.0, 211.0):
     via("Metal1", "Metal5", x, 4.75, 4, 2)
-rect("Metal5", 192.0, 4.0, 208.0, cap_box("cc2")[1])
-rect("Metal1", 210.5, 4.0, 212.5, 24.0)
-via("Metal1", "TopMetal1", 211.5, 21.6, 2, 2)
-rect("TopMetal1", 210.45, 20.4, cap_box("c3")[0] + 2.0, 22.8)
+rect("Metal5", 192.0, 4.0, 214.0, cap_box("cc2")[1])
+rect("Metal1", 216.5, 4.0, 218.5, 24.0)
+rect("Metal1", 216.5, 23.4, 220.5, 24.0)
+via("Metal1", "TopMetal1", 217.5, 21.6, 2, 2)
+rect("TopMetal1", 216.45, 20.4, cap_box("c3")[0] + 2.0, 22.8)
 ax, ay = res_end("rf", "a")
 rect("Metal1", ax - 0.8, 4.0, ax + 0.8, ay + 0.1)
 bx, by = res_end("rf", "b")
 via("Metal1", "TopMetal1", bx, by + 0.1, 2, 2)
 rect("TopMetal1", bx - 1.05, by - 0.95, cap_box("cf")[0] + 0.5, by + 1.15)
-rect("Metal1", 210.5, 23.4, 214.5, 24.0)
 
 # c2: RC2 to CC2's top plate
 bx, by = res_end("rc2", "b")
@@ -291,17 +293,20 @@ via("Metal1", "TopMetal1", 284.0, 26.0, 2, 2)
 rect("TopMetal1", cap_box("cc2")[2] - 2.0, 24.95, 285.05, 30.0)
 pin("TopMetal1", "c2", 282.0, 25.2, 284.8, 27.8)
 
-# Q2 base: C2 and Cf bottom plates, RB2
-x1, _, x2, y2 = npn_bar("q2", "b")
-rect("Metal1", x1, -6.0, x2, y2)
+# Q2 bases on one strap: C2 and Cf bottom plates, RB2
+for name in ("q2a", "q2b"):
+    x1, _, x2, y2 = npn_bar(name, "b")
+    rect("Metal1", x1, -6.0, x2, y2)
+rect("Metal1", npn_bar("q2a", "b")[0], -6.0, npn_bar("q2b", "b")[2], -4.5)
 rect("Metal5", cap_box("c2")[2], -6.2, cap_box("cf")[0], -4.3)
-via("Metal1", "Metal5", 206.0, -5.25, 2, 2)
+via("Metal1", "Metal5", npn_bar("q2b", "b")[2] - 1.5, -5.25, 2, 2)
 bx, by = res_end("rb2", "b")
 via("Metal1", "Metal5", bx, by)
 rect("Metal5", bx - 0.8, by - 0.4, bx + 0.8, -4.3)
 
-# Q2 emitter down to RE2 under the ground rail
-ex = NPN["q2"][1] + 4.5 * 1.85
+# Q2 emitters on one strap, down to RE2 under the ground rail
+rect("Metal2", npn_bar("q2a", "e")[0], -0.785, npn_bar("q2b", "e")[2], 0.77)
+ex = (npn_bar("q2a", "e")[0] + npn_bar("q2b", "e")[2]) / 2
 ey = res_end("re2", "a")[1]
 rect("Metal2", ex - 1.0, ey, ex + 1.0, 0.0)
 via("Metal1", "Metal2", ex, ey, 3, 1)
@@ -485,7 +490,7 @@ for name, owner in (("cl1", "1"), ("cl2", "2")):
 # Output
 # ------------------------------------------------------------------------------
 
-pin("Metal5", "rfout", 272.0, 5.0, 275.0, 8.0)
+pin("Metal5", "rfout", cap_box("c3")[0] + 11.0, 5.0, cap_box("c3")[0] + 14.0, 8.0)
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 layout.write(OUT)
