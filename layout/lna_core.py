@@ -3,10 +3,17 @@
 # ------------------------------------------------------------------------------
 
 import os
+import shutil
 import sys
+import tempfile
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
 sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
+
+# The kit's PCell library writes and deletes modules of fixed names in the
+# temporary folder, so two builds at once break each other. Each build gets
+# a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="lna_core_")
 
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
@@ -89,8 +96,9 @@ NPN = {
     "q2b":  (5,  205.0, 0.0),
 }
 
-# side, x, y; CC1 and CC2 are drawn as 2 by 2 arrays of 57.5 um squares, since
-# the kit allows at most 5625 um2 in one MIM (MIM.g)
+# side, x, y. A capacitor over 75 um a side is drawn as an n by n array of
+# equal squares, because the kit allows at most 5625 um2 in one MIM (MIM.g);
+# LVS merges them back, and cap_box() then spans the whole array.
 CAP = {
     "c1":  (36.51, 0.0,   -18.0),
     "cex": (16.33, 96.0,  -35.0),
@@ -494,3 +502,4 @@ pin("Metal5", "rfout", cap_box("c3")[0] + 11.0, 5.0, cap_box("c3")[0] + 14.0, 8.
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 layout.write(OUT)
+shutil.rmtree(tempfile.tempdir, ignore_errors=True)

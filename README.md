@@ -20,7 +20,7 @@ Bohvane is a 5.15 to 5.925 GHz low-noise amplifier for the receive front end of 
 
 ## 1. Results
 
-The table below gives the figures at the typical corner and the worst of the five sign-off corners. Every figure comes from one run of `signoff run signoff/bohvane.toml` on the schematic core with estimated wire loads and the lumped coils. The core is not drawn yet, so no figure is from an extracted layout, and the real-number model is not built yet.
+The table below gives the figures at the typical corner and the worst of the five sign-off corners. Every figure comes from one run of `signoff run signoff/bohvane.toml` on the schematic core with estimated wire loads and the lumped coils, made before the core was drawn and before the bias rework, so no figure in it is from an extracted layout. The real-number model is not built yet. Section 2 gives the typical figures of the drawn core.
 
 | Figure | Limit | Typical | Worst corner |
 |---|---|---|---|
@@ -46,7 +46,42 @@ The ten fixed-seed mismatch samples at typical gave S21 of 14.26 to 14.79 dB and
 
 The curves are drawn by `make plots` from the same run.
 
-## 2. Ports
+## 2. Layout
+
+The core lna_core holds both stages and the bias, without the four coils. layout/lna_core.py places the kit's PCells from a table and joins them with plain rectangles and via stacks, and `make gds` writes build/gds/lna_core.gds. The picture below is that GDS, drawn by `make layout-image`.
+
+![Drawn core](doc/img/layout.png)
+
+The core measures 437 by 209 um. Its width is set by the PMOS mirror, one row of 180 fingers of 16 by 2 um in which P0, P1 and P2 are interdigitated 1:3:14 with a poly dummy at each end. Its height is set by the two 20 pF collector-feed capacitors CC1 and CC2. Each is drawn as four 57.5 um MIMs in parallel, because the kit allows at most 5625 um2 in one MIM (MIM.g), and LVS merges them into the schematic's one device. Both mirror references sit beside their output devices in the same orientation, and Q1's three devices and Q2's two share one emitter strap each.
+
+signoff/lna_core.toml judges the drawn core alone, with capacitance-only extraction. The last `signoff run signoff/lna_core.toml` gave the results below.
+
+| Check | Result |
+|---|---|
+| DRC, kit deck | 0 errors |
+| LVS | 36 devices and 9 ports match |
+| core_s21_min, extracted, tt / ss_hot / ff_cold | 14.96 / 12.64 / 16.96 dB, at least 11 dB |
+| Planted fault tie_far | caught by DRC (LU.b) |
+
+layout/rules.py measures two of the kit's rules on a GDS with its own code: LU.b (every part of an N+ active area in PWell within 20 um of a pSD tie) and the wide-line spacing rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR. It reads the layer numbers and values from the kit's DRC deck, prints a count for each rule and exits non-zero on any violation or on a layout it cannot read. On the drawn core it reports none, and every N+ area lies within 5 um of a tie.
+
+The typical figures of the extracted core are compared with the schematic below. Each comes from `signoff sim signoff/bohvane.toml BENCH --corner tt`, run once with the extracted core and once with `--schematic`. Neither netlist carries estimated wire loads.
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| S21, least in band | 15.08 dB | 14.96 dB |
+| S21 variation in band | 0.60 dB | 0.91 dB |
+| S11, greatest in band | -16.36 dB | -19.28 dB |
+| S22, greatest in band | -12.53 dB | -8.11 dB |
+| Noise figure, greatest in band | 2.67 dB | 2.64 dB |
+| Stability factor mu, 0.1 to 20 GHz | 1.000438 | 1.000440 |
+| Supply power, enabled | 14.92 mW | 14.92 mW |
+| Transient gain at 5.5 GHz | 14.52 dB | 14.55 dB |
+| Supply current with pd high, beyond iref | 0.07 uA | 0.08 uA |
+
+The p1db command does not run on the extracted core yet, so ip1db and vce_peak stand in signoff/pending.
+
+## 3. Ports
 
 The top-level subcircuit lna in cells/lna.spice has the ports below.
 
@@ -61,7 +96,7 @@ The top-level subcircuit lna in cells/lna.spice has the ports below.
 
 The drawn core, lna_core, adds rf1, e1, c1 and c2 for the four coils, which stay outside it.
 
-## 3. Use
+## 4. Use
 
 Two commands cover the work.
 
@@ -70,19 +105,20 @@ Two commands cover the work.
 | `make sim` | runs every bench at the typical corner and prints the results table |
 | `make test` | runs the measurement tests with pytest, then `signoff run signoff/bohvane.toml` at every corner, with the mismatch samples and the planted faults |
 
-`make noise-load` runs the noise bench with and without the load's noise on one netlist, and `make plots` redraws the curves. CI runs `.ci/run`, which installs its Python packages and calls `make test`.
+`make gds` rebuilds the drawn core, and `make sim` and `make signoff` call it first. `make noise-load` runs the noise bench with and without the load's noise on one netlist, and `make plots` redraws the curves. CI runs `.ci/run`, which installs its Python packages and calls `make test`.
 
-## 4. Tools
+## 5. Tools
 
-The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT (/opt/pdk by default), GNU make, patch, Python 3 with numpy, scikit-rf and pytest, and `signoff`, the sign-off command of this machine. matplotlib is needed only for `make plots`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT (/opt/pdk by default), GNU make, patch, Python 3 with numpy, scikit-rf, pytest and klayout (its klayout.db module draws and checks the layout), and `signoff`, the sign-off command of this machine. matplotlib is needed only for `make plots`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
-## 5. Files
+## 6. Files
 
 | Path | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit for each block: lna_stage1, lna_stage2, lna_bias, lna_core, the coil model and the top lna |
+| layout/ | the core's layout script, the LU.b and wide-spacing check, and the picture script |
 | benches/ | ngspice decks dc, sp, noise and tran, and the p1db command bench |
 | measure/ | the measurements that read the benches' data and print figures |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the amplifier and of the drawn core, their locked limits and the pending list |
 | tests/ | measurement tests, and tests/faults with the planted faults |
 | doc/ | design review table, design failures and the plot script |
