@@ -4,15 +4,16 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/bohvane.toml
+CONFIGS := signoff/lna_core.toml $(CONFIG)
 BENCHES := dc sp noise tran p1db
 CORNER  ?= ss_cold
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: sim test measure-test signoff noise-load p1db-steps crossings plots clean
+.PHONY: sim test measure-test signoff noise-load p1db-steps crossings plots gds layout-image clean
 
 # every bench at the typical corner, then the results table
-sim:
+sim: gds
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt | grep -v '^row .*mismatch' || exit 1; \
 	done
@@ -25,8 +26,9 @@ test: measure-test signoff
 measure-test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# every configuration, each run even when one before it fails
+signoff: gds
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # NF with the load noiseless and with its noise, one netlist
 noise-load:
@@ -44,6 +46,14 @@ crossings:
 # curves for the README, from the typical runs of make sim
 plots:
 	$(PYTHON) doc/plots.py build/signoff doc/img
+
+# drawn core from the kit's PCells; rebuilt every time, since a fault patches its script
+gds:
+	$(PYTHON) layout/lna_core.py build/gds/lna_core.gds
+
+# picture of the drawn core
+layout-image: gds
+	$(PYTHON) layout/image.py build/gds/lna_core.gds doc/img/layout.png
 
 clean:
 	rm -rf build

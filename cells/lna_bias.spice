@@ -35,14 +35,13 @@ xrb1  n1  b1  gnd rhigh w=1e-6      l=2e-6
 * QR2 is two Nx=1 devices at Q2's current density, so Q2's own re and rb
 * drops cancel over process. The emitter rhigh (-2300 ppm/K) against RE2's
 * rsil (+3100 ppm/K) offsets the PTAT reference and Q2's self-heating: Ic2
-* moves about 7% from -40 to 85 C where the reference moves 54%. A fifth of
-* the resistance is rppd, because rhigh alone spreads further than rsil over
-* process and left Ic2 13% low with bcs resistors. 40 um wide, so the rhigh
-* is not a few tenths of a um long.
+* moves about 3% from -40 to 85 C where the reference moves 54%. rhigh
+* spreads further than rsil over process, so bcs resistors leave Ic2 about
+* 13% low (corner ss_cold_rcbcs). 40 um wide, so the rhigh is not a few
+* tenths of a um long.
 xqr2a n2 bq2 eq2 gnd npn13G2 Nx=1
 xqr2b n2 bq2 eq2 gnd npn13G2 Nx=1
-xrer2 eq2 eqm gnd rhigh w=40e-6     l=1.3e-6
-xrer2p eqm gnd gnd rppd w=20e-6     l=0.8e-6
+xrer2 eq2 gnd gnd rhigh w=40e-6     l=1.7e-6
 xrbr2 n2  bq2 gnd rhigh w=1e-6      l=2.95e-6
 xcb2  n2  gnd     cap_cmim w=36.5e-6 l=36.5e-6
 
