@@ -14,18 +14,18 @@ sys.path.insert(0, ROOT)
 from measure import MeasureError, p1db, report  # noqa: E402
 
 # Schematic transistors with extracted wiring capacitance. The core's
-# schematic files are included here, and its capacitors come from
-# $SIGNOFF_NETLIST: the extracted core once it is drawn, the schematic with
-# its estimated wire loads until then.
+# schematic files are included here, and its capacitors come from the
+# extracted core that signoff hands over as $SIGNOFF_NETLIST.
 CORE      = "cells/lna_core.spice"
 BLOCKS    = ["cells/lna_stage1.spice", "cells/lna_stage2.spice", "cells/lna_bias.spice"]
 TOP       = ["cells/coil.spice", "cells/lna.spice"]
 CORE_NAME = "lna_core"
 
 # core ports that are bench nets; the others are nets of the lna top
-BENCH_NETS = {"rfout": "rfout", "vcc": "vcc", "gnd": "0", "iref": "iref", "pd": "pd"}
-TOP_PATH   = "xdut."
-CORE_PATH  = "xdut.xcore."
+BENCH_NETS   = {"rfout": "rfout", "vcc": "vcc", "gnd": "0", "iref": "iref", "pd": "pd"}
+TOP_PATH     = "xdut."
+CORE_PATH    = "xdut.xcore."
+FLOAT_PREFIX = "float_"
 
 # ------------------------------------------------------------------------------
 # Ramp
@@ -185,6 +185,13 @@ def wiring_capacitors(text, mapping, where="netlist"):
         if fields[0].startswith("c"):
             raise MeasureError(f"{where}:{number}: capacitor {fields[0]} outside {CORE_NAME}")
 
+    # Magic gives each resistor body a net of its own, held by a 1e15 ohm
+    # Rfloat to ground; such a net keeps its own floating node here
+    mapping = dict(mapping)
+    for number, fields in lines:
+        if fields[0].startswith("rfloat") and len(fields) == 4 and fields[2] == "0":
+            mapping.setdefault(fields[1], FLOAT_PREFIX + fields[1])
+
     capacitors = []
     for number, fields in lines:
         if not fields[0][0].isalpha() or len(fields) < 3:
@@ -208,28 +215,12 @@ def wiring_capacitors(text, mapping, where="netlist"):
     return capacitors
 
 
-def bare_core():
-    """The core's schematic with its own capacitors left out, since they come from the netlist."""
-    kept, inside, dropping = [], False, False
-    with open(os.path.join(ROOT, CORE)) as handle:
-        for line in handle.read().splitlines():
-            words = line.split()
-            first = words[0].lower() if words else ""
-            if first == ".subckt":
-                inside = True
-            elif first == ".ends":
-                inside = False
-            if first.startswith("+") and dropping:
-                continue
-            dropping = inside and first.startswith("c")
-            if not dropping:
-                kept.append(line)
-    return "\n".join(kept) + "\n"
-
-
 def wiring_lines(capacitors, netlist):
     lines = [f"cwire{index} {first} {second} {value:.6g}"
              for index, (_, first, second, value) in enumerate(capacitors)]
+    floating = sorted({node for _, first, second, _ in capacitors for node in (first, second)
+                       if node.startswith(FLOAT_PREFIX)})
+    lines += [f"rfloat{index} {node} 0 1e15" for index, node in enumerate(floating)]
     total = sum(value for *_, value in capacitors)
     return [f"* schematic transistors with extracted wiring capacitance from {netlist}",
             f"* {len(capacitors)} capacitors, {total * 1e15:.4g} fF in all"] + lines
@@ -240,7 +231,7 @@ def wiring_lines(capacitors, netlist):
 # ------------------------------------------------------------------------------
 
 def deck(title, header, wiring, vdd, source, stop_ns, data, uniform=True):
-    includes = [header, "lna_core.spice"] + [os.path.join(ROOT, name) for name in BLOCKS + TOP]
+    includes = [header] + [os.path.join(ROOT, name) for name in [CORE] + BLOCKS + TOP]
     step = PERIOD_NS / STEPS
     resample = "linearize" if uniform else "* the simulator's own points"
     return "\n".join([f"* {title}"] + [f".include {name}" for name in includes] + [""]
@@ -372,8 +363,6 @@ def main():
             capacitors = wiring_capacitors(handle.read(), node_map(schematic_blocks()), netlist)
     except (OSError, MeasureError) as error:
         sys.exit(f"p1db: {error}")
-    with open(os.path.join(run_dir, "lna_core.spice"), "w") as handle:
-        handle.write(bare_core())
     with open(os.path.join(run_dir, ".spiceinit"), "w") as handle:
         handle.write(spiceinit(pdk_root))
 

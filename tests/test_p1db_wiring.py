@@ -77,6 +77,8 @@ def test_extracted_case(mapping):
         ("xdut.xcore.xbias.n2", "vcc", pytest.approx(0.6e-15)),
         ("iref", "pd", pytest.approx(0.08e-15)),
         ("xdut.c1", "rfout", pytest.approx(0.15e-15)),
+        ("float_net_196_15_n31", "0", pytest.approx(2.3e-15)),
+        ("xdut.xcore.xs2.e2", "float_net_196_15_n31", pytest.approx(0.4e-15)),
     ]
 
 
@@ -128,6 +130,21 @@ def test_capacitor_outside_the_core_fails(mapping):
         bench.wiring_capacitors(text, mapping)
 
 
+def test_resistor_body_keeps_a_floating_node(mapping):
+    text = (CASES / "lna_core_extracted.spice").read_text()
+    found = capacitors(text, mapping)
+    assert ("float_net_196_15_n31", "0", pytest.approx(2.3e-15)) in found
+    assert ("xdut.xcore.xs2.e2", "float_net_196_15_n31", pytest.approx(0.4e-15)) in found
+    lines = bench.wiring_lines(bench.wiring_capacitors(text, mapping), "case")
+    assert "rfloat0 float_net_196_15_n31 0 1e15" in lines
+
+
+def test_floating_net_needs_its_rfloat(mapping):
+    text = (CASES / "lna_core_extracted.spice").read_text().replace("Rfloat0 net_196_15_n31 0 1e15\n", "")
+    with pytest.raises(MeasureError, match="net_196_15_n31"):
+        bench.wiring_capacitors(text, mapping)
+
+
 def test_missing_core_fails(mapping):
     text = (CASES / "lna_core_extracted.spice").read_text().replace("lna_core", "lna_top")
     with pytest.raises(MeasureError, match="no subcircuit lna_core"):
@@ -135,29 +152,11 @@ def test_missing_core_fails(mapping):
 
 
 # ------------------------------------------------------------------------------
-# Schematic form, until the core is drawn
+# Schematic form
 # ------------------------------------------------------------------------------
 
 def schematic_text():
     return "\n".join((ROOT / name).read_text() for name in SCHEMATIC)
-
-
-def test_schematic_wire_loads_land_where_they_were(mapping):
-    found = capacitors(schematic_text(), mapping)
-    core = [line.split() for line in (ROOT / "cells/lna_core.spice").read_text().splitlines()
-            if line.lower().startswith("c")]
-    assert len(found) == len(core)
-    for (first, second, value), fields in zip(found, core):
-        assert first == mapping[fields[1]] and second == mapping[fields[2]]
-        assert value == pytest.approx(bench.farads(fields[3]))
-
-
-def test_bare_core_drops_only_its_capacitors():
-    original = (ROOT / "cells/lna_core.spice").read_text().splitlines()
-    bare = bench.bare_core().splitlines()
-    dropped = [line for line in original if line not in bare]
-    assert dropped and all(line.lower().startswith("c") for line in dropped)
-    assert [line for line in original if not line.lower().startswith("c")] == bare
 
 
 def test_capacitor_inside_a_block_fails(mapping):

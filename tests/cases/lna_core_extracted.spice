@@ -16,4 +16,7 @@ C4 rf1 gnd 7.9f
 C5 xbias_n2 vcc 0.6f
 C6 iref pd 0.08f
 C7 c1 rfout 1.5e-16
+C8 net_196_15_n31 gnd 2.3f
+C9 xs2_e2 net_196_15_n31 0.4f
+Rfloat0 net_196_15_n31 0 1e15
 .ends
