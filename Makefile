@@ -34,16 +34,16 @@ signoff: gds
 noise-load:
 	signoff sim $(CONFIG) noise --corner tt --at loadnoise=0,1
 
-# settled tones from -21 to -15 dBm against the ramp's P1dB, outside CI
+# settled tones from -21 to -11 dBm against the ramp's P1dB, outside CI
 p1db-steps:
-	signoff sim $(CONFIG) p1db --corner $(CORNER) --at steps=1 --out build/signoff/p1db-steps-$(CORNER)
+	signoff sim $(CONFIG) p1db --corner $(CORNER) --samples 0 --at steps=1 --out build/signoff/p1db-steps-$(CORNER)
 
 # every bench once at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold,ff_cold,ss_cold_rcbcs,ff_hot_low,ss_rcbcs_hot,ff_rcwcs_hot
 crossings:
 	signoff sim benches/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 
-# curves for the README, from the typical runs of make sim
+# curves for the README, from the corner runs of make signoff
 plots:
 	$(PYTHON) doc/plots.py build/signoff doc/img
 

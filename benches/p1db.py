@@ -50,7 +50,7 @@ STOP_NS   = SETTLE_NS + (STOP_DBM - START_DBM) / RATE
 # One run a level, from the operating point with a 2 ns soft start. The bias
 # settles within about 30 ns at ss_cold, so 80 ns holds with room; the last
 # two 10 ns windows must agree or the run fails.
-HELD_LEVELS = [-36.0] + [float(level) for level in range(-21, -14)]
+HELD_LEVELS = [-36.0] + [float(level) for level in range(-21, -10)]
 HOLD_NS     = 80.0
 RISE_NS     = 2.0
 WINDOW_NS   = 10.0

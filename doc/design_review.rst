@@ -4,7 +4,7 @@ Bohvane design review
 1. Findings
 -----------
 
-The plan was reviewed against the specification before design work. Each finding below gives the failing case, its severity, the fix, and the test or run that covers it now. Where a row is run in CI, the figure is from ``signoff run signoff/bohvane.toml`` on the schematic core, and the status says where it stands.
+The plan was reviewed against the specification before design work. Each finding below gives the failing case, its severity, the fix, and the test or run that covered it in the first cut. Where a row is run in CI, the figure is from ``signoff run signoff/bohvane.toml`` on the first cut's schematic core with estimated wire loads. Sections 4 and 5 give the rows' figures after the bias rework and with the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -99,27 +99,33 @@ Two more cases were found by reading the plan. Each was checked as follows.
 3. Departures from the plan's budgets
 -------------------------------------
 
-The first cut leaves the plan's budgets where the rows required it. These departures have had no review of their own yet. They are listed below with the runs that show them.
+The first cut left the plan's budgets where the rows required it. The departures are listed below with the runs that show them, and the last column says whether each stands after the review of the first cut and the bias rework (sections 4 and 5).
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 50
+   :widths: 15 20 30 35
 
    * - Item
      - Plan
      - First cut
+     - Now
    * - Q1
      - two Nx = 8 devices at 2.5 mA, up to 3.5 mA
      - three Nx = 8 devices at 3.6 mA, for NF at ss_hot (section 3 of doc/failures.rst)
+     - Stands. NF at ss_hot is 3.54 dB on the extracted core with the 290 K source (noise at ss_hot), and the third device still carries the margin.
    * - Q2
      - 3.5 mA, up to 5 mA
      - 7 mA with RE2 of 13 ohm and Rf of 160 ohm, for P1dB at the cold corners (section 2)
+     - Stands at 7.16 mA at tt, now near constant over temperature (7.00 to 7.21 mA from -40 to 85 C) as two Nx = 5 devices over an rsil RE2 of 11 ohm.
    * - Total current at tt
      - at most 10 mA
      - about 11.4 mA, 13.65 mW in dc at tt against the 16 mW row
+     - Grows to 12.5 mA and 15.00 mW at tt, because the stage-1 and stage-2 references now carry 0.3 and 1.4 mA at equal current density. The row holds with 1.0 mW of margin. Over 30 fixed-seed mismatch samples of dc at tt on the extracted core, power runs from 14.40 to 15.49 mW with a sigma of 0.30 mW, so 16 mW lies 3.3 sigma above the typical figure.
    * - Supply power at ff_hot
      - about 15 mW
      - 17.6 mW from ``signoff sim signoff/bohvane.toml dc --corner ff_hot``; the power row is held at tt alone
+     - 18.0 mW at ff_hot (dc on the extracted core). The row stays at tt, as the specification states it, and the README gives the worst corner.
    * - PMOS mirror
      - L of at least 0.5 um
      - 16 um by 2 um fingers, 1,520 um of width in all, for P2's headroom (section 4); wake-up from pd takes 92 to 144 ns over the corners
+     - Replaced. 8 um by 1 um fingers, 1,440 um in all, a quarter of the doubled gate area (B1); wake-up takes 56 to 98 ns on the schematic and 69 to 89 ns on the extracted core at the corners run so far.

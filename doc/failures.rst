@@ -1,7 +1,7 @@
 Bohvane design failures
 =======================
 
-Each failure met while sizing the first cut is kept here with its cause and fix. The figures are from the project's benches run on the schematic at the corner named, by ``signoff sim`` or by the same decks in scratch sweeps that were not kept.
+Each failure met while sizing the amplifier is kept here with its cause and fix. Sections 1 to 6 are from the first cut, sections 7 onward from the bias rework and the drawn core. Unless a section says otherwise, its figures are from the project's benches run on the schematic at the corner named, by ``signoff sim signoff/bohvane.toml BENCH --corner NAME`` on the design as it stood then, or by the same decks in scratch sweeps that were not kept.
 
 1. Gain peaked below the band
 -----------------------------
@@ -32,3 +32,53 @@ The planted fault that shorts Cf was meant to fail s21_min. With Cf shorted, Rf 
 -------------------------------------------
 
 The OSDI resistor models name their noise sources with spaces, so a wrdata header of all noise vectors could not be split into names. The contribution run writes an ASCII rawfile instead, whose variable list is tab-separated.
+
+7. Stage-2 bias followed the PTAT reference
+-------------------------------------------
+
+Q2 copied the PTAT reference through a 1:10 mirror, so Ic2 ran from 5.15 mA at ss_cold to 8.40 mA at ff_hot, and input P1dB fell 3.7 dB from ss_hot to ss_cold (-17.79 dBm there). The stage-2 mirror now sets Ic2 by a resistor ratio. RE2 is an rsil (+3100 ppm/K) and QR2's emitter resistor an rhigh (-2300 ppm/K), so the ratio falls as the reference rises. Four attempts led there, each judged by dc over the corners:
+
+- rppd against rsil, with QR2 at a quarter of Q2's current density: Ic2 at ss_cold was 0.84 times its tt value. The rppd term is too weak, and P2 loses 5 % with 0.15 V across it.
+- rhigh alone at the same density ratio: Ic2 fell to 4.8 mA at ss_hot (rhigh bcs against rsil bcs). An rppd and rhigh mix held temperature, but the fast HBT then gave 17 % more Ic2 than the slow one at the same supply. At a quarter of Q2's density, Q2's internal re and rb drops enter the mirror and move with process, and Vce2 reached 1.600 V at the ff_cold P1dB drive.
+- QR2 as two Nx=1 devices at Q2's density (1:5, P2 at 1.4 mA) with rhigh alone: Ic2 is 7.00, 7.16 and 7.21 mA at tt and -40, 27 and 85 C. This is the design.
+- After the bias review found the bcs cold corner (section 15), a fifth of QR2's emitter resistance was made rppd, to narrow the gap between rhigh's and rsil's process spreads. It gained 0.07 dB of P1dB there beyond what a larger LC gave, so it was dropped to keep the layout's one resistor.
+
+8. Bypassed emitter resistor on stage 1
+---------------------------------------
+
+A 28 ohm rppd bypassed by 15 pF between Q1's emitters and e1 was tried for 100 mV of degeneration in the stage-1 mirror. sp at tt gave mu of -1.07 and S11 above 0 dB from 0.7 to 2 GHz. Below the series resonance of LE with the bypass capacitor the emitter looks capacitive, and through the transistor's current gain that reflects a negative resistance of several hundred ohm into the base. An emitter resistor on the reference side alone was tried next. With QR1 at a sixth of Q1's density, Ic1 then depended exponentially on that resistor and ran from 3.1 to 4.8 mA over the corners. Stage 1 therefore keeps equal density and no DC degeneration of its own, and its mirror matches through two repeated reference devices.
+
+9. Compression ramp stalled in overdrive
+----------------------------------------
+
+With L1 at 1.5 nH, and later with the collector feed drops, ngspice stopped the p1db ramp at ff_hot with "timestep too small" in Q1 at about -5.5 dBm of input, 8 to 9 dB past compression. With gear integration the ff_hot ramp ran to -4 dBm, but one of the 30 mismatch samples at ff_cold still stalled in Q2 at -4.3 dBm. The ramp now uses gear and ends at -8 dBm, 6 dB past the highest P1dB of any corner. Drive beyond that is the overdrive sweep's, which must deal with the stall.
+
+10. Collector swing near the rating
+-----------------------------------
+
+With the temperature-compensated stage 2, the P1dB drive at the fast corners rose and Vce peaked at 1.581 V (Q1, ff_hot) and 1.565 V (Q2, ff_cold). A bypassed rppd drop in each collector feed (15 ohm with 20 pF for Q1, 8 ohm with 20 pF for Q2) lowers both DC collector voltages by 40 to 70 mV, and the peak fell to 1.475 V at worst (ff_cold).
+
+11. Response centred below the band
+-----------------------------------
+
+S21 peaks near 4.8 GHz at tt, so the top band edge sets s21_min. Two attempts to move the peak were judged by sp and noise at ss_hot and tt. L1 at 1.15 nH centred the response (ripple 0.37 dB) but cost 0.4 dB of S21 and 0.15 dB of NF at ss_hot, because the stage-1 load is the coil's own loss resistance. LB at 1.6 nH and LC at 1.5 to 1.6 nH moved S21 by 0.1 dB, cost 0.3 to 0.45 dB of P1dB and, with LB, 1 dB of S11 at ff_hot. L1 and LB stay as in the first cut. LC went the other way, to 2.2 nH, which gave 0.2 dB more P1dB at the bcs cold corner for 0.09 dB of S21 at ss_hot.
+
+12. Mismatch spread set by the transistors' area
+------------------------------------------------
+
+Repeating the references barely moved the spread at first. Over 30 fixed-seed samples at tt, Ic1 spread 6.5 % and Ic2 4.3 % (sigma over mean). With the resistors' mismatch turned off the spread stayed near 5 %, and with the transistors' turned off it fell to 1.2 % and 0.6 %. The kit draws a 10 % area deviation per npn13G2 instance whatever its Nx. Q2 became two Nx=5 devices, which gave 3.3 % on one sample set. Stage 1 has no degeneration to divide its share (section 8).
+
+13. Wake-up slowed by the larger PMOS mirror
+--------------------------------------------
+
+The 1:5 stage-2 mirror doubled P2, and the PMOS mirror grew to 2,880 um of 2 um gates. Only the reference current pulls that gate down after pd is released, and the bias review measured wake-up near 200 ns at ss_cold and ff_cold against a gain window 160 ns after release. The fingers became 8 by 1 um, a quarter of the gate area at the same W/L, and tran gave 56 to 98 ns over the corners on the schematic.
+
+14. One MIM over the kit's area rule
+------------------------------------
+
+The 20 pF collector-feed capacitors were first one 115 um cap_cmim each. The kit allows at most 5625 um2 in one MIM (MIM.g), so each is four 57.5 um devices in parallel, in the schematic and in the layout.
+
+15. Compression least at a corner the locked ones miss
+------------------------------------------------------
+
+rhigh spreads further than rsil over process, so with bcs resistors Ic2 is about 13 % below its value with wcs. At ss, 1.14 V and -40 C with bcs resistors and capacitors, P1dB was 0.3 to 0.6 dB below ss_cold, and one of 30 mismatch samples read -18.14 dBm. That case is now corner ss_cold_rcbcs of signoff/bohvane.toml, with the cold mismatch row run there too, and LC at 2.2 nH (section 11) with 3 % more Ic2 brought it back above the row.

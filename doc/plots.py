@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure import p1db, sp, wrdata  # noqa: E402
 from measure.noise import noise_factor  # noqa: E402
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ss_cold_rcbcs"]
 BAND    = (5.15, 5.925)
 
 
