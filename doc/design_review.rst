@@ -128,4 +128,176 @@ The first cut left the plan's budgets where the rows required it. The departures
    * - PMOS mirror
      - L of at least 0.5 um
      - 16 um by 2 um fingers, 1,520 um of width in all, for P2's headroom (section 4); wake-up from pd takes 92 to 144 ns over the corners
-     - Replaced. 8 um by 1 um fingers, 1,440 um in all, a quarter of the doubled gate area (B1); wake-up takes 56 to 98 ns on the schematic and 69 to 89 ns on the extracted core at the corners run so far.
+     - Replaced. 8 um by 1 um fingers, 1,440 um in all, a quarter of the doubled gate area (B1); wake-up takes 57 to 100 ns over the six corners on the extracted core (tran, section 4, R24).
+
+4. Review of the first cut
+--------------------------
+
+The first cut was read netlist by netlist and re-run outside its benches (300 mismatch samples of sp and dc at tt, 40 of p1db at ss_cold, settled tones, a one-resistor noise deck). Each finding below gives its run now. Unless a row says otherwise, the figures come from ``signoff sim signoff/bohvane.toml BENCH --corner NAME --samples 0`` on the drawn core: the extracted netlist for dc, sp, noise and tran, and schematic transistors with the extracted wiring capacitance for p1db.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 30 25 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - R12
+     - serious
+     - The noise bench's source made noise at 317 K (``temp=16.85`` is taken relative to 27 C in ngspice 45), so NF read about 0.2 dB high.
+     - Noiseless source resistor and F = 1 + inoise^2 / (4 k 290 Rs) in measure/noise.py. A second NF at 5.5 GHz from the one-point run's device noise is held to the band run by own row nf_point.
+     - tests/test_noise_pad.py runs a matched pad through the same source lines and reads 2.5623, 3.0856 and 3.4928 dB (3.01 dB pad) and 5.3300, 6.1331 and 6.7256 dB (6.02 dB pad) at -40, 27 and 85 C against 2.56, 3.09, 3.49, 5.33, 6.13 and 6.73 dB. The same pad with a 317 K source misses by more than 0.5 dB and the test expects that. nf_point_error_db is 0 at every corner. Closed.
+   * - R13
+     - serious
+     - The ramp read P1dB about 0.1 dB high against settled tones.
+     - Ramp kept in CI; ``make p1db-steps`` runs held tones from -21 to -11 dBm.
+     - ``make p1db-steps`` gives -15.90 dBm at ss_cold (ramp -15.75), -14.71 dBm at ff_cold (ramp -14.87) and -16.22 dBm at ss_cold_rcbcs (ramp -16.21). The ramp lies within 0.16 dB of the held tones, high at ss_cold and low at ff_cold. Closed.
+   * - R14
+     - serious
+     - Q2 copied the PTAT reference, so P1dB fell 3.7 dB from ss_hot to ss_cold and kept 0.1 dB of settled margin there.
+     - Stage-2 mirror at equal density (1:5) with an rhigh reference resistor against an rsil RE2 (section 7 of doc/failures.rst). Stage 1 stays PTAT.
+     - dc at tt with ``--at temp``: Ic2 7.00, 7.16 and 7.21 mA at -40, 27 and 85 C on the schematic. p1db: -14.51 dBm at tt, -15.75 at ss_cold, -13.90 at ss_hot, -14.87 at ff_cold, -13.63 at ff_hot and -16.21 at ss_cold_rcbcs. The least settled margin is 1.78 dB (ss_cold_rcbcs, held tones). Closed.
+   * - R15
+     - serious
+     - Both collectors peaked near 1.59 V at the ff_hot P1dB drive.
+     - Bypassed rppd drops in both collector feeds (15 ohm for Q1, 8 ohm for Q2, 20 pF each).
+     - p1db vce_peak_v: 1.391 V at tt, 1.336 at ss_cold, 1.288 at ss_hot, 1.487 at ff_cold, 1.481 at ff_hot and 1.314 at ss_cold_rcbcs. At most 1.487 V against the 1.55 V aim. Closed.
+   * - R16
+     - moderate
+     - NF margin at ss_hot was thin and S21 peaked near 4.7 GHz, so the top band edge set s21_min and nf_max.
+     - Three attempts at centring (section 11 of doc/failures.rst): L1, LB with LC, and LC with C3. Each cost gain at ss_hot or compression, or moved the peak too little.
+     - noise at ss_hot: 3.54 dB against the 3.7 dB aim, met. The centring is not done: S21 peaks at 4.28 GHz at tt on the extracted core, and its variation in band is at most 0.99 dB against the 1.5 dB row.
+   * - R17
+     - moderate
+     - mu's minimum sits at the DC-blocked 0.1 GHz end, and nothing showed a growing mode in time.
+     - A 10 fC kick into Q2's base after wake-up with the tone off; own row ring_down (at most 3 ns to stay below 1 % of the peak); mu above 1 GHz printed.
+     - tran ring_ns: 0.456 ns at tt, 0.458 at ss_cold, 0.357 at ss_hot, 0.452 at ff_cold, 0.445 at ff_hot and 0.465 at ss_cold_rcbcs. sp mu_min_above_1ghz at least 1.0321 (ss_cold_rcbcs). Closed.
+   * - R18
+     - moderate
+     - Supply power at ff_hot was in no document.
+     - The README gives it beside typical.
+     - dc: 15.00 mW at tt, 18.00 mW at ff_hot. Closed.
+   * - R19
+     - serious
+     - The mirrors were barely degenerated; Ic1 spread 6.9 % and Ic2 4.7 %, and 4 of 40 samples at ss_cold missed -18 dBm.
+     - References as two repeated Nx = 1 devices at equal density, Q2 as two Nx = 5 devices, about 80 mV across RE2 and the matched rhigh. Own rows ip1db_mismatch_cold (30 samples at ss_cold, ff_cold and ss_cold_rcbcs), ic1_spread (at most 6 %) and ic2_spread (at most 4 %). Stage 1 gets no degeneration (B3).
+     - ``signoff sim ... dc --corner tt --samples 30``: Ic1 4.7 % and Ic2 2.9 % (sigma over mean). ip1db_mismatch_cold in CI: the least of 90 samples (30 at each of ss_cold, ff_cold and ss_cold_rcbcs) is -16.72 dBm against -18 dBm. Stage 1 stays open in part (B3).
+   * - R20
+     - serious
+     - With the core drawn, a patch on cells/ no longer reaches the extracted simulation, so the faults would stop failing.
+     - cf_short and weak_pullup patch layout/lna_core.py as well, with ``build = "make gds"``.
+     - Fault run of ``signoff run signoff/bohvane.toml``: cf_short_power is caught by the power row (19.89 mW at tt), weak_pullup by pd_leakage at all six corners (1,215 to 6,200 uA), and cf_short_s21 stays a listed miss in signoff/pending. Closed.
+   * - R21
+     - serious
+     - The p1db command got the flat extracted netlist, in which xdut.xcore.xs2.e2 does not exist.
+     - benches/p1db.py includes the schematic core and lumps the extracted capacitors onto the schematic's nets; each resistor body's floating net keeps a node of its own; a netlist with no capacitors fails.
+     - p1db at tt: 134 capacitors, 1133 fF, with 10 floating resistor-body nets. tests/test_p1db_wiring.py covers the mapping, a capacitor-free netlist and garbled lines. Closed.
+   * - R22
+     - serious
+     - The planned model fault (QR2 at Nx = 2) moves Q2 only 19 %.
+     - The fault halves P2 instead.
+     - Open with the model: ``model_fault`` in signoff/pending.
+   * - R23
+     - serious
+     - The model bench would read other benches' results, which benches do not share.
+     - The model bench runs its own simulations.
+     - Open with the model: ``model`` in signoff/pending.
+   * - R24
+     - serious
+     - A Vbe-over-resistor bias branch would add a self-biased loop with a zero-current state, stack about 1.5 V at -40 C, and slow wake-up.
+     - The bias change adds no self-biased branch; every current still comes from the iref pin through the PMOS mirror, so no start-up row applies. It had one review before it was built (section 5). The tran gain window starts 250 ns after pd is released.
+     - tran wake_ns: 69.3 ns at tt, 89.4 at ss_cold, 57.3 at ss_hot, 100.1 at ff_cold, 58.7 at ff_hot and 78.2 at ss_cold_rcbcs, so the window starts at least 150 ns after the slowest wake-up. Closed.
+
+5. Review of the bias rework
+----------------------------
+
+The bias rework was reviewed before it was built by a reviewer who had no part in it, working from the specification, the plan and the change on a copy of the prototype. The findings and what became of them are below. The prototype figures in the failing cases are the reviewer's, from the schematic with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 30 25 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - B1
+     - serious
+     - The doubled PMOS mirror (2,880 um of 2 um gates) woke in about 200 ns at ss_cold and ff_cold; tran stopped with "never settles" there.
+     - Mirror fingers 8 by 1 um, a quarter of the gate area (section 13 of doc/failures.rst).
+     - tran wake_ns on the extracted core: 69.3 ns at tt, 89.4 at ss_cold, 57.3 at ss_hot, 100.1 at ff_cold, 58.7 at ff_hot and 78.2 at ss_cold_rcbcs. Fixed.
+   * - B2
+     - serious
+     - p1db stopped with "timestep too small" at ff_hot and two hot crossings.
+     - Gear integration; the ramp ends at -8 dBm, 6 dB past the highest P1dB, because one ff_cold mismatch sample still stalled at -4.3 dBm with gear (section 9).
+     - p1db at every corner and crossing in this section and in doc/crossings.rst. Fixed for the ramp; the overdrive sweep stays open in signoff/pending.
+   * - B3
+     - moderate
+     - Stage 1's mirror has 5 mV of degeneration, and Ic1 spread 7.4 % over 30 samples at tt; Q2 was one instance; power at tt spread 0.47 mW (1 sigma).
+     - Q2 became two Nx = 5 devices. Stage 1 keeps no degeneration, because a bypassed emitter resistor makes the base resistance negative (section 8) and a servo would be a new loop with its own review.
+     - dc at tt, 30 samples: Ic1 4.7 %, Ic2 2.9 %, power sigma 0.30 mW. Stage 1's part stays open.
+   * - B4
+     - moderate
+     - With bcs resistors at -40 C and 1.14 V, Ic2 fell to 6.29 mA and P1dB to -17.30 dBm, and one of 30 samples read -17.86 dBm; no corner covered it.
+     - Corner ss_cold_rcbcs in signoff/bohvane.toml, with the cold mismatch row there; LC at 2.2 nH and 3 % more Ic2 (section 15).
+     - p1db at ss_cold_rcbcs: -16.21 dBm, settled -16.22 dBm. Fixed.
+   * - B5
+     - minor
+     - Q2 peaked at 1.554 V at ff_cold's P1dB drive, above the 1.55 V aim.
+     - Bypassed drop in Q2's collector feed.
+     - vce_peak_v at most 1.487 V. Fixed.
+   * - B6
+     - moderate
+     - One 115 um MIM breaks MIM.g (at most 5625 um2).
+     - Four 57.5 um MIMs in parallel for each 20 pF.
+     - ``signoff run signoff/lna_core.toml``: zero DRC errors. Fixed.
+   * - B7
+     - minor
+     - P2's junction areas were half its drawn size, the comments gave the old ratios, and unused parameters remained.
+     - Junction areas from the finger count, comments rewritten, parameters removed.
+     - Read in cells/lna_bias.spice. Fixed.
+
+6. From schematic to extracted core
+-----------------------------------
+
+The shift at tt is given below, from ``signoff sim signoff/bohvane.toml BENCH --corner tt --samples 0`` once with ``--schematic`` and once on the extracted core. The schematic here carries no wire loads. p1db refuses a netlist without capacitors, so its figure is given only with the extracted wiring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Schematic
+     - Extracted
+     - Shift
+   * - S21, least in band
+     - 14.947 dB
+     - 14.798 dB
+     - -0.15 dB
+   * - S21 variation in band
+     - 0.669 dB
+     - 0.864 dB
+     - +0.20 dB
+   * - S11, greatest in band
+     - -16.01 dB
+     - -18.31 dB
+     - -2.30 dB
+   * - NF, greatest in band
+     - 2.451 dB
+     - 2.416 dB
+     - -0.04 dB
+   * - mu, least from 0.1 to 20 GHz
+     - 1.000469
+     - 1.000471
+     - +0.000002
+   * - mu, least from 1 to 20 GHz
+     - 1.0390
+     - 1.0398
+     - +0.0008
+   * - Input P1dB at 5.5 GHz
+     - not run
+     - -14.51 dBm
+     -

@@ -61,7 +61,13 @@ With the temperature-compensated stage 2, the P1dB drive at the fast corners ros
 11. Response centred below the band
 -----------------------------------
 
-S21 peaks near 4.8 GHz at tt, so the top band edge sets s21_min. Two attempts to move the peak were judged by sp and noise at ss_hot and tt. L1 at 1.15 nH centred the response (ripple 0.37 dB) but cost 0.4 dB of S21 and 0.15 dB of NF at ss_hot, because the stage-1 load is the coil's own loss resistance. LB at 1.6 nH and LC at 1.5 to 1.6 nH moved S21 by 0.1 dB, cost 0.3 to 0.45 dB of P1dB and, with LB, 1 dB of S11 at ff_hot. L1 and LB stay as in the first cut. LC went the other way, to 2.2 nH, which gave 0.2 dB more P1dB at the bcs cold corner for 0.09 dB of S21 at ss_hot.
+S21 peaked near 4.8 GHz at tt on the schematic prototype, so the top band edge sets s21_min. Three attempts to move the peak were judged by sp (and noise for the first two) at ss_hot and tt:
+
+- L1 at 1.15 nH centred the response (ripple 0.37 dB) but cost 0.4 dB of S21 and 0.15 dB of NF at ss_hot, because the stage-1 load is the coil's own loss resistance.
+- LB at 1.6 nH and LC at 1.5 to 1.6 nH moved S21 by 0.1 dB, cost 0.3 to 0.45 dB of P1dB and, with LB, 1 dB of S11 at ff_hot.
+- With the final bias, LC from 1.6 to 2.2 nH against C3 of 0.8 to 1.0 pF moved the schematic peak from 4.95 to 4.55 GHz at tt and the least in-band S21 at ss_hot by 0.25 dB at most (``signoff sim ... sp --schematic``, no wire loads).
+
+L1 and LB stay as in the first cut. LC went the other way, to 2.2 nH, which gave 0.2 dB more P1dB at the bcs cold corner for 0.09 dB of S21 at ss_hot. On the extracted core the peak sits at 4.28 GHz at tt and 4.25 GHz at ss_hot, 1.35 dB and 1.45 dB above the top band edge (sp of the CI run), against 4.60 GHz at tt on the schematic without wire loads. In that extraction the collector nodes cq and cq2 carry 168 and 175 fF, the most of any signal net, and the 20 pF feed bypasses join them there. The response is not centred.
 
 12. Mismatch spread set by the transistors' area
 ------------------------------------------------

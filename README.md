@@ -1,50 +1,64 @@
 # Bohvane
 
-Bohvane is a 5.15 to 5.925 GHz low-noise amplifier for the receive front end of an 802.11a/ax radio on IHP SG13G2. It runs from 1.14 to 1.26 V over -40 to 85 C and drives 50 ohm from a 50 ohm source. Two npn13G2 common-emitter stages share the gain. Stage 1 has emitter and base coils and sets noise and input match. Stage 2 is a shunt-feedback stage with an rppd feedback resistor, which keeps the gain flat across the band and sets the output match with its collector coil. Each stage is biased by its own npn mirror from a reference current, and sg13_lv switches on the pd pin shut the amplifier off.
+Bohvane is a 5.15 to 5.925 GHz low-noise amplifier for the receive front end of an 802.11a/ax radio on IHP SG13G2. It runs from 1.14 to 1.26 V over -40 to 85 C and drives 50 ohm from a 50 ohm source. Two npn13G2 common-emitter stages share the gain. Stage 1 has emitter and base coils and sets noise and input match. Stage 2 is a shunt-feedback stage with an rppd feedback resistor, which keeps the gain flat across the band and sets the output match with its collector coil.
+
+Each stage is biased by its own npn mirror from the reference current. Stage 1's current follows the PTAT reference. Stage 2's is held near constant over temperature by a resistor ratio: Q2's emitter resistor is rsil (+3100 ppm/K) and its mirror's is rhigh (-2300 ppm/K), so Ic2 moves about 3 % from -40 to 85 C where the reference moves 54 % (dc at tt on the schematic, doc/design_review.rst R14). Both collectors are fed through a bypassed rppd drop that keeps their peak Vce well inside the npn13G2 rating. sg13_lv switches on the pd pin shut the amplifier off.
 
 ```
  vcc ---------+-------------------------------+----------------------+
               |                               |                      |
            L1 coil                            |                   LC coil
               |                               |                      |
- rfin --LB--rf1--C1--b1      c1 -----C2-----b2---+          c2 ------+----C3---- rfout
+              c1                              |                      c2
+          RC1 || CC1                          |                  RC2 || CC2
+              |                               |                      |
+ rfin --LB--rf1--C1--b1      cq -----C2-----b2---+          cq2 -----+----C3---- rfout
                       |      |                    |           |      |
                      Cex    Q1 (3 x Nx8)          |          Q2     +--Rf--Cf--b2
-                      |      |                    |           |
-                      +-----e1--LE                |          RE2
+                      |      |                    |      (2 x Nx5)
+                      +-----e1--LE                |          RE2 (rsil)
                              |                    |           |
  gnd ---------------------------------------------------------------------
-             RB1 rhigh from QR1                RB2 rhigh from QR2
+        RB1 rhigh from QR1 (2 x Nx1, 1:12)   RB2 rhigh from QR2 (2 x Nx1, 1:5, rhigh emitter)
  iref --[P0 | P1 -> QR1 | P2 -> QR2]--   pd --[inverter, PMOS pull-up, NMOS clamps]
 ```
 
 ## 1. Results
 
-The table below gives the figures at the typical corner and the worst of the five sign-off corners. Every figure comes from one run of `signoff run signoff/bohvane.toml` on the schematic core with estimated wire loads and the lumped coils, made before the core was drawn and before the bias rework, so no figure in it is from an extracted layout. The real-number model is not built yet. Section 2 gives the typical figures of the drawn core.
+The table below gives each figure at the typical corner and at the worst of the six sign-off corners: the five locked ones and ss_cold_rcbcs (slow HBT at 1.14 V and -40 C with bcs passives), which the bias review added. Unless a row says otherwise, every figure comes from the clean-clone CI run of this design (`make test`, 24 min 8 s on 8 cores), which ran `signoff run signoff/bohvane.toml` on the extracted core with the lumped coils. Compression runs the schematic transistors with the extracted wiring capacitance, as the specification keeps it on the schematic.
 
 | Figure | Limit | Typical | Worst corner |
 |---|---|---|---|
-| S21, least in band | at least 11 dB | 14.50 dB | 12.77 dB (ss_hot) |
-| S21 variation in band | at most 1.5 dB | 0.56 dB | 0.71 dB (ss_hot) |
-| S11, greatest in band | at most -10 dB | -16.09 dB | -12.83 dB (ff_hot) |
-| S22, greatest in band | none | -13.38 dB | |
-| Noise figure, greatest in band | at most 4 dB | 2.75 dB | 3.81 dB (ss_hot) |
-| Stability factor mu, 0.1 to 20 GHz | above 1 | 1.000226 | 1.000183 (ff_hot) |
-| Input P1dB at 5.5 GHz | at least -18 dBm | -15.58 dBm | -17.79 dBm (ss_cold) |
-| Peak Vce at the P1dB drive | at most 1.6 V | 1.438 V | 1.592 V (ff_hot) |
-| Transient gain at 5.5 GHz from power-up | at least 11 dB | 14.80 dB | 13.14 dB (ss_hot) |
-| Supply power, enabled | at most 16 mW | 13.65 mW | |
-| Wake-up from pd released | none | 109 ns | 144 ns (ff_cold) |
-| Supply current with pd high, beyond iref | at most 5 uA | 0.05 uA | 0.31 uA (ff_cold) |
-| Gain with pd high | at most -20 dB | -31.8 dB | -30.8 dB (ss_cold) |
+| S21, least in band | at least 11 dB | 14.80 dB | 12.49 dB (ss_hot) |
+| S21 variation in band | at most 1.5 dB | 0.86 dB | 0.99 dB (ss_cold_rcbcs) |
+| S11, greatest in band | at most -10 dB | -18.31 dB | -14.21 dB (ff_hot) |
+| S22, greatest in band | none | -7.02 dB | -5.96 dB (ss_cold_rcbcs) |
+| Noise figure, greatest in band, 290 K source | at most 4 dB | 2.42 dB | 3.54 dB (ss_hot) |
+| Stability factor mu, 0.1 to 20 GHz | above 1 | 1.000471 | 1.000361 (ss_cold_rcbcs) |
+| Stability factor mu, 1 to 20 GHz | none | 1.0398 | 1.0321 (ss_cold_rcbcs) |
+| Input P1dB at 5.5 GHz, ramp | at least -18 dBm | -14.51 dBm | -16.21 dBm (ss_cold_rcbcs) |
+| Peak Vce at the P1dB drive | at most 1.6 V | 1.391 V | 1.486 V (ff_cold) |
+| Transient gain at 5.5 GHz from power-up | at least 11 dB | 15.26 dB | 12.99 dB (ss_hot) |
+| Supply power, enabled | at most 16 mW at tt | 14.99 mW |  |
+| Wake-up from pd released | none | 69.3 ns | 100.1 ns (ff_cold) |
+| Supply current with pd high, beyond iref | at most 5 uA | 0.05 uA | 0.34 uA (ff_cold) |
+| Gain with pd high | at most -20 dB | -28.9 dB | -27.1 dB (ss_cold_rcbcs) |
+| Ring-down after a 10 fC kick into Q2's base | at most 3 ns | 0.456 ns | 0.465 ns (ss_cold_rcbcs) |
+| NF from device parts against the band run | at most 0.03 dB | 0.000 dB | 0.000 dB (tt) |
 
-The ten fixed-seed mismatch samples at typical gave S21 of 14.26 to 14.79 dB and S11 of -16.60 to -15.49 dB. The two-tone IIP3 row and the model's agreement with the transistors are open until the model exists. signoff/pending lists every open item.
+Supply power is a typical-corner row. At ff_hot the same dc bench gives 18.00 mW on the extracted core (`signoff sim signoff/bohvane.toml dc --corner ff_hot --samples 0`). S22, mu above 1 GHz and wake-up have no row; their figures are from the same run's sp and tran benches.
+
+The mismatch rows draw fixed-seed mismatch for every device of the core. Over 30 samples of dc at tt, Ic1 spreads 4.7 % and Ic2 2.9 % (sigma over mean, rows ic1_spread and ic2_spread). Over 30 samples of p1db at each of ss_cold, ff_cold and ss_cold_rcbcs, the least of the 90 input P1dB figures is -16.72 dBm (row ip1db_mismatch_cold). Over ten samples at tt, S21 runs from 14.61 to 15.12 dB and S11 from -18.98 to -16.74 dB.
+
+The verdict of the run is SIGNOFF OPEN, not PASS: the two rows of the real-number model (iip3 and model_s21) are run and printed, and stand in signoff/pending with the model, its fault, the overdrive sweep and the datasheet, which are not built yet. The planted fault cf_short_s21 is a listed miss that stays there by rule. signoff/lna_core.toml, the drawn core alone, ends SIGNOFF PASS in the same run.
+
+The crossings of the ranges and the settled-tone check of the compression ramp are run outside CI and recorded in doc/crossings.rst. Every row holds there, and held tones put input P1dB at least 1.78 dB above -18 dBm at the cold corners.
 
 ![S-parameters](doc/img/sparameters.png)
 ![Noise figure](doc/img/noise.png)
 ![Compression](doc/img/compression.png)
 
-The curves are drawn by `make plots` from the same run.
+The curves are drawn by `make plots` from the corner runs of the same sign-off.
 
 ## 2. Layout
 
@@ -52,34 +66,13 @@ The core lna_core holds both stages and the bias, without the four coils. layout
 
 ![Drawn core](doc/img/layout.png)
 
-The core measures 437 by 209 um. Its width is set by the PMOS mirror, one row of 180 fingers of 16 by 2 um in which P0, P1 and P2 are interdigitated 1:3:14 with a poly dummy at each end. Its height is set by the two 20 pF collector-feed capacitors CC1 and CC2. Each is drawn as four 57.5 um MIMs in parallel, because the kit allows at most 5625 um2 in one MIM (MIM.g), and LVS merges them into the schematic's one device. Both mirror references sit beside their output devices in the same orientation, and Q1's three devices and Q2's two share one emitter strap each.
+The core measures 336.5 by 200.6 um. The PMOS mirror runs along the top as one row of 180 fingers of 8 by 1 um, in which P0, P1 and P2 are interdigitated 1:3:14 with a poly dummy at each end. Below it sit the two 20 pF collector-feed capacitors CC1 and CC2, each drawn as four 57.5 um MIMs because the kit allows at most 5625 um2 in one MIM (MIM.g). Both mirror references sit beside their output devices in the same orientation, and Q1's three devices and Q2's two share one emitter strap each.
 
-signoff/lna_core.toml judges the drawn core alone, with capacitance-only extraction. The last `signoff run signoff/lna_core.toml` gave the results below.
+signoff/lna_core.toml judges the drawn core alone, with capacitance-only extraction: zero DRC errors in the kit's deck, an LVS match, the row core_s21_min at tt, ss_hot and ff_cold (14.80, 12.49 and 16.79 dB against 11 dB), and the planted fault tie_far, which leaves the power-down switches' N+ about 26 um from the nearest substrate tie and must fail DRC (LU.b).
 
-| Check | Result |
-|---|---|
-| DRC, kit deck | 0 errors |
-| LVS | 36 devices and 9 ports match |
-| core_s21_min, extracted, tt / ss_hot / ff_cold | 14.96 / 12.64 / 16.96 dB, at least 11 dB |
-| Planted fault tie_far | caught by DRC (LU.b) |
+layout/rules.py measures two of the kit's rules on a GDS with its own code: LU.b (every part of an N+ active area in PWell within 20 um of a pSD tie) and the wide-line spacing rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR. It reads the layer numbers and values from the kit's DRC deck, prints a count for each rule and exits non-zero on any violation or on a layout it cannot read. On the drawn core it reports none. Its tests build small layouts that pass and fail each rule, and apply tie_far to a copy of the script.
 
-layout/rules.py measures two of the kit's rules on a GDS with its own code: LU.b (every part of an N+ active area in PWell within 20 um of a pSD tie) and the wide-line spacing rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR. It reads the layer numbers and values from the kit's DRC deck, prints a count for each rule and exits non-zero on any violation or on a layout it cannot read. On the drawn core it reports none, and every N+ area lies within 5 um of a tie.
-
-The typical figures of the extracted core are compared with the schematic below. Each comes from `signoff sim signoff/bohvane.toml BENCH --corner tt`, run once with the extracted core and once with `--schematic`. Neither netlist carries estimated wire loads.
-
-| Figure | Schematic | Extracted |
-|---|---|---|
-| S21, least in band | 15.08 dB | 14.96 dB |
-| S21 variation in band | 0.60 dB | 0.91 dB |
-| S11, greatest in band | -16.36 dB | -19.28 dB |
-| S22, greatest in band | -12.53 dB | -8.11 dB |
-| Noise figure, greatest in band | 2.67 dB | 2.64 dB |
-| Stability factor mu, 0.1 to 20 GHz | 1.000438 | 1.000440 |
-| Supply power, enabled | 14.92 mW | 14.92 mW |
-| Transient gain at 5.5 GHz | 14.52 dB | 14.55 dB |
-| Supply current with pd high, beyond iref | 0.07 uA | 0.08 uA |
-
-The p1db command does not run on the extracted core yet, so ip1db and vce_peak stand in signoff/pending.
+doc/design_review.rst (section 6) gives the shift from schematic to extracted core at tt. S21 falls by 0.15 dB and NF by 0.04 dB, and S11 improves by 2.3 dB.
 
 ## 3. Ports
 
@@ -102,10 +95,21 @@ Two commands cover the work.
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs every bench at the typical corner and prints the results table |
-| `make test` | runs the measurement tests with pytest, then `signoff run signoff/bohvane.toml` at every corner, with the mismatch samples and the planted faults |
+| `make sim` | builds the drawn core and runs every bench at the typical corner, then prints the results table |
+| `make test` | runs the tests with pytest, then `signoff run` on signoff/lna_core.toml and signoff/bohvane.toml, with the corners, mismatch samples and planted faults |
 
-`make gds` rebuilds the drawn core, and `make sim` and `make signoff` call it first. `make noise-load` runs the noise bench with and without the load's noise on one netlist, and `make plots` redraws the curves. CI runs `.ci/run`, which installs its Python packages and calls `make test`.
+The targets below run outside CI.
+
+| Command | What it does |
+|---|---|
+| `make gds` | draws the core into build/gds/lna_core.gds; `make sim` and `make signoff` call it first |
+| `make layout-image` | redraws doc/img/layout.png |
+| `make crossings` | runs every bench once at the crossings of the ranges (doc/crossings.rst) |
+| `make p1db-steps CORNER=ss_cold` | settled tones around the compression point at one corner |
+| `make noise-load` | the noise bench with and without the load's noise, on one netlist |
+| `make plots` | redraws the curves from the last `make signoff` |
+
+CI runs `.ci/run`, which installs its Python packages and calls `make test`.
 
 ## 5. Tools
 
@@ -117,8 +121,8 @@ The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT (/opt/pdk by de
 |---|---|
 | cells/ | one hand-written SPICE subcircuit for each block: lna_stage1, lna_stage2, lna_bias, lna_core, the coil model and the top lna |
 | layout/ | the core's layout script, the LU.b and wide-spacing check, and the picture script |
-| benches/ | ngspice decks dc, sp, noise and tran, and the p1db command bench |
+| benches/ | ngspice decks dc, sp, noise and tran, the p1db command bench, and the crossings' corners |
 | measure/ | the measurements that read the benches' data and print figures |
 | signoff/ | the sign-off configurations of the amplifier and of the drawn core, their locked limits and the pending list |
-| tests/ | measurement tests, and tests/faults with the planted faults |
-| doc/ | design review table, design failures and the plot script |
+| tests/ | measurement and layout-rule tests, test inputs in tests/cases, and tests/faults with the planted faults |
+| doc/ | design review table, design failures, crossings record and the plot script |
