@@ -207,6 +207,17 @@ def block(x, y):
     return BLOCK_X + x, BLOCK_Y + y
 
 
+def reference_pair(names, base_bottom):
+    """Collectors up to the Metal3 bias net, bases down to base_bottom."""
+    for name in names:
+        _, x, _ = NPN[name]
+        x1, y1, x2, _ = npn_bar(name, "c")
+        rect("Metal1", x1, y1, x2, 4.5)
+        via("Metal1", "Metal3", x, 4.0)
+        x1, _, x2, y2 = npn_bar(name, "b")
+        rect("Metal1", x1, base_bottom, x2, y2)
+
+
 # ------------------------------------------------------------------------------
 # Stage 1
 # ------------------------------------------------------------------------------
@@ -247,13 +258,7 @@ rect("Metal5", cap_box("cex")[2] - 0.5, -25.0, 117.9, -23.0)
 pin("Metal2", "e1", 116.2, -21.0, 117.8, -19.0)
 
 # QR1 pair: collectors to n1, emitters up to RER1, bases down to RBR1
-for name in ("qr1a", "qr1b"):
-    nx, x, y = NPN[name]
-    x1, y1, x2, _ = npn_bar(name, "c")
-    rect("Metal1", x1, y1, x2, 4.5)
-    via("Metal1", "Metal3", x, 4.0)
-    x1, _, x2, y2 = npn_bar(name, "b")
-    rect("Metal1", x1, -10.18, x2, y2)
+reference_pair(("qr1a", "qr1b"), -10.18)
 rect("Metal2", 41.1, -0.4, npn_bar("qr1b", "e")[2], 0.4)
 rect("Metal2", 41.1, -0.4, 41.9, res_end("rer1", "a")[1] + 0.23)
 via("Metal1", "Metal2", 41.5, res_end("rer1", "a")[1])
@@ -320,13 +325,7 @@ rect("Metal2", ex - 1.0, ey, ex + 1.0, 0.0)
 via("Metal1", "Metal2", ex, ey, 3, 1)
 
 # QR2 pair: collectors to n2, emitters to RER2, bases to RBR2
-for name in ("qr2a", "qr2b"):
-    nx, x, y = NPN[name]
-    x1, y1, x2, _ = npn_bar(name, "c")
-    rect("Metal1", x1, y1, x2, 4.5)
-    via("Metal1", "Metal3", x, 4.0)
-    x1, _, x2, y2 = npn_bar(name, "b")
-    rect("Metal1", x1, -5.2, x2, y2)
+reference_pair(("qr2a", "qr2b"), -5.2)
 rect("Metal1", res_end("rbr2", "b")[0] - 0.4, -5.2, npn_bar("qr2b", "b")[2], -4.2)
 rect("Metal2", npn_bar("qr2a", "e")[0], -0.4, npn_bar("qr2b", "e")[2], 0.4)
 qx, qy = 178.0, res_end("rer2", "b")[1]
