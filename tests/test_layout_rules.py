@@ -97,50 +97,39 @@ def test_diagonal_reach_is_euclidean(tmp_path):
 # Wide-metal spacing
 # ------------------------------------------------------------------------------
 
-def test_metal1_beside_wide_line(tmp_path):
-    code, counts = run(write_gds(tmp_path / "m1_bad.gds", pair(METAL1, 0.5, 0.2, 0.2, 2.0)))
-    assert code == 1
-    assert counts["M1.e"] == 1
-    code, counts = run(write_gds(tmp_path / "m1_good.gds", pair(METAL1, 0.5, 0.2, 0.24, 2.0)))
-    assert code == 0
+# layer, wide line, narrow line, space, run, the rule it breaks (None: clean)
+SPACING = {
+    "m1_bad":     (METAL1, 0.5, 0.2, 0.2, 2.0, "M1.e"),
+    "m1_good":    (METAL1, 0.5, 0.2, 0.24, 2.0, None),
+    "m1_narrow":  (METAL1, 0.25, 0.2, 0.2, 2.0, None),
+    "m1_short":   (METAL1, 0.5, 0.2, 0.2, 0.8, None),
+    "m2_bad":     (METAL2, 0.5, 0.2, 0.22, 2.0, "M2.e"),
+    "m2_good":    (METAL2, 0.5, 0.2, 0.26, 2.0, None),
+    "m2_narrow":  (METAL2, 0.35, 0.2, 0.22, 2.0, None),
+    "m3_bad":     (METAL3, 12.0, 0.3, 0.5, 12.0, "M3.f"),
+    "m3_good":    (METAL3, 12.0, 0.3, 0.65, 12.0, None),
+    "m3_short":   (METAL3, 12.0, 0.3, 0.5, 8.0, None),
+    "tm2_bad":    (TOPMET2, 6.0, 2.0, 4.0, 60.0, "TM2.bR"),
+    "tm2_good":   (TOPMET2, 6.0, 2.0, 5.5, 60.0, None),
+    "tm2_short":  (TOPMET2, 6.0, 2.0, 4.0, 40.0, None),
+}
 
 
-def test_metal1_narrow_or_short_is_exempt(tmp_path):
-    code, _ = run(write_gds(tmp_path / "narrow.gds", pair(METAL1, 0.25, 0.2, 0.2, 2.0)))
-    assert code == 0
-    code, _ = run(write_gds(tmp_path / "short.gds", pair(METAL1, 0.5, 0.2, 0.2, 0.8)))
-    assert code == 0
+@pytest.mark.parametrize("case", sorted(SPACING))
+def test_wide_line_spacing(tmp_path, case):
+    layer, wide, narrow, space, length, rule = SPACING[case]
+    code, counts = run(write_gds(tmp_path / f"{case}.gds", pair(layer, wide, narrow, space, length)))
+    if rule is None:
+        assert code == 0
+    else:
+        assert code == 1
+        assert counts[rule] == 1
 
 
-def test_metal2_beside_wide_line(tmp_path):
-    code, counts = run(write_gds(tmp_path / "m2_bad.gds", pair(METAL2, 0.5, 0.2, 0.22, 2.0)))
-    assert code == 1
-    assert counts["M2.e"] == 1
-    code, _ = run(write_gds(tmp_path / "m2_good.gds", pair(METAL2, 0.5, 0.2, 0.26, 2.0)))
-    assert code == 0
-    code, _ = run(write_gds(tmp_path / "m2_narrow.gds", pair(METAL2, 0.35, 0.2, 0.22, 2.0)))
-    assert code == 0
-
-
-def test_metal3_beside_very_wide_line(tmp_path):
-    code, counts = run(write_gds(tmp_path / "m3_bad.gds", pair(METAL3, 12.0, 0.3, 0.5, 12.0)))
-    assert code == 1
+def test_very_wide_line_is_not_counted_twice(tmp_path):
+    _, counts = run(write_gds(tmp_path / "m3_bad.gds", pair(METAL3, 12.0, 0.3, 0.5, 12.0)))
     assert counts["M3.f"] == 1
     assert counts["M3.e"] == 0
-    code, _ = run(write_gds(tmp_path / "m3_good.gds", pair(METAL3, 12.0, 0.3, 0.65, 12.0)))
-    assert code == 0
-    code, _ = run(write_gds(tmp_path / "m3_short.gds", pair(METAL3, 12.0, 0.3, 0.5, 8.0)))
-    assert code == 0
-
-
-def test_topmetal2_beside_wide_line(tmp_path):
-    code, counts = run(write_gds(tmp_path / "tm2_bad.gds", pair(TOPMET2, 6.0, 2.0, 4.0, 60.0)))
-    assert code == 1
-    assert counts["TM2.bR"] == 1
-    code, _ = run(write_gds(tmp_path / "tm2_good.gds", pair(TOPMET2, 6.0, 2.0, 5.5, 60.0)))
-    assert code == 0
-    code, _ = run(write_gds(tmp_path / "tm2_short.gds", pair(TOPMET2, 6.0, 2.0, 4.0, 40.0)))
-    assert code == 0
 
 
 # ------------------------------------------------------------------------------
