@@ -88,3 +88,13 @@ The 20 pF collector-feed capacitors were first one 115 um cap_cmim each. The kit
 ------------------------------------------------------
 
 rhigh spreads further than rsil over process, so with bcs resistors Ic2 is about 13 % below its value with wcs. At ss, 1.14 V and -40 C with bcs resistors and capacitors, P1dB was 0.3 to 0.6 dB below ss_cold, and one of 30 mismatch samples read -18.14 dBm. That case is now corner ss_cold_rcbcs of signoff/bohvane.toml, with the cold mismatch row run there too, and LC at 2.2 nH (section 11) with 3 % more Ic2 brought it back above the row.
+
+16. Compression bench stopped on resistor-body nets
+---------------------------------------------------
+
+The first p1db run on the extracted core stopped with "capacitor cw2 on net net_41_7_5, which the schematic does not have". Magic gives each resistor's body a net of its own, named by its position and tied to ground by a 1e15 ohm Rfloat line, and the bench refused any net that the schematic lacks. Such a net now keeps a floating node of its own with its Rfloat tie, as the other benches simulate it, and any other unknown net is still refused. At tt the bench then lumped 134 capacitors, 1133 fF in all, with 10 floating body nets.
+
+17. Held tones stopped short of the compression point
+-----------------------------------------------------
+
+``make p1db-steps`` held tones from -21 to -15 dBm, and at ff_cold the gain had not yet fallen 1 dB at -15 dBm, so the run failed. The reworked bias compresses later there (-14.7 dBm). The held levels now run to -11 dBm. The same target first lacked ``--samples 0`` and ran the 30 mismatch samples of the cold-corner row at every level; it now runs the nominal corner alone.
