@@ -47,6 +47,11 @@ crossings:
 plots:
 	$(PYTHON) doc/plots.py build/signoff doc/img
 
+# datasheet tables from the last make signoff; DATASHEET passes options such as --no-model
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) doc/datasheet_tables.py build/signoff/bohvane $(DATASHEET)
+
 # drawn core from the kit's PCells; rebuilt every time, since a fault patches its script
 gds:
 	$(PYTHON) layout/lna_core.py build/gds/lna_core.gds

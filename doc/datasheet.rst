@@ -1,0 +1,350 @@
+Bohvane datasheet
+=================
+
+.. include:: datasheet_values.rst
+   :start-after: .. block: values
+   :end-before: .. end: values
+
+1. Description
+--------------
+
+Bohvane is a low-noise amplifier for the 5.15 to 5.925 GHz receive path of an 802.11a/ax radio on IHP SG13G2. It runs from 1.14 to 1.26 V over -40 to 85 C between a 50 ohm source and a 50 ohm load. Its main figures in the sign-off run of section 3 are listed below, at the typical corner and at the worst corner.
+
+- Gain (S21, least in band): |s21_min.typ| at tt, |s21_min.worst| (extracted core)
+- Noise figure (greatest in band): |nf_max.typ| at tt, |nf_max.worst| (extracted core)
+- Input P1dB at 5.5 GHz: |ip1db.typ| at tt, |ip1db.worst| (schematic transistors with extracted wiring capacitance)
+- Supply power: |power.typ| at tt (extracted core)
+
+Two npn13G2 common-emitter stages share the gain. Stage 1 has a base coil LB and an emitter coil LE, takes the input through the cap_cmim C1, and sets the noise figure and the input match. Its collector is fed from the coil L1 through a bypassed rppd drop. In stage 2 the rppd resistor Rf, with its blocking capacitor Cf, feeds back from Q2's collector to its base and keeps the gain flat across the band. Stage 2's collector coil LC with the series C3 forms the output match. Each stage is biased by its own npn mirror through an rhigh ballast. A PMOS mirror copies the reference current into both. Stage 1's current follows the PTAT reference, and stage 2's is held near constant over temperature by the ratio of an rhigh to an rsil resistor. sg13_lv switches on pd shut the amplifier off.
+
+The drawn core lna_core holds every transistor, resistor and capacitor. The four coils are lumped models with a Q of 10 at 5.5 GHz outside it. The block diagram is shown below.
+
+::
+
+                      vcc                            vcc
+                       |                              |
+                    L1 coil                        LC coil
+                       | c1                           | c2
+            +----------+---------+     +--------------+-------------+
+            |     lna_stage1     |     |         lna_stage2         |
+   rfin     |  C1, Cex           | c1  |  C2, RE2 (rsil)            |
+   --LB---->+  Q1 (3 x Nx=8)     +---->+  Q2 (2 x Nx=5)             +--> rfout
+    coil rf1|  RC1 || CC1 feed   |     |  Rf and Cf from collector  |
+            |                    |     |  to base (shunt feedback)  |
+            |                    |     |  RC2 || CC2 feed, C3       |
+            +----+----------+----+     +--------------+-------------+
+                 | e1       ^ b1                      ^ b2
+              LE coil       |                         |
+                 |      +---+-------------------------+----+
+                gnd     |             lna_bias             |
+                        |  PMOS mirror P0, P1, P2          |
+                iref -->+  QR1 mirror 1:12 and RB1, PTAT   |
+                pd   -->+  QR2 mirror 1:5 and RB2, flat    |
+                        |  power-down switches             |
+                        +----------------------------------+
+
+2. Ports and operating conditions
+---------------------------------
+
+2.1 Ports
+~~~~~~~~~
+
+The amplifier is the subcircuit lna in cells/lna.spice, whose ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Port
+     - Direction
+     - Description
+   * - rfin
+     - in
+     - RF input, 50 ohm, DC-blocked inside by C1
+   * - rfout
+     - out
+     - RF output, 50 ohm, DC-blocked by C3
+   * - vcc
+     - supply
+     - 1.14 to 1.26 V
+   * - gnd
+     - supply
+     - ground and substrate
+   * - iref
+     - in
+     - reference current drawn out of the pin by the receiver's bias generator (section 2.2)
+   * - pd
+     - in
+     - power-down, active high, CMOS levels referred to vcc
+
+The drawn core lna_core in cells/lna_core.spice has the ports below. The coils connect between them and the supplies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Port
+     - Direction
+     - Description
+   * - rf1
+     - in
+     - input from LB into C1
+   * - e1
+     - coil
+     - emitters of Q1, to ground through LE
+   * - c1
+     - coil
+     - stage-1 collector feed from L1, and the stage-2 input through C2
+   * - c2
+     - coil
+     - stage-2 collector feed from LC
+   * - rfout
+     - out
+     - RF output through C3
+   * - vcc, gnd, iref, pd
+     - as lna
+     - as for lna
+
+2.2 Operating conditions
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The amplifier is specified over the conditions below, which are also those of every testbench. The maximum input row is filled in once ``make overdrive`` has run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 9 9 9 7 40
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Conditions
+   * - Band
+     - 5.15
+     -
+     - 5.925
+     - GHz
+     - 802.11a/ax channels
+   * - Supply vcc
+     - 1.14
+     - 1.20
+     - 1.26
+     - V
+     -
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+     - simulation temperature
+   * - Reference current iref
+     - 77.7
+     - 100
+     - 119.3
+     - uA
+     - proportional to absolute temperature, 100 uA x T / 300.15 K, drawn out of the pin to ground with 1 Mohm in parallel. The pin sits near vcc - 0.6 V.
+   * - pd
+     -
+     -
+     -
+     -
+     - high powers the amplifier down. The testbenches drive it through 1 kohm with 100 ps edges.
+   * - Source and load impedance
+     -
+     - 50
+     -
+     - ohm
+     - the testbenches add the kit's 2 kV ESD pair (diodevdd_2kv, diodevss_2kv) at rfin and rfout
+   * - Maximum input in operation
+     -
+     -
+     - not measured yet
+     - dBm
+     - available input power at which the collector-emitter voltage of either stage reaches 1.6 V, from ``make overdrive`` at ff_hot and ss_cold (``overdrive`` in signoff/pending)
+
+3. Electrical characteristics
+-----------------------------
+
+Unless a sentence names another run, every figure in sections 3, 5 and 6 comes from one ``signoff run signoff/bohvane.toml``, the clean-clone CI run of commit 0aa21ee. It simulates the extracted core with the lumped coils, and compression on the schematic transistors with the extracted wiring capacitance, because the specification keeps compression on the schematic. The tables are generated into doc/datasheet_values.rst by doc/datasheet_tables.py, which ``make datasheet`` runs on build/signoff/bohvane after each sign-off run. The limits are the specification's.
+
+3.1 Over the corners
+~~~~~~~~~~~~~~~~~~~~
+
+.. include:: datasheet_values.rst
+   :start-after: .. block: electrical
+   :end-before: .. end: electrical
+
+3.2 Over mismatch samples
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. include:: datasheet_values.rst
+   :start-after: .. block: mismatch
+   :end-before: .. end: mismatch
+
+3.3 Figures without a row
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. include:: datasheet_values.rst
+   :start-after: .. block: other
+   :end-before: .. end: other
+
+4. Typical curves
+-----------------
+
+The curves below are drawn by ``make plots`` from the corner runs of the same sign-off run, at the six corners. The band is shaded.
+
+.. figure:: img/sparameters.png
+
+   S21 and S11 from the sp bench, extracted core with the lumped coils. S21 peaks below the band (section 8).
+
+.. figure:: img/noise.png
+
+   Noise figure from .noise with a 290 K source, extracted core with the lumped coils. The line is the 4 dB limit.
+
+.. figure:: img/compression.png
+
+   Gain at 5.5 GHz against available input power from the p1db ramp, schematic transistors with the extracted wiring capacitance. The line is the -18 dBm limit.
+
+.. figure:: img/layout.png
+
+   The drawn core lna_core, from the GDS of the same run (``make layout-image``). The PMOS mirror runs along the top, and the collector-feed capacitors CC1 and CC2 fill the middle.
+
+The model's two-tone linearity curve is not drawn yet, because the model bench has not run.
+
+5. Receiver cascade
+-------------------
+
+.. include:: datasheet_values.rst
+   :start-after: .. block: receiver
+   :end-before: .. end: receiver
+
+At the worst corners of the run the receiver's noise figure is |cascade.nf|. An amplifier that just meets the limit rows gives |cascade.limit_nf|, the specification's 6.1 dB. The filter and the mixer add less noise behind this amplifier than behind one at the limit, because its least gain (|cascade.gain|) lies above 11 dB.
+
+6. Power-down, wake-up and spread
+---------------------------------
+
+6.1 Power-down and wake-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With pd high the NMOS clamps hold both npn mirrors off and a PMOS pull-up holds the PMOS mirror's gate at vcc, while the receiver's bias generator keeps drawing iref through that pull-up. The supply current beyond iref is then at most |pd_leakage.worst| and the gain at most |pd_isolation.worst| (rows pd_leakage and pd_isolation, section 3.1). Every bias current comes from the iref pin, so the amplifier has no self-biased branch and needs no start-up circuit.
+
+.. include:: datasheet_values.rst
+   :start-after: .. block: wake
+   :end-before: .. end: wake
+
+Wake-up takes |wake.tt| at tt, and at most |wake.slowest|. Only the reference current pulls the PMOS mirror's gate down after pd is released, so the gate area sets the wake-up time.
+
+6.2 Maximum input
+~~~~~~~~~~~~~~~~~
+
+The maximum input in operation is the available input power at which the collector-emitter voltage of either stage reaches 1.6 V. It has not been measured yet (section 2.2). The compression ramp stops at -8 dBm, and at its P1dB drive the collector-emitter voltage peaks at |vce_peak.worst| (row vce_peak, schematic transistors with the extracted wiring capacitance).
+
+6.3 Mismatch spread
+~~~~~~~~~~~~~~~~~~~
+
+Section 3.2 gives the fixed-seed mismatch rows, which draw every device of the core. The least input P1dB over the 90 samples at the cold corners is |ip1db_mismatch_cold.worst|, and the same section gives the spread of the supply power and both collector currents over the dc samples at tt.
+
+6.4 Power at every corner
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. include:: datasheet_values.rst
+   :start-after: .. block: power
+   :end-before: .. end: power
+
+ff_hot is the worst corner for power. doc/design_review.rst (R18) gives 18.00 mW there from ``signoff sim signoff/bohvane.toml dc --corner ff_hot --samples 0`` on the extracted core, and doc/crossings.rst gives the power at the crossings of the ranges.
+
+7. Model
+--------
+
+model/bohvane_lna.sv is a real-number SystemVerilog model of the amplifier for receiver testbenches. It is not in the run of section 3. It computes y = g (x + a3 x^3 + a5 x^5) and limits past the fitted range, adds input-referred noise from the noise figure, and gates the output by pd with a first-order wake-up.
+
+7.1 Parameters at each corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. include:: datasheet_values.rst
+   :start-after: .. block: model
+   :end-before: .. end: model
+
+7.2 Limits of the model
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The model must not be used beyond the limits below.
+
+- It is memoryless, so it has no AM-PM conversion.
+- It has no frequency response. The gain is the 5.5 GHz value at every frequency.
+- Its noise is white over the band of its samples.
+- Its limiting is extrapolated past the end of the transistor compression ramp (-8 dBm of available input).
+
+7.3 Use in a receiver testbench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Type
+     - Description
+   * - rf_in
+     - real, V
+     - incident wave at the matched 50 ohm input, which is half the source EMF
+   * - rf_out
+     - real, V
+     - voltage on the 50 ohm load
+   * - pd
+     - logic
+     - power-down, active high
+   * - vcc
+     - logic
+     - supply present
+   * - iref
+     - logic
+     - reference current present
+
+Its parameters are listed below. The sign-off run's model bench writes the first eight at each corner into build/signoff/bohvane/spec/model/CORNER/model_params.txt, and section 7.1 gives their values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Parameter
+     - Meaning
+   * - GAIN_DB
+     - small-signal gain at 5.5 GHz (dB)
+   * - NF_DB
+     - noise figure (dB)
+   * - A3, A5
+     - third- and fifth-order terms of the compression curve
+   * - KNEE_V, SPAN_V
+     - input amplitude where the limiting starts, and the span over which it follows the transistor curve (V)
+   * - WAKE_NS
+     - wake-up time after pd is released (ns)
+   * - ISOLATION_DB
+     - gain with pd high (dB)
+   * - NOISE
+     - noise on or off
+   * - SEED
+     - seed of the noise
+   * - STEP_PS
+     - time step of the noise samples (ps)
+
+8. Status
+---------
+
+.. include:: datasheet_values.rst
+   :start-after: .. block: run
+   :end-before: .. end: run
+
+The items below are not met, and stand in signoff/pending.
+
+- The model rows iip3 and model_s21 have no figure, because the model and its testbench are not in this run. The model's planted fault (P2 drawn with half its fingers) waits for it too.
+- The planted fault cf_short_s21 is not caught. With Cf shorted, Rf pulls Q2's base up towards its collector, so Q2's current and S21 rise and s21_min still passes. It stays a listed miss, and cf_short_power catches the same patch by the power row.
+- The maximum input in operation is not measured (section 6.2).
+- The response is not centred in the band (doc/design_review.rst, R16). S21 peaks near 4.3 GHz at tt on the extracted core, so the top band edge sets s21_min and nf_max. Three attempts at centring cost gain at ss_hot or compression (doc/failures.rst, section 11).
+
+Stage 1's mirror has no degeneration of its own, so its share of the Ic1 spread stays open (doc/design_review.rst, B3), although the row ic1_spread is met.
+
+The stretch rows nf_stretch (noise figure at most 3 dB at tt) and s11_stretch (S11 at most -14 dB at tt) gate nothing. This run gives |nf_stretch.typ| and |s11_stretch.typ|, and section 3.1 gives their status.
