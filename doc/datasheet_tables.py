@@ -695,15 +695,12 @@ def substitutions(run):
     for spec in run.specs:
         name, unit, figure = spec["name"], spec.get("unit", ""), spec["figure"]
         entries = run.values.get(name, [])
-        if not entries:
-            definitions[f"{name}.worst"] = NOT_MEASURED
-            continue
         values = run.corner_values(spec)
-        if TYPICAL in values:
-            definitions[f"{name}.typ"] = with_unit(number(values[TYPICAL], unit, figure), unit)
-        picked = worst(entries, spec)
-        if picked:
-            definitions[f"{name}.worst"] = f"{with_unit(number(picked[1], unit, figure), unit)} at {picked[0]}"
+        typical = with_unit(number(values[TYPICAL], unit, figure), unit) if TYPICAL in values else NOT_MEASURED
+        picked = worst(entries, spec) if entries else None
+        definitions[f"{name}.typ"] = typical
+        definitions[f"{name}.worst"] = (f"{with_unit(number(picked[1], unit, figure), unit)} at {picked[0]}"
+                                        if picked else NOT_MEASURED)
 
     wake = run.printed[("tran", "wake_ns")]
     slowest = max(wake, key=wake.get)

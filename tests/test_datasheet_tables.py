@@ -370,6 +370,8 @@ def test_row_without_figures_is_said(project):
     assert row(text, "electrical", "Two-tone")[1:5] == ["not measured"] * 4
     assert row(text, "electrical", "Two-tone")[-1] == "not measured, pending"
     assert "- iip3: there is no [[bench]] named model yet" in text
+    assert ".. |iip3.typ| replace:: not measured" in text
+    assert ".. |iip3.worst| replace:: not measured" in text
 
 
 def replace_in(path, old, new):
@@ -424,3 +426,11 @@ def test_number_formats_and_two_stage_friis():
     assert tables.number(1.00036094, "", "sp.mu_min") == "1.0003609"
     assert tables.number(-16.2128, "dBm") == "-16.21"
     assert math.isclose(tables.friis_nf_db([(0, 3), (0, 3)]), 10 * math.log10(2 * 10 ** 0.3 - 1))
+
+
+def test_worst_follows_the_limit_in_either_order():
+    entries = [("tt", 14.8), ("ss_hot", 12.5)]
+    for order in (entries, entries[::-1]):
+        assert tables.worst(order, {"min": 11}) == ("ss_hot", 12.5)
+        assert tables.worst(order, {"max": 16}) == ("tt", 14.8)
+    assert tables.worst(entries, {"min": 11, "max": 16}) is None
