@@ -10,7 +10,7 @@ CORNER  ?= ss_cold
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: sim test measure-test signoff noise-load p1db-steps crossings plots gds layout-image clean
+.PHONY: sim test measure-test signoff noise-load p1db-steps crossings plots gds layout-image linearity clean
 
 # every bench at the typical corner, then the results table
 sim: gds
@@ -46,6 +46,13 @@ crossings:
 # curves for the README, from the corner runs of make signoff
 plots:
 	$(PYTHON) doc/plots.py build/signoff doc/img
+
+# model two-tone sweep, -40 to 0 dBm per tone, at every corner of the last
+# make signoff, outside CI; MODEL_PARAMS=model/sample_params.txt runs the sample
+MODEL_PARAMS ?= $(wildcard build/signoff/bohvane/spec/model/*/model_params.txt)
+linearity:
+	@test -n "$(MODEL_PARAMS)" || { echo "linearity: no model_params.txt under build/signoff/bohvane/spec/model; run make signoff or give MODEL_PARAMS" >&2; exit 1; }
+	$(PYTHON) model/linearity.py build/linearity $(MODEL_PARAMS)
 
 # drawn core from the kit's PCells; rebuilt every time, since a fault patches its script
 gds:
