@@ -1,0 +1,326 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# model.py  Model parameters at one corner, then the model's own testbench
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import p1db as p1db_bench  # noqa: E402
+from measure import MeasureError, model_fit, noise, p1db, tone, tran, twotone, wrdata  # noqa: E402
+
+F0        = 5.5e9
+PERIOD_NS = 1e9 / F0
+STEPS     = 32
+
+# extracted core with the lumped coils
+SMALL_DBM     = -40.0
+SMALL_STOP_NS = 8.0
+SMALL_WINDOW  = (4e-9, 8e-9)
+
+# Schematic transistors with extracted wiring capacitance, as p1db. The
+# extracted pd release takes about a minute at one corner, against 8 s here;
+# at tt the two wake times differ by 1.3 ns.
+WAKE_DBM       = -30.0
+RELEASE_NS     = 10.0
+WAKE_STOP_NS   = 170.0
+OFF_WINDOW     = (4e-9, 10e-9)
+SETTLED_WINDOW = (150e-9, 170e-9)
+
+RAMP_START_DBM = -40.0
+RAMP_STOP_DBM  = -8.0
+RAMP_SETTLE_NS = p1db_bench.SETTLE_NS
+RAMP_CYCLES    = p1db_bench.CYCLES
+RAMP_RATE      = p1db_bench.DB_PER_WIN / (p1db_bench.CYCLES * PERIOD_NS)
+RAMP_STOP_NS   = RAMP_SETTLE_NS + (RAMP_STOP_DBM - RAMP_START_DBM) / RAMP_RATE
+
+# Two tones from -60 dBm a tone, where IM3 rises 3 dB a dB at every corner,
+# also with stage 2 at half current; the figure comes from the highest pair
+# of levels that still holds that slope.
+TWO_TONE = "-60:-30:5"
+
+PARAMETERS = ["GAIN_DB", "NF_DB", "A3", "A5", "KNEE_V", "SPAN_V", "WAKE_NS", "ISOLATION_DB"]
+
+FORMATS = {
+    "iip3_dbm":        "{:.4f}",
+    "s21_error_db":    "{:.4f}",
+    "p1db_error_db":   "{:.4f}",
+    "failures":        "{:.0f}",
+    "s21_db":          "{:.4f}",
+    "model_gain_db":   "{:.4f}",
+    "model_ip1db_dbm": "{:.4f}",
+    "ip1db_dbm":       "{:.4f}",
+}
+
+
+def fail(message):
+    sys.exit(f"model: {message}")
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+SUPPLIES = """
+vcc   vcc  0    {vdd}
+vpd   pdi  0    {pd}
+rpd   pdi  pd   1k
+biref iref 0    i = 100u*(temper+273.15)/300.15
+riref iref 0    1meg
+"""
+
+PADS = """
+xdut  rfin rfout vcc 0 iref pd lna
+xdi1  vcc rfin  0 diodevdd_2kv
+xdi2  vcc rfin  0 diodevss_2kv
+xdo1  vcc rfout 0 diodevdd_2kv
+xdo2  vcc rfout 0 diodevss_2kv
+"""
+
+WRITE = """set wr_singlescale
+set wr_vecnames
+option numdgt=12"""
+
+
+def extracted(title, header, netlist):
+    includes = [header, netlist] + [os.path.join(ROOT, name) for name in p1db_bench.TOP]
+    return [f"* {title}"] + [f".include {name}" for name in includes]
+
+
+def schematic(title, header, wiring):
+    names = [p1db_bench.CORE] + p1db_bench.BLOCKS + p1db_bench.TOP
+    includes = [header] + [os.path.join(ROOT, name) for name in names]
+    return [f"* {title}"] + [f".include {name}" for name in includes] + [""] + wiring
+
+
+def sp_deck(header, netlist, vdd):
+    return "\n".join(extracted("model: S21 at 5.5 GHz", header, netlist) + [
+        SUPPLIES.format(vdd=vdd, pd=0), PADS,
+        "vp1   rfin  0 dc 0 ac 1 portnum 1 z0 50",
+        "vp2   rfout 0 dc 0 ac 0 portnum 2 z0 50",
+        ".control", f"sp lin 1 {F0:g} {F0:g}", WRITE, "wrdata sp.dat s_2_1", ".endc", ".end", ""])
+
+
+def noise_deck(header, netlist, vdd):
+    # noiseless source, the 290 K source term added by measure/noise.py
+    return "\n".join(extracted("model: NF at 5.5 GHz", header, netlist) + [
+        SUPPLIES.format(vdd=vdd, pd=0), PADS,
+        "vs    vs    0     dc 0 ac 1",
+        "rs    vs    rfin  50 noisy=0",
+        "rl    rfout 0     50 noisy=0",
+        ".control", f"noise v(rfout) vs lin 1 {F0:g} {F0:g}", "setplot noise1", WRITE,
+        "wrdata noise.dat inoise_spectrum", ".endc", ".end", ""])
+
+
+def tone_lines(source):
+    return [f"bvs   vs    0     v = {source}*sin(6.283185307*{F0}*time)",
+            "rs    vs    rfin  50", "rl    rfout 0     50"]
+
+
+def small_deck(header, netlist, vdd):
+    step = PERIOD_NS / STEPS
+    source = f"{p1db_bench.amplitude(SMALL_DBM)}*min(time*1e9,1)"
+    return "\n".join(extracted("model: small-signal gain at 5.5 GHz", header, netlist) + [
+        SUPPLIES.format(vdd=vdd, pd=0), PADS] + tone_lines(source) + [
+        ".control", "save v(vs) v(rfout)", f"tran {step:.6f}n {SMALL_STOP_NS}n 0 {step:.6f}n",
+        "linearize", WRITE, "wrdata small.dat v(vs) v(rfout)", ".endc", ".end", ""])
+
+
+def wake_deck(header, wiring, vdd):
+    step = PERIOD_NS / 20
+    pd = f"pwl(0 {vdd} {RELEASE_NS}n {vdd} {RELEASE_NS + 0.1}n 0)"
+    source = f"{p1db_bench.amplitude(WAKE_DBM)}*min(time*1e9,1)"
+    return "\n".join(schematic("model: pd release", header, wiring) + [
+        SUPPLIES.format(vdd=vdd, pd=pd), PADS] + tone_lines(source) + [
+        ".options method=gear",
+        ".control", "save v(vs) v(rfout) v(pd)", f"tran {step:.6f}n {WAKE_STOP_NS}n 0 {step:.6f}n",
+        WRITE, "wrdata wake.dat v(vs) v(rfout) v(pd)", ".endc", ".end", ""])
+
+
+def ramp_deck(header, wiring, vdd):
+    source = p1db_bench.amplitude(f"{RAMP_START_DBM}+{RAMP_RATE}*max(time*1e9-{RAMP_SETTLE_NS},0)")
+    return p1db_bench.deck("model: compression ramp", header, wiring, vdd, source,
+                            RAMP_STOP_NS, "ramp.dat")
+
+
+# ------------------------------------------------------------------------------
+# Transistor figures
+# ------------------------------------------------------------------------------
+
+def s21_db(path):
+    _, vectors = wrdata.read(path, scale="frequency")
+    return float(20 * np.log10(abs(wrdata.column(vectors, "s_2_1", complex_=True)[0])))
+
+
+def nf_db(path):
+    _, vectors = wrdata.read(path, scale="frequency")
+    density = wrdata.column(vectors, "inoise_spectrum")
+    if density.size != 1 or not density[0] > 0:
+        raise MeasureError(f"{path}: expected one positive noise density")
+    return float(10 * np.log10(noise.noise_factor(density[0])))
+
+
+def window_gain(time, vs, vout, span):
+    instants = tone.grid(time, span[0], F0, tone.periods_in(*span, F0))
+    vs1 = tone.fundamental(instants, np.interp(instants, time, vs), F0)
+    vout1 = tone.fundamental(instants, np.interp(instants, time, vout), F0)
+    return float(20 * np.log10(2 * abs(vout1) / abs(vs1)))
+
+
+def small_gain_db(path):
+    time, vectors = wrdata.read(path, scale="time")
+    return window_gain(time, wrdata.column(vectors, "v(vs)"), wrdata.column(vectors, "v(rfout)"),
+                       SMALL_WINDOW)
+
+
+def wake_figures(path):
+    """Wake time in ns and gain with pd high in dB, from the pd release run."""
+    time, vectors = wrdata.read(path, scale="time")
+    vs, vout, pd = (wrdata.column(vectors, name) for name in ("v(vs)", "v(rfout)", "v(pd)"))
+    off = window_gain(time, vs, vout, OFF_WINDOW)
+
+    instants = tone.grid(time, SETTLED_WINDOW[0], F0, tone.periods_in(*SETTLED_WINDOW, F0))
+    settled = abs(tone.fundamental(instants, np.interp(instants, time, vout), F0))
+    level = (pd.max() + pd.min()) / 2
+    edge = tran.falling_edge(time, pd, OFF_WINDOW[1] - 1e-9, level)
+    wake = tran.wake_time(time, vout, edge, SETTLED_WINDOW[1], settled, F0)
+    if edge + wake > SETTLED_WINDOW[0]:
+        raise MeasureError(f"rfout settles {wake * 1e9:.4g} ns after the pd edge, inside the "
+                           f"settled window")
+    return wake * 1e9, off
+
+
+def ramp_curve(path, vs_name="v(vs)", vout_name="v(rfout)"):
+    """Input power and gain a window, then P1dB and small-signal gain."""
+    time, vectors = wrdata.read(path, scale="time")
+    vs1, vout1 = p1db.window_fundamentals(time, wrdata.column(vectors, vs_name),
+                                          wrdata.column(vectors, vout_name),
+                                          RAMP_SETTLE_NS * 1e-9, F0, RAMP_CYCLES)
+    pin, pout = p1db.powers_dbm(vs1, vout1)
+    ip1db, gain_ss, _ = p1db.compression(pin, pout - pin)
+    return pin, pout - pin, ip1db, gain_ss
+
+
+# ------------------------------------------------------------------------------
+# Model testbench
+# ------------------------------------------------------------------------------
+
+def write_parameters(path, values):
+    width = max(len(name) for name in PARAMETERS)
+    with open(path, "w") as handle:
+        handle.write("# model parameters at this corner, written by benches/model.py\n")
+        for name in PARAMETERS:
+            handle.write(f"{name:<{width}} = {values[name]:.9g}\n")
+
+
+def run_testbench(params, out_dir):
+    os.makedirs(out_dir, exist_ok=True)
+    command = [sys.executable, os.path.join(ROOT, "model/run.py"), params, out_dir,
+               "--two-tone", TWO_TONE]
+    result = subprocess.run(command, capture_output=True, text=True)
+    with open(os.path.join(out_dir, "run.log"), "w") as log:
+        log.write(result.stdout + result.stderr)
+    # exit 3 is a testbench that ran and failed checks, which the figures carry
+    if result.returncode not in (0, 3):
+        fail(f"the model testbench could not run (exit {result.returncode}); see {out_dir}/run.log")
+
+    found = {}
+    for name in ("model_gain_db", "failures"):
+        match = re.search(rf"^{name}\s*=\s*(\S+)\s*$", result.stdout, re.MULTILINE)
+        if not match:
+            fail(f"the model testbench printed no {name}; see {out_dir}/run.log")
+        found[name] = float(match.group(1))
+    verdicts = re.findall(r"^BENCH (PASS|FAIL)\s*$", result.stdout, re.MULTILINE)
+    if len(verdicts) != 1:
+        fail(f"the model testbench printed {len(verdicts)} verdicts; see {out_dir}/run.log")
+    if (verdicts[0] == "PASS") != (found["failures"] == 0):
+        fail(f"BENCH {verdicts[0]} with {found['failures']:.0f} failures; see {out_dir}/run.log")
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def main():
+    run_dir = os.environ["SIGNOFF_DIR"]
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = os.environ["SIGNOFF_VDD"]
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+
+    try:
+        with open(netlist) as handle:
+            capacitors = p1db_bench.wiring_capacitors(
+                handle.read(), p1db_bench.node_map(p1db_bench.schematic_blocks()), netlist)
+    except (OSError, MeasureError) as error:
+        fail(error)
+    wiring = p1db_bench.wiring_lines(capacitors, netlist)
+    with open(os.path.join(run_dir, ".spiceinit"), "w") as handle:
+        handle.write(p1db_bench.spiceinit(pdk_root))
+
+    # transistor runs
+    runs = {}
+    for name, text in (("sp", sp_deck(header, netlist, vdd)),
+                       ("noise", noise_deck(header, netlist, vdd)),
+                       ("small", small_deck(header, netlist, vdd)),
+                       ("wake", wake_deck(header, wiring, vdd)),
+                       ("ramp", ramp_deck(header, wiring, vdd))):
+        runs[name] = p1db_bench.simulate(run_dir, name, text)
+
+    try:
+        s21 = s21_db(runs["sp"])
+        values = {"GAIN_DB": small_gain_db(runs["small"]), "NF_DB": nf_db(runs["noise"])}
+        values["WAKE_NS"], values["ISOLATION_DB"] = wake_figures(runs["wake"])
+
+        # compression curve and fit
+        pin, gain, ip1db, gain_ss = ramp_curve(runs["ramp"])
+        a3, a5 = model_fit.fit_polynomial(pin, gain, gain_ss, ip1db)
+        knee, span, fit_rms = model_fit.fit_limiting(pin, gain, gain_ss, ip1db, a3, a5)
+        values.update(A3=a3, A5=a5, KNEE_V=knee, SPAN_V=span)
+    except MeasureError as error:
+        fail(error)
+
+    params = os.path.join(run_dir, "model_params.txt")
+    write_parameters(params, values)
+    print("model parameters from the transistors at this corner")
+    for name in PARAMETERS:
+        print(f"  {name:<13} {values[name]:.6g}")
+    print(f"  limiter fit rms {fit_rms:.4f} dB over {ip1db - model_fit.FIT_HIGH_DB:.2f} to "
+          f"{pin[-1]:.2f} dBm; cubic-term IIP3 {model_fit.iip3_from_a3(a3):.2f} dBm")
+
+    # the model's own runs
+    found = run_testbench(params, os.path.join(run_dir, "model"))
+    try:
+        _, _, model_ip1db, _ = ramp_curve(os.path.join(run_dir, "model", "ramp.dat"))
+        iip3 = twotone.iip3_dbm(os.path.join(run_dir, "model", "twotone.dat"))
+    except MeasureError as error:
+        fail(error)
+
+    figures = {
+        "iip3_dbm":        iip3,
+        "s21_error_db":    abs(found["model_gain_db"] - s21),
+        "p1db_error_db":   abs(model_ip1db - ip1db),
+        "failures":        found["failures"],
+        "s21_db":          s21,
+        "model_gain_db":   found["model_gain_db"],
+        "model_ip1db_dbm": model_ip1db,
+        "ip1db_dbm":       ip1db,
+    }
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            fail(f"{name} is not finite")
+    print("\n".join(f"{name} = {FORMATS[name].format(value)}" for name, value in figures.items()))
+
+
+if __name__ == "__main__":
+    main()
