@@ -27,14 +27,22 @@ SMALL_DBM     = -40.0
 SMALL_STOP_NS = 8.0
 SMALL_WINDOW  = (4e-9, 8e-9)
 
-# Schematic transistors with extracted wiring capacitance, as p1db. The
-# extracted pd release takes about a minute at one corner, against 8 s here;
-# at tt the two wake times differ by 1.3 ns.
+# Schematic transistors with extracted wiring capacitance, as p1db. The pd
+# release on the extracted core took 77 s at tt against 8 s here, and woke
+# 1.48 ns sooner (69.27 against 70.75 ns) with the same isolation.
 WAKE_DBM       = -30.0
 RELEASE_NS     = 10.0
 WAKE_STOP_NS   = 170.0
 OFF_WINDOW     = (4e-9, 10e-9)
 SETTLED_WINDOW = (150e-9, 170e-9)
+
+# Transistor two-tone against the model's at one level. Gear and the ramp's
+# step put IM3 0.3 to 0.6 dB off; the trapezoidal rule at 64 points a period
+# lands within 0.08 dB of a run at reltol 1e-6.
+TONES_DBM     = -30.0
+TONES_STEPS   = 64
+TONES_SETTLE  = 20e-9
+TONES_HOLD    = 200e-9
 
 RAMP_START_DBM = -40.0
 RAMP_STOP_DBM  = -8.0
@@ -44,8 +52,8 @@ RAMP_RATE      = p1db_bench.DB_PER_WIN / (p1db_bench.CYCLES * PERIOD_NS)
 RAMP_STOP_NS   = RAMP_SETTLE_NS + (RAMP_STOP_DBM - RAMP_START_DBM) / RAMP_RATE
 
 # Two tones from -60 dBm a tone, where IM3 rises 3 dB a dB at every corner,
-# also with stage 2 at half current; the figure comes from the highest pair
-# of levels that still holds that slope.
+# also with stage 2 at half current. The figure comes from the lowest pair of
+# levels that holds that slope, and the -30 dBm level meets the transistors.
 TWO_TONE = "-60:-30:5"
 
 PARAMETERS = ["GAIN_DB", "NF_DB", "A3", "A5", "KNEE_V", "SPAN_V", "WAKE_NS", "ISOLATION_DB"]
@@ -59,6 +67,8 @@ FORMATS = {
     "model_gain_db":   "{:.4f}",
     "model_ip1db_dbm": "{:.4f}",
     "ip1db_dbm":       "{:.4f}",
+    "iip3_error_db":   "{:.4f}",
+    "tones_iip3_dbm":  "{:.4f}",
 }
 
 
@@ -121,16 +131,19 @@ def noise_deck(header, netlist, vdd):
         "wrdata noise.dat inoise_spectrum", ".endc", ".end", ""])
 
 
-def tone_lines(source):
-    return [f"bvs   vs    0     v = {source}*sin(6.283185307*{F0}*time)",
-            "rs    vs    rfin  50", "rl    rfout 0     50"]
+def source_lines(voltage):
+    return [f"bvs   vs    0     v = {voltage}", "rs    vs    rfin  50", "rl    rfout 0     50"]
+
+
+def sine(frequency):
+    return f"sin(6.283185307*{frequency:g}*time)"
 
 
 def small_deck(header, netlist, vdd):
     step = PERIOD_NS / STEPS
-    source = f"{p1db_bench.amplitude(SMALL_DBM)}*min(time*1e9,1)"
+    source = f"{p1db_bench.amplitude(SMALL_DBM)}*min(time*1e9,1)*{sine(F0)}"
     return "\n".join(extracted("model: small-signal gain at 5.5 GHz", header, netlist) + [
-        SUPPLIES.format(vdd=vdd, pd=0), PADS] + tone_lines(source) + [
+        SUPPLIES.format(vdd=vdd, pd=0), PADS] + source_lines(source) + [
         ".control", "save v(vs) v(rfout)", f"tran {step:.6f}n {SMALL_STOP_NS}n 0 {step:.6f}n",
         "linearize", WRITE, "wrdata small.dat v(vs) v(rfout)", ".endc", ".end", ""])
 
@@ -138,12 +151,23 @@ def small_deck(header, netlist, vdd):
 def wake_deck(header, wiring, vdd):
     step = PERIOD_NS / 20
     pd = f"pwl(0 {vdd} {RELEASE_NS}n {vdd} {RELEASE_NS + 0.1}n 0)"
-    source = f"{p1db_bench.amplitude(WAKE_DBM)}*min(time*1e9,1)"
+    source = f"{p1db_bench.amplitude(WAKE_DBM)}*min(time*1e9,1)*{sine(F0)}"
     return "\n".join(schematic("model: pd release", header, wiring) + [
-        SUPPLIES.format(vdd=vdd, pd=pd), PADS] + tone_lines(source) + [
+        SUPPLIES.format(vdd=vdd, pd=pd), PADS] + source_lines(source) + [
         ".options method=gear",
         ".control", "save v(vs) v(rfout) v(pd)", f"tran {step:.6f}n {WAKE_STOP_NS}n 0 {step:.6f}n",
         WRITE, "wrdata wake.dat v(vs) v(rfout) v(pd)", ".endc", ".end", ""])
+
+
+def tones_deck(header, wiring, vdd):
+    step = PERIOD_NS / TONES_STEPS
+    stop = (TONES_SETTLE + TONES_HOLD) * 1e9
+    source = f"{p1db_bench.amplitude(TONES_DBM)}*min(time*1e9,1)*({sine(twotone.F1)}+{sine(twotone.F2)})"
+    return "\n".join(schematic("model: two tones on the transistors", header, wiring) + [
+        SUPPLIES.format(vdd=vdd, pd=0), PADS] + source_lines(source) + [
+        ".options method=trap",
+        ".control", "save v(vs) v(rfout)", f"tran {step:.9f}n {stop:g}n 0 {step:.9f}n",
+        WRITE, "wrdata tones.dat v(vs) v(rfout)", ".endc", ".end", ""])
 
 
 def ramp_deck(header, wiring, vdd):
@@ -199,6 +223,26 @@ def wake_figures(path):
     return wake * 1e9, off
 
 
+def tones_level(path):
+    """IIP3 of the transistors' two tones, on whole periods after the settling time."""
+    time, vectors = wrdata.read(path, scale="time")
+    step = 1 / (F0 * TONES_STEPS)
+    count = int(round(TONES_HOLD / step))
+    instants = TONES_SETTLE + np.arange(count) * step
+    if instants[-1] > time[-1] * (1 + tone.SLACK):
+        raise MeasureError(f"{path}: data ends at {time[-1] * 1e9:g} ns, before the two-tone window")
+    vs = np.interp(instants, time, wrdata.column(vectors, "v(vs)"))
+    vout = np.interp(instants, time, wrdata.column(vectors, "v(rfout)"))
+    return twotone.level_figures(instants, vs / 2, vout)
+
+
+def model_level(rows, level):
+    for row in rows:
+        if abs(row.level_dbm - level) < 1e-6:
+            return row
+    raise MeasureError(f"the model's two-tone record has no level at {level:g} dBm")
+
+
 def ramp_curve(path, vs_name="v(vs)", vout_name="v(rfout)"):
     """Input power and gain a window, then P1dB and small-signal gain."""
     time, vectors = wrdata.read(path, scale="time")
@@ -214,10 +258,18 @@ def ramp_curve(path, vs_name="v(vs)", vout_name="v(rfout)"):
 # Model testbench
 # ------------------------------------------------------------------------------
 
+SOURCES = [
+    "GAIN_DB from a -40 dBm transient and NF_DB from .noise, extracted core",
+    "WAKE_NS and ISOLATION_DB from a pd release, schematic transistors with extracted wiring",
+    "A3, A5, KNEE_V and SPAN_V fitted to the compression ramp, schematic transistors with extracted wiring",
+]
+
+
 def write_parameters(path, values):
     width = max(len(name) for name in PARAMETERS)
     with open(path, "w") as handle:
         handle.write("# model parameters at this corner, written by benches/model.py\n")
+        handle.writelines(f"# {line}\n" for line in SOURCES)
         for name in PARAMETERS:
             handle.write(f"{name:<{width}} = {values[name]:.9g}\n")
 
@@ -274,7 +326,8 @@ def main():
                        ("noise", noise_deck(header, netlist, vdd)),
                        ("small", small_deck(header, netlist, vdd)),
                        ("wake", wake_deck(header, wiring, vdd)),
-                       ("ramp", ramp_deck(header, wiring, vdd))):
+                       ("ramp", ramp_deck(header, wiring, vdd)),
+                       ("tones", tones_deck(header, wiring, vdd))):
         runs[name] = p1db_bench.simulate(run_dir, name, text)
 
     try:
@@ -302,9 +355,19 @@ def main():
     found = run_testbench(params, os.path.join(run_dir, "model"))
     try:
         _, _, model_ip1db, _ = ramp_curve(os.path.join(run_dir, "model", "ramp.dat"))
-        iip3 = twotone.iip3_dbm(os.path.join(run_dir, "model", "twotone.dat"))
+        rows = twotone.read(os.path.join(run_dir, "model", "twotone.dat"))
+        iip3 = twotone.intercept(rows)
+        tones = tones_level(runs["tones"])
+        model_tones = model_level(rows, TONES_DBM)
     except MeasureError as error:
         fail(error)
+
+    print("model two tones at 5.495 and 5.505 GHz")
+    print("  level dBm  output dBm  IM3 dBm    IIP3 dBm")
+    for row in rows:
+        print(f"  {row.level_dbm:9.2f}  {row.fund_dbm:10.4f}  {row.im3_dbm:9.4f}  {row.iip3_dbm:8.4f}")
+    print(f"transistors at {tones.pin_dbm:.2f} dBm a tone: output {tones.fund_dbm:.4f} dBm, "
+          f"IM3 {tones.im3_dbm:.4f} dBm")
 
     figures = {
         "iip3_dbm":        iip3,
@@ -315,6 +378,8 @@ def main():
         "model_gain_db":   found["model_gain_db"],
         "model_ip1db_dbm": model_ip1db,
         "ip1db_dbm":       ip1db,
+        "iip3_error_db":   abs(model_tones.iip3_dbm - tones.iip3_dbm),
+        "tones_iip3_dbm":  tones.iip3_dbm,
     }
     for name, value in figures.items():
         if not math.isfinite(value):

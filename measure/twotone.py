@@ -126,9 +126,12 @@ def slopes(rows):
 
 
 def intercept(rows):
-    """IIP3 of the highest adjacent pair whose IM3 rises 3 dB a dB."""
+    """IIP3 of the lowest adjacent pair whose IM3 rises 3 dB a dB."""
+    # Higher in the sweep the fifth-order term bends the slope away from 3
+    # and can bring it back through 3 deep in compression, so the search
+    # starts at the small-signal end.
     found = slopes(rows)
-    for index in reversed(range(len(found))):
+    for index in range(len(found)):
         if abs(found[index] - SLOPE) <= SLOPE_TOL:
             return (rows[index].iip3_dbm + rows[index + 1].iip3_dbm) / 2
     text = ", ".join(f"{value:.3f}" for value in found)

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # plain pytest puts tests/ on the path, not the repository root
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasureError, twotone, wrdata  # noqa: E402
+from measure import MeasureError, model_fit, twotone, wrdata  # noqa: E402
 
 F1       = 5.495e9
 F2       = 5.505e9
@@ -87,14 +87,26 @@ def test_output_powers():
     assert row.im3_dbm == pytest.approx(pin_dbm(3 / 4 * A3 * u ** 3), abs=1e-6)
 
 
-def test_highest_pair_with_slope_three():
+def test_lowest_pair_with_slope_three():
     # a hard limit bends the top levels off the slope of 3
     levels = [-40.0, -35.0, -30.0, -25.0, -10.0, 0.0]
     shaper = lambda x: np.clip(cubic()(x), -0.3, 0.3)
     rows = twotone.sweep(*record(shaper, levels, WIDE_F1, WIDE_F2, WIDE_HOLD), f1=WIDE_F1, f2=WIDE_F2)
     slopes = twotone.slopes(rows)
     assert abs(slopes[-1] - 3) > 0.1 and abs(slopes[-2] - 3) > 0.1
-    assert twotone.intercept(rows) == pytest.approx((rows[2].iip3_dbm + rows[3].iip3_dbm) / 2, abs=1e-12)
+    assert twotone.intercept(rows) == pytest.approx((rows[0].iip3_dbm + rows[1].iip3_dbm) / 2, abs=1e-12)
+
+
+def test_slope_coming_back_through_three_is_not_taken():
+    # The transfer fitted at tt: its IM3 slope climbs past 3.5 near -22 dBm
+    # and falls back through 3 deep in compression, where the intercept reads
+    # 2 dB low. The figure must stay at the cubic term's own intercept.
+    transfer = dict(a3=-29.27, a5=-5518.0, knee=0.0457, span=0.0348)
+    levels = [float(level) for level in range(-40, 1)]
+    shaper = lambda x: 5.8 * model_fit.transfer(x, **transfer)
+    rows = twotone.sweep(*record(shaper, levels, WIDE_F1, WIDE_F2, WIDE_HOLD), f1=WIDE_F1, f2=WIDE_F2)
+    assert max(twotone.slopes(rows)) > 3.4
+    assert twotone.intercept(rows) == pytest.approx(model_fit.iip3_from_a3(transfer["a3"]), abs=0.05)
 
 
 def test_file_and_command(tmp_path):
