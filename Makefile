@@ -10,7 +10,7 @@ CORNER  ?= ss_cold
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: sim test measure-test signoff noise-load p1db-steps crossings plots gds layout-image clean
+.PHONY: sim test measure-test signoff noise-load p1db-steps overdrive touchstone crossings plots gds layout-image clean
 
 # every bench at the typical corner, then the results table
 sim: gds
@@ -37,6 +37,22 @@ noise-load:
 # settled tones from -21 to -11 dBm against the ramp's P1dB, outside CI
 p1db-steps:
 	signoff sim $(CONFIG) p1db --corner $(CORNER) --samples 0 --at steps=1 --out build/signoff/p1db-steps-$(CORNER)
+
+# held tones from -36 to +5 dBm at the corners of most swing and least P1dB,
+# outside CI. signoff judges the P1dB rows from the held tones, and the tables
+# are printed from the overdrive.csv of each corner's run.
+OVERDRIVE_CORNERS := ff_hot,ss_cold
+OVERDRIVE_OUT     := build/signoff/overdrive
+overdrive:
+	@signoff sim $(CONFIG) p1db --corner $(OVERDRIVE_CORNERS) --samples 0 --at overdrive=1 --out $(OVERDRIVE_OUT); \
+	status=$$?; echo; \
+	$(PYTHON) measure/overdrive.py --corners $(OVERDRIVE_CORNERS) $(OVERDRIVE_OUT)/spec/p1db/*/overdrive.csv && exit $$status
+
+# one Touchstone file a corner from the sp runs of a sign-off, outside CI
+RUN        ?= build/signoff/bohvane
+SP_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_cold_rcbcs
+touchstone:
+	$(PYTHON) measure/touchstone.py $(RUN) build/touchstone --corners $(SP_CORNERS)
 
 # every bench once at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold,ff_cold,ss_cold_rcbcs,ff_hot_low,ss_rcbcs_hot,ff_rcwcs_hot

@@ -11,7 +11,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from measure import MeasureError, p1db, report  # noqa: E402
+from measure import MeasureError, overdrive, p1db, report  # noqa: E402
 
 # Schematic transistors with extracted wiring capacitance. The core's
 # schematic files are included here, and its capacitors come from the
@@ -54,6 +54,19 @@ HELD_LEVELS = [-36.0] + [float(level) for level in range(-21, -10)]
 HOLD_NS     = 80.0
 RISE_NS     = 2.0
 WINDOW_NS   = 10.0
+
+# ------------------------------------------------------------------------------
+# Overdrive
+# ------------------------------------------------------------------------------
+# The held tones continued to +5 dBm, one run a level, so a stall costs that
+# level and never the sweep. A level that stalls runs again with the next
+# setting, and its compression is taken against the reference tone run with
+# the same setting. The first setting is that of the held tones above. Gear
+# is already at second order in ngspice, so maxord=2 changes nothing.
+OVERDRIVE_LEVELS = HELD_LEVELS + [float(level) for level in range(-10, 6)]
+SETTINGS         = [("gear",               "method=gear",             1),
+                    ("gear-step4",         "method=gear",             4),
+                    ("gear-step4-reltol3", "method=gear reltol=1e-3", 4)]
 
 
 # ------------------------------------------------------------------------------
@@ -230,9 +243,11 @@ def wiring_lines(capacitors, netlist):
 # Decks
 # ------------------------------------------------------------------------------
 
-def deck(title, header, wiring, vdd, source, stop_ns, data, uniform=True):
+def deck(title, header, wiring, vdd, source, stop_ns, data, uniform=True,
+         options="method=gear", max_step=None):
     includes = [header] + [os.path.join(ROOT, name) for name in [CORE] + BLOCKS + TOP]
     step = PERIOD_NS / STEPS
+    max_step = max_step or step
     resample = "linearize" if uniform else "* the simulator's own points"
     return "\n".join([f"* {title}"] + [f".include {name}" for name in includes] + [""]
                      + wiring + ["", f"""
@@ -253,11 +268,11 @@ rl    rfout 0   50
 
 * Past compression the trapezoidal rule stalls in Q1 at the hot fast corners
 * with "timestep too small"; gear integrates through it.
-.options method=gear
+.options {options}
 
 .control
 save v(vs) v(rfout) v(xdut.xcore.xs1.cq) v(xdut.e1) v(xdut.xcore.xs2.cq2) v(xdut.xcore.xs2.e2)
-tran {step:.6f}n {stop_ns:.3f}n 0 {step:.6f}n
+tran {step:.6f}n {stop_ns:.3f}n 0 {max_step:.6f}n
 {resample}
 let vce1 = v(xdut.xcore.xs1.cq) - v(xdut.e1)
 let vce2 = v(xdut.xcore.xs2.cq2) - v(xdut.xcore.xs2.e2)
@@ -349,12 +364,109 @@ def run_held(run_dir, header, wiring, vdd):
     return report.run("p1db", lambda: figures, p1db.FORMATS)
 
 
+def shown(path):
+    path = os.path.abspath(path)
+    return os.path.relpath(path, ROOT) if path.startswith(ROOT + os.sep) else path
+
+
+def attempt(run_dir, name, text, windows):
+    """One held tone: its Tone, or the reason it has none."""
+    with open(os.path.join(run_dir, f"{name}.sp"), "w") as handle:
+        handle.write(text)
+    data = os.path.join(run_dir, f"{name}.dat")
+    if os.path.exists(data):
+        os.remove(data)
+
+    log_path = os.path.join(run_dir, f"{name}.log")
+    with open(log_path, "w") as log:
+        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir,
+                                stdout=log, stderr=subprocess.STDOUT).returncode
+    with open(log_path, errors="replace") as log:
+        reason = overdrive.stall_reason(log.read())
+    if reason is None and status != 0:
+        reason = f"ngspice exit {status}"
+    if reason is None and not os.path.exists(data):
+        reason = "no data written"
+    if reason is not None:
+        return f"{reason} (see {name}.log)"
+    try:
+        return overdrive.measure_tone(data, windows)
+    except MeasureError as error:
+        return str(error)
+
+
+def run_overdrive(run_dir, header, wiring, vdd, netlist):
+    windows = [(HOLD_NS - 2 * WINDOW_NS) * 1e-9, (HOLD_NS - WINDOW_NS) * 1e-9, HOLD_NS * 1e-9]
+
+    def tone_at(level, setting, options, divide):
+        name = f"tone{level:+03.0f}_{setting}"
+        text = deck(f"p1db overdrive tone at {level:g} dBm, {setting}", header, wiring, vdd,
+                    held_source(level), HOLD_NS, f"{name}.dat", uniform=False,
+                    options=options, max_step=PERIOD_NS / STEPS / divide)
+        return attempt(run_dir, name, text, windows)
+
+    # each level down the settings until one runs
+    results = []
+    for level in OVERDRIVE_LEVELS:
+        for setting, options, divide in SETTINGS:
+            outcome = tone_at(level, setting, options, divide)
+            if isinstance(outcome, overdrive.Tone):
+                break
+        results.append((level, setting, outcome))
+
+    # the reference level again with each later setting that a level needed
+    reference = OVERDRIVE_LEVELS[0]
+    references = {results[0][1]: results[0][2]}
+    for setting, options, divide in SETTINGS:
+        if setting not in references and any(used == setting for _, used, _ in results):
+            references[setting] = tone_at(reference, setting, options, divide)
+
+    try:
+        rows = overdrive.build(results, references)
+    except MeasureError as error:
+        print(f"p1db: error: {error}", file=sys.stderr)
+        return 1
+
+    # the record, with the corner, netlist and folder that made it
+    env = os.environ
+    passives = [f"{part} {env[f'SIGNOFF_{part.upper()}']}" for part in ("res", "cap", "hbt")
+                if env.get(f"SIGNOFF_{part.upper()}", "None") not in ("", "None")]
+    conditions = ", ".join([env["SIGNOFF_PROCESS"], f"{vdd} V", f"{env['SIGNOFF_TEMP']} C"] + passives)
+    about = {
+        "corner":  f"{env['SIGNOFF_CORNER']} ({conditions}), held tones at {F0 / 1e9:g} GHz, "
+                   f"{HOLD_NS:g} ns each",
+        "netlist": f"schematic transistors with extracted wiring capacitance from "
+                   f"{shown(netlist)} ({wiring[1][2:]})",
+        "run":     f"{shown(run_dir)}, one deck a level and setting (tone<level>_<setting>.sp)",
+    }
+    overdrive.write(os.path.join(run_dir, "overdrive.csv"), about, rows)
+    print("\n".join(overdrive.lines(about, rows)))
+
+    # P1dB from the held tones, as make p1db-steps gives it, and only when
+    # every one of its levels ran with the first setting
+    steps = [row for row in rows if row.level_dbm in HELD_LEVELS]
+    if any(row.failure or row.setting != SETTINGS[0][0] for row in steps):
+        print(f"No P1dB figures: a level up to {HELD_LEVELS[-1]:g} dBm failed or needed another setting")
+        return 0
+    try:
+        _, figures = p1db.held_figures([(row.pin_dbm, row.gain_db, row.drift_db) for row in steps],
+                                       [max(row.vce1_v, row.vce2_v) for row in steps])
+    except MeasureError as error:
+        print(f"No P1dB figures: {error}")
+        return 0
+    report.run("p1db", lambda: figures, p1db.FORMATS)
+    return 0
+
+
 def main():
     run_dir = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
     vdd = os.environ["SIGNOFF_VDD"]
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     held = float(os.environ.get("SIGNOFF_STEPS", "0")) != 0
+    overdriven = float(os.environ.get("SIGNOFF_OVERDRIVE", "0")) != 0
+    if held and overdriven:
+        sys.exit("p1db: steps and overdrive are separate runs; set one of them")
 
     # schematic core with the handed netlist's capacitors
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -367,6 +479,8 @@ def main():
         handle.write(spiceinit(pdk_root))
 
     wiring = wiring_lines(capacitors, netlist)
+    if overdriven:
+        sys.exit(run_overdrive(run_dir, header, wiring, vdd, netlist))
     run = run_held if held else run_ramp
     sys.exit(run(run_dir, header, wiring, vdd))
 

@@ -98,3 +98,35 @@ The first p1db run on the extracted core stopped with "capacitor cw2 on net net_
 -----------------------------------------------------
 
 ``make p1db-steps`` held tones from -21 to -15 dBm, and at ff_cold the gain had not yet fallen 1 dB at -15 dBm, so the run failed. The reworked bias compresses later there (-14.7 dBm). The held levels now run to -11 dBm. The same target first lacked ``--samples 0`` and ran the 30 mismatch samples of the cold-corner row at every level; it now runs the nominal corner alone.
+
+18. Compression ramp into overdrive
+-----------------------------------
+
+The overdrive record needs drive to +5 dBm at ff_hot and ss_cold, 13 dB past the end of the ramp of section 9. The attempts below were scratch runs of the p1db bench's own decks on the present design, and their data were not kept.
+
+- The ramp with its stop moved to +5 dBm ran to the end with gear at ff_hot, ss_cold and ff_cold, and with the trapezoidal rule at ff_hot. Over the 30 mismatch samples of the CI run at ff_cold and the 30 at ss_cold, one (ff_cold sample 9) stopped in Q2 with "Timestep too small; time = 1.88909e-07, timestep = 7.1025e-24: trouble with xdut.xcore.xs2.xq2a", at the ramp's last point. Held tones at +4 and +5 dBm with the same sample ran through.
+- ngspice 45 already runs gear at second order (MaxOrder = 2), so maxord=2 changes nothing.
+- With reltol tightened from the bench's 1e-4 to 1e-6, the held tone at +5 dBm at ff_hot stopped in Q2 within its first 1.5 ns with the same message. Neither rshunt=1e9, gmin=1e-10 nor a sixteenth of the bench's maximum step moved the stall. reltol of 1e-4 and 1e-3 ran through.
+
+A stall in one long transient loses every level after it, so ``make overdrive`` holds one tone a level instead. Each tone starts from the operating point with the 2 ns soft start of ``make p1db-steps``, at -36 dBm and from -21 to +5 dBm in 1 dB steps. A level that stops ngspice is run again with the next of three settings, and a level that stops with all three is printed as failed with the reason. The settings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Setting
+     - Options
+     - Maximum step
+   * - gear
+     - method=gear, as the ramp and the held tones
+     - a 32nd of a period
+   * - gear-step4
+     - method=gear
+     - a 128th of a period
+   * - gear-step4-reltol3
+     - method=gear reltol=1e-3
+     - a 128th of a period
+
+A level run with a later setting has its compression taken against the -36 dBm tone run with that same setting, because the settings disagree on the small-signal gain. A scratch run whose first setting was the stalling reltol of 1e-6 checked this path: +5 dBm stopped there, ran with gear, and was compared with a -36 dBm tone run again with gear. In the run of ``make overdrive`` every level at both corners ran with the first setting.
+
+Deep in compression the figures depend on the integration. At ff_hot, gear with maximum steps from a 32nd to a 512th of a period, reltol from 1e-3 to 1e-6 and the trapezoidal rule at a 128th gave a gain from 12.96 to 13.14 dB at -11 dBm and from -2.8 to -3.5 dB at +5 dBm, and Q1's peak Vce from 2.43 to 2.62 V at +5 dBm. The small-signal gain at -36 dBm was 15.27 dB with the bench's step and reltol, 15.32 dB with reltol at 1e-5, and 15.38 dB with every finer step, which is gear's damping at 32 points a period. Q1's peak Vce at -11 dBm stayed between 1.555 and 1.563 V, which moves the 1.6 V crossing by about 0.15 dB. The harmonics of a clipped collector also leak into the fundamental fitted on the simulator's uneven points, by 0.07 dB at +5 dBm with seven harmonics, so the overdrive table fits fifteen.

@@ -162,7 +162,7 @@ def samples_in(time, start, stop, f0):
     return inside
 
 
-def held_tone(time, vs, vout, windows, f0=F0, rs=RS, rl=RL):
+def held_tone(time, vs, vout, windows, f0=F0, rs=RS, rl=RL, harmonics=HARMONICS):
     """Input power and gain in the last window, and the gain change from the one before."""
     # Fitted on the simulator's own points, harmonics included: interpolating a
     # sine onto another grid loses up to 0.04 dB, which would shift the input power.
@@ -170,8 +170,8 @@ def held_tone(time, vs, vout, windows, f0=F0, rs=RS, rl=RL):
     pins, gains = [], []
     for start, stop in ((first, middle), (middle, last)):
         inside = samples_in(time, start, stop, f0)
-        vs1 = tone.fundamental(time[inside], vs[inside], f0, HARMONICS)
-        vout1 = tone.fundamental(time[inside], vout[inside], f0, HARMONICS)
+        vs1 = tone.fundamental(time[inside], vs[inside], f0, harmonics)
+        vout1 = tone.fundamental(time[inside], vout[inside], f0, harmonics)
         pin, pout = powers_dbm(np.array([vs1]), np.array([vout1]), rs, rl)
         pins.append(float(pin[0]))
         gains.append(float(pout[0] - pin[0]))

@@ -1,0 +1,115 @@
+# ------------------------------------------------------------------------------
+# touchstone.py  Touchstone files from the sp bench's corner runs
+# ------------------------------------------------------------------------------
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+import skrf
+
+# Run as a script from the repository root: put the root on the path so the
+# package imports resolve.
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure import MeasureError, wrdata  # noqa: E402
+
+Z0      = 50.0
+NAMES   = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ss_cold_rcbcs")
+
+
+# ------------------------------------------------------------------------------
+# Network
+# ------------------------------------------------------------------------------
+
+def network(path):
+    """Two-port network of one sp.dat, at z0 = 50 ohm."""
+    freq, vectors = wrdata.read(path, scale="frequency")
+    s11, s21, s12, s22 = [wrdata.column(vectors, name, complex_=True) for name in NAMES]
+    if freq.size < 2 or np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise MeasureError(f"{path}: frequencies must be positive and rise")
+
+    s = np.empty((freq.size, 2, 2), dtype=complex)
+    s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1] = s11, s21, s12, s22
+    return skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="Hz"), s=s, z0=Z0)
+
+
+# ------------------------------------------------------------------------------
+# Run description
+# ------------------------------------------------------------------------------
+# The deck's title gives the conditions, and the second line of its cells file
+# says how the core was made. A run that lacks either is refused, because its
+# file could not say what it holds.
+
+def read_lines(path):
+    try:
+        return Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: {getattr(error, 'strerror', None) or error}") from None
+
+
+def describe(folder, corner):
+    deck = read_lines(folder / "run.sp")
+    cells = read_lines(folder / "cells.spice")
+    if not deck or not deck[0].startswith("* run at "):
+        raise MeasureError(f"{folder / 'run.sp'}:1: title names no corner conditions")
+    if len(cells) < 2 or not cells[1].startswith("* "):
+        raise MeasureError(f"{folder / 'cells.spice'}:2: no line naming the netlist")
+    if not any(line.lower().startswith(".subckt coil ") for line in deck):
+        raise MeasureError(f"{folder / 'run.sp'}: no coil subcircuit, so not the amplifier with its coils")
+
+    conditions = deck[0][len("* run at "):].strip()
+    core = cells[1][2:].strip()
+    return f"Bohvane at {corner} ({conditions}), {core}, with the lumped coils, z0 {Z0:g} ohm, from {folder}"
+
+
+# ------------------------------------------------------------------------------
+# Conversion
+# ------------------------------------------------------------------------------
+
+def convert(run, out, corners):
+    """Write out/bohvane_CORNER.s2p for each corner; every corner must convert."""
+    run, out = Path(run), Path(out)
+    found = []
+    for corner in corners:
+        folder = run / "spec" / "sp" / corner
+        two_port = network(folder / "sp.dat")
+        two_port.comments = describe(folder, corner)
+        found.append((corner, two_port))
+
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for corner, two_port in found:
+        path = out / f"bohvane_{corner}.s2p"
+        two_port.write_touchstone(str(path), skrf_comment=False)
+        written.append(path)
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="touchstone.py",
+                                     description="Touchstone files from the sp runs of a sign-off")
+    parser.add_argument("run", help="sign-off run folder, such as build/signoff/bohvane")
+    parser.add_argument("out", help="folder for bohvane_CORNER.s2p")
+    parser.add_argument("--corners", default=",".join(CORNERS),
+                        help="corners, with commas between them (%(default)s)")
+    args = parser.parse_args(argv)
+    corners = [corner for corner in args.corners.split(",") if corner]
+    if not corners:
+        parser.error("--corners names no corner")
+
+    try:
+        written = convert(args.run, args.out, corners)
+    except (MeasureError, ValueError) as error:
+        print(f"touchstone.py: error: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(path)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,122 @@
+# ------------------------------------------------------------------------------
+# test_measure_touchstone.py  Touchstone round trip through scikit-rf
+# ------------------------------------------------------------------------------
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+import skrf
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# plain pytest puts tests/ on the path, not the repository root
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError, touchstone, wrdata  # noqa: E402
+
+NAMES = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
+DECK  = "* run at ff, 1.26 V, 85 C, res wcs, cap bcs, hbt bcs\n.subckt coil a b gnd l=1n\n.ends coil\n"
+CELLS = "* The cells of bench sp\n* lna_core, extracted by Magic\n"
+
+
+def known_network():
+    # a 20 ohm series resistor and a 1 nH shunt coil: unequal, frequency-dependent S
+    frequency = skrf.Frequency(0.1, 20, 81, unit="GHz")
+    media = skrf.media.DefinedGammaZ0(frequency, z0=50)
+    return media.resistor(20) ** media.shunt_inductor(1e-9)
+
+
+def sign_off_run(root, corners, network=None):
+    network = network or known_network()
+    s = network.s
+    for corner in corners:
+        folder = root / "spec" / "sp" / corner
+        folder.mkdir(parents=True)
+        wrdata.write(folder / "sp.dat", "frequency", network.f,
+                     dict(zip(NAMES, (s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1]))))
+        (folder / "run.sp").write_text(DECK)
+        (folder / "cells.spice").write_text(CELLS)
+    return root
+
+
+# ------------------------------------------------------------------------------
+# Round trip
+# ------------------------------------------------------------------------------
+
+def test_round_trip(tmp_path):
+    network = known_network()
+    run = sign_off_run(tmp_path / "run", ["tt", "ff_hot"], network)
+    written = touchstone.convert(run, tmp_path / "out", ["tt", "ff_hot"])
+    assert [path.name for path in written] == ["bohvane_tt.s2p", "bohvane_ff_hot.s2p"]
+
+    back = skrf.Network(str(tmp_path / "out" / "bohvane_ff_hot.s2p"))
+    assert np.allclose(back.f, network.f, rtol=1e-12)
+    assert np.allclose(back.z0, 50)
+    assert np.allclose(back.s, network.s, rtol=1e-8, atol=1e-12)
+    # S21 and S12 are equal in a passive network; S11 and S22 are not
+    assert not np.allclose(back.s[:, 0, 0], back.s[:, 1, 1])
+
+    first = (tmp_path / "out" / "bohvane_ff_hot.s2p").read_text().splitlines()[0]
+    assert first.startswith("!") and "ff_hot (ff, 1.26 V, 85 C" in first
+    assert "extracted by Magic" in first and "lumped coils" in first
+    assert str(run / "spec" / "sp" / "ff_hot") in first
+
+
+def test_ports_not_swapped(tmp_path):
+    # a unilateral amplifier: S21 = 4 and S12 = 0 must stay where they are
+    frequency = skrf.Frequency(1, 10, 10, unit="GHz")
+    s = np.zeros((10, 2, 2), dtype=complex)
+    s[:, 0, 0], s[:, 1, 0], s[:, 1, 1] = 0.1j, 4.0, -0.3
+    run = sign_off_run(tmp_path / "run", ["tt"], skrf.Network(frequency=frequency, s=s, z0=50))
+    touchstone.convert(run, tmp_path / "out", ["tt"])
+    back = skrf.Network(str(tmp_path / "out" / "bohvane_tt.s2p"))
+    assert np.allclose(back.s[:, 1, 0], 4.0) and np.allclose(back.s[:, 0, 1], 0.0)
+    assert np.allclose(back.s[:, 0, 0], 0.1j) and np.allclose(back.s[:, 1, 1], -0.3)
+
+
+# ------------------------------------------------------------------------------
+# Failures
+# ------------------------------------------------------------------------------
+
+def test_garbled_file_fails_and_writes_nothing(tmp_path):
+    run = sign_off_run(tmp_path / "run", ["tt", "ss_cold"])
+    data = run / "spec" / "sp" / "ss_cold" / "sp.dat"
+    lines = data.read_text().splitlines()
+    data.write_text("\n".join(lines[:5] + [lines[5].replace("e", "x", 1)] + lines[6:]))
+    with pytest.raises(MeasureError, match="ss_cold"):
+        touchstone.convert(run, tmp_path / "out", ["tt", "ss_cold"])
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("missing", ["sp.dat", "run.sp", "cells.spice"])
+def test_missing_file_fails(tmp_path, missing):
+    run = sign_off_run(tmp_path / "run", ["tt"])
+    (run / "spec" / "sp" / "tt" / missing).unlink()
+    with pytest.raises(MeasureError, match=missing):
+        touchstone.convert(run, tmp_path / "out", ["tt"])
+
+
+def test_missing_corner_and_real_columns_fail(tmp_path):
+    run = sign_off_run(tmp_path / "run", ["tt"])
+    with pytest.raises(MeasureError, match="ff_hot"):
+        touchstone.convert(run, tmp_path / "out", ["tt", "ff_hot"])
+
+    data = run / "spec" / "sp" / "tt" / "sp.dat"
+    wrdata.write(data, "frequency", [1e9, 2e9], {name: [0.1, 0.2] for name in NAMES})
+    with pytest.raises(MeasureError, match="not complex"):
+        touchstone.convert(run, tmp_path / "out", ["tt"])
+
+
+def test_command_exit_status(tmp_path):
+    run = sign_off_run(tmp_path / "run", ["tt"])
+    done = subprocess.run([sys.executable, "measure/touchstone.py", str(run), str(tmp_path / "out"),
+                           "--corners", "tt"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip().endswith("bohvane_tt.s2p")
+
+    done = subprocess.run([sys.executable, "measure/touchstone.py", str(run), str(tmp_path / "out"),
+                           "--corners", "tt,ss_hot"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1 and "ss_hot" in done.stderr
