@@ -1,7 +1,7 @@
 Bohvane design failures
 =======================
 
-Each failure met while sizing the amplifier is kept here with its cause and fix. Sections 1 to 6 are from the first cut, sections 7 onward from the bias rework and the drawn core. Unless a section says otherwise, its figures are from the project's benches run on the schematic at the corner named, by ``signoff sim signoff/bohvane.toml BENCH --corner NAME`` on the design as it stood then, or by the same decks in scratch sweeps that were not kept.
+Each failure met while sizing the amplifier is kept here with its cause and fix. Sections 1 to 6 are from the first cut, sections 7 to 17 from the bias rework and the drawn core, and sections 18 onward from the overdrive record and the model. Unless a section says otherwise, its figures are from the project's benches run on the schematic at the corner named, by ``signoff sim signoff/bohvane.toml BENCH --corner NAME`` on the design as it stood then, or by the same decks in scratch sweeps that were not kept.
 
 1. Gain peaked below the band
 -----------------------------
@@ -130,3 +130,23 @@ A stall in one long transient loses every level after it, so ``make overdrive`` 
 A level run with a later setting has its compression taken against the -36 dBm tone run with that same setting, because the settings disagree on the small-signal gain. A scratch run whose first setting was the stalling reltol of 1e-6 checked this path: +5 dBm stopped there, ran with gear, and was compared with a -36 dBm tone run again with gear. In the run of ``make overdrive`` every level at both corners ran with the first setting.
 
 Deep in compression the figures depend on the integration. At ff_hot, gear with maximum steps from a 32nd to a 512th of a period, reltol from 1e-3 to 1e-6 and the trapezoidal rule at a 128th gave a gain from 12.96 to 13.14 dB at -11 dBm and from -2.8 to -3.5 dB at +5 dBm, and Q1's peak Vce from 2.43 to 2.62 V at +5 dBm. The small-signal gain at -36 dBm was 15.27 dB with the bench's step and reltol, 15.32 dB with reltol at 1e-5, and 15.38 dB with every finer step, which is gear's damping at 32 points a period. Q1's peak Vce at -11 dBm stayed between 1.555 and 1.563 V, which moves the 1.6 V crossing by about 0.15 dB. The harmonics of a clipped collector also leak into the fundamental fitted on the simulator's uneven points, by 0.07 dB at +5 dBm with seven harmonics, so the overdrive table fits fifteen.
+
+19. Extracted pd release too slow for the model bench
+------------------------------------------------------
+
+The model bench first ran its pd release, a -30 dBm tone over 170 ns at 20 points a period, on the extracted core with the lumped coils. At tt that run took 77 s, because the PMOS mirror is extracted finger by finger, and the whole bench must stay under 90 s a corner. The same deck on the schematic transistors with the extracted wiring capacitance, as p1db runs, took 8 s and woke 1.48 ns later (70.75 against 69.27 ns) with the same gain with pd high (-28.82 dB). The bench's pd release now runs that way, and model_params.txt says so. The tran bench still judges wake-up on the extracted core.
+
+20. Model IIP3 taken from the wrong pair of levels
+--------------------------------------------------
+
+The model testbench first held two tones at -40, -35 and -30 dBm, and the intercept came from the highest adjacent pair whose IM3 slope was within 3 +/- 0.1 dB/dB. With P2 at half its fingers (section 21) the slopes at ss_cold were 3.104 and 3.293, so the bench stopped without a figure. The levels were extended down to -60 dBm. The highest-pair rule then still leaned on the fifth-order term: at ss_cold_rcbcs with that fault it picked -40 and -35 dBm and read -10.15 dBm, where the small-signal pairs read -9.98 dBm, and in the -40 to 0 dBm sweep of ``make linearity`` at tt it picked -22 and -21 dBm, where the slope comes back through 3 deep in compression, and read -5.41 dBm against -3.45 dBm. The intercept now comes from the lowest pair that holds the slope, which is -60 and -55 dBm at every corner, and a test holds the tt transfer to its cubic term's intercept over the -40 to 0 dBm sweep.
+
+21. Stage-2 reference fault not caught by iip3
+----------------------------------------------
+
+The model fault halves stage 2's reference by drawing P2 with half its fingers, so Q2 runs at 3.63 mA in place of 7.16 mA at tt. The plan expected the model's IIP3 near -12.5 dBm at ss_cold, taking IIP3 as P1dB plus 9.2 dB. Here the model's IIP3 lies 9.5 to 12.1 dB above the transistor P1dB over the six corners, with and without the fault. With the fault, the model bench at the six corners gave iip3_dbm from -7.65 dBm (ff_hot) to -9.98 dBm (ss_cold_rcbcs), so the iip3 row still holds. The fault stays in with that target as a listed miss. A second entry with the same patch fails model_ip1db, the model's own P1dB against -18 dBm, which reads -18.37 dBm at tt and -19.95 dBm at ss_cold_rcbcs.
+
+22. Model IIP3 above the transistors'
+-------------------------------------
+
+The model is memoryless and its cubic term comes from the slow single-tone ramp, as the specification has it. A two-tone run on the schematic transistors with the extracted wiring capacitance, at -30 dBm a tone, gave an IIP3 0.42 (ss_hot) to 0.91 dB (ss_cold) below the model's at the same level, so a design near the limit on the model could miss it on the transistors. The two-tone transient itself needed care: at -40 dBm a tone IM3 sits near ngspice's default vntol of 1 uV, and at tt gear at 1.42 ps, the trapezoidal rule at 2.84 ps and at 1.42 ps gave -3.37, -3.67 and -3.05 dBm. At -30 dBm a tone the trapezoidal rule at 2.84 ps gave -4.48 dBm, against -4.43, -4.41 and -4.46 dBm with reltol 1e-6 and vntol 1e-9 at 5.68, 2.84 and 1.42 ps. The model bench now runs that two-tone at -30 dBm with the trapezoidal rule at 64 points a period (-4.52 dBm at tt in the bench), and two own rows hold it: iip3_error, the model against the transistors at that level (at most 1 dB), and iip3_transistors, the transistors against the specification's -10 dBm.
