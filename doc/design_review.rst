@@ -301,3 +301,53 @@ The shift at tt is given below, from ``signoff sim signoff/bohvane.toml BENCH --
      - not run
      - -14.51 dBm
      -
+
+7. Review of the model
+----------------------
+
+The model, its testbench and the model bench were reviewed once built, by a reviewer who had no part in them, working from the specification, the plan and the project on a copy. The reviewer reran the model bench at tt, ss_cold, ff_hot and ss_cold_rcbcs, with and without the stage-2 reference fault, and ran two-tone transients on the transistors outside the project. The findings and what became of them are below. Figures after a fix are from ``signoff sim signoff/bohvane.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_cold_rcbcs --samples 0`` on the design and benches as committed, with ``tests/faults/p2_half.patch`` applied for the faulted ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 30 25 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - M1
+     - serious
+     - With P2 at half its fingers, the model's IIP3 at ss_cold_rcbcs read -10.15 dBm only because the figure came from the highest level pair near a slope of 3 (-40 and -35 dBm). The small-signal pairs read -9.98 dBm, which passes.
+     - The intercept comes from the lowest pair that holds the slope (section 20 of doc/failures.rst). The iip3 entry of that fault stays as a listed miss, and a second entry fails the model's own P1dB.
+     - With the fault, iip3_dbm runs from -7.65 (ff_hot) to -9.98 dBm (ss_cold_rcbcs), so p2_half_iip3 stands in signoff/pending. model_ip1db reads -18.37 dBm at tt and -19.95 dBm at ss_cold_rcbcs, and p2_half_model_ip1db catches the patch in the fault run of ``signoff run``.
+   * - M2
+     - serious
+     - Nothing compared the model's IIP3 with a two-tone on the transistors. At ss_cold_rcbcs and -40 dBm a tone the transistors read -5.63 dBm against the model's -5.07 dBm.
+     - The model bench runs two tones at -30 dBm on the schematic transistors with the extracted wiring capacitance (trapezoidal rule, 64 points a period). Own rows iip3_error (at most 1 dB) and iip3_transistors (at least -10 dBm).
+     - iip3_error 0.42 (ss_hot) to 0.91 dB (ss_cold), iip3_transistors -3.30 (ff_hot) to -6.40 dBm (ss_cold_rcbcs). The datasheet states the model's optimism. Section 22 of doc/failures.rst gives the step study.
+   * - M3
+     - moderate
+     - In the -40 to 0 dBm sweep of ``make linearity`` at tt the intercept came from -22 and -21 dBm, where the slope comes back through 3, and read -5.41 dBm against -3.45 dBm.
+     - The lowest-pair rule of M1.
+     - tests/test_measure_twotone.py runs the tt transfer over -40 to 0 dBm and holds the intercept within 0.05 dB of the cubic term's. Closed.
+   * - M4
+     - moderate
+     - signoff/pending, the README, the datasheet and rows R8, R22 and R23 still called the model not built.
+     - Pending, README, datasheet and rows updated from the CI run.
+     - Closed with this record.
+   * - M5
+     - minor
+     - WAKE_NS and ISOLATION_DB come from the schematic transistors, and the bench comment gave 1.3 ns and about a minute where the reviewer measured 1.48 ns and 77 s.
+     - Comment corrected; model_params.txt names the netlist of every parameter, and so does the datasheet.
+     - Closed. The tran bench still judges wake-up on the extracted core.
+   * - M6
+     - minor
+     - No test covered the bench's own measurements (gain from the source EMF, NF, wake, S21) or the runner's parameter reading.
+     - tests/test_model_bench.py: known gain, S21, NF, wake time and isolation, a cubic's two-tone IIP3, short, missing and garbled files, parameter files.
+     - Closed.
+   * - M7
+     - minor
+     - The bench stops, rather than failing a row, when P1dB lies above -10.4 dBm (the ramp ends at -8.4 dBm and the limiter fit needs 2 dB past P1dB) or below about -24 dBm (the reference windows need 15 dB of headroom).
+     - Not changed. Every corner lies from -13.6 to -16.2 dBm, and the stage-2 fault at -19.9 dBm. A stop fails the bench's rows in CI. A fault that moved P1dB out of that range would not count as caught, and the range is written here.
+     - Open as a known limit of the bench.
