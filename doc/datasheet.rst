@@ -108,7 +108,7 @@ The drawn core lna_core in cells/lna_core.spice has the ports below. The coils c
 2.2 Operating conditions
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The amplifier is specified over the conditions below, which are also those of every testbench. The maximum input row is filled in once ``make overdrive`` has run.
+The amplifier is specified over the conditions below, which are also those of every testbench.
 
 .. list-table::
    :header-rows: 1
@@ -159,14 +159,14 @@ The amplifier is specified over the conditions below, which are also those of ev
    * - Maximum input in operation
      -
      -
-     - not measured yet
+     - -10.2
      - dBm
-     - available input power at which the collector-emitter voltage of either stage reaches 1.6 V, from ``make overdrive`` at ff_hot and ss_cold (``overdrive`` in signoff/pending)
+     - available input power at which the collector-emitter voltage of either stage reaches 1.6 V. Q1 reaches it first, at -10.22 dBm at ff_hot and -8.40 dBm at ss_cold (``make overdrive``, held tones on the schematic transistors with the extracted wiring capacitance, section 6.2)
 
 3. Electrical characteristics
 -----------------------------
 
-Unless a sentence names another run, every figure in sections 3, 5 and 6 comes from one ``signoff run signoff/bohvane.toml``, the clean-clone CI run of commit 0aa21ee. It simulates the extracted core with the lumped coils, and compression on the schematic transistors with the extracted wiring capacitance, because the specification keeps compression on the schematic. The tables are generated into doc/datasheet_values.rst by doc/datasheet_tables.py, which ``make datasheet`` runs on build/signoff/bohvane after each sign-off run. The limits are the specification's.
+Unless a sentence names another run, every figure in sections 3, 5 and 6 comes from one ``signoff run signoff/bohvane.toml``, the clean-clone CI run of commit 9105b79 (``.ci/run``, 31 min 51 s on 8 cores). It simulates the extracted core with the lumped coils, and compression on the schematic transistors with the extracted wiring capacitance, because the specification keeps compression on the schematic. The tables are generated into doc/datasheet_values.rst by doc/datasheet_tables.py, which ``make datasheet`` runs on build/signoff/bohvane after each sign-off run. The limits are the specification's.
 
 3.1 Over the corners
 ~~~~~~~~~~~~~~~~~~~~
@@ -210,7 +210,9 @@ The curves below are drawn by ``make plots`` from the corner runs of the same si
 
    The drawn core lna_core, from the GDS of the same run (``make layout-image``). The PMOS mirror runs along the top, and the collector-feed capacitors CC1 and CC2 fill the middle.
 
-The model's two-tone linearity curve is not drawn yet, because the model bench has not run.
+.. figure:: img/linearity.png
+
+   The model's two tones at 5.495 and 5.505 GHz from -40 to 0 dBm a tone, with each corner's parameters from the same run (``make linearity``). The fundamental is solid and the third-order product dashed. The legend's IIP3 comes from the lowest pair of this sweep, -40 and -39 dBm, so it lies up to 0.08 dB below row iip3, whose levels start at -60 dBm.
 
 5. Receiver cascade
 -------------------
@@ -238,7 +240,77 @@ Wake-up takes |wake.tt| at tt, and at most |wake.slowest|. Only the reference cu
 6.2 Maximum input
 ~~~~~~~~~~~~~~~~~
 
-The maximum input in operation is the available input power at which the collector-emitter voltage of either stage reaches 1.6 V. It has not been measured yet (section 2.2). The compression ramp stops at -8 dBm, and at its P1dB drive the collector-emitter voltage peaks at |vce_peak.worst| (row vce_peak, schematic transistors with the extracted wiring capacitance).
+The maximum input in operation is the available input power at which the collector-emitter voltage of either stage reaches 1.6 V, the npn13G2 rating that the specification uses. ``make overdrive`` holds one tone a level at 5.5 GHz from -36 to +5 dBm at ff_hot, where the collectors swing most, and at ss_cold, where compression comes first. Each tone runs 80 ns from the operating point on the schematic transistors with the extracted wiring capacitance, and its peaks are read over the last 20 ns. Selected levels of that run are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Input (dBm)
+     - ff_hot gain (dB)
+     - ff_hot Vce1 (V)
+     - ff_hot Vce2 (V)
+     - ss_cold gain (dB)
+     - ss_cold Vce1 (V)
+     - ss_cold Vce2 (V)
+   * - -36
+     - 15.27
+     - 1.177
+     - 1.065
+     - 16.05
+     - 1.094
+     - 1.005
+   * - -14
+     - 14.37
+     - 1.426
+     - 1.471
+     - 14.49
+     - 1.306
+     - 1.355
+   * - -12
+     - 13.68
+     - 1.506
+     - 1.500
+     - 13.53
+     - 1.385
+     - 1.378
+   * - -10
+     - 12.44
+     - 1.613
+     - 1.522
+     - 12.07
+     - 1.490
+     - 1.398
+   * - -8
+     - 10.70
+     - 1.757
+     - 1.528
+     - 10.19
+     - 1.630
+     - 1.400
+   * - -5
+     - 7.47
+     - 1.996
+     - 1.506
+     - 6.97
+     - 1.849
+     - 1.385
+   * - 0
+     - 2.19
+     - 2.287
+     - 1.500
+     - 1.76
+     - 2.062
+     - 1.377
+   * - +5
+     - -2.92
+     - 2.622
+     - 1.494
+     - -3.32
+     - 2.321
+     - 1.372
+
+Q1's collector reaches 1.6 V at -10.22 dBm at ff_hot and at -8.40 dBm at ss_cold, interpolated between the held levels, so the maximum input in operation is -10.2 dBm, 3.4 dB above the P1dB at ff_hot. Q2's collector peaks at 1.53 V at ff_hot and stays below 1.6 V up to +5 dBm. Above -10.2 dBm the amplifier still works but Q1 swings past the rating, up to about 2.6 V at +5 dBm. Deep in compression the figures depend on the integration settings: at +5 dBm and ff_hot, Q1's peak ran from 2.43 to 2.62 V over the settings tried, and at -11 dBm it moved by less than 0.01 V, which moves the 1.6 V point by about 0.15 dB (doc/failures.rst, section 18).
 
 6.3 Mismatch spread
 ~~~~~~~~~~~~~~~~~~~
@@ -252,12 +324,27 @@ Section 3.2 gives the fixed-seed mismatch rows, which draw every device of the c
    :start-after: .. block: power
    :end-before: .. end: power
 
-ff_hot is the worst corner for power. doc/design_review.rst (R18) gives 18.00 mW there from ``signoff sim signoff/bohvane.toml dc --corner ff_hot --samples 0`` on the extracted core, and doc/crossings.rst gives the power at the crossings of the ranges.
+The specification states power at tt, where it is |power.typ|. The stretch row power_corners runs the dc bench at every corner and gates nothing. ff_hot is the worst corner for power, at |power_corners.worst| (section 3.1), and doc/crossings.rst gives the power at the crossings of the ranges.
 
 7. Model
 --------
 
-model/bohvane_lna.sv is a real-number SystemVerilog model of the amplifier for receiver testbenches. It is not in the run of section 3. It computes y = g (x + a3 x^3 + a5 x^5) and limits past the fitted range, adds input-referred noise from the noise figure, and gates the output by pd with a first-order wake-up.
+model/bohvane_lna.sv is a real-number SystemVerilog model of the amplifier for receiver testbenches. With u the input plus its input-referred noise, the output is
+
+::
+
+   rf_out = env g f(u) + (1 - env) g_off rf_in
+   f(u)   = u + A3 u^3 + A5 u^5                                      for |u| <= KNEE_V
+   f(u)   = sign(u) (f(KNEE_V) + f'(KNEE_V) SPAN_V tanh((|u| - KNEE_V) / SPAN_V))   beyond
+
+where g = 10^(GAIN_DB/20) and g_off = 10^(ISOLATION_DB/20). The limiter starts with the polynomial's value and slope and follows the transistor compression curve through and beyond P1dB. The noise is a seeded Gaussian sample every STEP_PS with a one-sided density of (F - 1) k 290 K 50 ohm on the incident wave, so a run repeats. env is 0 while the amplifier is off and rises as 1 - exp(-t / tau) after pd is released, with tau chosen so that the output settles within 1 dB WAKE_NS after the release.
+
+The model bench of the sign-off run (benches/model.py) sets the parameters at each corner from that corner's transistors. GAIN_DB comes from a -40 dBm transient at 5.5 GHz and NF_DB from a one-point .noise with a noiseless source and the 290 K term added, both on the extracted core. WAKE_NS and ISOLATION_DB come from a pd release with a -30 dBm tone on the schematic transistors with the extracted wiring capacitance, because the same run on the extracted core takes about ten times longer (doc/failures.rst, section 19). A3 and A5 are fitted to the compression ramp from 12 to 3 dB below P1dB, and KNEE_V and SPAN_V to the ramp from 3 dB below P1dB to its end, on the schematic transistors with the extracted wiring capacitance. The bench then runs the model's self-checking testbench in Icarus, which checks gain, pd isolation, wake time, noise figure and the output around power-up and pd, and runs the model's own compression ramp and its two tones. The rows below compare the model with the transistors at every corner.
+
+- model_s21: the gain of the model's own -40 dBm run against S21 from a one-point .sp of the extracted core, at most |model_s21.worst| apart.
+- iip3: two tones at 5.495 and 5.505 GHz held from -60 to -30 dBm a tone. The intercept comes from the lowest pair of levels whose IM3 rises 3 dB a dB. The least is |iip3.worst|.
+- p1db_error: the model's input P1dB from its own ramp against the transistors', at most |p1db_error.worst| apart.
+- iip3_error and iip3_transistors: a two-tone at -30 dBm a tone on the schematic transistors with the extracted wiring capacitance. The model's IIP3 at that level is at most |iip3_error.worst| above the transistors', and the transistors' own IIP3 is at least |iip3_transistors.worst|.
 
 7.1 Parameters at each corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -271,10 +358,11 @@ model/bohvane_lna.sv is a real-number SystemVerilog model of the amplifier for r
 
 The model must not be used beyond the limits below.
 
-- It is memoryless, so it has no AM-PM conversion.
+- It is memoryless, so it has no AM-PM conversion and no bias response to the signal's envelope. Its IIP3 reads above the transistors' two-tone at -30 dBm a tone at every corner (row iip3_error), so the transistors' figure (row iip3_transistors) is the one to design to.
 - It has no frequency response. The gain is the 5.5 GHz value at every frequency.
-- Its noise is white over the band of its samples.
-- Its limiting is extrapolated past the end of the transistor compression ramp (-8 dBm of available input).
+- Its noise is white over the band of its samples (half of 1 / STEP_PS).
+- Its limiting is extrapolated past the end of the transistor compression ramp (-8.4 dBm of available input), and it does not model the collector swing past the maximum input of section 6.2.
+- It turns off at once when pd is asserted or vcc or iref is lost. An X or Z on pd, vcc or iref also turns it off.
 
 7.3 Use in a receiver testbench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -304,7 +392,7 @@ The model's ports are listed below.
      - logic
      - reference current present
 
-Its parameters are listed below. The sign-off run's model bench writes the first eight at each corner into build/signoff/bohvane/spec/model/CORNER/model_params.txt, and section 7.1 gives their values.
+Its parameters are listed below. The sign-off run's model bench writes the first eight at each corner into build/signoff/bohvane/spec/model/CORNER/model_params.txt, with the netlist that each comes from, and section 7.1 gives their values. ``python3 model/run.py PARAMS OUTDIR`` runs the testbench on any such file, and ``make linearity`` sweeps the model's two tones from -40 to 0 dBm at every corner's file.
 
 .. list-table::
    :header-rows: 1
@@ -317,9 +405,9 @@ Its parameters are listed below. The sign-off run's model bench writes the first
    * - NF_DB
      - noise figure (dB)
    * - A3, A5
-     - third- and fifth-order terms of the compression curve
+     - third- and fifth-order terms of the transfer, on the incident wave (1/V^2, 1/V^4)
    * - KNEE_V, SPAN_V
-     - input amplitude where the limiting starts, and the span over which it follows the transistor curve (V)
+     - input amplitude where the limiting starts, and the scale of its tanh (V)
    * - WAKE_NS
      - wake-up time after pd is released (ns)
    * - ISOLATION_DB
@@ -338,12 +426,12 @@ Its parameters are listed below. The sign-off run's model bench writes the first
    :start-after: .. block: run
    :end-before: .. end: run
 
-The items below are not met, and stand in signoff/pending.
+Every row of the specification and every own row is met at every corner of the run. Two planted faults are not caught by the row they aim at, and stand in signoff/pending as listed misses, so the verdict is SIGNOFF OPEN and not SIGNOFF PASS.
 
-- The model rows iip3 and model_s21 have no figure, because the model and its testbench are not in this run. The model's planted fault (P2 drawn with half its fingers) waits for it too.
-- The planted fault cf_short_s21 is not caught. With Cf shorted, Rf pulls Q2's base up towards its collector, so Q2's current and S21 rise and s21_min still passes. It stays a listed miss, and cf_short_power catches the same patch by the power row.
-- The maximum input in operation is not measured (section 6.2).
-- The response is not centred in the band (doc/design_review.rst, R16). S21 peaks near 4.3 GHz at tt on the extracted core, so the top band edge sets s21_min and nf_max. Three attempts at centring cost gain at ss_hot or compression (doc/failures.rst, section 11).
+- cf_short_s21. With Cf shorted, Rf pulls Q2's base up towards its collector, so Q2's current and S21 rise and s21_min still passes. cf_short_power catches the same patch by the power row.
+- p2_half_iip3. With P2 drawn with half its fingers, Q2 runs near half current, but the model's IIP3 stays at -9.98 dBm or above, on the right side of -10 dBm (doc/failures.rst, section 21). p2_half_model_ip1db catches the same patch by the model's own P1dB.
+
+The response is not centred in the band (doc/design_review.rst, R16). S21 peaks near 4.3 GHz at tt on the extracted core, so the top band edge sets s21_min and nf_max. Three attempts at centring cost gain at ss_hot or compression (doc/failures.rst, section 11). No row is missed because of it.
 
 Stage 1's mirror has no degeneration of its own, so its share of the Ic1 spread stays open (doc/design_review.rst, B3), although the row ic1_spread is met.
 

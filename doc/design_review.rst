@@ -29,7 +29,7 @@ The plan was reviewed against the specification before design work. Each finding
      - serious
      - The compression budget took the constant-current formula at 27 C. Stage 1 expands, and cold costs about 2.2 dB, so -18 dBm was missed at ss_cold and ff_cold.
      - Aim near -15.5 dBm at typical. Q2 raised to 7 mA with RE2 of 13 ohm.
-     - p1db at every corner: -15.58 dBm at tt, -17.79 dBm at ss_cold, -17.67 dBm at ff_cold, all met with 0.2 dB of margin at the worst. The model's IIP3 at the cold corners is open until the model exists.
+     - p1db at every corner: -15.58 dBm at tt, -17.79 dBm at ss_cold, -17.67 dBm at ff_cold, all met with 0.2 dB of margin at the worst. After the bias rework, the CI run of commit 9105b79 gives the model's IIP3 as -4.42 dBm at ss_cold, -2.74 dBm at ff_cold and -5.01 dBm at ss_cold_rcbcs, and the transistors' two-tone at -30 dBm a tone as -5.83, -4.23 and -6.40 dBm there. Closed.
    * - R4
      - serious
      - Vce peaks at 1.26 V and 85 C, which no locked corner reached; the collector reached about 1.68 V there.
@@ -54,7 +54,7 @@ The plan was reviewed against the specification before design work. Each finding
      - moderate
      - The model's gain and the gain it was compared with came from the same S21, so s21_error_db read zero for any circuit.
      - Model gain from a short transient; the error compares the Icarus run with an .sp run.
-     - Not built yet: the model and its 1 dB gain-offset fault stand in signoff/pending.
+     - CI run of commit 9105b79: s21_error_db 0.019 to 0.029 dB over the six corners. The planted fault model_gain_offset (the model's gain read 1 dB high) fails model_s21 at every corner (0.971 to 0.981 dB). Closed.
    * - R9
      - moderate
      - Drive past P1dB was never simulated; Q2's Vce can reach 1.8 to 2.2 V at +5 dBm.
@@ -94,7 +94,7 @@ Two more cases were found by reading the plan. Each was checked as follows.
      - moderate
      - The model would limit 3 dB below P1dB, so its own P1dB would read about 2 dB low.
      - The model's limiting is to follow the transistor compression curve through and beyond P1dB, and its bench is to fail if the model's P1dB differs from the transistors' by over 0.5 dB.
-     - Not built yet: the rule stands in the ``model`` row of signoff/pending.
+     - The limiter is a tanh that starts with the fitted polynomial's value and slope, fitted from 3 dB below P1dB to the ramp's end. Own row p1db_error (at most 0.5 dB): 0.024 to 0.196 dB over the six corners in the CI run of commit 9105b79. tests/test_model_fit.py shows that a clamp where the fit ends reads over 0.5 dB low. Closed.
 
 3. Departures from the plan's budgets
 -------------------------------------
@@ -197,13 +197,13 @@ The first cut was read netlist by netlist and re-run outside its benches (300 mi
    * - R22
      - serious
      - The planned model fault (QR2 at Nx = 2) moves Q2 only 19 %.
-     - The fault halves P2 instead.
-     - Open with the model: ``model_fault`` in signoff/pending.
+     - The fault halves P2 instead, in the schematic and in layout/lna_core.py, with the ramp and the two tones starting at -40 and -60 dBm.
+     - Q2 falls to 3.63 mA at tt, but the model's IIP3 falls only to -7.65 to -9.98 dBm, because it lies 9.5 to 12.1 dB above P1dB here, not 9.2 dB. p2_half_iip3 stays a listed miss in signoff/pending, and p2_half_model_ip1db fails model_ip1db at four corners (-19.95 dBm at ss_cold_rcbcs) in the CI run of commit 9105b79 (doc/failures.rst, section 21; section 7, M1).
    * - R23
      - serious
      - The model bench would read other benches' results, which benches do not share.
      - The model bench runs its own simulations.
-     - Open with the model: ``model`` in signoff/pending.
+     - benches/model.py runs its own .sp, .noise and small-signal transient on the extracted core, and its pd release, ramp and two tones on the schematic transistors with the extracted wiring capacitance, in 56 s of CPU a corner. The fault run of the CI run of commit 9105b79 reran it alone for model_gain_offset and both p2_half entries, and every corner gave its figures. Closed.
    * - R24
      - serious
      - A Vbe-over-resistor bias branch would add a self-biased loop with a zero-current state, stack about 1.5 V at -40 C, and slow wake-up.
@@ -334,8 +334,8 @@ The model, its testbench and the model bench were reviewed once built, by a revi
    * - M4
      - moderate
      - signoff/pending, the README, the datasheet and rows R8, R22 and R23 still called the model not built.
-     - Pending, README, datasheet and rows updated from the CI run.
-     - Closed with this record.
+     - Pending, README, datasheet and rows R3, R8, R22, R23 and P2 updated from the CI run of commit 9105b79.
+     - Closed.
    * - M5
      - minor
      - WAKE_NS and ISOLATION_DB come from the schematic transistors, and the bench comment gave 1.3 ns and about a minute where the reviewer measured 1.48 ns and 77 s.

@@ -76,7 +76,7 @@ def main():
         return 1
 
     # a table, not 'name = number' lines, so none of it is taken as a figure
-    print("model two-tone IIP3, highest level pair with an IM3 slope of 3")
+    print("model two-tone IIP3, lowest level pair with an IM3 slope of 3")
     print("  corner           IIP3 dBm")
     for corner, value in intercepts.items():
         print(f"  {corner:<16} {value:8.3f}")

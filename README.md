@@ -25,7 +25,7 @@ Each stage is biased by its own npn mirror from the reference current. Stage 1's
 
 ## 1. Results
 
-The table below gives each figure at the typical corner and at the worst of the six sign-off corners: the five locked ones and ss_cold_rcbcs (slow HBT at 1.14 V and -40 C with bcs passives), which the bias review added. Unless a row says otherwise, every figure comes from the clean-clone CI run of this design (`make test`, 24 min 8 s on 8 cores), which ran `signoff run signoff/bohvane.toml` on the extracted core with the lumped coils. Compression runs the schematic transistors with the extracted wiring capacitance, as the specification keeps it on the schematic.
+The table below gives each figure at the typical corner and at the worst of the six sign-off corners: the five locked ones and ss_cold_rcbcs (slow HBT at 1.14 V and -40 C with bcs passives), which the bias review added. Unless a row says otherwise, every figure comes from the clean-clone CI run of commit 9105b79 (`.ci/run`, 31 min 51 s on 8 cores, against the 30 minutes the specification aims at), which ran `signoff run signoff/bohvane.toml` on the extracted core with the lumped coils. Compression runs the schematic transistors with the extracted wiring capacitance, as the specification keeps it on the schematic.
 
 | Figure | Limit | Typical | Worst corner |
 |---|---|---|---|
@@ -45,20 +45,31 @@ The table below gives each figure at the typical corner and at the worst of the 
 | Gain with pd high | at most -20 dB | -28.9 dB | -27.1 dB (ss_cold_rcbcs) |
 | Ring-down after a 10 fC kick into Q2's base | at most 3 ns | 0.456 ns | 0.465 ns (ss_cold_rcbcs) |
 | NF from device parts against the band run | at most 0.03 dB | 0.000 dB | 0.000 dB (tt) |
+| Model two-tone IIP3 at 5.5 GHz | at least -10 dBm | -3.42 dBm | -5.01 dBm (ss_cold_rcbcs) |
+| Model gain against extracted S21 at 5.5 GHz | at most 0.5 dB | 0.024 dB | 0.029 dB (ss_cold_rcbcs) |
+| Model input P1dB against the transistors' | at most 0.5 dB | 0.052 dB | 0.196 dB (ff_cold) |
+| Model input P1dB | at least -18 dBm | -14.47 dBm | -16.19 dBm (ss_cold_rcbcs) |
+| Model IIP3 against a transistor two-tone at -30 dBm | at most 1 dB | 0.74 dB | 0.91 dB (ss_cold) |
+| Transistor two-tone IIP3 at -30 dBm | at least -10 dBm | -4.52 dBm | -6.40 dBm (ss_cold_rcbcs) |
+| Failed checks of the model's testbench | 0 | 0 | 0 |
+| Maximum input in operation (either Vce at 1.6 V) | none | | -10.2 dBm (ff_hot, `make overdrive`) |
 
-Supply power is a typical-corner row. At ff_hot the same dc bench gives 18.00 mW on the extracted core (`signoff sim signoff/bohvane.toml dc --corner ff_hot --samples 0`). S22, mu above 1 GHz and wake-up have no row; their figures are from the same run's sp and tran benches.
+Supply power is a typical-corner row. The stretch row power_corners runs the same dc bench at every corner and gates nothing: ff_hot draws 18.00 mW. S22, mu above 1 GHz and wake-up have no row; their figures are from the same run's sp and tran benches. The model rows come from the model bench (section 4): its gain, NF and S21 from the extracted core, its compression, wake-up and the transistor two-tone from the schematic transistors with the extracted wiring capacitance. The maximum input in operation comes from held tones on the same netlist outside CI (`make overdrive`), where Q1's collector reaches 1.6 V at -10.22 dBm at ff_hot and -8.40 dBm at ss_cold; doc/datasheet.rst (section 6.2) gives the table.
 
 The mismatch rows draw fixed-seed mismatch for every device of the core. Over 30 samples of dc at tt, Ic1 spreads 4.7 % and Ic2 2.9 % (sigma over mean, rows ic1_spread and ic2_spread). Over 30 samples of p1db at each of ss_cold, ff_cold and ss_cold_rcbcs, the least of the 90 input P1dB figures is -16.72 dBm (row ip1db_mismatch_cold). Over ten samples at tt, S21 runs from 14.61 to 15.12 dB and S11 from -18.98 to -16.74 dB.
 
-The verdict of the run is SIGNOFF OPEN, not PASS: the two rows of the real-number model (iip3 and model_s21) are run and printed, and stand in signoff/pending with the model, its fault, the overdrive sweep and the datasheet, which are not built yet. The planted fault cf_short_s21 is a listed miss that stays there by rule. signoff/lna_core.toml, the drawn core alone, ends SIGNOFF PASS in the same run.
+The verdict of the run is SIGNOFF OPEN, not PASS. Every row of the specification and every own row is met at all six corners, but two planted faults miss the row they aim at and stand in signoff/pending as listed misses, which stay there by rule. cf_short_s21 does not fail s21_min, because Q2's current rises with Cf shorted, and cf_short_power catches the same patch (19.89 mW at tt). p2_half_iip3, with P2 drawn with half its fingers, leaves the model's IIP3 at -9.98 dBm at worst, on the right side of -10 dBm, and p2_half_model_ip1db catches the same patch by the model's P1dB (-19.95 dBm at ss_cold_rcbcs). model_gain_offset (the model's gain read 1 dB high) fails model_s21 at every corner, and weak_pullup fails pd_leakage. No row has needed three recorded attempts. signoff/lna_core.toml, the drawn core alone, ends SIGNOFF PASS in the same run.
+
+doc/datasheet.rst is the datasheet, with its tables generated from the same run by doc/datasheet_tables.py. `make touchstone` writes the S-parameters of each corner as .s2p files.
 
 The crossings of the ranges and the settled-tone check of the compression ramp are run outside CI and recorded in doc/crossings.rst. Every row holds there, and held tones put input P1dB at least 1.78 dB above -18 dBm at the cold corners.
 
 ![S-parameters](doc/img/sparameters.png)
 ![Noise figure](doc/img/noise.png)
 ![Compression](doc/img/compression.png)
+![Model two-tone](doc/img/linearity.png)
 
-The curves are drawn by `make plots` from the corner runs of the same sign-off.
+The curves are drawn by `make plots` from the corner runs of the same sign-off, and the model's two-tone sweep by `make linearity` from that run's model parameters.
 
 ## 2. Layout
 
@@ -89,7 +100,15 @@ The top-level subcircuit lna in cells/lna.spice has the ports below.
 
 The drawn core, lna_core, adds rf1, e1, c1 and c2 for the four coils, which stay outside it.
 
-## 4. Use
+## 4. Model and logic
+
+model/bohvane_lna.sv is a real-number SystemVerilog model of lna for receiver testbenches. rf_in is the incident wave at the matched 50 ohm input (half the source EMF) and rf_out the voltage on the 50 ohm load, so their small-signal ratio is S21. The model computes g f(u), with f(u) = u + a3 u^3 + a5 u^5 up to a knee and a tanh limiter past it that starts with the polynomial's value and slope. u is the input plus a seeded input-referred noise from the noise figure. pd, vcc and iref gate the output with a first-order wake-up.
+
+Its parameters come from the transistors at each corner, in the model bench of `signoff run` (benches/model.py). The bench runs a one-point .sp, a one-point .noise and a -40 dBm transient at 5.5 GHz on the extracted core, and a pd release, the compression ramp and a two-tone at -30 dBm on the schematic transistors with the extracted wiring capacitance. It fits a3 and a5 from 12 to 3 dB below P1dB and the limiter past it, writes model_params.txt, and runs the model's self-checking testbench in Icarus. doc/datasheet.rst (section 7) gives the parameters at each corner and the model's limits.
+
+The IP has no synthesised logic. The power-down inverter is two transistors in lna_bias, so there is no RTL, no OpenROAD flow and no logic fault, as signoff/pending also says.
+
+## 5. Use
 
 Two commands cover the work.
 
@@ -107,22 +126,27 @@ The targets below run outside CI.
 | `make crossings` | runs every bench once at the crossings of the ranges (doc/crossings.rst) |
 | `make p1db-steps CORNER=ss_cold` | settled tones around the compression point at one corner |
 | `make noise-load` | the noise bench with and without the load's noise, on one netlist |
+| `make overdrive` | held tones from -36 to +5 dBm at ff_hot and ss_cold, with gain and both collectors' peak Vce |
+| `make linearity` | the model's two tones from -40 to 0 dBm at each corner's parameters of the last `make signoff`, with a plot of the fundamental and IM3 |
+| `make touchstone` | one .s2p file a corner in build/touchstone from the sp runs of the last `make signoff` |
 | `make plots` | redraws the curves from the last `make signoff` |
+| `make datasheet` | regenerates doc/datasheet_values.rst from the last `make signoff` |
 
 CI runs `.ci/run`, which installs its Python packages and calls `make test`.
 
-## 5. Tools
+## 6. Tools
 
-The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT (/opt/pdk by default), GNU make, patch, Python 3 with numpy, scikit-rf, pytest and klayout (its klayout.db module draws and checks the layout), and `signoff`, the sign-off command of this machine. matplotlib is needed only for `make plots`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs ngspice 45, Icarus Verilog 13 (iverilog and vvp, for the model's testbench), the IHP SG13G2 kit under $PDK_ROOT (/opt/pdk by default), GNU make, patch, Python 3 with numpy, scikit-rf, pytest and klayout (its klayout.db module draws and checks the layout), and `signoff`, the sign-off command of this machine. matplotlib is needed only for `make plots` and `make linearity`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
-## 6. Files
+## 7. Files
 
 | Path | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit for each block: lna_stage1, lna_stage2, lna_bias, lna_core, the coil model and the top lna |
 | layout/ | the core's layout script, the LU.b and wide-spacing check, and the picture script |
-| benches/ | ngspice decks dc, sp, noise and tran, the p1db command bench, and the crossings' corners |
+| model/ | the real-number SystemVerilog model bohvane_lna.sv, its self-checking Icarus testbench, the runner and the linearity sweep |
+| benches/ | ngspice decks dc, sp, noise and tran, the p1db and model command benches, and the crossings' corners |
 | measure/ | the measurements that read the benches' data and print figures |
 | signoff/ | the sign-off configurations of the amplifier and of the drawn core, their locked limits and the pending list |
 | tests/ | measurement and layout-rule tests, test inputs in tests/cases, and tests/faults with the planted faults |
-| doc/ | design review table, design failures, crossings record and the plot script |
+| doc/ | the datasheet with its generated tables and their generator, design review table, design failures, crossings record and the plot script |
