@@ -29,6 +29,14 @@ NETLISTS = {
     "model": "model",
 }
 
+# model bench figures that are not the model's alone
+FIGURE_NETLISTS = {
+    "model.tones_iip3_dbm": "schematic, extracted C",
+    "model.s21_error_db":   "model against extracted core",
+    "model.p1db_error_db":  "model against schematic, extracted C",
+    "model.iip3_error_db":  "model against schematic, extracted C",
+}
+
 # receiver behind the amplifier
 FILTER_LOSS_DB = 2.0
 FILTER_NF_DB   = 2.0
@@ -239,6 +247,10 @@ def bench(spec):
     if name not in NETLISTS:
         raise DatasheetError(f"row {spec['name']}: bench {name} has no known netlist")
     return name
+
+
+def netlist(spec):
+    return FIGURE_NETLISTS.get(spec["figure"], NETLISTS[bench(spec)])
 
 
 def number(value, unit="", figure=""):
@@ -536,7 +548,7 @@ def electrical_block(run):
             fewer.append(f"{spec['name']} runs at {', '.join(spec['corners'])} alone"
                          + (f" ({reason})" if reason else ""))
         rows.append([parameter(spec)] + corner_cells(run, spec)
-                    + [limit_text(spec), spec.get("unit", ""), NETLISTS[bench(spec)],
+                    + [limit_text(spec), spec.get("unit", ""), netlist(spec),
                        status(spec, run.report, measured)])
 
     locked = ", ".join(run.locked)
@@ -578,7 +590,7 @@ def mismatch_block(run):
                 result = f"{number(min(samples), unit, figure)} to {number(max(samples), unit, figure)}"
             else:
                 count, result = str(spec["samples"]), NOT_MEASURED
-            rows.append([parameter(spec), corner, count, result, limit_text(spec), unit, NETLISTS[bench(spec)], state])
+            rows.append([parameter(spec), corner, count, result, limit_text(spec), unit, netlist(spec), state])
 
     lines = ["The rows below draw fixed-seed mismatch samples. The result is the least and the greatest sample at "
              "each corner, or the statistic that the row judges.", ""]

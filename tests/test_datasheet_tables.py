@@ -434,3 +434,10 @@ def test_worst_follows_the_limit_in_either_order():
         assert tables.worst(order, {"min": 11}) == ("ss_hot", 12.5)
         assert tables.worst(order, {"max": 16}) == ("tt", 14.8)
     assert tables.worst(entries, {"min": 11, "max": 16}) is None
+
+
+def test_model_bench_figures_name_their_netlist():
+    # the transistors' two-tone runs in the model bench but is no model figure
+    assert tables.netlist({"name": "iip3", "figure": "model.iip3_dbm"}) == "model"
+    assert tables.netlist({"name": "t", "figure": "model.tones_iip3_dbm"}) == tables.NETLISTS["p1db"]
+    assert "extracted core" in tables.netlist({"name": "e", "figure": "model.s21_error_db"})
