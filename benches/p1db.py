@@ -307,8 +307,13 @@ def spiceinit(pdk_root):
     return "\n".join(lines) + "\n"
 
 
-def simulate(run_dir, name, text):
-    """Run one deck; ngspice exits 0 after a failed control line, so the data file is the test."""
+def bench_name():
+    # the model bench runs its decks through here too
+    return os.path.splitext(os.path.basename(sys.argv[0]))[0] or "p1db"
+
+
+def run_deck(run_dir, name, text):
+    """Write and run one deck; return ngspice's exit status, the data path and the log path."""
     with open(os.path.join(run_dir, f"{name}.sp"), "w") as handle:
         handle.write(text)
     data = os.path.join(run_dir, f"{name}.dat")
@@ -319,12 +324,18 @@ def simulate(run_dir, name, text):
     with open(log_path, "w") as log:
         status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir,
                                 stdout=log, stderr=subprocess.STDOUT).returncode
+    return status, data, log_path
+
+
+def simulate(run_dir, name, text):
+    """Run one deck; ngspice exits 0 after a failed control line, so the data file is the test."""
+    status, data, log_path = run_deck(run_dir, name, text)
     if status != 0 or not os.path.exists(data):
-        sys.exit(f"p1db: ngspice failed (exit {status}); see {log_path}")
+        sys.exit(f"{bench_name()}: ngspice failed (exit {status}); see {log_path}")
     with open(log_path) as log:
         errors = [line for line in log if line.lower().startswith("error")]
     if errors:
-        sys.exit(f"p1db: ngspice reported: {errors[0].strip()}")
+        sys.exit(f"{bench_name()}: ngspice reported: {errors[0].strip()}")
     return data
 
 
@@ -371,16 +382,7 @@ def shown(path):
 
 def attempt(run_dir, name, text, windows):
     """One held tone: its Tone, or the reason it has none."""
-    with open(os.path.join(run_dir, f"{name}.sp"), "w") as handle:
-        handle.write(text)
-    data = os.path.join(run_dir, f"{name}.dat")
-    if os.path.exists(data):
-        os.remove(data)
-
-    log_path = os.path.join(run_dir, f"{name}.log")
-    with open(log_path, "w") as log:
-        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir,
-                                stdout=log, stderr=subprocess.STDOUT).returncode
+    status, data, log_path = run_deck(run_dir, name, text)
     with open(log_path, errors="replace") as log:
         reason = overdrive.stall_reason(log.read())
     if reason is None and status != 0:

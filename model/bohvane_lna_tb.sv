@@ -213,6 +213,12 @@ module bohvane_lna_tb #(
     rf_in = 0.0;
   endtask
 
+  task unknown(input logic vcc_next, input logic iref_next, input logic pd_next);
+    controls(vcc_next, iref_next, pd_next);
+    hold_off_tone(RESET_SAMPLES);
+    hold_off(RESET_SAMPLES);
+  endtask
+
   task reset_test;
     hold_off(RESET_SAMPLES);
     hold_off_tone(RESET_SAMPLES);
@@ -228,15 +234,9 @@ module bohvane_lna_tb #(
     hold_on(RESET_SAMPLES);
 
     // unknown controls while on
-    controls(1'b1, 1'bx, 1'b0);
-    hold_off_tone(RESET_SAMPLES);
-    hold_off(RESET_SAMPLES);
-    controls(1'bz, 1'b1, 1'b0);
-    hold_off_tone(RESET_SAMPLES);
-    hold_off(RESET_SAMPLES);
-    controls(1'b1, 1'b1, 1'bz);
-    hold_off_tone(RESET_SAMPLES);
-    hold_off(RESET_SAMPLES);
+    unknown(1'b1, 1'bx, 1'b0);
+    unknown(1'bz, 1'b1, 1'b0);
+    unknown(1'b1, 1'b1, 1'bz);
     controls(1'b1, 1'b1, 1'b0);
     hold_on(RESET_SAMPLES);
 
