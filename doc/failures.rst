@@ -134,7 +134,7 @@ Deep in compression the figures depend on the integration. At ff_hot, gear with 
 19. Extracted pd release too slow for the model bench
 ------------------------------------------------------
 
-The model bench first ran its pd release, a -30 dBm tone over 170 ns at 20 points a period, on the extracted core with the lumped coils. At tt that run took 77 s, because the PMOS mirror is extracted finger by finger, and the whole bench must stay under 90 s a corner. The same deck on the schematic transistors with the extracted wiring capacitance, as p1db runs, took 8 s and woke 1.48 ns later (70.75 against 69.27 ns) with the same gain with pd high (-28.82 dB). The bench's pd release now runs that way, and model_params.txt says so. The tran bench still judges wake-up on the extracted core.
+The model bench first ran its pd release, a -30 dBm tone over 170 ns at 20 points a period, on the extracted core with the lumped coils. At tt that run took 77 s, because the PMOS mirror is extracted finger by finger, and the whole bench must stay under 90 s a corner. The same deck on the schematic transistors with the extracted wiring capacitance, as p1db runs, took 8 s and woke 1.48 ns later (70.75 against 69.27 ns) with the same gain with pd high (-28.82 dB). The bench's pd release now runs that way, and model_params.txt says so. The tran bench still judges wake-up on the extracted core. Its first version, at 16 points a period, stopped with "time step in 150 to 170 ns is coarser than 1/16 of a period", because the simulator's steps end a hair over the maximum that the measurement allows; the deck now steps at 20 points a period.
 
 20. Model IIP3 taken from the wrong pair of levels
 --------------------------------------------------
