@@ -17,7 +17,8 @@ from measure import MeasureError, overdrive, p1db, report  # noqa: E402
 # schematic files are included here, and its capacitors come from the
 # extracted core that signoff hands over as $SIGNOFF_NETLIST.
 CORE      = "cells/lna_core.spice"
-BLOCKS    = ["cells/lna_stage1.spice", "cells/lna_stage2.spice", "cells/lna_bias.spice"]
+BLOCKS    = ["cells/lna_stage1.spice", "cells/lna_stage2.spice", "cells/lna_bias.spice",
+             "cells/lna_decap.spice"]
 TOP       = ["cells/coil.spice", "cells/lna.spice"]
 CORE_NAME = "lna_core"
 

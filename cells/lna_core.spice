@@ -7,5 +7,6 @@
 xs1   rf1 b1 c1 e1 gnd        lna_stage1
 xs2   c1 b2 c2 rfout gnd      lna_stage2
 xbias vcc gnd iref pd b1 b2   lna_bias
+xdec  vcc gnd                 lna_decap
 
 .ends lna_core

@@ -21,6 +21,7 @@ bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
 SCHEMATIC = ["cells/lna_stage1.spice", "cells/lna_stage2.spice", "cells/lna_bias.spice",
+             "cells/lna_decap.spice",
              "cells/lna_core.spice"]
 
 
