@@ -3,14 +3,16 @@
 .include cells/lna.spice
 
 * ------------------------------------------------------------------------------
-* Supplies, reference and power-down
+* Supply through the package, reference and power-down
 * ------------------------------------------------------------------------------
 * pd starts high, is released at 90 ns and asserted again at 440 ns. The
 * reference keeps drawing its current all the time, as the receiver does.
 * The gain window (340 to 380 ns) starts 250 ns after the release, about
 * 105 ns beyond the slowest wake-up so far (145 ns at ff_cold), because the
 * bias may still change. tran.py fails a run that settles inside the window.
-vcc   vcc   0     pwl(0 0 5n {vdd})
+vsup  vsup  0     pwl(0 0 5n {vdd})
+rpkg  vsup  vpkg  0.1
+lpkg  vpkg  vcc   1n
 vpd   pdi   0     pwl(0 0 5n {vdd} 90n {vdd} 90.1n 0 440n 0 440.1n {vdd})
 rpd   pdi   pd    1k
 vref  iref  irefs 0
@@ -42,11 +44,11 @@ vkick kick  0     pwl(0 0 400n 0 400.02n 10)
 ckick kick  xdut.xcore.b2 1f
 
 .control
-save v(vs) v(rfout) v(pd) vcc#branch vref#branch
+save v(vs) v(rfout) v(pd) vsup#branch vref#branch
 tran 5.6p 520n 0 5.6p
 
 * supply current less the reference current that leaves by the iref pin
-let i_vcc = -vcc#branch - vref#branch
+let i_vcc = -vsup#branch - vref#branch
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

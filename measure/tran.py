@@ -127,7 +127,7 @@ def mean_over(time, values, start, stop):
     return float(area / (span[-1] - span[0])), inside
 
 
-def ring_down(time, vout, kick, stop, fraction=RING_FRACTION):
+def ring_down(time, vout, kick, stop, fraction=RING_FRACTION, name=VOUT):
     """Return (time to stay below fraction of the peak, peak, tail over peak) after a kick."""
     slack = tone.SLACK * (stop - kick)
     if time[0] > kick - QUIET + slack or time[-1] < stop - slack:
@@ -144,7 +144,7 @@ def ring_down(time, vout, kick, stop, fraction=RING_FRACTION):
     size = np.abs(vout[after] - baseline)
     peak = float(size.max())
     if not quiet < fraction * peak:
-        raise MeasureError(f"{VOUT} moves {quiet * 1e3:.4g} mV before the kick against a "
+        raise MeasureError(f"{name} moves {quiet * 1e3:.4g} mV before the kick against a "
                            f"{peak * 1e3:.4g} mV peak after it")
 
     # The last quarter must lie below the threshold and still be falling,
@@ -154,10 +154,10 @@ def ring_down(time, vout, kick, stop, fraction=RING_FRACTION):
     third = float(size[(instants >= stop - 2 * quarter) & (instants < stop - quarter)].max())
     tail = float(size[instants >= stop - quarter].max())
     if tail >= threshold:
-        raise MeasureError(f"{VOUT} is still above {fraction:g} of its kick peak in the last "
+        raise MeasureError(f"{name} is still above {fraction:g} of its kick peak in the last "
                            f"quarter of the window to {stop * 1e9:g} ns")
     if tail > third and tail > RING_FLOOR * peak:
-        raise MeasureError(f"{VOUT} grows again in the last quarter of the ring-down window")
+        raise MeasureError(f"{name} grows again in the last quarter of the ring-down window")
 
     # last fall through the threshold
     last = int(np.nonzero(size >= threshold)[0][-1])

@@ -1,0 +1,43 @@
+* pd.sp  Power-down: supply current and isolation with pd held high
+.include cells/coil.spice
+.include cells/lna.spice
+
+* ------------------------------------------------------------------------------
+* Supply through the package, reference and power-down
+* ------------------------------------------------------------------------------
+* The run starts from the operating point with pd high, so the bias is
+* already off and 12 ns of tone measure the settled off state. The reference
+* keeps drawing its current, as the receiver does.
+vsup  vsup  0     {vdd}
+rpkg  vsup  vpkg  0.1
+lpkg  vpkg  vcc   1n
+vpd   pdi   0     {vdd}
+rpd   pdi   pd    1k
+vref  iref  irefs 0
+biref irefs 0     i = 100u*(temper+273.15)/300.15
+riref irefs 0     1meg
+
+* ------------------------------------------------------------------------------
+* Tone at -30 dBm through 50 ohm, 50 ohm load
+* ------------------------------------------------------------------------------
+bvs   vs    0     v = 20m*sin(6.283185307*5.5e9*time)
+rs    vs    rfin  50
+xdut  rfin  rfout vcc 0 iref pd lna
+xdi1  vcc   rfin  0 diodevdd_2kv
+xdi2  vcc   rfin  0 diodevss_2kv
+xdo1  vcc   rfout 0 diodevdd_2kv
+xdo2  vcc   rfout 0 diodevss_2kv
+rl    rfout 0     50
+
+.control
+save v(vs) v(rfout) v(pd) v(vcc) vsup#branch vref#branch
+tran 5.6p 12n 0 5.6p
+
+* supply current less the reference current that leaves by the iref pin
+let i_vcc = -vsup#branch - vref#branch
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata pd.dat v(vs) v(rfout) v(pd) v(vcc) i_vcc
+.endc
+.end
