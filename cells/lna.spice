@@ -12,8 +12,8 @@ xlb   rfin rf1 gnd  coil l=1.7n
 xle   e1   gnd gnd  coil l=0.4n
 
 * stage 1 load, resonates the c1 node near the band centre
-xl1   vcc  c1  gnd  coil l=1.3n
+xl1   vcc  c1  gnd  coil l=1.15n
 
 * output match with C3
-xlc   vcc  c2  gnd  coil l=2.2n
+xlc   vcc  c2  gnd  coil l=1.8n
 .ends lna

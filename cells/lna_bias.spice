@@ -30,7 +30,7 @@ xcb1  n1  gnd     cap_cmim w=36.5e-6 l=36.5e-6
 xrb1  n1  b1  gnd rhigh w=1e-6      l=2e-6
 
 * ------------------------------------------------------------------------------
-* Stage 2 mirror, 1:5, near constant over temperature
+* Stage 2 mirror, 1:5.6, near constant over temperature
 * ------------------------------------------------------------------------------
 * QR2 is two Nx=1 devices at Q2's current density, so Q2's own re and rb
 * drops cancel over process. The emitter rhigh (-2300 ppm/K) against RE2's
@@ -38,10 +38,12 @@ xrb1  n1  b1  gnd rhigh w=1e-6      l=2e-6
 * moves about 3% from -40 to 85 C where the reference moves 54%. rhigh
 * spreads further than rsil over process, so bcs resistors leave Ic2 about
 * 13% low (corner ss_cold_rcbcs). 40 um wide, so the rhigh is not a few
-* tenths of a um long.
+* tenths of a um long. RER2 is 68 ohm, 1.2 times five RE2, which sets Q2 at
+* about 5.6 times QR2's current for P1dB at the cold corners. A higher ratio
+* would take the power past its limit at tt.
 xqr2a n2 bq2 eq2 gnd npn13G2 Nx=1
 xqr2b n2 bq2 eq2 gnd npn13G2 Nx=1
-xrer2 eq2 gnd gnd rhigh w=40e-6     l=1.7e-6
+xrer2 eq2 gnd gnd rhigh w=40e-6     l=2.0e-6
 xrbr2 n2  bq2 gnd rhigh w=1e-6      l=2.95e-6
 xcb2  n2  gnd     cap_cmim w=36.5e-6 l=36.5e-6
 

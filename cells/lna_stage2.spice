@@ -5,17 +5,19 @@
 .subckt lna_stage2 c1 b2 c2 rfout gnd
 
 * interstage coupling
-* 2.2 pF, 13 ohm at 5.5 GHz against the feedback input impedance
-xc2   c1 b2  cap_cmim w=38.30e-6 l=38.30e-6
+* 1.0 pF. A smaller C2 loads the c1 tank less, so L1 can stay at 1.15 nH for
+* a centred response, and the tank's own resistance keeps stage 1's gain and
+* the NF at ss_hot.
+xc2   c1 b2  cap_cmim w=26.00e-6 l=26.00e-6
 
-* gain device, 7 mA for the output compression point. Two Nx=5 devices,
+* gain device, 7.8 mA for the output compression point. Two Nx=5 devices,
 * not one Nx=10: the kit draws each instance's area apart, so two cut
 * Q2's share of the mirror error by a factor of 1.4.
 xq2a  cq2 b2 e2 gnd npn13G2 Nx=5
 xq2b  cq2 b2 e2 gnd npn13G2 Nx=5
 
 * emitter degeneration
-* rsil, 11 ohm, 80 mV at 7 mA. Its +3100 ppm/K against the rhigh of QR2's
+* rsil, 11 ohm, 86 mV at 7.8 mA. Its +3100 ppm/K against the rhigh of QR2's
 * emitter turns the PTAT reference into a near-constant Ic2.
 xre2  e2 gnd gnd rsil w=10e-6 l=15e-6
 
@@ -24,8 +26,10 @@ xrf   cq2 fb gnd rppd w=2e-6 l=0.962e-6
 xcf   fb b2  cap_cmim w=36.5e-6 l=36.5e-6
 
 * output match
-* 1.0 pF in series, with LC to vcc, brings 50 ohm up to the collector
-xc3   cq2 rfout  cap_cmim w=25.82e-6 l=25.82e-6
+* 2.9 pF in series, with LC of 1.8 nH to vcc, brings 50 ohm up to the
+* collector. A larger C3 with a smaller LC lowers S22, a larger LC raises the
+* load line and P1dB.
+xc3   cq2 rfout  cap_cmim w=44.00e-6 l=44.00e-6
 
 * collector feed drop
 * 8 ohm lowers Q2's Vce by about 60 mV for the ff_cold P1dB drive. 20 pF,
