@@ -5,7 +5,12 @@
 * ------------------------------------------------------------------------------
 * Supplies and reference
 * ------------------------------------------------------------------------------
-vcc   vcc  0    {vdd}
+* vcc is fed from the ideal source through the package (bond wire and pad,
+* 1 nH and 0.1 ohm). Ground stays ideal.
+.param lsupply=1n
+vsup  vsup 0    {vdd}
+rsup  vsup vpkg 0.1
+lsup  vpkg vcc  {lsupply}
 vpd   pdi  0    0
 rpd   pdi  pd   1k
 biref iref 0    i = 100u*(temper+273.15)/300.15

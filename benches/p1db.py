@@ -35,7 +35,7 @@ FLOAT_PREFIX = "float_"
 # settled, so one transient stands in for a stepped power sweep.
 F0         = 5.5e9
 SETTLE_NS  = 10.0
-START_DBM  = -36.0
+START_DBM  = -40.0
 STOP_DBM   = -8.0
 CYCLES     = 6
 DB_PER_WIN = 0.25
@@ -252,7 +252,11 @@ def deck(title, header, wiring, vdd, source, stop_ns, data, uniform=True,
     resample = "linearize" if uniform else "* the simulator's own points"
     return "\n".join([f"* {title}"] + [f".include {name}" for name in includes] + [""]
                      + wiring + ["", f"""
-vcc   vcc  0    {vdd}
+* vcc is fed from the ideal source through the package (bond wire and pad,
+* 1 nH and 0.1 ohm). Ground stays ideal.
+vsup  vsup 0    {vdd}
+rsup  vsup vpkg 0.1
+lsup  vpkg vcc  1n
 vpd   pdi  0    0
 rpd   pdi  pd   1k
 biref iref 0    i = 100u*(temper+273.15)/300.15
