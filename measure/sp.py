@@ -20,6 +20,8 @@ FORMATS = {
     "s21_ripple_db":     "{:.4f}",
     "s11_max_db":        "{:.4f}",
     "s22_max_db":        "{:.4f}",
+    "s12_max_db":        "{:.4f}",
+    "s21_peak_ghz":      "{:.4f}",
     "mu_min":            "{:#.8g}",
     "mu_min_above_1ghz": "{:#.8g}",
 }
@@ -38,6 +40,21 @@ def mu(s11, s21, s12, s22):
     return (1 - np.abs(s11) ** 2) / (np.abs(s22 - np.conj(s11) * delta) + np.abs(s12 * s21))
 
 
+def peak_frequency(freq, values_db):
+    """Frequency of the highest point, refined by a parabola through it and its neighbours."""
+    index = int(np.argmax(values_db))
+    if index == 0 or index == len(freq) - 1:
+        return float(freq[index])
+
+    # vertex of the parabola through three points
+    x = freq[index - 1:index + 2]
+    y = values_db[index - 1:index + 2]
+    a, b, _ = np.polyfit(x - x[1], y, 2)
+    if a >= 0:
+        return float(freq[index])
+    return float(x[1] - b / (2 * a))
+
+
 def figures(freq, s11, s21, s12, s22):
     inside = band.select(freq, *band.BAND)
     span = band.select(freq, *band.STABILITY)
@@ -45,11 +62,14 @@ def figures(freq, s11, s21, s12, s22):
 
     s21_db = db(s21[inside])
     stability = mu(s11, s21, s12, s22)
+    peak = peak_frequency(freq[span], db(s21[span]))
     return {
         "s21_min_db":        float(s21_db.min()),
         "s21_ripple_db":     float(s21_db.max() - s21_db.min()),
         "s11_max_db":        float(db(s11[inside]).max()),
         "s22_max_db":        float(db(s22[inside]).max()),
+        "s12_max_db":        float(db(s12[inside]).max()),
+        "s21_peak_ghz":      peak / 1e9,
         "mu_min":            float(stability[span].min()),
         "mu_min_above_1ghz": float(stability[upper].min()),
     }

@@ -57,6 +57,7 @@ def test_series_resistor(tmp_path):
     assert result["s21_ripple_db"] == pytest.approx(0, abs=1e-6)
     assert result["s11_max_db"] == pytest.approx(-20 * np.log10(11), abs=1e-6)
     assert result["s22_max_db"] == pytest.approx(-20 * np.log10(11), abs=1e-6)
+    assert result["s12_max_db"] == pytest.approx(20 * np.log10(10 / 11), abs=1e-6)
     assert result["mu_min"] == pytest.approx(1.0, abs=1e-7)
 
 
@@ -85,8 +86,8 @@ def test_mu_near_one_printed(tmp_path, capsys):
     code, out, err = run(capsys, path)
     assert code == 0, err
     lines = dict(line.split(" = ") for line in out.splitlines())
-    assert list(lines) == ["s21_min_db", "s21_ripple_db", "s11_max_db", "s22_max_db", "mu_min",
-                           "mu_min_above_1ghz"]
+    assert list(lines) == ["s21_min_db", "s21_ripple_db", "s11_max_db", "s22_max_db", "s12_max_db",
+                           "s21_peak_ghz", "mu_min", "mu_min_above_1ghz"]
     assert lines["mu_min"] == "1.0000400"
     assert lines["s21_min_db"] == "9.5424"
 
@@ -103,19 +104,67 @@ def test_band_worst_at_either_end(rising):
     s21_db = 14 + 2 * slope
     s11_db = -20 + 5 * slope
     s22_db = -18 + 3 * slope
+    s12_db = -34 + 4 * slope
 
     s21 = 10 ** (s21_db / 20) * np.exp(-1j * freq / 1e9)
     s11 = 10 ** (s11_db / 20) * np.exp(0.5j)
     s22 = 10 ** (s22_db / 20) + 0j
+    s12 = 10 ** (s12_db / 20) * np.exp(1j * freq / 1e9)
     # out-of-band points are worse still and must not count
     wide = np.concatenate([[0.1e9], freq, [20e9]])
-    result = sp.figures(wide, pad(s11, 0.9), pad(s21, 0.1), 0 * wide + 0j, pad(s22, 0.5))
+    result = sp.figures(wide, pad(s11, 0.9), pad(s21, 0.1), pad(s12, 0.5), pad(s22, 0.5))
 
     assert result["s21_min_db"] == pytest.approx(14, abs=1e-6)
     assert result["s21_ripple_db"] == pytest.approx(2, abs=1e-6)
     assert result["s11_max_db"] == pytest.approx(-15, abs=1e-6)
     assert result["s22_max_db"] == pytest.approx(-15, abs=1e-6)
-    assert result["mu_min"] == pytest.approx(2, rel=1e-9)
+    assert result["s12_max_db"] == pytest.approx(-30, abs=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# S21 peak frequency
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("centre", [3.0e9, 5.4321e9, 7.7e9])
+def test_peak_of_series_resonator(centre):
+    # series RLC between the ports peaks exactly at 1 / (2 pi sqrt(L C))
+    frequency = skrf.Frequency(0.1, 20, 797, unit="GHz")
+    media = skrf.media.DefinedGammaZ0(frequency, z0=50)
+    inductance = 5e-9
+    capacitance = 1 / ((2 * np.pi * centre) ** 2 * inductance)
+    network = media.inductor(inductance) ** media.capacitor(capacitance) ** media.resistor(10)
+    s = network.s
+    result = sp.figures(frequency.f, s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1])
+    assert result["s21_peak_ghz"] == pytest.approx(centre / 1e9, abs=0.002)
+
+
+def test_peak_refined_between_points():
+    # dB parabola with its vertex between two grid points
+    freq = np.linspace(0.1e9, 20e9, 797)
+    top = 5.4437e9
+    s21_db = 15 - 4 * ((freq - top) / 1e9) ** 2
+    s21 = 10 ** (s21_db / 20) + 0j
+    result = sp.figures(freq, 0 * freq + 0.1, s21, 0 * freq + 0.01, 0 * freq + 0.1)
+    assert result["s21_peak_ghz"] == pytest.approx(5.4437, abs=1e-6)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_peak_at_an_end_of_the_span(rising):
+    freq = np.linspace(0.1e9, 20e9, 797)
+    s21_db = 10 + (freq / 1e9 if rising else -freq / 1e9)
+    s21 = 10 ** (s21_db / 20) + 0j
+    result = sp.figures(freq, 0 * freq + 0.1, s21, 0 * freq + 0.01, 0 * freq + 0.1)
+    assert result["s21_peak_ghz"] == pytest.approx(20.0 if rising else 0.1, abs=1e-9)
+
+
+def test_peak_taken_from_s21_not_s12():
+    freq = np.linspace(0.1e9, 20e9, 797)
+    s21 = 10 ** ((15 - ((freq - 5.5e9) / 1e9) ** 2) / 20) + 0j
+    s12 = 10 ** ((-20 - ((freq - 9e9) / 1e9) ** 2) / 20) + 0j
+    result = sp.figures(freq, 0 * freq + 0.1, s21, s12, 0 * freq + 0.1)
+    assert result["s21_peak_ghz"] == pytest.approx(5.5, abs=1e-6)
+    swapped = sp.figures(freq, 0 * freq + 0.1, s12, s21, 0 * freq + 0.1)
+    assert swapped["s21_peak_ghz"] == pytest.approx(9.0, abs=1e-6)
 
 
 def test_mu_worst_at_either_end_of_span():
