@@ -7,9 +7,10 @@
 * ------------------------------------------------------------------------------
 * The run starts from the operating point with pd low and no tone, so the
 * output is quiet until the kick.
+.param lsupply=1n
 vsup  vsup  0     {vdd}
-rpkg  vsup  vpkg  0.1
-lpkg  vpkg  vcc   1n
+rsup  vsup  vpkg  0.1
+lsup  vpkg  vcc   {lsupply}
 vpd   pdi   0     0
 rpd   pdi   pd    1k
 biref iref  0     i = 100u*(temper+273.15)/300.15

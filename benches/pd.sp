@@ -8,9 +8,10 @@
 * The run starts from the operating point with pd high, so the bias is
 * already off and 12 ns of tone measure the settled off state. The reference
 * keeps drawing its current, as the receiver does.
+.param lsupply=1n
 vsup  vsup  0     {vdd}
-rpkg  vsup  vpkg  0.1
-lpkg  vpkg  vcc   1n
+rsup  vsup  vpkg  0.1
+lsup  vpkg  vcc   {lsupply}
 vpd   pdi   0     {vdd}
 rpd   pdi   pd    1k
 vref  iref  irefs 0

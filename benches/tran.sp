@@ -10,9 +10,10 @@
 * The gain window (340 to 380 ns) starts 250 ns after the release, about
 * 105 ns beyond the slowest wake-up so far (145 ns at ff_cold), because the
 * bias may still change. tran.py fails a run that settles inside the window.
+.param lsupply=1n
 vsup  vsup  0     pwl(0 0 5n {vdd})
-rpkg  vsup  vpkg  0.1
-lpkg  vpkg  vcc   1n
+rsup  vsup  vpkg  0.1
+lsup  vpkg  vcc   {lsupply}
 vpd   pdi   0     pwl(0 0 5n {vdd} 90n {vdd} 90.1n 0 440n 0 440.1n {vdd})
 rpd   pdi   pd    1k
 vref  iref  irefs 0
