@@ -150,3 +150,47 @@ The model fault halves stage 2's reference by drawing P2 with half its fingers, 
 -------------------------------------
 
 The model is memoryless and its cubic term comes from the slow single-tone ramp, as the specification has it. A two-tone run on the schematic transistors with the extracted wiring capacitance, at -30 dBm a tone, gave an IIP3 0.42 (ss_hot) to 0.91 dB (ss_cold) below the model's at the same level, so a design near the limit on the model could miss it on the transistors. The two-tone transient itself needed care: at -40 dBm a tone IM3 sits near ngspice's default vntol of 1 uV, and at tt gear at 1.42 ps, the trapezoidal rule at 2.84 ps and at 1.42 ps gave -3.37, -3.67 and -3.05 dBm. At -30 dBm a tone the trapezoidal rule at 2.84 ps gave -4.48 dBm, against -4.43, -4.41 and -4.46 dBm with reltol 1e-6 and vntol 1e-9 at 5.68, 2.84 and 1.42 ps. The model bench now runs that two-tone at -30 dBm with the trapezoidal rule at 64 points a period (-4.52 dBm at tt in the bench), and two own rows hold it: iip3_error, the model against the transistors at that level (at most 1 dB), and iip3_transistors, the transistors against the specification's -10 dBm.
+
+23. Supply impedance took mu below 1
+------------------------------------
+
+With vcc fed through 1 nH and 0.1 ohm, as behind a bond wire, and no decoupling in the core, sp gave mu of 0.879 at tt and 0.524 at ff_cold, and the kick bench at ff_cold grew into an oscillation at rfout before the kick with the band-pass load. L1 and LC return to vcc, which then was no RF ground. The core now holds lna_decap: 20 pF of cap_cmim direct and 20 pF through rppd. With 1 and 2 nH in the supply mu stays above 1 at every corner (sp on the extracted netlist with the decoupling added in the bench, outside signoff).
+
+24. Damping resistor too small
+------------------------------
+
+The decoupling's damped half first sat behind four 20 um rppd, about 4 ohm in all. The supply's anti-resonance then peaked at 24.4 ohm with 1 nH and 46 ohm with 2 nH, because 4 ohm is well under the tank's sqrt(L/C). Each square now sits behind 41 ohm (8 um rppd), about 10 ohm in all, which brings the peaks to 16.5 and 25 ohm (AC runs of the supply network, outside signoff).
+
+25. Decoupling in the schematic before the drawing
+--------------------------------------------------
+
+lna_decap was added to the core's schematic before it was drawn. The extracted netlist then kept Magic's geometric net names in place of the schematic's, so p1db stopped at tt with "capacitor cw6 on net net_188_975_0_98, which the schematic does not have", the dc bench lost P2's drain, and the tran bench put its kick on a floating b2. Drawing the block in the core restored the names. A block now enters the core's schematic in the same change as its drawing.
+
+26. Output match and centring
+-----------------------------
+
+Each attempt below ran sp and noise on the extracted netlist of the earlier drawing with the changed values edited in and the decoupling added at the bench's top, and p1db on the schematic transistors with that drawing's wiring capacitance.
+
+- C3 2.4 pF with LC 1.6 nH and L1 0.95 nH met S22 but took P1dB at ss_cold_rcbcs from -16.30 to -17.12 dBm, because the lower collector load line needs more current for the same output power. An independent schematic check of the same values also gave S11 of -9.98 dB and S22 of -9.07 dB at ff_hot.
+- L1 at 0.95 nH centred the response but raised NF at ss_hot from 3.56 to 3.87 dB, because the smaller coil's loss resistance is stage 1's load.
+- A larger Cex (18 um a side) raised P1dB at ss_cold_rcbcs to -16.21 dBm at 19.5 um but NF at ss_hot by 0.5 dB. It was not used.
+- Rf lowered to about 147 ohm cut gain by 0.4 dB (S21 at ss_hot 11.9 dB) and left P1dB at ss_cold_rcbcs within 0.02 dB, because stage 2 compresses on its input swing.
+- RER2 shortened to 1.55 um lowered Ic2 from 7.16 to 6.83 mA at tt, because Q2's base follows QR2's emitter drop.
+
+The design takes C3 at 2.9 pF with LC at 1.8 nH, C2 at 1.0 pF, which loads the c1 tank less so that L1 stays at 1.15 nH, and RER2 at 68 ohm, which raises Ic2 to 7.8 mA at tt.
+
+27. Headroom of P2 at ss_cold
+-----------------------------
+
+P2's drain sits at Q2's base voltage, Vbe plus Ic2 times RE2, plus the base-compensation drop, so P2 keeps 0.124 V at ss_cold and 0.161 V at ss_cold_rcbcs (dc on the schematic with the package), against the 0.2 V of the row p2_headroom. Three attempts, each by dc on the schematic at ss_cold:
+
+- RER2 shortened to 1.55 um gave 0.142 V, and Ic2 fell 5 %.
+- RB2 and RBR2 halved gave 0.127 V, 3 mV more.
+- RE2 and RER2 both halved, their ratio kept, gave 0.167 V, with Ic2 from 7.46 to 6.94 mA and less degeneration for the mirror's match.
+
+0.2 V needs RE2 near zero, which gives up the degeneration that holds Ic2 over temperature and mismatch. The row stands in signoff/pending with 0.124 V as its best figure.
+
+28. Ring-down read at rfout with a band-pass load
+------------------------------------------------
+
+The kick bench first read the ring at rfout. With one series resonator ahead of 50 ohm as the load, rfout has no DC return but the ESD diodes, so after the kick its level drifted back through their leakage, and the schematic run at ff_cold read 8.59 ns to 1 % with the decoupling in place. The ring is now read at c2, Q2's collector load, whose DC is held by LC: 2.08 ns at ff_cold and 1.99 ns at tt on the schematic.
