@@ -2,6 +2,7 @@
 # lna_core.py  Drawn LNA core from the kit's PCells
 # ------------------------------------------------------------------------------
 
+import json
 import os
 import shutil
 import sys
@@ -53,9 +54,15 @@ def rect(name, x1, y1, x2, y2):
     top.shapes(layer(name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
-def put(pcell, params, x, y, rot=0):
+PLACED = {}
+
+
+def put(pcell, params, x, y, rot=0, name=None):
     cell = layout.create_cell(pcell, "SG13_dev", params)
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, rot, False, grid(x), grid(y))))
+    trans = db.DCplxTrans(1, rot, False, grid(x), grid(y))
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    if name:
+        PLACED.setdefault(name, []).append((cell, trans))
 
 
 def via(bottom, top_layer, x, y, columns=1, rows=1):
@@ -70,8 +77,17 @@ def via(bottom, top_layer, x, y, columns=1, rows=1):
             rect(name, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
 
 
+PORTS = {}
+
+
+def port(name, layer_name, box):
+    PORTS.setdefault(name, []).append(
+        {"layer": layer_name, "box": [round(value, 3) for value in (box.left, box.bottom, box.right, box.top)]})
+
+
 def pin(name, net, x1, y1, x2, y2):
     box = db.DBox(x1, y1, x2, y2)
+    port(f"pin.{net}", name, box)
     top.shapes(layer(name, 2)).insert(box)
     top.shapes(layer(name, 25)).insert(db.DText(net, db.DTrans(box.center().x, box.center().y)))
 
@@ -146,7 +162,7 @@ MIRROR_DRAINS = ("22122222122022122222122222122022122222122222122022122222122222
 MIRROR_FINGERS = {"0": 10, "1": 30, "2": 140}
 
 for name, (nx, x, y) in NPN.items():
-    put("npn13G2", {"Nx": nx}, x, y)
+    put("npn13G2", {"Nx": nx}, x, y, name=name)
 
 for name, (side, x, y) in CAP.items():
     count = 1
@@ -156,7 +172,7 @@ for name, (side, x, y) in CAP.items():
     pitch = part + CAP_GAP
     for row in range(count):
         for column in range(count):
-            put("cmim", {"w": um(part), "l": um(part)}, x + column * pitch, y + row * pitch)
+            put("cmim", {"w": um(part), "l": um(part)}, x + column * pitch, y + row * pitch, name=name)
 
     # one bottom plate under the array, top plates strapped across the gaps
     if count > 1:
@@ -171,7 +187,7 @@ for name, (side, x, y) in CAP.items():
         CAP[name] = (span, x, y)
 
 for name, (kind, w, l, x, y, rot) in RES.items():
-    put(kind, {"w": um(w), "l": um(l), "b": "0"}, x, y, rot)
+    put(kind, {"w": um(w), "l": um(l), "b": "0"}, x, y, rot, name=name)
 
 for name, (kind, w, l, fingers, x, y) in MOS.items():
     put(kind, {"w": um(w * fingers), "l": um(l), "ng": str(fingers)}, BLOCK_X + x, BLOCK_Y + y)
@@ -502,6 +518,51 @@ for name, owner in (("cl1", "1"), ("cl2", "2")):
 
 pin("Metal5", "rfout", cap_box("c3")[0] + 11.0, 5.0, cap_box("c3")[0] + 14.0, 8.0)
 
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+# Terminal shapes of the placed PCells in top-cell coordinates. A resistor's
+# end a is its first node in the schematic card.
+
+# resistors whose PCell origin end is the second node of their card
+REVERSED = {"rc1", "rer2", "rc2"}
+
+
+def shapes(name, layer_name, datatype):
+    """Boxes of a placed PCell's layer, each with its box in the PCell's frame."""
+    found = []
+    index = layout.find_layer(LAYERS[layer_name], datatype)
+    if index is None:
+        return found
+    for cell, trans in PLACED[name]:
+        for item in db.RecursiveShapeIterator(layout, cell, index).each():
+            local = item.shape().dbbox().transformed(item.dtrans())
+            found.append((local.transformed(trans), local))
+    return found
+
+
+for name in NPN:
+    bars = sorted(shapes(name, "Metal1", 2), key=lambda item: item[1].center().y)
+    port(f"{name}.b", "Metal1", bars[0][0])
+    port(f"{name}.c", "Metal1", bars[-1][0])
+    for box, _ in shapes(name, "Metal2", 0):
+        port(f"{name}.e", "Metal2", box)
+
+for name in RES:
+    ends = sorted(shapes(name, "Metal1", 2), key=lambda item: item[1].center().y)
+    first, second = (ends[-1], ends[0]) if name in REVERSED else (ends[0], ends[-1])
+    port(f"{name}.a", "Metal1", first[0])
+    port(f"{name}.b", "Metal1", second[0])
+
+for name in CAP:
+    for plate, layer_name in (("top", "TopMetal1"), ("bottom", "Metal5")):
+        region = db.DBox()
+        for box, _ in shapes(name, layer_name, 0):
+            region += box
+        port(f"{name}.{plate}", layer_name, region)
+
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 layout.write(OUT)
+with open(os.path.splitext(OUT)[0] + ".ports.json", "w") as stream:
+    json.dump({"cell": "lna_core", "units": "um", "ports": PORTS}, stream, indent=1)
 shutil.rmtree(tempfile.tempdir, ignore_errors=True)
