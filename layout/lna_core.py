@@ -85,6 +85,28 @@ def port(name, layer_name, box):
         {"layer": layer_name, "box": [round(value, 3) for value in (box.left, box.bottom, box.right, box.top)]})
 
 
+def fit(size, pitch, width):
+    return max(int((size - width) / pitch + 1e-6) + 1, 0)
+
+
+def array(bottom, top_layer, x1, y1, x2, y2):
+    """Via stack with as many cuts as fit inside the box, on every level."""
+    params = {"b_layer": bottom, "t_layer": top_layer, "vn_columns": 1, "vn_rows": 1}
+    width, height = x2 - x1, y2 - y1
+    if bottom != "Metal5":
+        # the kit spaces the cuts wider once an array is 4 by 4 or more
+        columns, rows = fit(width, 0.41, 0.29), fit(height, 0.41, 0.29)
+        if min(columns, rows) > 3:
+            columns, rows = fit(width, 0.48, 0.29), fit(height, 0.48, 0.29)
+        assert columns and rows, f"no room for a via in {bottom} to {top_layer} at {x1}, {y1}"
+        params.update(vn_columns=columns, vn_rows=rows)
+    if top_layer == "TopMetal1":
+        columns, rows = fit(width, 0.84, 1.26), fit(height, 0.84, 1.26)
+        assert columns and rows, f"no room for a TopVia1 at {x1}, {y1}"
+        params.update(vt1_columns=columns, vt1_rows=rows)
+    put("via_stack", params, (x1 + x2) / 2, (y1 + y2) / 2)
+
+
 def pin(name, net, x1, y1, x2, y2):
     box = db.DBox(x1, y1, x2, y2)
     port(f"pin.{net}", name, box)
@@ -116,32 +138,47 @@ NPN = {
 # equal squares, because the kit allows at most 5625 um2 in one MIM (MIM.g);
 # LVS merges them back, and cap_box() then spans the whole array.
 CAP = {
-    "c1":  (36.51, 0.0,   -18.0),
-    "cex": (16.33, 96.0,  -35.0),
+    "c1":  (36.51, 62.0,  -49.2),
+    "cex": (16.33, 106.5, -30.0),
     "cc1": (115.0, 40.0,  27.0),
-    "c2":  (38.30, 126.0, -18.0),
+    "c2":  (38.30, 127.5, -18.0),
     "cc2": (115.0, 165.0, 27.0),
-    "cf":  (36.50, 225.0, -18.0),
-    "c3":  (25.82, 267.0, -3.0),
+    "cf":  (36.50, 225.0, -32.0),
+    "c3":  (25.82, 265.0, -10.0),
     "cb1": (36.50, 295.0, 27.0),
     "cb2": (36.50, 295.0, 70.0),
+    "cd1": (57.5,  2.0,   241.5),
+    "cd2": (57.5,  61.5,  241.5),
+    "cd3": (57.5,  121.0, 241.5),
+    "cd4": (57.5,  180.5, 241.5),
+    "cd5": (57.5,  2.0,   182.0),
+    "cd6": (57.5,  61.5,  182.0),
+    "cd7": (57.5,  121.0, 182.0),
+    "cd8": (57.5,  180.5, 182.0),
 }
 CAP_LARGEST = 75.0
 CAP_GAP = 2.0
 
 # kind, w, l, x, y, rotation
 RES = {
-    "rer1": ("rppd",  36.0, 2.0,   41.0,   7.5,   0),
+    "rer1": ("rppd",  36.0, 2.0,   2.0,    -14.0, 0),
     "rb1":  ("rhigh", 1.0,  2.0,   80.58,  -8.2,  90),
     "rbr1": ("rhigh", 1.0,  25.3,  80.58,  -10.2, 90),
     "rc1":  ("rppd",  20.0, 1.0,   120.3,  24.0,  270),
     "rb2":  ("rhigh", 1.0,  0.5,   166.0,  -8.0,  0),
     "rbr2": ("rhigh", 1.0,  2.95,  168.2,  -8.0,  0),
-    "rer2": ("rhigh", 40.0, 1.7,   171.0,  -11.0, 0),
-    "re2":  ("rsil",  10.0, 15.0,  196.15, -31.0, 0),
+    "rer2": ("rhigh", 40.0, 1.7,   172.5,  -47.0, 90),
+    "re2":  ("rsil",  10.0, 15.0,  196.15, -26.0, 0),
     "rf":   ("rppd",  2.0,  0.962, 219.7,  7.0,   0),
-    "rc2":  ("rppd",  40.0, 1.0,   220.0,  24.0,  0),
+    "rc2":  ("rppd",  40.0, 1.0,   220.0,  20.0,  0),
+    "rd1":  ("rppd",  20.0, 1.0,   20.75,  173.0, 0),
+    "rd2":  ("rppd",  20.0, 1.0,   80.25,  173.0, 0),
+    "rd3":  ("rppd",  20.0, 1.0,   139.75, 173.0, 0),
+    "rd4":  ("rppd",  20.0, 1.0,   199.25, 173.0, 0),
 }
+
+# resistors whose PCell origin end is the second node of their card
+REVERSED = {"rer1", "rc1", "re2", "rc2"}
 
 # kind, finger width, l, fingers, x, y of the power-down block
 MOS = {
@@ -160,6 +197,10 @@ MIRROR_FINGER = (8.0, 1.0)
 MIRROR_DRAINS = ("2212222212202212222212222212202212222212222212202212222212222212"
                  "20221222221222221220221222")
 MIRROR_FINGERS = {"0": 10, "1": 30, "2": 140}
+
+# ground bus along the bottom and the supply strap up the left edge
+GROUND_BUS = (-12.0, -62.0, 335.0, -52.0)
+SUPPLY_STRAP = (-12.0, 151.5, -6.0, 299.0)
 
 for name, (nx, x, y) in NPN.items():
     put("npn13G2", {"Nx": nx}, x, y, name=name)
@@ -214,6 +255,18 @@ def res_end(name, end):
     return x + w / 2, y + offset
 
 
+def res_strip(name, end):
+    """Metal1 over the contacts of one end, end a being the PCell's origin end."""
+    kind, w, l, x, y, rot = RES[name]
+    inner, outer = (0.07, 0.33) if kind == "rsil" else (0.13, 0.43) if kind == "rppd" else (0.15, 0.41)
+    low, high = (-outer, -inner) if end == "a" else (l + inner, l + outer)
+    if rot == 90:
+        return x - high, y + 0.02, x - low, y + w - 0.02
+    if rot == 270:
+        return x + low, y - w + 0.02, x + high, y - 0.02
+    return x + 0.02, y + low, x + w - 0.02, y + high
+
+
 def cap_box(name):
     side, x, y = CAP[name]
     return x, y, x + side, y + side
@@ -234,119 +287,169 @@ def reference_pair(names, base_bottom):
         rect("Metal1", x1, base_bottom, x2, y2)
 
 
+def gain_pair(names, base_bottom):
+    """Emitters on Metal2 past the bars, bases and collectors fed by via arrays."""
+    x1, x2 = npn_bar(names[0], "e")[0], npn_bar(names[-1], "e")[2]
+    rect("Metal2", x1, EMITTER[0], x2, EMITTER[1])
+    for name in names:
+        x1, _, x2, y2 = npn_bar(name, "b")
+        rect("Metal1", x1, base_bottom, x2, y2)
+        array("Metal1", "Metal5", x1 + 0.05, base_bottom + 0.1, x2 - 0.05, EMITTER[0] - 0.6)
+        x1, y1, x2, _ = npn_bar(name, "c")
+        array("Metal1", "Metal5", x1 + 0.05, EMITTER[1] + 0.6, x2 - 0.05, COLLECTOR_TOP - 0.1)
+    x1, x2 = npn_bar(names[0], "c")[0], npn_bar(names[-1], "c")[2]
+    rect("Metal1", x1, 1.02, x2, COLLECTOR_TOP)
+
+
+# The emitter's Metal2 reaches over both bars, so every via level of the base
+# and the collector sits clear of it, below and above, at the wide-metal space.
+EMITTER = (-1.6, 1.8)
+COLLECTOR_TOP = 6.5
+
 # ------------------------------------------------------------------------------
 # Stage 1
 # ------------------------------------------------------------------------------
 
-# Q1 collectors (cq) on one strap, up to CC1's bottom plate and RC1
+gain_pair(("q1a", "q1b", "q1c"), -7.0)
+
+# emitters stacked to a TopMetal1 strap over the row, e1 at its middle
 for name in ("q1a", "q1b", "q1c"):
-    x1, y1, x2, _ = npn_bar(name, "c")
-    rect("Metal1", x1, y1, x2, 5.5)
-rect("Metal1", npn_bar("q1a", "c")[0], 4.0, res_end("rc1", "a")[0] + 0.13, 5.5)
-for x in (92.0, 101.0, 110.0):
-    via("Metal1", "Metal5", x, 4.75, 4, 2)
-rect("Metal5", 88.0, 4.0, 114.0, cap_box("cc1")[1])
+    x1, _, x2, _ = npn_bar(name, "e")
+    array("Metal2", "TopMetal1", x1 + 0.05, EMITTER[0] + 0.05, x2 - 0.05, EMITTER[1] - 0.05)
+rect("Metal5", npn_bar("q1a", "e")[0], EMITTER[0], 121.5, EMITTER[1])
+rect("TopMetal1", npn_bar("q1a", "e")[0], EMITTER[0], npn_bar("q1c", "e")[2], 4.5)
+pin("TopMetal1", "e1", 85.0, 0.0, 90.0, 4.0)
 
-# c1: RC1 to C2's and CC1's top plates
-bx, by = res_end("rc1", "b")
-rect("Metal1", bx - 0.13, by - 0.4, 122.7, by + 0.4)
-via("Metal1", "TopMetal1", 122.3, by, 2, 2)
-rect("TopMetal1", 121.25, by - 1.05, cap_box("c2")[0] + 1.0, by + 1.05)
-rect("TopMetal1", 128.0, cap_box("c2")[3] - 0.5, 133.0, cap_box("cc1")[1] + 0.5)
-pin("TopMetal1", "c1", 128.5, 21.5, 132.5, 25.0)
+# Cex below the right end: bottom plate up to the emitter's Metal5, top plate
+# over the base plane
+rect("Metal5", 117.2, cap_box("cex")[3], 121.5, EMITTER[0])
+rect("TopMetal1", 106.2, cap_box("cex")[3] - 0.85, 116.3, -3.4)
+array("Metal5", "TopMetal1", 106.2, -11.8, 116.3, -3.4)
 
-# Q1 bases on one strap, fed by C1's bottom plate and Cex's top plate
-for name in ("q1a", "q1b", "q1c"):
-    x1, _, x2, y2 = npn_bar(name, "b")
-    rect("Metal1", x1, -6.0, x2, y2)
-rect("Metal1", npn_bar("q1a", "b")[0], -6.0, npn_bar("q1c", "b")[2], -4.5)
-rect("Metal5", cap_box("c1")[2], -6.2, 62.2, -4.3)
-via("Metal1", "Metal5", 61.5, -5.25, 2, 2)
-via("Metal1", "TopMetal1", 104.0, -5.25, 2, 2)
-rect("TopMetal1", 102.95, cap_box("cex")[3] - 0.5, 105.05, -4.2)
-pin("TopMetal1", "rf1", 15.0, 0.0, 20.0, 5.0)
+# bases: one Metal5 plane from the arrays down onto C1's bottom plate
+rect("Metal5", npn_bar("q1a", "b")[0], -12.3, 116.6, EMITTER[0] - 0.6)
+pin("TopMetal1", "rf1", 63.0, -48.0, 68.0, -43.0)
 
-# emitter strap, wide, down to Cex's bottom plate
-rect("Metal2", npn_bar("q1a", "e")[0], -0.785, 118.0, 0.77)
-rect("Metal2", 116.0, -25.0, 118.0, 0.77)
-via("Metal2", "Metal5", 117.0, -24.0, 4, 4)
-rect("Metal5", cap_box("cex")[2] - 0.5, -25.0, 117.9, -23.0)
-pin("Metal2", "e1", 116.2, -21.0, 117.8, -19.0)
+# collectors (cq): Metal5 up into CC1's bottom plate, Metal1 across to RC1
+rect("Metal5", npn_bar("q1a", "c")[0], EMITTER[1] + 0.6, 116.0, cap_box("cc1")[1])
+x1, y1, x2, y2 = res_strip("rc1", "a")
+rect("Metal1", 115.5, 1.02, x2, y2)
 
-# QR1 pair: collectors to n1, emitters up to RER1, bases down to RBR1
+# c1: RC1's far end stacked to TopMetal1, on to CC1 and C2
+x1, y1, x2, y2 = res_strip("rc1", "b")
+rect("Metal1", x1, y1, 125.8, y2)
+array("Metal1", "TopMetal1", x2 + 0.2, y1 + 0.1, 125.8, y2 - 0.1)
+rect("TopMetal1", 121.5, y1 - 0.2, 126.0, cap_box("cc1")[1] + 1.5)
+rect("TopMetal1", 125.0, 5.0, cap_box("c2")[0] + 2.0, 19.0)
+pin("TopMetal1", "c1", 122.0, 10.0, 125.5, 14.0)
+
+# QR1 pair: collectors to n1, emitters left to RER1, bases down to RBR1
 reference_pair(("qr1a", "qr1b"), -10.18)
+rect("Metal3", 37.6, 3.6, npn_bar("qr1b", "c")[2], 4.4)
 rect("Metal2", 41.1, -0.4, npn_bar("qr1b", "e")[2], 0.4)
-rect("Metal2", 41.1, -0.4, 41.9, res_end("rer1", "a")[1] + 0.23)
-via("Metal1", "Metal2", 41.5, res_end("rer1", "a")[1])
+x1, y1, x2, y2 = res_strip("rer1", "b")
+rect("Metal1", x1, y1, 42.2, y1 + 0.95)
+array("Metal1", "Metal2", 40.9, y1 + 0.05, 42.1, y1 + 0.9)
+rect("Metal2", 40.9, y1, 41.9, 0.4)
 rect("Metal1", npn_bar("qr1a", "b")[0], -10.18, res_end("rbr1", "b")[0] + 0.13, -9.22)
 
 # RB1 and RBR1 side by side, n1 ends joined
 bx, by = res_end("rb1", "b")
-rect("Metal1", bx - 0.4, by - 0.2, bx + 0.13, -5.0)
+rect("Metal1", bx - 0.4, by - 0.2, bx + 0.13, -6.0)
+rect("Metal1", bx - 0.4, -7.0, npn_bar("q1b", "b")[0] + 0.1, -6.0)
 ax = res_end("rb1", "a")[0]
 rect("Metal1", ax - 0.3, res_end("rbr1", "a")[1] - 0.2, ax + 0.3, res_end("rb1", "a")[1] + 0.2)
 via("Metal1", "Metal3", ax, -8.7)
 
-# n1 from the mirror row down the left edge of CC1
-rect("Metal3", ax - 0.4, -9.0, ax + 0.4, 4.4)
-rect("Metal3", 37.6, 3.6, ax + 0.4, 4.4)
-rect("Metal3", 37.6, 3.6, 38.4, 149.2)
+# n1 under the base plane and up the left edge of CC1
+rect("Metal3", 37.6, -9.1, ax + 0.4, -8.3)
+rect("Metal3", 37.6, -9.1, 38.4, 149.2)
 via("Metal2", "Metal3", 38.0, 148.8)
+
+# substrate ties within reach of every device, on RER1's ground pad
+put("ptap1", {"w": "73.5u", "l": "1u"}, 43.5, -12.6)
+x1, y1, x2, y2 = res_strip("rer1", "a")
+rect("Metal1", x1, -20.0, x2, y2)
+rect("Metal1", x2 - 0.1, -16.5, 45.5, -14.5)
+rect("Metal1", 43.5, -16.5, 45.5, -11.63)
+array("Metal1", "TopMetal1", x1 + 0.1, -19.9, x2 - 0.1, y1 - 0.45)
+rect("TopMetal1", 8.0, GROUND_BUS[1], 30.0, y1 - 0.45)
+pin("Metal1", "gnd", 15.0, -19.8, 25.0, -18.8)
 
 # ------------------------------------------------------------------------------
 # Stage 2
 # ------------------------------------------------------------------------------
 
-# Q2 collectors (cq2) to CC2's bottom plate, Rf, RC2, and above Cf to C3
-for name in ("q2a", "q2b"):
-    x1, y1, x2, _ = npn_bar(name, "c")
-    rect("Metal1", x1, y1, x2, 5.5)
-rect("Metal1", npn_bar("q2a", "c")[0], 4.0, 221.5, 5.5)
-for x in (195.0, 203.0, 211.0):
-    via("Metal1", "Metal5", x, 4.75, 4, 2)
-rect("Metal5", 192.0, 4.0, 214.0, cap_box("cc2")[1])
-rect("Metal1", 216.5, 4.0, 218.5, 24.0)
-rect("Metal1", 216.5, 23.4, 220.5, 24.0)
-via("Metal1", "TopMetal1", 217.5, 21.6, 2, 2)
-rect("TopMetal1", 216.45, 20.4, cap_box("c3")[0] + 2.0, 22.8)
-ax, ay = res_end("rf", "a")
-rect("Metal1", ax - 0.8, 4.0, ax + 0.8, ay + 0.1)
-bx, by = res_end("rf", "b")
-via("Metal1", "TopMetal1", bx, by + 0.1, 2, 2)
-rect("TopMetal1", bx - 1.05, by - 0.95, cap_box("cf")[0] + 0.5, by + 1.15)
+gain_pair(("q2a", "q2b"), -5.5)
 
-# c2: RC2 to CC2's top plate
-bx, by = res_end("rc2", "b")
-rect("Metal1", bx, by - 0.15, 284.4, 26.3)
-via("Metal1", "TopMetal1", 284.0, 26.0, 2, 2)
-rect("TopMetal1", cap_box("cc2")[2] - 2.0, 24.95, 285.05, 30.0)
-pin("TopMetal1", "c2", 282.0, 25.2, 284.8, 27.8)
+# emitters: down the gap between the devices onto RE2's top end
+gap = (npn_bar("q2a", "e")[2] + 0.4, npn_bar("q2b", "e")[0] - 0.4)
+x1, y1, x2, y2 = res_strip("re2", "b")
+rect("Metal1", x1, y1, x2, -8.4)
+array("Metal1", "Metal2", x1 + 0.08, y2 + 0.1, x2 - 0.08, -8.45)
+rect("Metal2", x1, y1 + 0.1, x2, -8.3)
+rect("Metal2", gap[0], -8.3, gap[1], EMITTER[0])
 
-# Q2 bases on one strap: C2 and Cf bottom plates, RB2
-for name in ("q2a", "q2b"):
-    x1, _, x2, y2 = npn_bar(name, "b")
-    rect("Metal1", x1, -6.0, x2, y2)
-rect("Metal1", npn_bar("q2a", "b")[0], -6.0, npn_bar("q2b", "b")[2], -4.5)
-rect("Metal5", cap_box("c2")[2], -6.2, cap_box("cf")[0], -4.3)
-via("Metal1", "Metal5", npn_bar("q2b", "b")[2] - 1.5, -5.25, 2, 2)
+# RE2's ground end to its pad, the tie row's ground along Metal4
+x1, y1, x2, y2 = res_strip("re2", "a")
+rect("Metal1", x1, -29.5, x2, y2)
+array("Metal1", "TopMetal1", x1 + 0.08, -29.4, x2 - 0.08, y1 - 0.45)
+rect("TopMetal1", x1, GROUND_BUS[1], x2, y1 - 0.45)
+pin("Metal1", "gnd", 198.0, -29.4, 204.0, -28.6)
+put("ptap1", {"w": "29.2u", "l": "1u"}, 186.0, -7.3)
+via("Metal1", "Metal4", 214.3, -6.8, 2, 2)
+rect("Metal4", 213.6, -29.4, 215.0, -6.3)
+rect("Metal4", x1 + 0.08, -29.4, 215.0, y1 - 0.45)
+
+# bases: C2, Cf and RB2 on one Metal5 plane
+rect("Metal5", cap_box("c2")[2], -18.0, cap_box("cf")[0], EMITTER[0] - 0.6)
 bx, by = res_end("rb2", "b")
 via("Metal1", "Metal5", bx, by)
-rect("Metal5", bx - 0.8, by - 0.4, bx + 0.8, -4.3)
 
-# Q2 emitters on one strap, down to RE2 under the ground rail
-rect("Metal2", npn_bar("q2a", "e")[0], -0.785, npn_bar("q2b", "e")[2], 0.77)
-ex = (npn_bar("q2a", "e")[0] + npn_bar("q2b", "e")[2]) / 2
-ey = res_end("re2", "a")[1]
-rect("Metal2", ex - 1.0, ey, ex + 1.0, 0.0)
-via("Metal1", "Metal2", ex, ey, 3, 1)
+# collectors (cq2): Metal5 up into CC2's bottom plate and right under RC2
+rect("Metal5", npn_bar("q2a", "c")[0], EMITTER[1] + 0.6, 214.0, cap_box("cc2")[1])
+rect("Metal5", 214.0, 10.0, 262.0, 19.6)
+rect("Metal1", 213.0, 1.02, 221.7, COLLECTOR_TOP)
+rect("Metal1", 219.72, COLLECTOR_TOP - 0.1, 221.68, res_strip("rf", "a")[3])
+x1, y1, x2, y2 = res_strip("rc2", "a")
+rect("Metal1", x1, 16.6, x2, y2)
+array("Metal1", "Metal5", x1 + 0.08, 16.7, x2 - 0.08, y1 - 0.15)
 
-# QR2 pair: collectors to n2, emitters to RER2, bases to RBR2
+# Rf to Cf's top plate
+bx, by = res_end("rf", "b")
+via("Metal1", "TopMetal1", bx, by + 0.1, 2, 2)
+rect("TopMetal1", bx - 1.05, 0.0, bx + 1.05, by + 1.15)
+rect("TopMetal1", bx - 1.05, 0.0, cap_box("cf")[0] + 1.0, 2.1)
+
+# C3 beside the collector plane, its top plate fed by TopVia1
+array("Metal5", "TopMetal1", 250.0, 10.5, 261.8, 18.5)
+rect("TopMetal1", 250.0, 10.5, cap_box("c3")[0] + 2.0, 15.5)
+rect("Metal5", cap_box("c3")[2], 0.0, cap_box("c3")[2] + 3.0, 4.0)
+pin("Metal5", "rfout", cap_box("c3")[2] + 0.5, 0.5, cap_box("c3")[2] + 2.5, 3.5)
+
+# c2: RC2's far end stacked up to CC2's top plate
+x1, y1, x2, y2 = res_strip("rc2", "b")
+rect("Metal1", x1, y1, x2, 24.6)
+array("Metal1", "TopMetal1", x1 + 0.08, y2 + 0.12, x2 - 0.08, 24.55)
+rect("TopMetal1", x1, 21.5, x2, cap_box("cc2")[1] + 1.5)
+pin("TopMetal1", "c2", 250.0, 22.0, 256.0, 25.0)
+
+# QR2 pair: collectors to n2, emitters down to RER2, bases to RBR2
 reference_pair(("qr2a", "qr2b"), -5.2)
 rect("Metal1", res_end("rbr2", "b")[0] - 0.4, -5.2, npn_bar("qr2b", "b")[2], -4.2)
 rect("Metal2", npn_bar("qr2a", "e")[0], -0.4, npn_bar("qr2b", "e")[2], 0.4)
-qx, qy = 178.0, res_end("rer2", "b")[1]
-rect("Metal2", qx - 0.4, qy, qx + 0.4, 0.0)
-via("Metal1", "Metal2", qx, qy)
+x1, y1, x2, y2 = res_strip("rer2", "a")
+rect("Metal1", x1, y1, 174.9, -7.02)
+array("Metal1", "Metal2", x2 + 0.1, -29.9, 174.85, -7.5)
+rect("Metal2", x2 + 0.05, -30.0, 176.5, 0.4)
+
+# RER2's ground end to its pad
+x1, y1, x2, y2 = res_strip("rer2", "b")
+rect("Metal1", x1 - 1.0, y1, x2, -9.0)
+rect("Metal1", 167.6, y1, x2, -20.0)
+array("Metal1", "TopMetal1", 167.7, y1 + 0.08, x1 - 0.15, -20.5)
+rect("TopMetal1", 167.6, GROUND_BUS[1], x1 - 0.1, -20.5)
+pin("Metal1", "gnd", 168.0, -40.0, 169.0, -34.0)
 
 # RB2 and RBR2 n2 ends joined, n2 from the mirror row between CC1 and CC2
 ax, ay = res_end("rb2", "a")
@@ -361,27 +464,17 @@ via("Metal2", "Metal3", 160.0, 147.2)
 # ------------------------------------------------------------------------------
 # Ground
 # ------------------------------------------------------------------------------
-# One Metal1 rail over a substrate tie along the bottom. A Metal4 column takes
-# RER1 down to it, a Metal5 column takes it up through CB1 and CB2 to the
-# power-down block.
+# A TopMetal1 bus along the bottom joins the stages' ground pads. A Metal5
+# column takes it up through CB1 and CB2 to the power-down block and the
+# decoupling plane.
+#
+# CC1's and CC2's bottom plates are left over bare substrate. A grounded
+# Metal1 or Metal2 plane under them would turn about 130 fF of substrate
+# coupling into several times that to ground on the collector nodes.
 
-RAIL = (-3.4, -14.5, 302.0, -12.5)
-rect("Metal1", *RAIL)
-put("ptap1", {"w": um(RAIL[2] - RAIL[0] - 0.4), "l": "1.2u"}, RAIL[0] + 0.2, RAIL[1] + 0.4)
-pin("Metal1", "gnd", 2.0, -14.3, 4.0, -12.7)
-
-kind, w, l, x, y, rot = RES["rer2"]
-rect("Metal1", x + 0.02, RAIL[3] - 0.1, x + w - 0.02, res_end("rer2", "a")[1])
-kind, w, l, x, y, rot = RES["re2"]
-rect("Metal1", x + 0.02, res_end("re2", "b")[1], x + w - 0.02, RAIL[1] + 0.1)
-
-gy = res_end("rer1", "b")[1]
-via("Metal1", "Metal4", 43.0, gy)
-via("Metal1", "Metal4", 43.0, -13.5)
-rect("Metal4", 42.6, -13.5, 43.4, gy)
-
-via("Metal1", "Metal5", 300.0, -13.5, 2, 2)
-rect("Metal5", 299.0, -14.0, 301.0, BLOCK_Y + 0.8)
+rect("TopMetal1", *GROUND_BUS)
+rect("Metal5", 297.0, GROUND_BUS[1], 303.0, 190.0)
+array("Metal5", "TopMetal1", 297.0, GROUND_BUS[1], 303.0, GROUND_BUS[3])
 
 # ------------------------------------------------------------------------------
 # Bias caps
@@ -416,18 +509,21 @@ bus_end = max(row_end, BLOCK_X + 15.0)
 
 # buses under the row: vcc, iref (P0), n1 (P1), n2 (P2)
 BUS = {"s": MIRROR_Y - 2.0, "0": MIRROR_Y - 3.6, "1": MIRROR_Y - 5.2, "2": MIRROR_Y - 6.8}
-rect("Metal2", MIRROR_X, BUS["s"] - 0.4, max(row_end + 3.3, bus_end), BUS["s"] + 0.4)
+rect("Metal2", SUPPLY_STRAP[0], BUS["s"] - 0.4, max(row_end + 3.3, bus_end), MIRROR_Y)
 rect("Metal2", MIRROR_X - 4.4, BUS["0"] - 0.4, bus_end, BUS["0"] + 0.4)
 for owner in "12":
     rect("Metal2", MIRROR_X, BUS[owner] - 0.4, bus_end, BUS[owner] + 0.4)
-pin("Metal2", "vcc", 30.0, BUS["s"] - 0.3, 32.0, BUS["s"] + 0.3)
 pin("Metal2", "iref", 30.0, BUS["0"] - 0.3, 32.0, BUS["0"] + 0.3)
 
+# three vias a source strip, since the supply bus carries every leg
 owners = "s" + "".join(drain + "s" for drain in MIRROR_DRAINS)
 for strip, owner in enumerate(owners):
     x = MIRROR_X + 0.15 + strip * pitch
     rect("Metal1", x - 0.15, BUS[owner], x + 0.15, MIRROR_Y + 0.5)
     via("Metal1", "Metal2", x, BUS[owner])
+    if owner == "s":
+        via("Metal1", "Metal2", x, BUS["s"] + 0.8)
+        via("Metal1", "Metal2", x, BUS["s"] + 1.6)
 
 # gate strap with poly dummies at both ends, on the gate net
 gate_top = MIRROR_Y + width + 0.18
@@ -449,10 +545,43 @@ rect("Metal1", row_end + 2.85, BUS["s"], row_end + 3.45, gate_top + 2.2)
 via("Metal1", "Metal2", row_end + 3.15, BUS["s"])
 
 # ------------------------------------------------------------------------------
+# Supply decoupling
+# ------------------------------------------------------------------------------
+# Two rows of squares above the mirror on one grounded Metal5 plane: the
+# damped row next to its resistors, the direct row above it.
+
+rect("Metal5", cap_box("cd5")[0] - 0.6, cap_box("cd5")[1] - 0.6, cap_box("cd4")[2] + 0.6, cap_box("cd4")[3] + 0.6)
+rect("Metal5", cap_box("cd8")[2], cap_box("cd8")[1] - 0.6, 303.0, cap_box("cd8")[1] + 8.0)
+pin("Metal5", "gnd", 280.0, 182.0, 290.0, 188.0)
+
+# direct row: top plates joined and out to the supply strap
+for left, right in (("cd1", "cd2"), ("cd2", "cd3"), ("cd3", "cd4")):
+    rect("TopMetal1", cap_box(left)[2] - 1.0, cap_box(left)[1] + 10.0, cap_box(right)[0] + 1.0, cap_box(left)[3] - 10.0)
+rect("TopMetal1", *SUPPLY_STRAP)
+rect("TopMetal1", SUPPLY_STRAP[0], cap_box("cd1")[1] + 8.0, cap_box("cd1")[0] + 2.0, cap_box("cd1")[3] - 8.0)
+pin("TopMetal1", "vcc", -11.5, 160.0, -6.5, 165.0)
+
+# supply rail on Metal2 under the resistors, joined to the strap and the bus
+SUPPLY_RAIL = (SUPPLY_STRAP[0], 169.6, cap_box("cd8")[2], 172.5)
+rect("Metal2", *SUPPLY_RAIL)
+array("Metal2", "TopMetal1", SUPPLY_STRAP[0] + 0.1, SUPPLY_RAIL[1] + 0.1, SUPPLY_STRAP[2] - 0.1, SUPPLY_RAIL[3] - 0.1)
+array("Metal2", "TopMetal1", SUPPLY_STRAP[0] + 0.1, BUS["s"] - 0.3, SUPPLY_STRAP[2] - 0.1, MIRROR_Y - 0.1)
+
+# damped row: each resistor from the rail up to its own square
+for resistor, capacitor in (("rd1", "cd5"), ("rd2", "cd6"), ("rd3", "cd7"), ("rd4", "cd8")):
+    x1, y1, x2, y2 = res_strip(resistor, "a")
+    rect("Metal1", x1, SUPPLY_RAIL[1] + 1.0, x2, y2)
+    array("Metal1", "Metal2", x1 + 0.08, SUPPLY_RAIL[1] + 1.1, x2 - 0.08, y1 - 0.1)
+    x1, y1, x2, y2 = res_strip(resistor, "b")
+    rect("Metal1", x1, y1, x2, 177.6)
+    array("Metal1", "TopMetal1", x1 + 0.08, y2 + 0.15, x2 - 0.08, 177.5)
+    rect("TopMetal1", x1, y2 + 0.15, x2, cap_box(capacitor)[1] + 1.5)
+
+# ------------------------------------------------------------------------------
 # Power-down
 # ------------------------------------------------------------------------------
 
-# NMOS sources to the tie below, ground up from CB2
+# NMOS sources to the tie below, ground from the Metal5 column
 put("ptap1", {"w": "8u", "l": "1u"}, *block(1.5, 0.0))
 rect("Metal1", *block(-1.0, 0.03), *block(9.32, 0.97))
 via("Metal1", "Metal5", *block(0.0, 0.5), 2, 2)
@@ -513,20 +642,10 @@ for name, owner in (("cl1", "1"), ("cl2", "2")):
     via("Metal2", "Metal3", x + 0.66, BUS[owner])
 
 # ------------------------------------------------------------------------------
-# Output
-# ------------------------------------------------------------------------------
-
-pin("Metal5", "rfout", cap_box("c3")[0] + 11.0, 5.0, cap_box("c3")[0] + 14.0, 8.0)
-
-# ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
 # Terminal shapes of the placed PCells in top-cell coordinates. A resistor's
 # end a is its first node in the schematic card.
-
-# resistors whose PCell origin end is the second node of their card
-REVERSED = {"rc1", "rer2", "rc2"}
-
 
 def shapes(name, layer_name, datatype):
     """Boxes of a placed PCell's layer, each with its box in the PCell's frame."""
