@@ -199,8 +199,9 @@ MIRROR_DRAINS = ("22122222122022122222122222122022122222122222122022122222122222
 MIRROR_FINGERS = {"0": 10, "1": 30, "2": 140}
 
 # ground bus along the bottom and the supply strap up the left edge
-GROUND_BUS = (-12.0, -62.0, 335.0, -52.0)
-SUPPLY_STRAP = (-12.0, 151.5, -6.0, 299.0)
+GROUND_BUS = (-22.0, -62.0, 335.0, -52.0)
+SUPPLY_STRAP = (-22.0, 151.5, -6.0, 299.0)
+SUPPLY_BUS = (-22.0, 151.5, 250.0, 172.9)
 
 for name, (nx, x, y) in NPN.items():
     put("npn13G2", {"Nx": nx}, x, y, name=name)
@@ -331,9 +332,10 @@ rect("Metal5", npn_bar("q1a", "b")[0], -12.3, 116.6, EMITTER[0] - 0.6)
 pin("TopMetal1", "rf1", 63.0, -48.0, 68.0, -43.0)
 
 # collectors (cq): Metal5 up into CC1's bottom plate, Metal1 across to RC1
-rect("Metal5", npn_bar("q1a", "c")[0], EMITTER[1] + 0.6, 116.0, cap_box("cc1")[1])
+rect("Metal5", npn_bar("q1a", "c")[0], EMITTER[1] + 0.6, 120.1, cap_box("cc1")[1])
 x1, y1, x2, y2 = res_strip("rc1", "a")
 rect("Metal1", 115.5, 1.02, x2, y2)
+array("Metal1", "Metal5", 115.6, COLLECTOR_TOP + 0.5, x2 - 0.05, y2 - 0.1)
 
 # c1: RC1's far end stacked to TopMetal1, on to CC1 and C2
 x1, y1, x2, y2 = res_strip("rc1", "b")
@@ -348,9 +350,10 @@ reference_pair(("qr1a", "qr1b"), -10.18)
 rect("Metal3", 37.6, 3.6, npn_bar("qr1b", "c")[2], 4.4)
 rect("Metal2", 41.1, -0.4, npn_bar("qr1b", "e")[2], 0.4)
 x1, y1, x2, y2 = res_strip("rer1", "b")
-rect("Metal1", x1, y1, 42.2, y1 + 0.95)
-array("Metal1", "Metal2", 40.9, y1 + 0.05, 42.1, y1 + 0.9)
-rect("Metal2", 40.9, y1, 41.9, 0.4)
+rect("Metal1", x1, y1, 42.2, -10.6)
+array("Metal1", "Metal2", x1 + 0.08, y2 + 0.05, 42.1, -10.65)
+rect("Metal2", x1, y2, 42.2, -10.6)
+rect("Metal2", 40.9, y2, 41.9, 0.4)
 rect("Metal1", npn_bar("qr1a", "b")[0], -10.18, res_end("rbr1", "b")[0] + 0.13, -9.22)
 
 # RB1 and RBR1 side by side, n1 ends joined
@@ -389,13 +392,17 @@ rect("Metal1", x1, y1, x2, -8.4)
 array("Metal1", "Metal2", x1 + 0.08, y2 + 0.1, x2 - 0.08, -8.45)
 rect("Metal2", x1, y1 + 0.1, x2, -8.3)
 rect("Metal2", gap[0], -8.3, gap[1], EMITTER[0])
+for level in ("Metal3", "Metal4"):
+    rect(level, gap[0], -10.7, gap[1], EMITTER[1])
+array("Metal2", "Metal4", gap[0] + 0.05, EMITTER[0] + 0.05, gap[1] - 0.05, EMITTER[1] - 0.05)
+array("Metal2", "Metal4", gap[0] + 0.05, -10.65, gap[1] - 0.05, -8.35)
 
 # RE2's ground end to its pad, the tie row's ground along Metal4
 x1, y1, x2, y2 = res_strip("re2", "a")
 rect("Metal1", x1, -29.5, x2, y2)
 array("Metal1", "TopMetal1", x1 + 0.08, -29.4, x2 - 0.08, y1 - 0.45)
 rect("TopMetal1", x1, GROUND_BUS[1], x2, y1 - 0.45)
-pin("Metal1", "gnd", 198.0, -29.4, 204.0, -28.6)
+pin("Metal1", "gnd", x1 + 0.1, -29.4, x2 - 0.1, -28.6)
 put("ptap1", {"w": "29.2u", "l": "1u"}, 186.0, -7.3)
 via("Metal1", "Metal4", 214.3, -6.8, 2, 2)
 rect("Metal4", 213.6, -29.4, 215.0, -6.3)
@@ -403,12 +410,13 @@ rect("Metal4", x1 + 0.08, -29.4, 215.0, y1 - 0.45)
 
 # bases: C2, Cf and RB2 on one Metal5 plane
 rect("Metal5", cap_box("c2")[2], -18.0, cap_box("cf")[0], EMITTER[0] - 0.6)
-bx, by = res_end("rb2", "b")
-via("Metal1", "Metal5", bx, by)
+x1, y1, x2, y2 = res_strip("rb2", "b")
+rect("Metal1", x1, y1, x2, -5.2)
+array("Metal1", "Metal5", x1 + 0.03, y2 + 0.1, x2 - 0.03, -5.25)
 
 # collectors (cq2): Metal5 up into CC2's bottom plate and right under RC2
 rect("Metal5", npn_bar("q2a", "c")[0], EMITTER[1] + 0.6, 214.0, cap_box("cc2")[1])
-rect("Metal5", 214.0, 10.0, 262.0, 19.6)
+rect("Metal5", 214.0, 13.5, 262.0, 19.6)
 rect("Metal1", 213.0, 1.02, 221.7, COLLECTOR_TOP)
 rect("Metal1", 219.72, COLLECTOR_TOP - 0.1, 221.68, res_strip("rf", "a")[3])
 x1, y1, x2, y2 = res_strip("rc2", "a")
@@ -416,21 +424,23 @@ rect("Metal1", x1, 16.6, x2, y2)
 array("Metal1", "Metal5", x1 + 0.08, 16.7, x2 - 0.08, y1 - 0.15)
 
 # Rf to Cf's top plate
-bx, by = res_end("rf", "b")
-via("Metal1", "TopMetal1", bx, by + 0.1, 2, 2)
-rect("TopMetal1", bx - 1.05, 0.0, bx + 1.05, by + 1.15)
-rect("TopMetal1", bx - 1.05, 0.0, cap_box("cf")[0] + 1.0, 2.1)
+x1, y1, x2, y2 = res_strip("rf", "b")
+rect("Metal1", 219.0, y1, 222.4, 12.6)
+array("Metal1", "TopMetal1", 219.05, y2 + 0.12, 222.35, 12.55)
+rect("TopMetal1", 219.0, 0.0, 222.4, 12.6)
+rect("TopMetal1", 219.0, 0.0, cap_box("cf")[0] + 1.0, 2.1)
 
 # C3 beside the collector plane, its top plate fed by TopVia1
-array("Metal5", "TopMetal1", 250.0, 10.5, 261.8, 18.5)
-rect("TopMetal1", 250.0, 10.5, cap_box("c3")[0] + 2.0, 15.5)
+array("Metal5", "TopMetal1", 250.0, 13.6, 261.8, 18.5)
+rect("TopMetal1", 250.0, 13.6, cap_box("c3")[0] + 2.0, 15.5)
 rect("Metal5", cap_box("c3")[2], 0.0, cap_box("c3")[2] + 3.0, 4.0)
 pin("Metal5", "rfout", cap_box("c3")[2] + 0.5, 0.5, cap_box("c3")[2] + 2.5, 3.5)
 
 # c2: RC2's far end stacked up to CC2's top plate
 x1, y1, x2, y2 = res_strip("rc2", "b")
 rect("Metal1", x1, y1, x2, 24.6)
-array("Metal1", "TopMetal1", x1 + 0.08, y2 + 0.12, x2 - 0.08, 24.55)
+array("Metal1", "TopMetal1", x1 + 0.08, y2 + 0.12, 254.5, 24.55)
+rect("Metal5", 256.0, 13.5, 262.0, cap_box("cc2")[1])
 rect("TopMetal1", x1, 21.5, x2, cap_box("cc2")[1] + 1.5)
 pin("TopMetal1", "c2", 250.0, 22.0, 256.0, 25.0)
 
@@ -447,9 +457,11 @@ rect("Metal2", x2 + 0.05, -30.0, 176.5, 0.4)
 x1, y1, x2, y2 = res_strip("rer2", "b")
 rect("Metal1", x1 - 1.0, y1, x2, -9.0)
 rect("Metal1", 167.6, y1, x2, -20.0)
+array("Metal1", "Metal2", x1 - 0.95, -19.9, x2 - 0.03, -9.1)
+rect("Metal2", 167.6, y1, x2, -9.0)
 array("Metal1", "TopMetal1", 167.7, y1 + 0.08, x1 - 0.15, -20.5)
 rect("TopMetal1", 167.6, GROUND_BUS[1], x1 - 0.1, -20.5)
-pin("Metal1", "gnd", 168.0, -40.0, 169.0, -34.0)
+pin("Metal1", "gnd", 167.7, y1 + 0.1, x1 - 0.15, -20.6)
 
 # RB2 and RBR2 n2 ends joined, n2 from the mirror row between CC1 and CC2
 ax, ay = res_end("rb2", "a")
@@ -475,6 +487,7 @@ via("Metal2", "Metal3", 160.0, 147.2)
 rect("TopMetal1", *GROUND_BUS)
 rect("Metal5", 297.0, GROUND_BUS[1], 303.0, 190.0)
 array("Metal5", "TopMetal1", 297.0, GROUND_BUS[1], 303.0, GROUND_BUS[3])
+pin("Metal5", "gnd", 297.5, cap_box("cb1")[3] + 1.2, 302.5, cap_box("cb2")[1] - 1.2)
 
 # ------------------------------------------------------------------------------
 # Bias caps
@@ -550,8 +563,9 @@ via("Metal1", "Metal2", row_end + 3.15, BUS["s"])
 # Two rows of squares above the mirror on one grounded Metal5 plane: the
 # damped row next to its resistors, the direct row above it.
 
-rect("Metal5", cap_box("cd5")[0] - 0.6, cap_box("cd5")[1] - 0.6, cap_box("cd4")[2] + 0.6, cap_box("cd4")[3] + 0.6)
+rect("Metal5", cap_box("cd5")[0] - 0.6, cap_box("cd5")[1] - 0.6, cap_box("cd4")[2] + 0.6, cap_box("cd4")[3] + 2.6)
 rect("Metal5", cap_box("cd8")[2], cap_box("cd8")[1] - 0.6, 303.0, cap_box("cd8")[1] + 8.0)
+pin("Metal5", "gnd", cap_box("cd1")[0] - 0.4, cap_box("cd1")[3] + 1.0, cap_box("cd4")[2] + 0.4, cap_box("cd4")[3] + 2.4)
 pin("Metal5", "gnd", 280.0, 182.0, 290.0, 188.0)
 
 # direct row: top plates joined and out to the supply strap
@@ -559,19 +573,20 @@ for left, right in (("cd1", "cd2"), ("cd2", "cd3"), ("cd3", "cd4")):
     rect("TopMetal1", cap_box(left)[2] - 1.0, cap_box(left)[1] + 10.0, cap_box(right)[0] + 1.0, cap_box(left)[3] - 10.0)
 rect("TopMetal1", *SUPPLY_STRAP)
 rect("TopMetal1", SUPPLY_STRAP[0], cap_box("cd1")[1] + 8.0, cap_box("cd1")[0] + 2.0, cap_box("cd1")[3] - 8.0)
-pin("TopMetal1", "vcc", -11.5, 160.0, -6.5, 165.0)
+rect("TopMetal1", 239.5, SUPPLY_BUS[1], SUPPLY_BUS[2], cap_box("cd4")[3] - 4.0)
+rect("TopMetal1", cap_box("cd4")[2] - 2.0, cap_box("cd4")[1] + 8.0, SUPPLY_BUS[2], cap_box("cd4")[3] - 8.0)
 
-# supply rail on Metal2 under the resistors, joined to the strap and the bus
-SUPPLY_RAIL = (SUPPLY_STRAP[0], 169.6, cap_box("cd8")[2], 172.5)
-rect("Metal2", *SUPPLY_RAIL)
-array("Metal2", "TopMetal1", SUPPLY_STRAP[0] + 0.1, SUPPLY_RAIL[1] + 0.1, SUPPLY_STRAP[2] - 0.1, SUPPLY_RAIL[3] - 0.1)
-array("Metal2", "TopMetal1", SUPPLY_STRAP[0] + 0.1, BUS["s"] - 0.3, SUPPLY_STRAP[2] - 0.1, MIRROR_Y - 0.1)
+# supply bus on TopMetal1 over the mirror, down onto its Metal2 source bus
+rect("TopMetal1", *SUPPLY_BUS)
+pin("TopMetal1", "vcc", 115.0, 160.0, 125.0, 170.0)
+for x in (SUPPLY_STRAP[0] + 0.1, 50.0, 110.0, 170.0, 225.0):
+    array("Metal2", "TopMetal1", x, BUS["s"] - 0.3, x + 10.0, MIRROR_Y - 0.1)
 
-# damped row: each resistor from the rail up to its own square
+# damped row: each resistor from the bus up to its own square
 for resistor, capacitor in (("rd1", "cd5"), ("rd2", "cd6"), ("rd3", "cd7"), ("rd4", "cd8")):
     x1, y1, x2, y2 = res_strip(resistor, "a")
-    rect("Metal1", x1, SUPPLY_RAIL[1] + 1.0, x2, y2)
-    array("Metal1", "Metal2", x1 + 0.08, SUPPLY_RAIL[1] + 1.1, x2 - 0.08, y1 - 0.1)
+    rect("Metal1", x1, 170.5, x2, y2)
+    array("Metal1", "TopMetal1", x1 + 0.08, 170.6, x2 - 0.08, y1 - 0.1)
     x1, y1, x2, y2 = res_strip(resistor, "b")
     rect("Metal1", x1, y1, x2, 177.6)
     array("Metal1", "TopMetal1", x1 + 0.08, y2 + 0.15, x2 - 0.08, 177.5)
