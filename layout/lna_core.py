@@ -138,8 +138,8 @@ NPN = {
 # equal squares, because the kit allows at most 5625 um2 in one MIM (MIM.g);
 # LVS merges them back, and cap_box() then spans the whole array.
 CAP = {
-    "c1":  (36.51, 62.0,  -49.2),
-    "cex": (16.33, 106.5, -30.0),
+    "c1":  (36.51, 69.2,  -49.2),
+    "cex": (16.33, 108.5, -30.0),
     "cc1": (115.0, 40.0,  27.0),
     "c2":  (38.30, 127.5, -18.0),
     "cc2": (115.0, 165.0, 27.0),
@@ -324,12 +324,12 @@ pin("TopMetal1", "e1", 85.0, 0.0, 90.0, 4.0)
 # Cex below the right end: bottom plate up to the emitter's Metal5, top plate
 # over the base plane
 rect("Metal5", 117.2, cap_box("cex")[3], 121.5, EMITTER[0])
-rect("TopMetal1", 106.2, cap_box("cex")[3] - 0.85, 116.3, -3.4)
-array("Metal5", "TopMetal1", 106.2, -11.8, 116.3, -3.4)
+rect("TopMetal1", 108.3, cap_box("cex")[3] - 0.85, 116.3, -3.4)
+array("Metal5", "TopMetal1", 108.3, -11.8, 116.3, -3.4)
 
 # bases: one Metal5 plane from the arrays down onto C1's bottom plate
 rect("Metal5", npn_bar("q1a", "b")[0], -12.3, 116.6, EMITTER[0] - 0.6)
-pin("TopMetal1", "rf1", 63.0, -48.0, 68.0, -43.0)
+pin("TopMetal1", "rf1", 70.2, -48.0, 75.2, -43.0)
 
 # collectors (cq): Metal5 up into CC1's bottom plate, Metal1 across to RC1
 rect("Metal5", npn_bar("q1a", "c")[0], EMITTER[1] + 0.6, 120.1, cap_box("cc1")[1])
@@ -383,33 +383,41 @@ pin("Metal1", "gnd", 15.0, -19.8, 25.0, -18.8)
 # Stage 2
 # ------------------------------------------------------------------------------
 
-gain_pair(("q2a", "q2b"), -5.5)
+gain_pair(("q2a", "q2b"), -7.0)
 
 # emitters: down the gap between the devices onto RE2's top end
 gap = (npn_bar("q2a", "e")[2] + 0.4, npn_bar("q2b", "e")[0] - 0.4)
 x1, y1, x2, y2 = res_strip("re2", "b")
-rect("Metal1", x1, y1, x2, -8.4)
-array("Metal1", "Metal2", x1 + 0.08, y2 + 0.1, x2 - 0.08, -8.45)
-rect("Metal2", x1, y1 + 0.1, x2, -8.3)
-rect("Metal2", gap[0], -8.3, gap[1], EMITTER[0])
+rect("Metal1", x1, y1, x2, -7.3)
+array("Metal1", "Metal2", x1 + 0.08, y2 + 0.1, x2 - 0.08, -7.35)
+rect("Metal2", x1, y1 + 0.1, x2, -7.3)
+rect("Metal2", gap[0], -7.3, gap[1], EMITTER[0])
 for level in ("Metal3", "Metal4"):
     rect(level, gap[0], -10.7, gap[1], EMITTER[1])
 array("Metal2", "Metal4", gap[0] + 0.05, EMITTER[0] + 0.05, gap[1] - 0.05, EMITTER[1] - 0.05)
-array("Metal2", "Metal4", gap[0] + 0.05, -10.65, gap[1] - 0.05, -8.35)
+array("Metal2", "Metal4", gap[0] + 0.05, -10.65, gap[1] - 0.05, -7.35)
 
-# RE2's ground end to its pad, the tie row's ground along Metal4
+# RE2's ground end to its pad, the tie row's ground along Metal2
 x1, y1, x2, y2 = res_strip("re2", "a")
 rect("Metal1", x1, -29.5, x2, y2)
 array("Metal1", "TopMetal1", x1 + 0.08, -29.4, x2 - 0.08, y1 - 0.45)
 rect("TopMetal1", x1, GROUND_BUS[1], x2, y1 - 0.45)
 pin("Metal1", "gnd", x1 + 0.1, -29.4, x2 - 0.1, -28.6)
-put("ptap1", {"w": "29.2u", "l": "1u"}, 186.0, -7.3)
-via("Metal1", "Metal4", 214.3, -6.8, 2, 2)
-rect("Metal4", 213.6, -29.4, 215.0, -6.3)
-rect("Metal4", x1 + 0.08, -29.4, 215.0, y1 - 0.45)
+put("ptap1", {"w": "9.6u", "l": "1u"}, 186.0, -12.0)
+put("ptap1", {"w": "8.5u", "l": "1u"}, 206.7, -12.0)
+via("Metal1", "Metal2", 187.0, -11.5, 2, 2)
+via("Metal1", "Metal2", 214.3, -11.5, 2, 2)
+rect("Metal2", 186.6, -11.9, 215.0, -11.1)
+rect("Metal2", 213.6, -29.4, 215.0, -11.1)
+rect("Metal2", x1 + 0.08, -29.4, 215.0, y1 - 0.45)
 
 # bases: C2, Cf and RB2 on one Metal5 plane
 rect("Metal5", cap_box("c2")[2], -18.0, cap_box("cf")[0], EMITTER[0] - 0.6)
+# Metal3 under the plane, in parallel from each capacitor to its device
+rect("Metal3", 168.6, -18.0, npn_bar("q2a", "b")[2] - 0.1, EMITTER[0] - 0.6)
+rect("Metal3", npn_bar("q2b", "b")[0] + 0.1, -18.0, cap_box("cf")[0] - 0.5, EMITTER[0] - 0.6)
+array("Metal3", "Metal5", 168.7, -17.9, 185.5, EMITTER[0] - 0.7)
+array("Metal3", "Metal5", 215.7, -17.9, cap_box("cf")[0] - 0.6, EMITTER[0] - 0.7)
 x1, y1, x2, y2 = res_strip("rb2", "b")
 rect("Metal1", x1, y1, x2, -5.2)
 array("Metal1", "Metal5", x1 + 0.03, y2 + 0.1, x2 - 0.03, -5.25)
@@ -439,10 +447,10 @@ pin("Metal5", "rfout", cap_box("c3")[2] + 0.5, 0.5, cap_box("c3")[2] + 2.5, 3.5)
 # c2: RC2's far end stacked up to CC2's top plate
 x1, y1, x2, y2 = res_strip("rc2", "b")
 rect("Metal1", x1, y1, x2, 24.6)
-array("Metal1", "TopMetal1", x1 + 0.08, y2 + 0.12, 254.5, 24.55)
-rect("Metal5", 256.0, 13.5, 262.0, cap_box("cc2")[1])
+array("Metal1", "TopMetal1", x1 + 0.08, y2 + 0.12, 257.9, 24.55)
+rect("Metal5", 258.5, 13.5, 262.0, cap_box("cc2")[1])
 rect("TopMetal1", x1, 21.5, x2, cap_box("cc2")[1] + 1.5)
-pin("TopMetal1", "c2", 250.0, 22.0, 256.0, 25.0)
+pin("TopMetal1", "c2", 225.0, 22.0, 255.0, 27.0)
 
 # QR2 pair: collectors to n2, emitters down to RER2, bases to RBR2
 reference_pair(("qr2a", "qr2b"), -5.2)
@@ -578,15 +586,15 @@ rect("TopMetal1", cap_box("cd4")[2] - 2.0, cap_box("cd4")[1] + 8.0, SUPPLY_BUS[2
 
 # supply bus on TopMetal1 over the mirror, down onto its Metal2 source bus
 rect("TopMetal1", *SUPPLY_BUS)
-pin("TopMetal1", "vcc", 115.0, 160.0, 125.0, 170.0)
+pin("TopMetal1", "vcc", 105.0, 157.0, 135.0, 171.0)
 for x in (SUPPLY_STRAP[0] + 0.1, 50.0, 110.0, 170.0, 225.0):
     array("Metal2", "TopMetal1", x, BUS["s"] - 0.3, x + 10.0, MIRROR_Y - 0.1)
 
 # damped row: each resistor from the bus up to its own square
 for resistor, capacitor in (("rd1", "cd5"), ("rd2", "cd6"), ("rd3", "cd7"), ("rd4", "cd8")):
     x1, y1, x2, y2 = res_strip(resistor, "a")
-    rect("Metal1", x1, 170.5, x2, y2)
-    array("Metal1", "TopMetal1", x1 + 0.08, 170.6, x2 - 0.08, y1 - 0.1)
+    rect("Metal1", x1, 164.9, x2, y2)
+    array("Metal1", "TopMetal1", x1 + 0.08, 165.0, x2 - 0.08, y1 - 0.1)
     x1, y1, x2, y2 = res_strip(resistor, "b")
     rect("Metal1", x1, y1, x2, 177.6)
     array("Metal1", "TopMetal1", x1 + 0.08, y2 + 0.15, x2 - 0.08, 177.5)
