@@ -107,6 +107,15 @@ def array(bottom, top_layer, x1, y1, x2, y2):
     put("via_stack", params, (x1 + x2) / 2, (y1 + y2) / 2)
 
 
+def array_row(bottom, top_layer, x1, y1, x2, y2, count):
+    """A long array cut into count pieces along x, the levels between them joined."""
+    step = (x2 - x1 + 0.6) / count
+    for k in range(count):
+        array(bottom, top_layer, x1 + k * step, y1, x1 + (k + 1) * step - 0.6, y2)
+    for name in STACK[STACK.index(bottom) + 1:STACK.index(top_layer)]:
+        rect(name, x1, y1, x2, y2)
+
+
 def pin(name, net, x1, y1, x2, y2):
     box = db.DBox(x1, y1, x2, y2)
     port(f"pin.{net}", name, box)
@@ -348,12 +357,11 @@ pin("TopMetal1", "c1", 122.0, 10.0, 125.5, 14.0)
 # QR1 pair: collectors to n1, emitters left to RER1, bases down to RBR1
 reference_pair(("qr1a", "qr1b"), -10.18)
 rect("Metal3", 37.6, 3.6, npn_bar("qr1b", "c")[2], 4.4)
-rect("Metal2", 41.1, -0.4, npn_bar("qr1b", "e")[2], 0.4)
+rect("Metal2", 39.0, EMITTER[0], npn_bar("qr1b", "e")[2], EMITTER[1])
 x1, y1, x2, y2 = res_strip("rer1", "b")
 rect("Metal1", x1, y1, 42.2, -10.6)
-array("Metal1", "Metal2", x1 + 0.08, y2 + 0.05, 42.1, -10.65)
-rect("Metal2", x1, y2, 42.2, -10.6)
-rect("Metal2", 40.9, y2, 41.9, 0.4)
+array_row("Metal1", "Metal2", x1 + 0.08, y2 + 0.05, 42.1, -10.65, 8)
+rect("Metal2", x1, y2, npn_bar("qr1a", "e")[0] + 0.1, EMITTER[0])
 rect("Metal1", npn_bar("qr1a", "b")[0], -10.18, res_end("rbr1", "b")[0] + 0.13, -9.22)
 
 # RB1 and RBR1 side by side, n1 ends joined
@@ -428,8 +436,8 @@ rect("Metal5", 214.0, 13.5, 262.0, 19.6)
 rect("Metal1", 213.0, 1.02, 221.7, COLLECTOR_TOP)
 rect("Metal1", 219.72, COLLECTOR_TOP - 0.1, 221.68, res_strip("rf", "a")[3])
 x1, y1, x2, y2 = res_strip("rc2", "a")
-rect("Metal1", x1, 16.6, x2, y2)
-array("Metal1", "Metal5", x1 + 0.08, 16.7, x2 - 0.08, y1 - 0.15)
+rect("Metal1", x1, 13.2, x2, y2)
+array_row("Metal1", "Metal5", x1 + 0.08, 13.6, x2 - 0.08, y1 - 0.15, 16)
 
 # Rf to Cf's top plate
 x1, y1, x2, y2 = res_strip("rf", "b")
@@ -447,7 +455,7 @@ pin("Metal5", "rfout", cap_box("c3")[2] + 0.5, 0.5, cap_box("c3")[2] + 2.5, 3.5)
 # c2: RC2's far end stacked up to CC2's top plate
 x1, y1, x2, y2 = res_strip("rc2", "b")
 rect("Metal1", x1, y1, x2, 24.6)
-array("Metal1", "TopMetal1", x1 + 0.08, y2 + 0.12, 257.9, 24.55)
+array_row("Metal1", "TopMetal1", x1 + 0.08, y2 + 0.12, 257.9, 24.55, 16)
 rect("Metal5", 258.5, 13.5, 262.0, cap_box("cc2")[1])
 rect("TopMetal1", x1, 21.5, x2, cap_box("cc2")[1] + 1.5)
 pin("TopMetal1", "c2", 225.0, 22.0, 255.0, 27.0)
