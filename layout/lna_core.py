@@ -454,8 +454,8 @@ pin("Metal5", "rfout", cap_box("c3")[2] + 0.5, 0.5, cap_box("c3")[2] + 2.5, 3.5)
 
 # c2: RC2's far end stacked up to CC2's top plate
 x1, y1, x2, y2 = res_strip("rc2", "b")
-rect("Metal1", x1, y1, x2, 24.6)
-array_row("Metal1", "TopMetal1", x1 + 0.08, y2 + 0.12, 257.9, 24.55, 16)
+rect("Metal1", x1, y1, x2, 25.8)
+array_row("Metal1", "TopMetal1", x1 + 0.08, y2 + 0.12, 257.9, 25.75, 16)
 rect("Metal5", 258.5, 13.5, 262.0, cap_box("cc2")[1])
 rect("TopMetal1", x1, 21.5, x2, cap_box("cc2")[1] + 1.5)
 pin("TopMetal1", "c2", 225.0, 22.0, 255.0, 27.0)
