@@ -22,7 +22,9 @@ xp2   n2   iref vcc vcc sg13_lv_pmos w=1120e-6 l=1e-6 ng=140 as=210.16e-12 ad=20
 * base compensation 12 x RB1.
 xqr1a n1 bq1 eq1 gnd npn13G2 Nx=1
 xqr1b n1 bq1 eq1 gnd npn13G2 Nx=1
-xrer1 eq1 gnd gnd rppd  w=36e-6     l=2e-6
+* RER1 is 12 x (R(LE) + 0.068 ohm of Q1's drawn emitter path) less the
+* 0.58 ohm of QR1's own emitter and ground wiring, 16.60 ohm at 27 C
+xrer1 eq1 gnd gnd rppd  w=36e-6     l=2.03e-6
 xrbr1 n1  bq1 gnd rhigh w=1e-6      l=25.3e-6
 xcb1  n1  gnd     cap_cmim w=36.5e-6 l=36.5e-6
 

@@ -16,8 +16,10 @@ xq2b  cq2 b2 e2 gnd npn13G2 Nx=5
 
 * emitter degeneration
 * rsil, 11 ohm, 80 mV at 7 mA. Its +3100 ppm/K against the rhigh of QR2's
-* emitter turns the PTAT reference into a near-constant Ic2.
-xre2  e2 gnd gnd rsil w=10e-6 l=15e-6
+* emitter turns the PTAT reference into a near-constant Ic2. Drawn 11.31 ohm
+* at 27 C, so that with Q2's 0.30 ohm of emitter and ground wiring it keeps
+* the schematic's ratio to RER2 with QR2's 1.24 ohm.
+xre2  e2 gnd gnd rsil w=10e-6 l=14.9e-6
 
 * shunt feedback, 160 ohm, Cf 2.0 pF blocks DC
 xrf   cq2 fb gnd rppd w=2e-6 l=0.962e-6

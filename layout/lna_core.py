@@ -170,14 +170,14 @@ CAP_GAP = 2.0
 
 # kind, w, l, x, y, rotation
 RES = {
-    "rer1": ("rppd",  36.0, 2.0,   2.0,    -14.0, 0),
+    "rer1": ("rppd",  36.0, 2.03,  2.0,    -14.0, 0),
     "rb1":  ("rhigh", 1.0,  2.0,   80.58,  -8.2,  90),
     "rbr1": ("rhigh", 1.0,  25.3,  80.58,  -10.2, 90),
     "rc1":  ("rppd",  20.0, 1.0,   120.3,  24.0,  270),
     "rb2":  ("rhigh", 1.0,  0.5,   166.0,  -8.0,  0),
     "rbr2": ("rhigh", 1.0,  2.95,  168.2,  -8.0,  0),
     "rer2": ("rhigh", 40.0, 1.7,   172.5,  -47.0, 90),
-    "re2":  ("rsil",  10.0, 15.0,  196.15, -26.0, 0),
+    "re2":  ("rsil",  10.0, 14.9,  196.15, -26.0, 0),
     "rf":   ("rppd",  2.0,  0.962, 219.7,  7.0,   0),
     "rc2":  ("rppd",  40.0, 1.0,   220.0,  20.0,  0),
     "rd1":  ("rppd",  20.0, 1.0,   20.75,  173.0, 0),
@@ -411,12 +411,12 @@ rect("Metal1", x1, -29.5, x2, y2)
 array("Metal1", "TopMetal1", x1 + 0.08, -29.4, x2 - 0.08, y1 - 0.45)
 rect("TopMetal1", x1, GROUND_BUS[1], x2, y1 - 0.45)
 pin("Metal1", "gnd", x1 + 0.1, -29.4, x2 - 0.1, -28.6)
-put("ptap1", {"w": "9.6u", "l": "1u"}, 186.0, -12.0)
-put("ptap1", {"w": "8.5u", "l": "1u"}, 206.7, -12.0)
-via("Metal1", "Metal2", 187.0, -11.5, 2, 2)
-via("Metal1", "Metal2", 214.3, -11.5, 2, 2)
-rect("Metal2", 186.6, -11.9, 215.0, -11.1)
-rect("Metal2", 213.6, -29.4, 215.0, -11.1)
+put("ptap1", {"w": "9.6u", "l": "1u"}, 186.0, -12.3)
+put("ptap1", {"w": "8.5u", "l": "1u"}, 206.7, -12.3)
+via("Metal1", "Metal2", 187.0, -11.8, 2, 2)
+via("Metal1", "Metal2", 214.3, -11.8, 2, 2)
+rect("Metal2", 186.6, -12.2, 215.0, -11.4)
+rect("Metal2", 213.6, -29.4, 215.0, -11.4)
 rect("Metal2", x1 + 0.08, -29.4, 215.0, y1 - 0.45)
 
 # bases: C2, Cf and RB2 on one Metal5 plane
@@ -463,7 +463,7 @@ pin("TopMetal1", "c2", 225.0, 22.0, 255.0, 27.0)
 # QR2 pair: collectors to n2, emitters down to RER2, bases to RBR2
 reference_pair(("qr2a", "qr2b"), -5.2)
 rect("Metal1", res_end("rbr2", "b")[0] - 0.4, -5.2, npn_bar("qr2b", "b")[2], -4.2)
-rect("Metal2", npn_bar("qr2a", "e")[0], -0.4, npn_bar("qr2b", "e")[2], 0.4)
+rect("Metal2", 172.6, EMITTER[0], npn_bar("qr2b", "e")[2], EMITTER[1])
 x1, y1, x2, y2 = res_strip("rer2", "a")
 rect("Metal1", x1, y1, 174.9, -7.02)
 array("Metal1", "Metal2", x2 + 0.1, -29.9, 174.85, -7.5)
