@@ -150,12 +150,12 @@ CAP = {
     "c1":  (36.51, 69.2,  -49.2),
     "cex": (16.33, 108.5, -30.0),
     "cc1": (115.0, 40.0,  27.0),
-    "c2":  (38.30, 127.5, -18.0),
+    "c2":  (26.00, 139.8, -18.0),
     "cc2": (115.0, 165.0, 27.0),
     "cf":  (36.50, 225.0, -32.0),
-    "c3":  (25.82, 265.0, -10.0),
-    "cb1": (36.50, 295.0, 27.0),
-    "cb2": (36.50, 295.0, 70.0),
+    "c3":  (44.00, 265.0, -19.0),
+    "cb1": (36.50, 315.0, 27.0),
+    "cb2": (36.50, 315.0, 70.0),
     "cd1": (57.5,  2.0,   241.5),
     "cd2": (57.5,  61.5,  241.5),
     "cd3": (57.5,  121.0, 241.5),
@@ -176,14 +176,14 @@ RES = {
     "rc1":  ("rppd",  20.0, 1.0,   120.3,  24.0,  270),
     "rb2":  ("rhigh", 1.0,  0.5,   166.0,  -8.0,  0),
     "rbr2": ("rhigh", 1.0,  2.95,  168.2,  -8.0,  0),
-    "rer2": ("rhigh", 40.0, 1.7,   172.5,  -47.0, 90),
-    "re2":  ("rsil",  10.0, 14.9,  196.15, -26.0, 0),
+    "rer2": ("rhigh", 40.0, 2.0,   172.5,  -47.0, 90),
+    "re2":  ("rsil",  10.0, 14.85, 196.15, -26.0, 0),
     "rf":   ("rppd",  2.0,  0.962, 219.7,  7.0,   0),
     "rc2":  ("rppd",  40.0, 1.0,   220.0,  20.0,  0),
-    "rd1":  ("rppd",  20.0, 1.0,   20.75,  173.0, 0),
-    "rd2":  ("rppd",  20.0, 1.0,   80.25,  173.0, 0),
-    "rd3":  ("rppd",  20.0, 1.0,   139.75, 173.0, 0),
-    "rd4":  ("rppd",  20.0, 1.0,   199.25, 173.0, 0),
+    "rd1":  ("rppd",  8.0,  1.0,   26.75,  173.0, 0),
+    "rd2":  ("rppd",  8.0,  1.0,   86.25,  173.0, 0),
+    "rd3":  ("rppd",  8.0,  1.0,   145.75, 173.0, 0),
+    "rd4":  ("rppd",  8.0,  1.0,   205.25, 173.0, 0),
 }
 
 # resistors whose PCell origin end is the second node of their card
@@ -208,7 +208,8 @@ MIRROR_DRAINS = ("22122222122022122222122222122022122222122222122022122222122222
 MIRROR_FINGERS = {"0": 10, "1": 30, "2": 140}
 
 # ground bus along the bottom and the supply strap up the left edge
-GROUND_BUS = (-22.0, -62.0, 335.0, -52.0)
+GROUND_BUS = (-22.0, -62.0, 355.0, -52.0)
+GROUND_COLUMN = (320.0, 326.0)
 SUPPLY_STRAP = (-22.0, 151.5, -6.0, 299.0)
 SUPPLY_BUS = (-22.0, 151.5, 250.0, 172.9)
 
@@ -351,7 +352,7 @@ x1, y1, x2, y2 = res_strip("rc1", "b")
 rect("Metal1", x1, y1, 125.8, y2)
 array("Metal1", "TopMetal1", x2 + 0.2, y1 + 0.1, 125.8, y2 - 0.1)
 rect("TopMetal1", 121.5, y1 - 0.2, 126.0, cap_box("cc1")[1] + 1.5)
-rect("TopMetal1", 125.0, 5.0, cap_box("c2")[0] + 2.0, 19.0)
+rect("TopMetal1", 125.0, 2.0, cap_box("c2")[0] + 2.0, 19.0)
 pin("TopMetal1", "c1", 122.0, 10.0, 125.5, 14.0)
 
 # QR1 pair: collectors to n1, emitters left to RER1, bases down to RBR1
@@ -501,9 +502,10 @@ via("Metal2", "Metal3", 160.0, 147.2)
 # coupling into several times that to ground on the collector nodes.
 
 rect("TopMetal1", *GROUND_BUS)
-rect("Metal5", 297.0, GROUND_BUS[1], 303.0, 190.0)
-array("Metal5", "TopMetal1", 297.0, GROUND_BUS[1], 303.0, GROUND_BUS[3])
-pin("Metal5", "gnd", 297.5, cap_box("cb1")[3] + 1.2, 302.5, cap_box("cb2")[1] - 1.2)
+rect("Metal5", GROUND_COLUMN[0], GROUND_BUS[1], GROUND_COLUMN[1], 190.0)
+array("Metal5", "TopMetal1", GROUND_COLUMN[0], GROUND_BUS[1], GROUND_COLUMN[1], GROUND_BUS[3])
+pin("Metal5", "gnd", GROUND_COLUMN[0] + 0.5, cap_box("cb1")[3] + 1.2, GROUND_COLUMN[1] - 0.5, cap_box("cb2")[1] - 1.2)
+rect("Metal5", BLOCK_X - 1.0, BLOCK_Y - 0.3, GROUND_COLUMN[1], BLOCK_Y + 1.3)
 
 # ------------------------------------------------------------------------------
 # Bias caps
@@ -580,7 +582,7 @@ via("Metal1", "Metal2", row_end + 3.15, BUS["s"])
 # damped row next to its resistors, the direct row above it.
 
 rect("Metal5", cap_box("cd5")[0] - 0.6, cap_box("cd5")[1] - 0.6, cap_box("cd4")[2] + 0.6, cap_box("cd4")[3] + 2.6)
-rect("Metal5", cap_box("cd8")[2], cap_box("cd8")[1] - 0.6, 303.0, cap_box("cd8")[1] + 8.0)
+rect("Metal5", cap_box("cd8")[2], cap_box("cd8")[1] - 0.6, GROUND_COLUMN[1], cap_box("cd8")[1] + 8.0)
 pin("Metal5", "gnd", cap_box("cd1")[0] - 0.4, cap_box("cd1")[3] + 1.0, cap_box("cd4")[2] + 0.4, cap_box("cd4")[3] + 2.4)
 pin("Metal5", "gnd", 280.0, 182.0, 290.0, 188.0)
 
