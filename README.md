@@ -77,7 +77,7 @@ The core lna_core holds both stages and the bias, without the four coils. layout
 
 ![Drawn core](doc/img/layout.png)
 
-The core measures 357.0 by 363.6 um. The two stages sit in one row across the bottom, each device's Metal2 emitter reaching over its base and collector bars. Every base, emitter and collector strap is fed from its middle through via arrays filling the strap, never through a single stack, because the extraction carries no wire resistance. Q1's base arrays rise to one Metal5 plane that runs onto C1's bottom plate directly below the devices, and Q1's emitters are stacked to a TopMetal1 strap over the row with the e1 pin at its middle. Q2's bases share a Metal5 plane between C2 and Cf, and its emitters drop through the gap between its two devices onto RE2. Each stage's collectors rise to a Metal5 plane that is the bottom plate of its feed capacitor (CC1, CC2), and C3 sits beside Q2's collector plane. Every resistor is strapped along its whole end.
+The core measures 377.0 by 363.6 um. The two stages sit in one row across the bottom, each device's Metal2 emitter reaching over its base and collector bars. Every base, emitter and collector strap is fed from its middle through via arrays filling the strap, never through a single stack, because the extraction carries no wire resistance. Q1's base arrays rise to one Metal5 plane that runs onto C1's bottom plate directly below the devices, and Q1's emitters are stacked to a TopMetal1 strap over the row with the e1 pin at its middle. Q2's bases share a Metal5 plane between C2 and Cf, and its emitters drop through the gap between its two devices onto RE2. Each stage's collectors rise to a Metal5 plane that is the bottom plate of its feed capacitor (CC1, CC2), and C3 sits beside Q2's collector plane. Every resistor is strapped along its whole end.
 
 Ground runs on a TopMetal1 bus along the bottom and a Metal5 column up the right edge, which passes through the bias capacitors CB1 and CB2 to the power-down block and the decoupling plane. A gnd pin is placed beside RER1, RE2 and RER2, between CB1 and CB2, and along the decoupling plane, all on one net. Substrate ties run under each stage within reach of every device (LU.b).
 
