@@ -601,14 +601,15 @@ for x in (SUPPLY_STRAP[0] + 0.1, 50.0, 110.0, 170.0, 225.0):
     array("Metal2", "TopMetal1", x, BUS["s"] - 0.3, x + 10.0, MIRROR_Y - 0.1)
 
 # damped row: each resistor from the bus up to its own square
+# The pads reach 6 um past each end, so the arrays are wider than the resistor.
 for resistor, capacitor in (("rd1", "cd5"), ("rd2", "cd6"), ("rd3", "cd7"), ("rd4", "cd8")):
     x1, y1, x2, y2 = res_strip(resistor, "a")
-    rect("Metal1", x1, 164.9, x2, y2)
-    array("Metal1", "TopMetal1", x1 + 0.08, 165.0, x2 - 0.08, y1 - 0.1)
+    rect("Metal1", x1 - 6.0, 164.9, x2 + 6.0, y2)
+    array_row("Metal1", "TopMetal1", x1 - 5.9, 165.0, x2 + 5.9, y1 - 0.1, 4)
     x1, y1, x2, y2 = res_strip(resistor, "b")
-    rect("Metal1", x1, y1, x2, 177.6)
-    array("Metal1", "TopMetal1", x1 + 0.08, y2 + 0.15, x2 - 0.08, 177.5)
-    rect("TopMetal1", x1, y2 + 0.15, x2, cap_box(capacitor)[1] + 1.5)
+    rect("Metal1", x1 - 6.0, y1, x2 + 6.0, 177.6)
+    array_row("Metal1", "TopMetal1", x1 - 5.9, y2 + 0.15, x2 + 5.9, 177.5, 4)
+    rect("TopMetal1", x1 - 6.0, y2 + 0.15, x2 + 6.0, cap_box(capacitor)[1] + 1.5)
 
 # ------------------------------------------------------------------------------
 # Power-down
