@@ -208,8 +208,8 @@ MIRROR_DRAINS = ("22122222122022122222122222122022122222122222122022122222122222
 MIRROR_FINGERS = {"0": 10, "1": 30, "2": 140}
 
 # ground bus along the bottom and the supply strap up the left edge
-GROUND_BUS = (-22.0, -62.0, 355.0, -52.0)
-GROUND_COLUMN = (320.0, 326.0)
+GROUND_BUS = (-22.0, -62.0, 360.0, -52.0)
+GROUND_COLUMN = (353.0, 359.0)
 SUPPLY_STRAP = (-22.0, 151.5, -6.0, 299.0)
 SUPPLY_BUS = (-22.0, 151.5, 250.0, 172.9)
 
@@ -494,7 +494,7 @@ via("Metal2", "Metal3", 160.0, 147.2)
 # Ground
 # ------------------------------------------------------------------------------
 # A TopMetal1 bus along the bottom joins the stages' ground pads. A Metal5
-# column takes it up through CB1 and CB2 to the power-down block and the
+# column takes it up past CB1 and CB2 to the power-down block and the
 # decoupling plane.
 #
 # CC1's and CC2's bottom plates are left over bare substrate. A grounded
@@ -505,6 +505,8 @@ rect("TopMetal1", *GROUND_BUS)
 rect("Metal5", GROUND_COLUMN[0], GROUND_BUS[1], GROUND_COLUMN[1], 190.0)
 array("Metal5", "TopMetal1", GROUND_COLUMN[0], GROUND_BUS[1], GROUND_COLUMN[1], GROUND_BUS[3])
 pin("Metal5", "gnd", GROUND_COLUMN[0] + 0.5, cap_box("cb1")[3] + 1.2, GROUND_COLUMN[1] - 0.5, cap_box("cb2")[1] - 1.2)
+rect("Metal5", cap_box("cb1")[2], cap_box("cb1")[3] - 9.0, GROUND_COLUMN[0] + 0.5, cap_box("cb1")[3])
+rect("Metal5", cap_box("cb2")[2], cap_box("cb2")[1], GROUND_COLUMN[0] + 0.5, cap_box("cb2")[1] + 9.0)
 rect("Metal5", BLOCK_X - 1.0, BLOCK_Y - 0.3, GROUND_COLUMN[1], BLOCK_Y + 1.3)
 
 # ------------------------------------------------------------------------------

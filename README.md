@@ -77,9 +77,9 @@ The core lna_core holds both stages and the bias, without the four coils. layout
 
 ![Drawn core](doc/img/layout.png)
 
-The core measures 377.0 by 363.6 um. The two stages sit in one row across the bottom, each device's Metal2 emitter reaching over its base and collector bars. Every base, emitter and collector strap is fed from its middle through via arrays filling the strap, never through a single stack, because the extraction carries no wire resistance. Q1's base arrays rise to one Metal5 plane that runs onto C1's bottom plate directly below the devices, and Q1's emitters are stacked to a TopMetal1 strap over the row with the e1 pin at its middle. Q2's bases share a Metal5 plane between C2 and Cf, and its emitters drop through the gap between its two devices onto RE2. Each stage's collectors rise to a Metal5 plane that is the bottom plate of its feed capacitor (CC1, CC2), and C3 sits beside Q2's collector plane. Every resistor is strapped along its whole end.
+The core measures 382.0 by 363.6 um. The two stages sit in one row across the bottom, each device's Metal2 emitter reaching over its base and collector bars. Every base, emitter and collector strap is fed from its middle through via arrays filling the strap, never through a single stack, because the extraction carries no wire resistance. Q1's base arrays rise to one Metal5 plane that runs onto C1's bottom plate directly below the devices, and Q1's emitters are stacked to a TopMetal1 strap over the row with the e1 pin at its middle. Q2's bases share a Metal5 plane between C2 and Cf, and its emitters drop through the gap between its two devices onto RE2. Each stage's collectors rise to a Metal5 plane that is the bottom plate of its feed capacitor (CC1, CC2), and C3 sits beside Q2's collector plane. Every resistor is strapped along its whole end.
 
-Ground runs on a TopMetal1 bus along the bottom and a Metal5 column up the right edge, which passes through the bias capacitors CB1 and CB2 to the power-down block and the decoupling plane. A gnd pin is placed beside RER1, RE2 and RER2, between CB1 and CB2, and along the decoupling plane, all on one net. Substrate ties run under each stage within reach of every device (LU.b).
+Ground runs on a TopMetal1 bus along the bottom and a Metal5 column up the right edge, which is strapped to the bottom plates of the bias capacitors CB1 and CB2 and runs on to the power-down block and the decoupling plane. A gnd pin is placed beside RER1, RE2 and RER2, between CB1 and CB2, and along the decoupling plane, all on one net. Substrate ties run under each stage within reach of every device (LU.b).
 
 The PMOS mirror runs above the stages as one row of 180 fingers of 8 by 1 um, in which P0, P1 and P2 are interdigitated 1:3:14 with a poly dummy at each end. Its sources reach a Metal2 bus with three vias each, and a TopMetal1 supply bus over the row joins that bus, the vcc pin at its middle and the decoupling block. The decoupling block (cells/lna_decap.spice) fills the top of the core with eight 57.5 um MIMs on one grounded Metal5 plane: the four damped squares in the lower row, each behind its own rppd from the supply bus, and the four direct ones above them, joined on TopMetal1 and fed from both ends of the supply bus. CC1, CC2 and the decoupling squares are each drawn as 57.5 um MIMs because the kit allows at most 5625 um2 in one MIM (MIM.g). CC1's and CC2's bottom plates are left over bare substrate, since a grounded plane under them would add several times their 130 fF of substrate coupling to the collector nodes.
 
