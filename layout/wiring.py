@@ -227,6 +227,7 @@ class Network:
         self.drawing, self.temperature = drawing, temperature
         regions = net_regions(drawing, names)
         numbers = {name: index for index, name in enumerate(list(CONDUCTORS) + list(VIAS))}
+        self.numbers = numbers
         self.layer_of = {index: name for name, index in numbers.items()}
 
         # unsimplified, so that each via element stays one cut or one array
@@ -267,9 +268,9 @@ class Network:
 
         shapes = {numbers[name]: region for name, region in regions.items()}
         network = pex.RNetExtractor(drawing.dbu).extract(tech, shapes, vertices, polygons)
-        self.build(network)
+        self.build(network, polygons)
 
-    def build(self, network):
+    def build(self, network, polygons):
         index, self.nodes = {}, []
         for node in network.each_node():
             key = node.object_id()
@@ -301,6 +302,18 @@ class Network:
         for a, b, ohm in self.elements:
             if ohm < SHORT_OHM:
                 parent[root(a)] = root(b)
+
+        # A cut inside a port lands on the terminal itself, but the extractor
+        # still puts the port's spreading resistance in front of it.
+        for number, (port, layer, box) in enumerate(self.nodes):
+            if port is not None or layer not in CONDUCTORS:
+                continue
+            centre = db.Point(int(round((box.left + box.right) / 2 / self.drawing.dbu)),
+                              int(round((box.bottom + box.top) / 2 / self.drawing.dbu)))
+            for index, polygon in enumerate(polygons.get(self.numbers[layer], [])):
+                if polygon.inside(centre):
+                    parent[root(number)] = root(first[self.port_of[(self.numbers[layer], index)]])
+                    break
         self.group = [root(number) for number in range(len(self.nodes))]
         self.port_node = {port: self.group[number] for port, number in first.items()}
 
