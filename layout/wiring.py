@@ -47,14 +47,16 @@ CONDUCTORS = {
     "TopMetal2": (134, 0.011, 3800e-6, 16.0, None, 0.0),
 }
 
-# name: GDS layer, bottom, top, ohm a cut, cut side um, mA a cut
+# name: GDS layer, bottom, top, ohm a cut, cut side um, mA a cut, array
+# merge distance um. Cuts closer than the merge distance form one element of
+# their summed area, so an array is one element of known cut count.
 VIAS = {
-    "Via1":    (19,  "Metal1",    "Metal2",    9.0, 0.19, 0.4),
-    "Via2":    (29,  "Metal2",    "Metal3",    9.0, 0.19, 0.4),
-    "Via3":    (49,  "Metal3",    "Metal4",    9.0, 0.19, 0.4),
-    "Via4":    (66,  "Metal4",    "Metal5",    9.0, 0.19, 0.4),
-    "TopVia1": (125, "Metal5",    "TopMetal1", 2.2, 0.42, 1.4),
-    "TopVia2": (133, "TopMetal1", "TopMetal2", 1.1, 0.9,  10.0),
+    "Via1":    (19,  "Metal1",    "Metal2",    9.0, 0.19, 0.4,  0.3),
+    "Via2":    (29,  "Metal2",    "Metal3",    9.0, 0.19, 0.4,  0.3),
+    "Via3":    (49,  "Metal3",    "Metal4",    9.0, 0.19, 0.4,  0.3),
+    "Via4":    (66,  "Metal4",    "Metal5",    9.0, 0.19, 0.4,  0.3),
+    "TopVia1": (125, "Metal5",    "TopMetal1", 2.2, 0.42, 1.4,  0.5),
+    "TopVia2": (133, "TopMetal1", "TopMetal2", 1.1, 0.9,  10.0, 1.2),
 }
 REQUIRED = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1",
             "Via1", "Via2", "Via3", "Via4", "TopVia1"]
@@ -115,6 +117,7 @@ CURRENTS = [
 STRAP_SHARE = 0.05
 
 SHORT_OHM   = 1e-9
+MIN_RADIUS  = 0.05
 PROBE_PITCH = 0.5
 PROBE_MOST  = 40
 
@@ -230,7 +233,7 @@ class Network:
         self.numbers = numbers
         self.layer_of = {index: name for name, index in numbers.items()}
 
-        # unsimplified, so that each via element stays one cut or one array
+        # unsimplified, so that each via element stays one array
         tech = pex.RExtractorTech()
         tech.skip_simplify = True
         for name, (_, sheet, coefficient, *_) in CONDUCTORS.items():
@@ -238,10 +241,11 @@ class Network:
             conductor.layer = numbers[name]
             conductor.resistance = sheet * scale(coefficient, temperature)
             tech.add_conductor(conductor)
-        for name, (_, bottom, top, ohm, side, _) in VIAS.items():
+        for name, (_, bottom, top, ohm, side, _, merge) in VIAS.items():
             via = pex.RExtractorTechVia()
             via.cut_layer, via.bottom_conductor, via.top_conductor = numbers[name], numbers[bottom], numbers[top]
             via.resistance = ohm * side * side * scale(VIA_TC, temperature)
+            via.merge_distance = merge
             tech.add_via(via)
 
         # polygon ports, each clipped to its metal
@@ -284,7 +288,10 @@ class Network:
         self.elements = []
         for element in network.each_element():
             a, b = index[element.a().object_id()], index[element.b().object_id()]
-            self.elements.append((a, b, element.resistance()))
+            ohm = element.resistance()
+            if ohm < SHORT_OHM and self.nodes[a][1] == self.nodes[b][1] in CONDUCTORS:
+                ohm = self.spreading(a, b)
+            self.elements.append((a, b, ohm))
 
         # the pieces of a port are one node, and so are nodes without resistance between them
         parent = list(range(len(self.nodes)))
@@ -328,6 +335,20 @@ class Network:
                 self.laplacian[a, b] -= g
                 self.laplacian[b, a] -= g
 
+    def spreading(self, a, b):
+        # Square counting gives no resistance across a rectangle, so nodes
+        # side by side on a wide plane come out joined, and a chain of them
+        # can short distant ports. Between two such nodes the plane's
+        # spreading resistance, sheet / pi * ln(d / r), is used instead.
+        (ax, ay), (bx, by) = self.centre(a), self.centre(b)
+        radius = max(MIN_RADIUS, sum(min(box.width(), box.height()) / 2
+                                     for box in (self.nodes[a][2], self.nodes[b][2])) / 2)
+        distance = math.hypot(bx - ax, by - ay)
+        if distance <= radius:
+            return 0.0
+        _, sheet, coefficient, *_ = CONDUCTORS[self.nodes[a][1]]
+        return sheet * scale(coefficient, self.temperature) / math.pi * math.log(distance / radius)
+
     def require(self, names):
         missing = [name for name in names if name not in self.port_node]
         if missing:
@@ -336,15 +357,24 @@ class Network:
     def reduced(self, names):
         """Conductance matrix among the named ports, the other nodes eliminated."""
         self.require(names)
-        keep = [self.port_node[name] for name in names]
-        live = [number for number in range(len(self.nodes)) if self.group[number] == number]
-        inner = [number for number in live if number not in keep]
-        lpp = self.laplacian[np.ix_(keep, keep)]
-        if not inner:
-            return lpp
-        lpi = self.laplacian[np.ix_(keep, inner)]
-        lii = self.laplacian[np.ix_(inner, inner)]
-        return lpp - lpi @ np.linalg.pinv(lii) @ lpi.T
+        if not hasattr(self, "port_matrix"):
+            keep = sorted(set(self.port_node.values()))
+            inner = [number for number in range(len(self.nodes))
+                     if self.group[number] == number and number not in keep]
+            matrix = self.laplacian[np.ix_(keep, keep)]
+            if inner:
+                lpi = self.laplacian[np.ix_(keep, inner)]
+                matrix = matrix - lpi @ solve(self.laplacian[np.ix_(inner, inner)], lpi.T)
+            self.port_matrix, self.port_index = matrix, {node: place for place, node in enumerate(keep)}
+
+        # the small matrix among all ports, reduced again to the named ones
+        chosen = [self.port_index[self.port_node[name]] for name in names]
+        others = [place for place in range(len(self.port_matrix)) if place not in chosen]
+        matrix = self.port_matrix[np.ix_(chosen, chosen)]
+        if others:
+            lpi = self.port_matrix[np.ix_(chosen, others)]
+            matrix = matrix - lpi @ np.linalg.pinv(self.port_matrix[np.ix_(others, others)]) @ lpi.T
+        return matrix
 
     def resistance(self, first, second):
         """Effective resistance between two groups of ports, each tied together."""
@@ -372,7 +402,7 @@ class Network:
         live = [number for number in range(len(self.nodes))
                 if self.group[number] == number and number != ground]
         potential = np.zeros(len(self.nodes))
-        potential[live] = np.linalg.pinv(self.laplacian[np.ix_(live, live)]) @ source[live]
+        potential[live] = solve(self.laplacian[np.ix_(live, live)], source[live])
         check = self.laplacian @ potential
         if np.max(np.abs(check[live] - source[live])) > 1e-6 * max(abs(value) for value in injected.values()):
             raise WiringError("the injected currents reach ports that the metal does not join")
@@ -409,6 +439,13 @@ class Network:
                     distances[there] = (length + step, squares + more)
                     heapq.heappush(queue, (length + step, squares + more, there))
         raise WiringError(f"no drawn route from {first} to {second}")
+
+
+def solve(matrix, right):
+    try:
+        return np.linalg.solve(matrix, right)
+    except np.linalg.LinAlgError:
+        return np.linalg.lstsq(matrix, right, rcond=None)[0]
 
 
 def gap(first, second):
@@ -470,10 +507,13 @@ def path_figures(drawing, temperature=TEMPERATURE_C):
 def route_inductance(network, first, second):
     # The route is the shortest chain of network nodes between the two ports,
     # measured between the nodes' nearest points, and its width is that of a
-    # uniform bar of the same length and squares.
+    # uniform bar of the same length and squares. A port straight above
+    # another has no lateral route; the via stack's own height is not counted.
     length, squares = network.route(first, second)
-    if length <= 0 or squares <= 0:
-        raise WiringError(f"the route from {first} to {second} has no length")
+    if length <= 0:
+        return 0.0
+    if squares <= 0:
+        raise WiringError(f"the route from {first} to {second} has length but no squares")
     return bar_inductance_ph(length, length / squares)
 
 
@@ -502,7 +542,7 @@ def element_ratio(network, a, b, ohm, milliamps):
             return milliamps / narrow_limit
         return milliamps / (per_um * width)
 
-    for name, (_, bottom, top, one, _, limit) in VIAS.items():
+    for name, (_, bottom, top, one, _, limit, _) in VIAS.items():
         if {bottom, top} == {first, second}:
             cuts = max(1, round(one * scale(VIA_TC, network.temperature) / ohm))
             return milliamps / (limit * cuts)
