@@ -125,18 +125,23 @@ def card_key(model, nets):
 
 def match_cards(lines, devices, wanted):
     """{schematic device: line number} for the wanted devices, pairing cards by model and nets."""
+    # Inner nets that the extraction left unnamed match any net that the
+    # netlist lacks, as the decoupling's nd1 to nd4 do.
+    schematic = {net for _, nets in devices.values() for net in nets}
+    parsed = [(number, p1db_bench.element_nets(line.lower().split())) for number, line in lines
+              if line.lower().startswith("x")]
+    netlist = {net for _, (nets, _) in parsed for net in nets}
+
     cards = {}
-    for number, line in lines:
-        fields = line.lower().split()
-        if fields and fields[0].startswith("x"):
-            nets, model = p1db_bench.element_nets(fields)
-            cards.setdefault(card_key(model, nets), []).append(number)
+    for number, (nets, model) in parsed:
+        nets = [net if net in schematic else "*" for net in nets]
+        cards.setdefault(card_key(model, nets), []).append(number)
 
     # alike devices share one key and take its cards in order
     found = {}
     for device in sorted(wanted):
         model, nets = devices[device]
-        left = cards.get(card_key(model, nets), [])
+        left = cards.get(card_key(model, [net if net in netlist else "*" for net in nets]), [])
         if not left:
             raise MeasureError(f"the netlist has no card for {device} ({model} on {' '.join(nets)})")
         found[device] = left.pop(0)
@@ -184,7 +189,7 @@ def splice(text, meshes, devices=None):
                 raise MeasureError(f"{device}.{terminal} is on {fields[place]} in the netlist, "
                                    f"on {mesh.net} in the wiring")
             node = mesh.node(port)
-            if port in mesh.inductance:
+            if mesh.inductance.get(port, 0) > 0:
                 inner = f"{node}_{device}"
                 added.append(f"lwire_{device} {node} {inner} {mesh.inductance[port]:.6g}")
                 node = inner

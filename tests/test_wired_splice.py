@@ -1,0 +1,99 @@
+# ------------------------------------------------------------------------------
+# test_wired_splice.py  Measured wiring spliced into an extracted core
+# ------------------------------------------------------------------------------
+
+import importlib.util
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches"), str(ROOT / "layout")]
+
+from measure import MeasureError  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("wired_bench", ROOT / "benches/wired.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+NETLIST = """* lna_core, extracted
+.subckt lna_core rf1 e1 c1 c2 rfout vcc gnd iref pd
+X1 xs1_cq b1 e1 gnd npn13g2 nx=8
+X2 xs1_cq b1 e1 gnd npn13g2 nx=8
+X3 rf1 b1 cap_cmim l=36.51u w=36.51u
+X4 gnd xs2_e2 gnd rsil l=15u w=10u
+Cw0 b1 gnd 1e-15
+.ends lna_core
+"""
+
+DEVICES = {
+    "q1a": ("npn13G2", ["xs1_cq", "b1", "e1", "gnd"]),
+    "q1b": ("npn13G2", ["xs1_cq", "b1", "e1", "gnd"]),
+    "c1":  ("cap_cmim", ["rf1", "b1"]),
+    "re2": ("rsil", ["xs2_e2", "gnd", "gnd"]),
+}
+
+# C1's plate to the two bases, 1 and 2 ohm, nothing between the bases
+BASE = bench.Mesh("b1", ["c1.bottom", "q1a.b", "q1b.b"], "c1.bottom",
+                  [[1.5, -1.0, -0.5], [-1.0, 1.0, 0.0], [-0.5, 0.0, 0.5]])
+
+
+def cards(text):
+    return {line.split()[0]: line.split() for line in text.splitlines()
+            if line and line[0] in "XxRrLlCc"}
+
+
+def test_bases_get_their_own_nodes():
+    found = cards(bench.splice(NETLIST, [BASE], DEVICES))
+    assert found["X1"][2] == "wire_q1a_b"
+    assert found["X2"][2] == "wire_q1b_b"
+    assert found["X3"][1:3] == ["rf1", "b1"]
+    assert found["Cw0"][1] == "b1"
+    assert found["rwire_b1_0_1"][1:] == ["b1", "wire_q1a_b", "1"]
+    assert found["rwire_b1_0_2"][1:] == ["b1", "wire_q1b_b", "2"]
+    assert "rwire_b1_1_2" not in found
+
+
+def test_emitter_inductance_in_series():
+    mesh = bench.Mesh("e1", ["pin.e1", "q1a.e", "q1b.e"], "pin.e1",
+                      [[20.0, -10.0, -10.0], [-10.0, 10.0, 0.0], [-10.0, 0.0, 10.0]],
+                      {"q1a.e": 3e-12, "q1b.e": 5e-12})
+    found = cards(bench.splice(NETLIST, [mesh], DEVICES))
+    assert found["X1"][3] == "wire_q1a_e_q1a"
+    assert found["lwire_q1a"][1:] == ["wire_q1a_e", "wire_q1a_e_q1a", "3e-12"]
+    assert found["lwire_q1b"][1:] == ["wire_q1b_e", "wire_q1b_e_q1b", "5e-12"]
+    assert found["rwire_e1_0_1"][1:] == ["e1", "wire_q1a_e", "0.1"]
+
+
+def test_reversed_resistor_end_is_found_by_its_net():
+    mesh = bench.Mesh("gnd", ["pin.gnd", "re2.b"], "pin.gnd", [[4.0, -4.0], [-4.0, 4.0]])
+    found = cards(bench.splice(NETLIST, [mesh], DEVICES))
+    assert found["X4"][1:4] == ["wire_re2_b", "xs2_e2", "gnd"]
+    assert found["rwire_gnd_0_1"][1:] == ["gnd", "wire_re2_b", "0.25"]
+
+
+def test_missing_device_fails():
+    lacking = NETLIST.replace("X2 xs1_cq b1 e1 gnd npn13g2 nx=8\n", "")
+    with pytest.raises(MeasureError, match="q1b"):
+        bench.splice(lacking, [BASE], DEVICES)
+
+
+def test_device_unknown_to_the_schematic_fails():
+    mesh = bench.Mesh("b1", ["c1.bottom", "q9.b"], "c1.bottom", [[1.0, -1.0], [-1.0, 1.0]])
+    with pytest.raises(MeasureError, match="q9"):
+        bench.splice(NETLIST, [mesh], DEVICES)
+
+
+def test_net_disagreement_fails():
+    mesh = bench.Mesh("b2", ["c1.bottom", "q1a.b"], "c1.bottom", [[1.0, -1.0], [-1.0, 1.0]])
+    with pytest.raises(MeasureError, match="b1"):
+        bench.splice(NETLIST, [mesh], DEVICES)
+
+
+def test_schematic_devices_of_the_core():
+    devices = bench.schematic_devices()
+    assert devices["q1a"] == ("npn13g2", ["xs1_cq", "b1", "e1", "gnd"])
+    assert devices["re2"] == ("rsil", ["xs2_e2", "gnd", "gnd"])
+    assert bench.instances(devices, "cc1") == ["cc1a", "cc1b", "cc1c", "cc1d"]
+    assert bench.instances(devices, "q1a") == ["q1a"]
