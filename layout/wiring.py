@@ -143,7 +143,7 @@ class Drawing:
             layout.read(gds)
         except RuntimeError as error:
             raise WiringError(f"{gds}: cannot read: {error}")
-        if layout.top_cells() == [] or len(layout.top_cells()) != 1:
+        if len(layout.top_cells()) != 1:
             raise WiringError(f"{gds}: expected exactly one top cell")
         top = layout.top_cells()[0]
         self.dbu = layout.dbu
