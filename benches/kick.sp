@@ -40,13 +40,15 @@ rl    bp2   0     50
 vkick kick  0     pwl(0 0 6n 0 6.02n 10)
 ckick kick  xdut.xcore.b2 1f
 
-* The ring is read at Q2's collector load. rfout has no DC return through
-* the band-pass load, so after the kick its level drifts back only through
-* the ESD diodes' leakage, which is no ringing.
+* The ring is read across the load resistor. rfout has no DC return through
+* the band-pass load, so its level drifts back after the kick only through
+* the ESD diodes' leakage, and Q2's collector carries the bias's own slow
+* recovery (about 5 ns). Neither is a ringing mode, and a growing one shows
+* at the load too.
 .control
-save v(xdut.c2)
+save v(bp2)
 tran 5.6p 18n 0 5.6p
-let v_ring = v(xdut.c2)
+let v_ring = v(bp2)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

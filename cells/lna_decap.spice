@@ -12,16 +12,17 @@ xcd3  vcc gnd cap_cmim w=57.5e-6 l=57.5e-6
 xcd4  vcc gnd cap_cmim w=57.5e-6 l=57.5e-6
 
 * damped
-* 20 pF, each square behind its own 41 ohm rppd, about 10 ohm in all. That is
-* near sqrt(L/C) for the 1 nH bond wire against the direct 20 pF, so the
+* 20 pF behind four 41 ohm rppd in parallel, about 10 ohm. That is near
+* sqrt(L/C) for the 1 nH bond wire against the direct 20 pF, so the
 * anti-resonance near 0.9 GHz peaks at 16.5 ohm (24 ohm with 20 um wide
-* rppd). With 2 nH it peaks at 25 ohm near 0.6 GHz.
-xrd1  vcc nd1 gnd rppd w=8e-6 l=1e-6
-xrd2  vcc nd2 gnd rppd w=8e-6 l=1e-6
-xrd3  vcc nd3 gnd rppd w=8e-6 l=1e-6
-xrd4  vcc nd4 gnd rppd w=8e-6 l=1e-6
-xcd5  nd1 gnd cap_cmim w=57.5e-6 l=57.5e-6
-xcd6  nd2 gnd cap_cmim w=57.5e-6 l=57.5e-6
-xcd7  nd3 gnd cap_cmim w=57.5e-6 l=57.5e-6
-xcd8  nd4 gnd cap_cmim w=57.5e-6 l=57.5e-6
+* rppd). With 2 nH it peaks at 25 ohm near 0.6 GHz. The squares share one
+* top plate net, so the extraction can give it the schematic's name.
+xrd1  vcc nd gnd rppd w=8e-6 l=1e-6
+xrd2  vcc nd gnd rppd w=8e-6 l=1e-6
+xrd3  vcc nd gnd rppd w=8e-6 l=1e-6
+xrd4  vcc nd gnd rppd w=8e-6 l=1e-6
+xcd5  nd  gnd cap_cmim w=57.5e-6 l=57.5e-6
+xcd6  nd  gnd cap_cmim w=57.5e-6 l=57.5e-6
+xcd7  nd  gnd cap_cmim w=57.5e-6 l=57.5e-6
+xcd8  nd  gnd cap_cmim w=57.5e-6 l=57.5e-6
 .ends lna_decap

@@ -193,4 +193,4 @@ P2's drain sits at Q2's base voltage, Vbe plus Ic2 times RE2, plus the base-comp
 28. Ring-down read at rfout with a band-pass load
 ------------------------------------------------
 
-The kick bench first read the ring at rfout. With one series resonator ahead of 50 ohm as the load, rfout has no DC return but the ESD diodes, so after the kick its level drifted back through their leakage, and the schematic run at ff_cold read 8.59 ns to 1 % with the decoupling in place. The ring is now read at c2, Q2's collector load, whose DC is held by LC: 2.08 ns at ff_cold and 1.99 ns at tt on the schematic.
+The kick bench first read the ring at rfout. With one series resonator ahead of 50 ohm as the load, rfout has no DC return but the ESD diodes, so after the kick its level drifted back through their leakage, and the schematic run at ff_cold read 8.59 ns to 1 % with the decoupling in place. Read next at c2, Q2's collector load, the ring took 2.08 ns at ff_cold on the schematic, but 3.26 ns at tt on the extracted core with the final sizes. There the tail was no ringing but a 5 ns exponential of Q2's bias recovering through RB2 and the base capacitors, which the band-pass filter would not pass. The ring is now read across the load resistor: 0.61 to 0.85 ns over the six corners on the extracted core (``signoff sim signoff/bohvane.toml kick``). With the decoupling taken out of a scratch copy of the schematic, the same reading still fails at ff_cold, where the output oscillates.

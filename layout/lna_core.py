@@ -602,7 +602,9 @@ pin("TopMetal1", "vcc", 105.0, 157.0, 135.0, 171.0)
 for x in (SUPPLY_STRAP[0] + 0.1, 50.0, 110.0, 170.0, 225.0):
     array("Metal2", "TopMetal1", x, BUS["s"] - 0.3, x + 10.0, MIRROR_Y - 0.1)
 
-# damped row: each resistor from the bus up to its own square
+# damped row: top plates joined, each resistor from the bus up to its square
+for left, right in (("cd5", "cd6"), ("cd6", "cd7"), ("cd7", "cd8")):
+    rect("TopMetal1", cap_box(left)[2] - 1.0, cap_box(left)[1] + 10.0, cap_box(right)[0] + 1.0, cap_box(left)[3] - 10.0)
 # The pads reach 6 um past each end, so the arrays are wider than the resistor.
 for resistor, capacitor in (("rd1", "cd5"), ("rd2", "cd6"), ("rd3", "cd7"), ("rd4", "cd8")):
     x1, y1, x2, y2 = res_strip(resistor, "a")
