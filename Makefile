@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/bohvane.toml
 CONFIGS := signoff/lna_core.toml $(CONFIG)
-BENCHES := dc sp noise pd kick tran p1db
+BENCHES := dc sp noise pd kick tran p1db wiring wired
 CORNER  ?= ss_cold
 
 export PDK_ROOT ?= /opt/pdk

@@ -24,9 +24,13 @@ NETLISTS = {
     "dc":    "extracted core",
     "sp":    "extracted core",
     "noise": "extracted core",
+    "pd":    "extracted core",
+    "kick":  "extracted core",
     "tran":  "extracted core",
     "p1db":  "schematic, extracted C",
     "model": "model",
+    "wiring": "drawn wiring",
+    "wired": "extracted core, drawn wiring R",
 }
 
 # model bench figures that are not the model's alone
@@ -48,9 +52,13 @@ LOGS = {
     "dc":    "run.log",
     "sp":    "post.log",
     "noise": "post.log",
+    "pd":    "post.log",
+    "kick":  "post.log",
     "tran":  "post.log",
     "p1db":  "command.log",
     "model": "command.log",
+    "wiring": "command.log",
+    "wired": "command.log",
 }
 
 DC_FIGURES       = ["power_mw", "ic1_ma", "ic2_ma"]
@@ -63,12 +71,12 @@ WAKE_FIGURES = [
     ("tran", "on_current_ma", "Supply current, pd low, beyond iref (mA)", 2),
 ]
 OTHER_FIGURES = [
-    ("sp",   "s22_max_db",        "S22, greatest in band (dB)", 2),
     ("sp",   "mu_min_above_1ghz", "mu, least from 1 to 20 GHz", 4),
     ("p1db", "op1db_dbm",         "Output P1dB (dBm)",          2),
 ]
 
-DECIMALS = {"dB": 2, "dBm": 2, "V": 3, "mW": 2, "mA": 3, "uA": 3, "ns": 3, "": 4}
+DECIMALS = {"dB": 2, "dBm": 2, "V": 3, "mW": 2, "mA": 3, "uA": 3, "ns": 3, "": 4,
+            "GHz": 3, "ohm": 3, "pH": 1, "%": 2}
 
 # mu sits within 1e-3 of 1 at 0.1 GHz, so four decimals would hide its margin
 FIGURE_DECIMALS = {"sp.mu_min": 7}

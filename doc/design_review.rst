@@ -351,3 +351,98 @@ The model, its testbench and the model bench were reviewed once built, by a revi
      - The bench stops, rather than failing a row, when P1dB lies above -10.4 dBm (the ramp ends at -8.4 dBm and the limiter fit needs 2 dB past P1dB) or below about -24 dBm (the reference windows need 15 dB of headroom).
      - Not changed. Every corner lies from -13.6 to -16.2 dBm, and the stage-2 fault at -19.9 dBm. A stop fails the bench's rows in CI. A fault that moved P1dB out of that range would not count as caught, and the range is written here.
      - Open as a known limit of the bench.
+
+8. Review of the landed design: wiring, supply and output
+---------------------------------------------------------
+
+The landed design was reviewed for what the capacitance-only extraction cannot see, for the supply as a chip feeds it, and for the output match. The rows below are those findings and what became of them. The change that answered them (on-chip decoupling as a new block lna_decap, every bench fed through a package impedance, the ground redrawn with several gnd pins, the output match retuned) was then reviewed once more before it was drawn, by a reviewer who had no part in it, with the specification, the plan and scratch runs of single benches on a copy. Its findings are D1 to D8. Unless a row says otherwise, the figures are from the clean-clone CI run named in the README, on the extracted core with the lumped coils and 1 nH with 0.1 ohm in the supply. The wiring figures are from layout/wiring.py on that run's GDS, at 85 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 30 25 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - R28
+     - serious
+     - Stage 2's ground returned along one 2 um Metal1 rail to the only gnd pin, about 10.9 ohm, as large as RE2.
+     - Ground on wide Metal5 and TopMetal1 planes with via arrays straight down, and a gnd pin beside each stage's emitter resistor, each mirror, the bias caps and the decoupling, all one net joined inside the core.
+     - Rows wiring_ground_stage1, wiring_ground_stage2 and wiring_ground_decap (at most 0.3 ohm): @GROUND@. The same measurement on the landed GDS gave 71.1 and 32.8 ohm. Closed.
+   * - R29
+     - serious
+     - Q1's emitter and base straps were fed from one end (emitter 1.9 to 2.2 ohm and 35 pH), and RER1 was scaled to LE alone.
+     - Q1's emitter strap centre-fed on TopMetal1 with via arrays, base planes onto C1's bottom plate, RER1 (16.6 ohm) and RE2 (11.27 ohm) scaled to their drawn emitter and ground paths.
+     - Rows wiring_q1_emitter (at most 0.5 ohm), wiring_q1_emitter_inductance (at most 30 pH) and wiring_q1_base (at most 0.5 ohm): @Q1@. nf_wired_max at ss_hot: @NFWIRED@. Closed.
+   * - R30
+     - serious
+     - Current density over the kit's limits: Q2's 7.2 mA through a 0.6 um bridge into RC2's end (20 times), three Via1 on Q2's emitter, one Via1 for QR2.
+     - Straps along every resistor's whole end, via arrays sized at 0.4 mA a via, an own current-density check at the ff_hot currents.
+     - Rows wiring_current (no wire, via or contact over its limit, SG13G2 Process Specification section 2.15) and wiring_straps (at most 5 %): @CURRENT@. On the landed GDS the worst element carried 21.4 times its limit. Closed.
+   * - R31
+     - serious
+     - No supply decoupling, and every bench fed vcc from an ideal source. With 1 nH and 0.1 ohm in the supply mu fell to 0.88 at tt and 0.52 at ff_cold, and ff_cold oscillated into a band-pass load.
+     - lna_decap in the core: 20 pF of cap_cmim direct and 20 pF behind about 10 ohm of rppd. Every bench feeds vcc through 1 nH and 0.1 ohm.
+     - mu_min at every corner: @MU@. Row ring_down_bandpass (kick into a 5.5 GHz band-pass load at every corner, at most 3 ns): @RING@. A one-off sp at 2 nH kept mu above 1 at tt and ff_cold (1.170 and 1.168 above 1 GHz). The datasheet does not yet state the supply and ground impedance (D2). Closed for the supply.
+   * - R32
+     - serious
+     - S22 was -7.0 dB at tt and -5.96 dB at ss_cold_rcbcs.
+     - C3 2.9 pF with LC 1.8 nH, Q2 at 7.8 mA through RER2 of 68 ohm. Own rows s22_max (at most -10 dB) and s12_max (at most -25 dB).
+     - s22_max and s12_max at every corner: @S22@. ip1db_mismatch_cold: @MISMATCH@. P1dB at ss_cold_rcbcs: @RCBCS@, short of the -16.5 dBm aim (doc/failures.rst section 26). Closed for the rows.
+   * - R33
+     - moderate
+     - S21 peaked at 4.28 GHz at tt, so the top band edge set s21_min and nf_max.
+     - C2 1.0 pF, which loads the c1 tank less, with L1 at 1.15 nH.
+     - Row s21_peak (5.15 to 5.925 GHz at tt): @PEAK@. nf_max at ss_hot: @NFHOT@ (aim 3.7 dB with the wiring counted: @NFWIRED@). Closed.
+   * - R39
+     - moderate
+     - CI took 36 min, 28 of them the weak_pullup fault rerunning the 520 ns tran bench at six corners.
+     - A 12 ns pd bench carries pd_leakage and pd_isolation, and weak_pullup is aimed at it. The tran bench keeps wake-up, power-up gain, the 50 ohm kick and the re-assertion (own row pd_reassert), and no fault reruns it.
+     - Clean-clone CI time: @CITIME@. weak_pullup fails pd_leakage. Closed.
+   * - R40
+     - serious
+     - Q1's base was fed through one 2 by 2 via stack from Metal5 to Metal1 (10.3 to 12.7 ohm), Q2's base likewise (about 9 ohm).
+     - Via arrays on every signal, bias and ground path, base planes fed from their centres.
+     - wiring_q1_base and wiring_q2_base (at most 0.5 ohm): @BASES@. The wired bench adds every measured path at the device terminals of the extracted core: s21_wired_min @S21WIRED@, nf_wired_max @NFWIRED@. Closed.
+   * - D1
+     - serious
+     - lna_decap entered the core's schematic before its drawing. The extracted netlist then kept geometric net names, so p1db stopped at tt and the tran bench's kick landed on a floating b2.
+     - The block drawn in the same change. Its damped squares share one node, which the extraction names after the schematic.
+     - p1db, model and tran at every corner on the drawn core in the CI run. Closed.
+   * - D2
+     - serious
+     - The decoupling does not cover a common ground inductance: with 1 nH in the supply, mu fell to 0.988 at ff_cold with 0.45 nH of ground and 0.943 with 0.5 nH (sp, scratch copy).
+     - The datasheet must state the ground inductance the IP is signed off with (at most 0.3 nH, from several bond wires or down-bonds) and the supply impedance.
+     - Not done here. The ground stays ideal in every bench, and a sweep of supply and ground inductance is planned as a make target outside CI. Open.
+   * - D3
+     - moderate
+     - Read at rfout, the ring-down with a series band-pass load never settles, because rfout has no DC return but the ESD diodes.
+     - The ring is read across the load resistor (doc/failures.rst section 28).
+     - ring_down_bandpass at every corner: @RING@. With the decoupling taken out of a scratch schematic the same bench fails at ff_cold. Closed.
+   * - D4
+     - minor
+     - The first damping resistance, about 4 ohm, left the supply anti-resonance at 24.5 ohm with 1 nH, and the comment gave the wrong frequency.
+     - About 10 ohm (four 41 ohm rppd in parallel), comment corrected.
+     - AC runs of the supply network outside signoff: 16.5 ohm at 1 nH, 25 ohm at 2 nH. Closed.
+   * - D5
+     - moderate
+     - The planned match values (L1 0.95 nH, LC 1.6 nH, C3 2.4 pF) gave S11 of -9.98 dB and S22 of -9.07 dB at ff_hot and 11.30 dB of S21 at ss_hot on the schematic.
+     - C2 1.0 pF with L1 1.15 nH, C3 2.9 pF with LC 1.8 nH (R32, R33).
+     - s11_max, s22_max and s21_min at every corner, plain and wired (R32, R40). Closed.
+   * - D6
+     - moderate
+     - The route from the coils' vcc ends to the decoupling is not extracted: 0.1 to 0.3 nH in series with the decoupling moved S22 at tt by 0.6 to 1.1 dB (scratch sp).
+     - The decoupling sits under the TopMetal1 supply bus that carries the vcc pin, and the coils reach the same pin.
+     - No run adds the route's inductance. Open as a known limit; the coils' own placement is outside the core.
+   * - D7
+     - moderate
+     - The wiring rows take typical via and sheet resistance at 85 C at every corner. With the kit's maximum via resistance (20 against 9 ohm) a path at 0.5 ohm reaches about 1.1 ohm.
+     - None in this change. The wired bench takes the measured network at each corner's temperature with typical values.
+     - Not run with maximum values. Open.
+   * - D8
+     - minor
+     - The several gnd pins pass LVS only if joined inside the core, and the ground figures assume that every pin is tied to one low-impedance ground.
+     - The pins are joined inside the core (LVS match). The datasheet's pin table must say that every gnd pin is connected.
+     - lna_core LVS in the CI run. The datasheet statement is not written yet. Open for the datasheet.

@@ -252,7 +252,7 @@ def test_figures_without_a_row_at_each_corner(project):
     code, out = generate(project, make_run(project))
     text = out.read_text()
     assert row(text, "wake", "ff_hot")[1:] == ["100.0", "12.40"]
-    assert row(text, "other", "ss_hot")[1:] == ["-6.80", "1.0398", "1.00"]
+    assert row(text, "other", "ss_hot")[1:] == ["1.0398", "1.00"]
     assert ".. |wake.slowest| replace:: 110.0 ns at ss_cold_rcbcs" in text
 
 

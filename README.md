@@ -4,6 +4,8 @@ Bohvane is a 5.15 to 5.925 GHz low-noise amplifier for the receive front end of 
 
 Each stage is biased by its own npn mirror from the reference current. Stage 1's current follows the PTAT reference. Stage 2's is held near constant over temperature by a resistor ratio: Q2's emitter resistor is rsil (+3100 ppm/K) and its mirror's is rhigh (-2300 ppm/K), so Ic2 moves about 3 % from -40 to 85 C where the reference moves 54 % (dc at tt on the schematic, doc/design_review.rst R14). Both collectors are fed through a bypassed rppd drop that keeps their peak Vce well inside the npn13G2 rating. sg13_lv switches on the pd pin shut the amplifier off.
 
+The core carries its own supply decoupling (lna_decap): 20 pF of cap_cmim directly across the supply and 20 pF behind about 10 ohm of rppd, which damps the bond wire's resonance against the direct half. Every bench feeds vcc through 1 nH and 0.1 ohm, as a package does, with an ideal ground. The drawn wiring's resistance is measured from the GDS by layout/wiring.py with KLayout's resistance extractor, because the sign-off's extraction is capacitance only. Its rows hold each ground return, base and emitter feed and collector-load feed, the resistors' straps and every wire's current density, and the wired bench adds the measured paths to the extracted core for S21 and NF at every corner.
+
 ```
  vcc ---------+-------------------------------+----------------------+
               |                               |                      |
