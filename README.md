@@ -83,7 +83,7 @@ The core measures 382.0 by 363.6 um. The two stages sit in one row across the bo
 
 Ground runs on a TopMetal1 bus along the bottom and a Metal5 column up the right edge, which is strapped to the bottom plates of the bias capacitors CB1 and CB2 and runs on to the power-down block and the decoupling plane. A gnd pin is placed beside RER1, RE2 and RER2, between CB1 and CB2, and along the decoupling plane, all on one net. Substrate ties run under each stage within reach of every device (LU.b).
 
-The PMOS mirror runs above the stages as one row of 180 fingers of 8 by 1 um, in which P0, P1 and P2 are interdigitated 1:3:14 with a poly dummy at each end. Its sources reach a Metal2 bus with three vias each, and a TopMetal1 supply bus over the row joins that bus, the vcc pin at its middle and the decoupling block. The decoupling block (cells/lna_decap.spice) fills the top of the core with eight 57.5 um MIMs on one grounded Metal5 plane: the four damped squares in the lower row, each behind its own rppd from the supply bus, and the four direct ones above them, joined on TopMetal1 and fed from both ends of the supply bus. CC1, CC2 and the decoupling squares are each drawn as 57.5 um MIMs because the kit allows at most 5625 um2 in one MIM (MIM.g). CC1's and CC2's bottom plates are left over bare substrate, since a grounded plane under them would add several times their 130 fF of substrate coupling to the collector nodes.
+The PMOS mirror runs above the stages as one row of 180 fingers of 8 by 1 um, in which P0, P1 and P2 are interdigitated 1:3:14 with a poly dummy at each end. Its sources reach a Metal2 bus with three vias each, and a TopMetal1 supply bus over the row joins that bus, the vcc pin at its middle and the decoupling block. The decoupling block (cells/lna_decap.spice) fills the top of the core with eight 57.5 um MIMs on one grounded Metal5 plane: the four damped squares in the lower row, whose top plates are joined and fed by four rppd in parallel from the supply bus, and the four direct ones above them, joined on TopMetal1 and fed from both ends of the supply bus. CC1, CC2 and the decoupling squares are each drawn as 57.5 um MIMs because the kit allows at most 5625 um2 in one MIM (MIM.g). CC1's and CC2's bottom plates are left over bare substrate, since a grounded plane under them would add several times their 130 fF of substrate coupling to the collector nodes.
 
 layout/lna_core.py also writes build/gds/lna_core.ports.json beside the GDS. It lists in top-cell coordinates the metal of every pin, every bipolar terminal, every resistor end (end a being the first node of the schematic card) and every capacitor plate, for the wiring measurement.
 
@@ -144,16 +144,16 @@ CI runs `.ci/run`, which installs its Python packages and calls `make test`.
 
 ## 6. Tools
 
-The project needs ngspice 45, Icarus Verilog 13 (iverilog and vvp, for the model's testbench), the IHP SG13G2 kit under $PDK_ROOT (/opt/pdk by default), GNU make, patch, Python 3 with numpy, scikit-rf, pytest and klayout (its klayout.db module draws and checks the layout), and `signoff`, the sign-off command of this machine. matplotlib is needed only for `make plots` and `make linearity`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs ngspice 45, Icarus Verilog 13 (iverilog and vvp, for the model's testbench), the IHP SG13G2 kit under $PDK_ROOT (/opt/pdk by default), GNU make, patch, Python 3 with numpy, scikit-rf, pytest and klayout (its klayout.db module draws and checks the layout, and klayout.pex measures the wiring), and `signoff`, the sign-off command of this machine. matplotlib is needed only for `make plots` and `make linearity`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 ## 7. Files
 
 | Path | Contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit for each block: lna_stage1, lna_stage2, lna_bias, lna_core, the coil model and the top lna |
-| layout/ | the core's layout script, the LU.b and wide-spacing check, and the picture script |
+| cells/ | one hand-written SPICE subcircuit for each block: lna_stage1, lna_stage2, lna_bias, lna_decap, lna_core, the coil model and the top lna |
+| layout/ | the core's layout script, the wiring measurement, the LU.b and wide-spacing check, and the picture script |
 | model/ | the real-number SystemVerilog model bohvane_lna.sv, its self-checking Icarus testbench, the runner and the linearity sweep |
-| benches/ | ngspice decks dc, sp, noise and tran, the p1db and model command benches, and the crossings' corners |
+| benches/ | ngspice decks dc, sp, noise, pd, kick and tran, the p1db, model, wiring and wired command benches, and the crossings' corners |
 | measure/ | the measurements that read the benches' data and print figures |
 | signoff/ | the sign-off configurations of the amplifier and of the drawn core, their locked limits and the pending list |
 | tests/ | measurement and layout-rule tests, test inputs in tests/cases, and tests/faults with the planted faults |
