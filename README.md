@@ -27,44 +27,68 @@ The core carries its own supply decoupling (lna_decap): 20 pF of cap_cmim direct
 
 ## 1. Results
 
-The table below gives each figure at the typical corner and at the worst of the six sign-off corners: the five locked ones and ss_cold_rcbcs (slow HBT at 1.14 V and -40 C with bcs passives), which the bias review added. Unless a row says otherwise, every figure comes from the clean-clone CI run of commit 9105b79 (`.ci/run`, 31 min 51 s on 8 cores, against the 30 minutes the specification aims at), which ran `signoff run signoff/bohvane.toml` on the extracted core with the lumped coils. Compression runs the schematic transistors with the extracted wiring capacitance, as the specification keeps it on the schematic.
+The table below gives each figure at the typical corner and at the worst of the six sign-off corners: the five locked ones and ss_cold_rcbcs (slow HBT at 1.14 V and -40 C with bcs passives), which the bias review added. Unless a row says otherwise, every figure comes from the clean-clone CI run of commit @RUN@ (`.ci/run`, @CITIME@ on 8 cores), which ran `signoff run signoff/bohvane.toml` on the extracted core with the lumped coils and with vcc fed through 1 nH and 0.1 ohm. Compression runs the schematic transistors with the extracted wiring capacitance, as the specification keeps it on the schematic.
 
 | Figure | Limit | Typical | Worst corner |
 |---|---|---|---|
-| S21, least in band | at least 11 dB | 14.80 dB | 12.49 dB (ss_hot) |
-| S21 variation in band | at most 1.5 dB | 0.86 dB | 0.99 dB (ss_cold_rcbcs) |
-| S11, greatest in band | at most -10 dB | -18.31 dB | -14.21 dB (ff_hot) |
-| S22, greatest in band | none | -7.02 dB | -5.96 dB (ss_cold_rcbcs) |
-| Noise figure, greatest in band, 290 K source | at most 4 dB | 2.42 dB | 3.54 dB (ss_hot) |
-| Stability factor mu, 0.1 to 20 GHz | above 1 | 1.000471 | 1.000361 (ss_cold_rcbcs) |
-| Stability factor mu, 1 to 20 GHz | none | 1.0398 | 1.0321 (ss_cold_rcbcs) |
-| Input P1dB at 5.5 GHz, ramp | at least -18 dBm | -14.51 dBm | -16.21 dBm (ss_cold_rcbcs) |
-| Peak Vce at the P1dB drive | at most 1.6 V | 1.391 V | 1.486 V (ff_cold) |
-| Transient gain at 5.5 GHz from power-up | at least 11 dB | 15.26 dB | 12.99 dB (ss_hot) |
-| Supply power, enabled | at most 16 mW at tt | 14.99 mW |  |
-| Wake-up from pd released | none | 69.3 ns | 100.1 ns (ff_cold) |
-| Supply current with pd high, beyond iref | at most 5 uA | 0.05 uA | 0.34 uA (ff_cold) |
-| Gain with pd high | at most -20 dB | -28.9 dB | -27.1 dB (ss_cold_rcbcs) |
-| Ring-down after a 10 fC kick into Q2's base | at most 3 ns | 0.456 ns | 0.465 ns (ss_cold_rcbcs) |
+| S21, least in band | at least 11 dB | 15.90 dB | 13.39 dB (ss_hot) |
+| S21 variation in band | at most 1.5 dB | 0.59 dB | 0.92 dB (ss_cold_rcbcs) |
+| Frequency of the S21 peak | 5.15 to 5.925 GHz at tt | 5.18 GHz | |
+| S11, greatest in band | at most -10 dB | -16.57 dB | -13.02 dB (ff_hot) |
+| S22, greatest in band | at most -10 dB | -12.71 dB | -11.00 dB (ff_cold) |
+| S12, greatest in band | at most -25 dB | -33.51 dB | -32.97 dB (ss_cold) |
+| Noise figure, greatest in band, 290 K source | at most 4 dB | 2.46 dB | 3.59 dB (ss_hot) |
+| S21, least in band, with the drawn wiring's resistance | at least 11 dB | 15.69 dB | 13.15 dB (ss_hot) |
+| Noise figure with the drawn wiring's resistance | at most 4 dB | 2.57 dB | 3.74 dB (ss_hot) |
+| Stability factor mu, 0.1 to 20 GHz | above 1 | 1.0034750 | 1.0026735 (ss_cold_rcbcs) |
+| Stability factor mu, 1 to 20 GHz | none | 1.2068 | 1.1712 (ss_cold_rcbcs) |
+| Input P1dB at 5.5 GHz, ramp | at least -18 dBm | -14.83 dBm | -16.95 dBm (ss_cold_rcbcs) |
+| Peak Vce at the P1dB drive | at most 1.6 V | 1.403 V | 1.531 V (ff_hot) |
+| Transient gain at 5.5 GHz from power-up | at least 11 dB | 16.33 dB | 13.86 dB (ss_hot) |
+| Supply power, enabled | at most 16 mW at tt | 15.85 mW |  |
+| P2's source-drain voltage | at least 0.2 V | 0.236 V | 0.124 V (ss_cold), not met |
+| Wake-up from pd released | none | 69.3 ns | 100.3 ns (ff_cold) |
+| Supply current with pd held high, beyond iref | at most 5 uA | 0.006 uA | 0.258 uA (ff_hot) |
+| The same before release and after re-assertion | at most 5 uA | 0.015 uA | 0.264 uA (ff_hot) |
+| Gain with pd high | at most -20 dB | -33.2 dB | -31.3 dB (ss_cold_rcbcs) |
+| Ring-down after a 10 fC kick into Q2's base, 50 ohm load | at most 3 ns | 0.769 ns | 0.832 ns (ss_hot) |
+| The same into a 5.5 GHz band-pass load | at most 3 ns | 0.744 ns | 0.854 ns (ff_cold) |
 | NF from device parts against the band run | at most 0.03 dB | 0.000 dB | 0.000 dB (tt) |
-| Model two-tone IIP3 at 5.5 GHz | at least -10 dBm | -3.42 dBm | -5.01 dBm (ss_cold_rcbcs) |
-| Model gain against extracted S21 at 5.5 GHz | at most 0.5 dB | 0.024 dB | 0.029 dB (ss_cold_rcbcs) |
-| Model input P1dB against the transistors' | at most 0.5 dB | 0.052 dB | 0.196 dB (ff_cold) |
-| Model input P1dB | at least -18 dBm | -14.47 dBm | -16.19 dBm (ss_cold_rcbcs) |
-| Model IIP3 against a transistor two-tone at -30 dBm | at most 1 dB | 0.74 dB | 0.91 dB (ss_cold) |
-| Transistor two-tone IIP3 at -30 dBm | at least -10 dBm | -4.52 dBm | -6.40 dBm (ss_cold_rcbcs) |
+| Model two-tone IIP3 at 5.5 GHz | at least -10 dBm | -3.89 dBm | -5.92 dBm (ss_cold_rcbcs) |
+| Model gain against extracted S21 at 5.5 GHz | at most 0.5 dB | 0.019 dB | 0.030 dB (ss_cold_rcbcs) |
+| Model input P1dB against the transistors' | at most 0.5 dB | 0.088 dB | 0.195 dB (ss_cold_rcbcs) |
+| Model input P1dB | at least -18 dBm | -14.74 dBm | -16.75 dBm (ss_cold_rcbcs) |
+| Model IIP3 against a transistor two-tone at -30 dBm | at most 1 dB | 0.64 dB | 0.94 dB (ff_cold) |
+| Transistor two-tone IIP3 at -30 dBm | at least -10 dBm | -4.83 dBm | -7.18 dBm (ss_cold_rcbcs) |
 | Failed checks of the model's testbench | 0 | 0 | 0 |
-| Maximum input in operation (either Vce at 1.6 V) | none | | -10.2 dBm (ff_hot, `make overdrive`) |
 
-Supply power is a typical-corner row. The stretch row power_corners runs the same dc bench at every corner and gates nothing: ff_hot draws 18.00 mW. S22, mu above 1 GHz and wake-up have no row; their figures are from the same run's sp and tran benches. The model rows come from the model bench (section 4): its gain, NF and S21 from the extracted core, its compression, wake-up and the transistor two-tone from the schematic transistors with the extracted wiring capacitance. The maximum input in operation comes from held tones on the same netlist outside CI (`make overdrive`), where Q1's collector reaches 1.6 V at -10.22 dBm at ff_hot and -8.40 dBm at ss_cold; doc/datasheet.rst (section 6.2) gives the table.
+Supply power is a typical-corner row. The stretch row power_corners runs the same dc bench at every corner and gates nothing: ff_hot draws 19.05 mW. mu above 1 GHz and wake-up have no row; their figures are from the same run's sp and tran benches. The model rows come from the model bench (section 4): its gain, NF and S21 from the extracted core, its compression, wake-up and the transistor two-tone from the schematic transistors with the extracted wiring capacitance. The maximum input in operation, -10.2 dBm at ff_hot where Q1's collector reaches 1.6 V, comes from held tones outside CI (`make overdrive`) on the design before the output match and the decoupling changed, and has not been run again on this one.
 
-The mismatch rows draw fixed-seed mismatch for every device of the core. Over 30 samples of dc at tt, Ic1 spreads 4.7 % and Ic2 2.9 % (sigma over mean, rows ic1_spread and ic2_spread). Over 30 samples of p1db at each of ss_cold, ff_cold and ss_cold_rcbcs, the least of the 90 input P1dB figures is -16.72 dBm (row ip1db_mismatch_cold). Over ten samples at tt, S21 runs from 14.61 to 15.12 dB and S11 from -18.98 to -16.74 dB.
+The drawn wiring is measured by the wiring bench, which has no corner, at 85 C with the kit's typical sheet and via resistances (SG13G2 Process Specification, sections 2.13 to 2.15). The wired bench adds the measured paths at the device terminals of the extracted core and runs the sp and noise decks at every corner. The wiring moves S21 by -0.12 to -0.24 dB and NF by +0.05 to +0.15 dB. NF at ss_hot with the wiring counted is 3.74 dB, just short of the 3.7 dB aimed at. The table below gives the wiring's rows.
 
-The verdict of the run is SIGNOFF OPEN, not PASS. Every row of the specification and every own row is met at all six corners, but two planted faults miss the row they aim at and stand in signoff/pending as listed misses, which stay there by rule. cf_short_s21 does not fail s21_min, because Q2's current rises with Cf shorted, and cf_short_power catches the same patch (19.89 mW at tt). p2_half_iip3, with P2 drawn with half its fingers, leaves the model's IIP3 at -9.98 dBm at worst, on the right side of -10 dBm, and p2_half_model_ip1db catches the same patch by the model's P1dB (-19.95 dBm at ss_cold_rcbcs). model_gain_offset (the model's gain read 1 dB high) fails model_s21 at every corner, and weak_pullup fails pd_leakage. No row has needed three recorded attempts. signoff/lna_core.toml, the drawn core alone, ends SIGNOFF PASS in the same run.
+| Path | Limit | Measured |
+|---|---|---|
+| Stage 1 ground return (RER1 to the gnd pins) | at most 0.3 ohm | 0.179 ohm |
+| Stage 2 ground return (RE2 and RER2 to the gnd pins) | at most 0.3 ohm | 0.279 ohm |
+| Decoupling ground return | at most 0.3 ohm | 0.127 ohm |
+| Q1's base feed, C1's plate to each base bar | at most 0.5 ohm | 0.409 ohm |
+| Q1's emitter path, each emitter to e1 | at most 0.5 ohm and 30 pH | 0.157 ohm, 2.9 pH |
+| Q2's base feed | at most 0.5 ohm | 0.395 ohm |
+| Q2's emitter path, each emitter to RE2 | at most 0.5 ohm | 0.334 ohm |
+| Collector-load feeds, c1 and c2 to RC1 and RC2 | at most 0.3 ohm | 0.198 and 0.178 ohm |
+| vcc feed to the decoupling | at most 0.3 ohm | 0.218 ohm |
+| Resistor straps against the resistor's value | at most 5 % | 4.43 % (RC2) |
+| Wires, vias and contacts over their current limit at ff_hot | 0 | 0 |
+
+The most loaded element of the current check carries 0.98 of its limit at the ff_hot currents of this run (Ic2 8.53 mA), so the margin there is thin.
+
+The mismatch rows draw fixed-seed mismatch for every device of the core. Over 30 samples of dc at tt, Ic1 spreads 5.8 % and Ic2 3.6 % (sigma over mean, rows ic1_spread and ic2_spread, at most 6 % and 4 %). Over 30 samples of p1db at each of ss_cold, ff_cold and ss_cold_rcbcs, the least of the 90 input P1dB figures is -17.38 dBm (row ip1db_mismatch_cold). Over ten samples at tt, S21 runs from 15.71 to 16.13 dB and S11 from -16.85 to -15.99 dB.
+
+The verdict of the run is SIGNOFF OPEN, not PASS. Every row of the specification is met at all six corners, and so is every own row but p2_headroom: P2 keeps 0.124 V at ss_cold against 0.2 V, after three recorded attempts (doc/failures.rst section 27), and the row stands in signoff/pending. cf_short_s21 stays a listed miss, because Q2's current rises with Cf shorted and S21 with it (16.16 dB at tt); cf_short_power catches the same patch (20.50 mW at tt). P2 drawn with half its fingers now fails iip3 (-11.16 dBm at ss_cold_rcbcs) and the model's P1dB (-20.83 dBm there). model_gain_offset fails model_s21 at every corner, and weak_pullup fails pd_leakage on the short pd bench (3548 to 4799 uA). signoff/pending also names the items with no sign-off figure: the wire resistance that the extraction leaves out (a 'tool:' row, with the wiring and wired rows standing in), the supply and ground impedance the datasheet does not state yet, and the maximum via resistance. signoff/lna_core.toml, the drawn core alone, ends SIGNOFF PASS in the same run.
 
 doc/datasheet.rst is the datasheet, with its tables generated from the same run by doc/datasheet_tables.py. `make touchstone` writes the S-parameters of each corner as .s2p files.
 
-The crossings of the ranges and the settled-tone check of the compression ramp are run outside CI and recorded in doc/crossings.rst. Every row holds there, and held tones put input P1dB at least 1.78 dB above -18 dBm at the cold corners.
+The crossings of the ranges and the settled-tone check of the compression ramp are run outside CI and recorded in doc/crossings.rst, on the design before the output match, the decoupling and the supply impedance changed. They have not been run again on this design.
 
 ![S-parameters](doc/img/sparameters.png)
 ![Noise figure](doc/img/noise.png)
@@ -87,11 +111,11 @@ The PMOS mirror runs above the stages as one row of 180 fingers of 8 by 1 um, in
 
 layout/lna_core.py also writes build/gds/lna_core.ports.json beside the GDS. It lists in top-cell coordinates the metal of every pin, every bipolar terminal, every resistor end (end a being the first node of the schematic card) and every capacitor plate, for the wiring measurement.
 
-signoff/lna_core.toml judges the drawn core alone, with capacitance-only extraction: zero DRC errors in the kit's deck, an LVS match, the row core_s21_min at tt, ss_hot and ff_cold (14.80, 12.49 and 16.79 dB against 11 dB), and the planted fault tie_far, which leaves the power-down switches' N+ about 26 um from the nearest substrate tie and must fail DRC (LU.b).
+signoff/lna_core.toml judges the drawn core alone, with capacitance-only extraction: zero DRC errors in the kit's deck, an LVS match, the row core_s21_min at tt, ss_hot and ff_cold (15.90, 13.39 and 18.00 dB against 11 dB in the run of section 1), and the planted fault tie_far, which leaves the power-down switches' N+ about 26 um from the nearest substrate tie and must fail DRC (LU.b).
 
 layout/rules.py measures two of the kit's rules on a GDS with its own code: LU.b (every part of an N+ active area in PWell within 20 um of a pSD tie) and the wide-line spacing rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR. It reads the layer numbers and values from the kit's DRC deck, prints a count for each rule and exits non-zero on any violation or on a layout it cannot read. On the drawn core it reports none. Its tests build small layouts that pass and fail each rule, and apply tie_far to a copy of the script.
 
-doc/design_review.rst (section 6) gives the shift from schematic to extracted core at tt. S21 falls by 0.15 dB and NF by 0.04 dB, and S11 improves by 2.3 dB.
+doc/design_review.rst (section 6) gives the shift from schematic to extracted core at tt for the earlier drawing (S21 fell by 0.15 dB and NF by 0.04 dB, and S11 improved by 2.3 dB). It has not been measured again on the redrawn core.
 
 ## 3. Ports
 
@@ -101,8 +125,8 @@ The top-level subcircuit lna in cells/lna.spice has the ports below.
 |---|---|---|
 | rfin | in | RF input, 50 ohm, DC-blocked inside by C1 |
 | rfout | out | RF output, 50 ohm, DC-blocked by C3 |
-| vcc | supply | 1.14 to 1.26 V |
-| gnd | supply | ground and substrate |
+| vcc | supply | 1.14 to 1.26 V, signed off through 1 nH and 0.1 ohm of package; decoupled inside the core |
+| gnd | supply | ground and substrate, signed off as an ideal ground; the drawn core has several gnd pins, one net, and every one must be connected |
 | iref | in | 100 uA at 27 C, proportional to absolute temperature, drawn out of the pin; the pin sits near vcc - 0.6 V |
 | pd | in | power-down, active high, CMOS levels referred to vcc |
 
@@ -122,7 +146,7 @@ Two commands cover the work.
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the drawn core and runs every bench at the typical corner, then prints the results table |
+| `make sim` | builds the drawn core and runs every bench at the typical corner (the model bench aside), then prints the results table |
 | `make test` | runs the tests with pytest, then `signoff run` on signoff/lna_core.toml and signoff/bohvane.toml, with the corners, mismatch samples and planted faults |
 
 The targets below run outside CI.
