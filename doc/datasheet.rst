@@ -15,7 +15,7 @@ Bohvane is a low-noise amplifier for the 5.15 to 5.925 GHz receive path of an 80
 - Input P1dB at 5.5 GHz: |ip1db.typ| at tt, |ip1db.worst| (schematic transistors with extracted wiring capacitance)
 - Supply power: |power.typ| at tt (extracted core)
 
-Two npn13G2 common-emitter stages share the gain. Stage 1 has a base coil LB and an emitter coil LE, takes the input through the cap_cmim C1, and sets the noise figure and the input match. Its collector is fed from the coil L1 through a bypassed rppd drop. In stage 2 the rppd resistor Rf, with its blocking capacitor Cf, feeds back from Q2's collector to its base and keeps the gain flat across the band. Stage 2's collector coil LC with the series C3 forms the output match. Each stage is biased by its own npn mirror through an rhigh ballast. A PMOS mirror copies the reference current into both. Stage 1's current follows the PTAT reference, and stage 2's is held near constant over temperature by the ratio of an rhigh to an rsil resistor. sg13_lv switches on pd shut the amplifier off.
+Two npn13G2 common-emitter stages share the gain. Stage 1 has a base coil LB and an emitter coil LE, takes the input through the cap_cmim C1, and sets the noise figure and the input match. Its collector is fed from the coil L1 through a bypassed rppd drop. In stage 2 the rppd resistor Rf, with its blocking capacitor Cf, feeds back from Q2's collector to its base and keeps the gain flat across the band. Stage 2's collector coil LC with the series C3 forms the output match. Each stage is biased by its own npn mirror through an rhigh ballast. A PMOS mirror copies the reference current into both. Stage 1's current follows the PTAT reference, and stage 2's is held near constant over temperature by the ratio of an rhigh to an rsil resistor. sg13_lv switches on pd shut the amplifier off. The core decouples its own supply (lna_decap): 20 pF of cap_cmim directly from vcc to gnd and 20 pF behind about 10 ohm of rppd, which damps the package inductance against the direct half.
 
 The drawn core lna_core holds every transistor, resistor and capacitor. The four coils are lumped models with a Q of 10 at 5.5 GHz outside it. The block diagram is shown below.
 
@@ -66,7 +66,7 @@ The amplifier is the subcircuit lna in cells/lna.spice, whose ports are listed b
      - RF output, 50 ohm, DC-blocked by C3
    * - vcc
      - supply
-     - 1.14 to 1.26 V
+     - 1.14 to 1.26 V, decoupled inside the core (section 2.2)
    * - gnd
      - supply
      - ground and substrate
@@ -103,7 +103,7 @@ The drawn core lna_core in cells/lna_core.spice has the ports below. The coils c
      - RF output through C3
    * - vcc, gnd, iref, pd
      - as lna
-     - as for lna
+     - as for lna. gnd is drawn as several pins on one net, beside each stage's emitter resistor, each mirror, the bias capacitors and the decoupling. Every one must be connected.
 
 2.2 Operating conditions
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -150,6 +150,12 @@ The amplifier is specified over the conditions below, which are also those of ev
      -
      -
      - high powers the amplifier down. The testbenches drive it through 1 kohm with 100 ps edges.
+   * - Supply impedance
+     -
+     - 1
+     -
+     - nH
+     - every testbench feeds vcc through 1 nH and 0.1 ohm in series, as a bond wire and pad do. Ground is ideal in every testbench; the ground inductance that keeps mu above 1 is not stated yet (signoff/pending)
    * - Source and load impedance
      -
      - 50
@@ -161,12 +167,12 @@ The amplifier is specified over the conditions below, which are also those of ev
      -
      - -10.2
      - dBm
-     - available input power at which the collector-emitter voltage of either stage reaches 1.6 V. Q1 reaches it first, at -10.22 dBm at ff_hot and -8.40 dBm at ss_cold (``make overdrive``, held tones on the schematic transistors with the extracted wiring capacitance, section 6.2)
+     - available input power at which the collector-emitter voltage of either stage reaches 1.6 V. Q1 reaches it first, at -10.22 dBm at ff_hot and -8.40 dBm at ss_cold (``make overdrive``, held tones on the schematic transistors with the extracted wiring capacitance, section 6.2, on the design before the output match and the decoupling changed; not run again)
 
 3. Electrical characteristics
 -----------------------------
 
-Unless a sentence names another run, every figure in sections 3, 5 and 6 comes from one ``signoff run signoff/bohvane.toml``, the clean-clone CI run of commit 9105b79 (``.ci/run``, 31 min 51 s on 8 cores). It simulates the extracted core with the lumped coils, and compression on the schematic transistors with the extracted wiring capacitance, because the specification keeps compression on the schematic. The tables are generated into doc/datasheet_values.rst by doc/datasheet_tables.py, which ``make datasheet`` runs on build/signoff/bohvane after each sign-off run. The limits are the specification's.
+Unless a sentence names another run, every figure in sections 3, 5 and 6 comes from one ``signoff run signoff/bohvane.toml``, the clean-clone CI run of commit @RUN@ (``.ci/run``, @CITIME@ on 8 cores). It simulates the extracted core with the lumped coils and with vcc fed through 1 nH and 0.1 ohm, and compression on the schematic transistors with the extracted wiring capacitance, because the specification keeps compression on the schematic. The tables are generated into doc/datasheet_values.rst by doc/datasheet_tables.py, which ``make datasheet`` runs on build/signoff/bohvane after each sign-off run. The limits are the specification's.
 
 3.1 Over the corners
 ~~~~~~~~~~~~~~~~~~~~
@@ -196,7 +202,7 @@ The curves below are drawn by ``make plots`` from the corner runs of the same si
 
 .. figure:: img/sparameters.png
 
-   S21 and S11 from the sp bench, extracted core with the lumped coils. S21 peaks below the band (section 8).
+   S21 and S11 from the sp bench, extracted core with the lumped coils and the package in the supply.
 
 .. figure:: img/noise.png
 
@@ -208,7 +214,7 @@ The curves below are drawn by ``make plots`` from the corner runs of the same si
 
 .. figure:: img/layout.png
 
-   The drawn core lna_core, from the GDS of the same run (``make layout-image``). The PMOS mirror runs along the top, and the collector-feed capacitors CC1 and CC2 fill the middle.
+   The drawn core lna_core, from the GDS of the same run (``make layout-image``). The decoupling fills the top, the PMOS mirror runs below it, and the collector-feed capacitors CC1 and CC2 fill the middle above the two stages.
 
 .. figure:: img/linearity.png
 
@@ -426,12 +432,12 @@ Its parameters are listed below. The sign-off run's model bench writes the first
    :start-after: .. block: run
    :end-before: .. end: run
 
-Every row of the specification and every own row is met at every corner of the run. Two planted faults are not caught by the row they aim at, and stand in signoff/pending as listed misses, so the verdict is SIGNOFF OPEN and not SIGNOFF PASS.
+Every row of the specification is met at every corner of the run, and so is every own row but p2_headroom, so the verdict is SIGNOFF OPEN and not SIGNOFF PASS.
 
+- p2_headroom. P2 keeps |p2_headroom.worst| of source-drain voltage against 0.2 V. Its drain sits at Q2's base voltage plus the base-compensation drop, and three attempts did not reach 0.2 V without giving up RE2's degeneration (doc/failures.rst, section 27).
 - cf_short_s21. With Cf shorted, Rf pulls Q2's base up towards its collector, so Q2's current and S21 rise and s21_min still passes. cf_short_power catches the same patch by the power row.
-- p2_half_iip3. With P2 drawn with half its fingers, Q2 runs near half current, but the model's IIP3 stays at -9.98 dBm or above, on the right side of -10 dBm (doc/failures.rst, section 21). p2_half_model_ip1db catches the same patch by the model's own P1dB.
 
-The response is not centred in the band (doc/design_review.rst, R16). S21 peaks near 4.3 GHz at tt on the extracted core, so the top band edge sets s21_min and nf_max. Three attempts at centring cost gain at ss_hot or compression (doc/failures.rst, section 11). No row is missed because of it.
+The sign-off's extraction carries no wire resistance. layout/wiring.py measures the drawn wiring with KLayout's resistance extractor, and the wired bench adds the measured paths to the extracted core (README, section 1). Those figures take the kit's typical via resistance at 85 C, not its maximum.
 
 Stage 1's mirror has no degeneration of its own, so its share of the Ic1 spread stays open (doc/design_review.rst, B3), although the row ic1_spread is met.
 

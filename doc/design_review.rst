@@ -370,32 +370,32 @@ The landed design was reviewed for what the capacitance-only extraction cannot s
      - serious
      - Stage 2's ground returned along one 2 um Metal1 rail to the only gnd pin, about 10.9 ohm, as large as RE2.
      - Ground on wide Metal5 and TopMetal1 planes with via arrays straight down, and a gnd pin beside each stage's emitter resistor, each mirror, the bias caps and the decoupling, all one net joined inside the core.
-     - Rows wiring_ground_stage1, wiring_ground_stage2 and wiring_ground_decap (at most 0.3 ohm): @GROUND@. The same measurement on the landed GDS gave 71.1 and 32.8 ohm. Closed.
+     - Rows wiring_ground_stage1, wiring_ground_stage2 and wiring_ground_decap (at most 0.3 ohm): 0.179, 0.279 and 0.127 ohm. The same measurement on the landed GDS gave 71.1 and 32.8 ohm. Closed.
    * - R29
      - serious
      - Q1's emitter and base straps were fed from one end (emitter 1.9 to 2.2 ohm and 35 pH), and RER1 was scaled to LE alone.
      - Q1's emitter strap centre-fed on TopMetal1 with via arrays, base planes onto C1's bottom plate, RER1 (16.6 ohm) and RE2 (11.27 ohm) scaled to their drawn emitter and ground paths.
-     - Rows wiring_q1_emitter (at most 0.5 ohm), wiring_q1_emitter_inductance (at most 30 pH) and wiring_q1_base (at most 0.5 ohm): @Q1@. nf_wired_max at ss_hot: @NFWIRED@. Closed.
+     - Rows wiring_q1_emitter (at most 0.5 ohm), wiring_q1_emitter_inductance (at most 30 pH) and wiring_q1_base (at most 0.5 ohm): emitter 0.157 ohm and 2.9 pH, base 0.409 ohm. nf_wired_max at ss_hot: 3.74 dB at ss_hot, 0.04 dB over the 3.7 dB aimed at. Closed.
    * - R30
      - serious
      - Current density over the kit's limits: Q2's 7.2 mA through a 0.6 um bridge into RC2's end (20 times), three Via1 on Q2's emitter, one Via1 for QR2.
      - Straps along every resistor's whole end, via arrays sized at 0.4 mA a via, an own current-density check at the ff_hot currents.
-     - Rows wiring_current (no wire, via or contact over its limit, SG13G2 Process Specification section 2.15) and wiring_straps (at most 5 %): @CURRENT@. On the landed GDS the worst element carried 21.4 times its limit. Closed.
+     - Rows wiring_current (no wire, via or contact over its limit, SG13G2 Process Specification section 2.15) and wiring_straps (at most 5 %): no element over its limit, the most loaded at 0.98 of it, and the worst strap 4.43 % of its resistor (RC2). On the landed GDS the worst element carried 21.4 times its limit. Closed.
    * - R31
      - serious
      - No supply decoupling, and every bench fed vcc from an ideal source. With 1 nH and 0.1 ohm in the supply mu fell to 0.88 at tt and 0.52 at ff_cold, and ff_cold oscillated into a band-pass load.
      - lna_decap in the core: 20 pF of cap_cmim direct and 20 pF behind about 10 ohm of rppd. Every bench feeds vcc through 1 nH and 0.1 ohm.
-     - mu_min at every corner: @MU@. Row ring_down_bandpass (kick into a 5.5 GHz band-pass load at every corner, at most 3 ns): @RING@. A one-off sp at 2 nH kept mu above 1 at tt and ff_cold (1.170 and 1.168 above 1 GHz). The datasheet does not yet state the supply and ground impedance (D2). Closed for the supply.
+     - mu_min at every corner: 1.0026735 (ss_cold_rcbcs) to 1.0043267 (ss_hot), and at least 1.1712 above 1 GHz. Row ring_down_bandpass (kick into a 5.5 GHz band-pass load at every corner, at most 3 ns): 0.61 to 0.85 ns. A one-off sp at 2 nH kept mu above 1 at tt and ff_cold (1.170 and 1.168 above 1 GHz). The datasheet does not yet state the supply and ground impedance (D2). Closed for the supply.
    * - R32
      - serious
      - S22 was -7.0 dB at tt and -5.96 dB at ss_cold_rcbcs.
      - C3 2.9 pF with LC 1.8 nH, Q2 at 7.8 mA through RER2 of 68 ohm. Own rows s22_max (at most -10 dB) and s12_max (at most -25 dB).
-     - s22_max and s12_max at every corner: @S22@. ip1db_mismatch_cold: @MISMATCH@. P1dB at ss_cold_rcbcs: @RCBCS@, short of the -16.5 dBm aim (doc/failures.rst section 26). Closed for the rows.
+     - s22_max and s12_max at every corner: S22 at most -11.00 dB (ff_cold), S12 at most -32.97 dB (ss_cold). ip1db_mismatch_cold: -17.38 dBm, the least of 90 samples. P1dB at ss_cold_rcbcs: -16.95 dBm, short of the -16.5 dBm aim (doc/failures.rst section 26). Closed for the rows.
    * - R33
      - moderate
      - S21 peaked at 4.28 GHz at tt, so the top band edge set s21_min and nf_max.
      - C2 1.0 pF, which loads the c1 tank less, with L1 at 1.15 nH.
-     - Row s21_peak (5.15 to 5.925 GHz at tt): @PEAK@. nf_max at ss_hot: @NFHOT@ (aim 3.7 dB with the wiring counted: @NFWIRED@). Closed.
+     - Row s21_peak (5.15 to 5.925 GHz at tt): 5.18 GHz. nf_max at ss_hot: 3.59 dB (aim 3.7 dB with the wiring counted: 3.74 dB at ss_hot, 0.04 dB over the 3.7 dB aimed at). Closed.
    * - R39
      - moderate
      - CI took 36 min, 28 of them the weak_pullup fault rerunning the 520 ns tran bench at six corners.
@@ -405,7 +405,7 @@ The landed design was reviewed for what the capacitance-only extraction cannot s
      - serious
      - Q1's base was fed through one 2 by 2 via stack from Metal5 to Metal1 (10.3 to 12.7 ohm), Q2's base likewise (about 9 ohm).
      - Via arrays on every signal, bias and ground path, base planes fed from their centres.
-     - wiring_q1_base and wiring_q2_base (at most 0.5 ohm): @BASES@. The wired bench adds every measured path at the device terminals of the extracted core: s21_wired_min @S21WIRED@, nf_wired_max @NFWIRED@. Closed.
+     - wiring_q1_base and wiring_q2_base (at most 0.5 ohm): 0.409 and 0.395 ohm. The wired bench adds every measured path at the device terminals of the extracted core: s21_wired_min 13.15 dB at ss_hot, nf_wired_max 3.74 dB at ss_hot, 0.04 dB over the 3.7 dB aimed at. Closed.
    * - D1
      - serious
      - lna_decap entered the core's schematic before its drawing. The extracted netlist then kept geometric net names, so p1db stopped at tt and the tran bench's kick landed on a floating b2.
@@ -420,7 +420,7 @@ The landed design was reviewed for what the capacitance-only extraction cannot s
      - moderate
      - Read at rfout, the ring-down with a series band-pass load never settles, because rfout has no DC return but the ESD diodes.
      - The ring is read across the load resistor (doc/failures.rst section 28).
-     - ring_down_bandpass at every corner: @RING@. With the decoupling taken out of a scratch schematic the same bench fails at ff_cold. Closed.
+     - ring_down_bandpass at every corner: 0.61 to 0.85 ns. With the decoupling taken out of a scratch schematic the same bench fails at ff_cold. Closed.
    * - D4
      - minor
      - The first damping resistance, about 4 ohm, left the supply anti-resonance at 24.5 ohm with 1 nH, and the comment gave the wrong frequency.

@@ -1,7 +1,7 @@
 Bohvane design failures
 =======================
 
-Each failure met while sizing the amplifier is kept here with its cause and fix. Sections 1 to 6 are from the first cut, sections 7 to 17 from the bias rework and the drawn core, and sections 18 onward from the overdrive record and the model. Unless a section says otherwise, its figures are from the project's benches run on the schematic at the corner named, by ``signoff sim signoff/bohvane.toml BENCH --corner NAME`` on the design as it stood then, or by the same decks in scratch sweeps that were not kept.
+Each failure met while sizing the amplifier is kept here with its cause and fix. Sections 1 to 6 are from the first cut, sections 7 to 17 from the bias rework and the drawn core, sections 18 to 22 from the overdrive record and the model, and sections 23 onward from the wiring, the supply and the output match. Unless a section says otherwise, its figures are from the project's benches run on the schematic at the corner named, by ``signoff sim signoff/bohvane.toml BENCH --corner NAME`` on the design as it stood then, or by the same decks in scratch sweeps that were not kept.
 
 1. Gain peaked below the band
 -----------------------------
@@ -194,3 +194,20 @@ P2's drain sits at Q2's base voltage, Vbe plus Ic2 times RE2, plus the base-comp
 ------------------------------------------------
 
 The kick bench first read the ring at rfout. With one series resonator ahead of 50 ohm as the load, rfout has no DC return but the ESD diodes, so after the kick its level drifted back through their leakage, and the schematic run at ff_cold read 8.59 ns to 1 % with the decoupling in place. Read next at c2, Q2's collector load, the ring took 2.08 ns at ff_cold on the schematic, but 3.26 ns at tt on the extracted core with the final sizes. There the tail was no ringing but a 5 ns exponential of Q2's bias recovering through RB2 and the base capacitors, which the band-pass filter would not pass. The ring is now read across the load resistor: 0.61 to 0.85 ns over the six corners on the extracted core (``signoff sim signoff/bohvane.toml kick``). With the decoupling taken out of a scratch copy of the schematic, the same reading still fails at ff_cold, where the output oscillates.
+
+29. Wire resistance of the landed core
+--------------------------------------
+
+layout/wiring.py, run on the GDS of the landed drawing at 85 C, gave 71.1 ohm of ground return for stage 1 and 32.8 ohm for stage 2, 15.4 ohm from C1's plate to Q1's bases, 13.2 ohm to Q2's bases, 2.25 ohm and 30 pH on Q1's emitter path and 5.5 ohm on Q2's, and one element at 21.4 times its current limit, where c2 enters RC2's end strip. RER1's ground went through two single-cut stacks from Metal1 to Metal4, CB2 sat 300 um along a 2 um Metal1 rail from the only gnd pin, and each base was fed through one 2 by 2 via stack. None of it reached a sign-off figure, because the extraction is capacitance only. The core was redrawn (section 30).
+
+30. Redraw of the core
+----------------------
+
+Each step was judged by ``signoff run signoff/lna_core.toml --only drc,lvs`` and by layout/wiring.py on the GDS.
+
+- The first redraw left feed_vcc at 8.1 ohm through a 250 um Metal2 supply rail, RER1's strap at 41.6 % of its value because its eq1 end was fed at one corner, the stage-2 ground at 0.87 ohm because CB2 lay far from any pin, the decoupling resistors' straps at 7.8 to 15 %, Rf's at 7.5 % through one 2 by 2 stack, Q2's emitter path at 0.58 ohm and the c2 feed at 0.40 ohm. A TopMetal1 supply bus with the vcc pin at its middle, a via row along RER1's whole end with a Metal2 plate up to QR1, a gnd pin between CB1 and CB2, via arrays on every resistor end, and Metal3 with Metal4 in parallel in Q2's emitter gap brought every path under its row.
+- The Metal1 at RC2's c2 end read 2.2 times its current limit, because the wiring measurement takes one long via array as one element at its centre. The array is cut into 16 pieces along the end.
+- LVS found b1 split (RB1's end lay in the gap between two of Q1's base straps), cq split (RC1's column stopped 0.43 um short of the collector block) and b2 shorted to gnd (the stage-2 base planes on Metal3 covered the substrate tie's stacks). Each was mended in the drawing, the last by running the tie's link on Metal2.
+- DRC found pSD.b and EXTB.c (a substrate tie too close to RBR1 and RB1), Slt.c.TM1 (a 36 um TopMetal1 ground strap without slits, narrowed to 22 um), M5.f (base and collector Metal5 0.25 um from the wide emitter Metal5, now 0.6 um), TM1.a (Rf's strap entering Cf's plate across its edge), an M4.b notch beside RE2's ground pad and M2.b after RE2 was shortened. Each was mended in the drawing.
+- C3 at 2.9 pF no longer fitted beside CC2 and the bias capacitors, which moved right with the ground column.
+- With the ground column drawn through CB1's and CB2's bottom plates, the wiring measurement merged the gnd pin and those plates into one node and reported them not connected, although LVS joined them. The column now runs beside the capacitors with straps to their plates.
