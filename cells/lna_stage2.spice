@@ -35,7 +35,7 @@ xc3   cq2 rfout  cap_cmim w=44.00e-6 l=44.00e-6
 
 * collector feed drop
 * 8 ohm lowers Q2's Vce by about 60 mV for the ff_cold P1dB drive. 20 pF,
-* three devices under the MIM area rule, keeps it out of the output match.
+* four devices under the MIM area rule, keeps it out of the output match.
 xrc2  c2 cq2 gnd rppd w=40e-6 l=1e-6
 xcc2a c2 cq2 cap_cmim w=57.5e-6 l=57.5e-6
 xcc2b c2 cq2 cap_cmim w=57.5e-6 l=57.5e-6

@@ -446,3 +446,5 @@ The landed design was reviewed for what the capacitance-only extraction cannot s
      - The several gnd pins pass LVS only if joined inside the core, and the ground figures assume that every pin is tied to one low-impedance ground.
      - The pins are joined inside the core (LVS match). The datasheet's pin table must say that every gnd pin is connected.
      - lna_core LVS in the CI run. The datasheet statement is not written yet. Open for the datasheet.
+
+Of the review's smaller points, the compression ramp now starts at -40 dBm, the cq2 to C3 line is short with C3 beside Q2's collector plane, the vcc bus is TopMetal1, and the comment on CC2's devices is corrected. Not done: QR1 still sits at the left end of Q1's row, about 38 um from Q1's centroid, no HBT has a dummy, and CC1's and CC2's bottom plates stay over bare substrate, because a grounded plane under them would add several times their 130 fF to the collector nodes. P2's headroom stands in signoff/pending (doc/failures.rst section 27).
