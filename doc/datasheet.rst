@@ -172,7 +172,7 @@ The amplifier is specified over the conditions below, which are also those of ev
 3. Electrical characteristics
 -----------------------------
 
-Unless a sentence names another run, every figure in sections 3, 5 and 6 comes from one ``signoff run signoff/bohvane.toml``, the clean-clone CI run of commit @RUN@ (``.ci/run``, @CITIME@ on 8 cores). It simulates the extracted core with the lumped coils and with vcc fed through 1 nH and 0.1 ohm, and compression on the schematic transistors with the extracted wiring capacitance, because the specification keeps compression on the schematic. The tables are generated into doc/datasheet_values.rst by doc/datasheet_tables.py, which ``make datasheet`` runs on build/signoff/bohvane after each sign-off run. The limits are the specification's.
+Unless a sentence names another run, every figure in sections 3, 5 and 6 comes from one ``signoff run signoff/bohvane.toml``, the clean-clone CI run of commit 97f8cb7 (``.ci/run``, 21 min 12 s on 8 cores). It simulates the extracted core with the lumped coils and with vcc fed through 1 nH and 0.1 ohm, and compression on the schematic transistors with the extracted wiring capacitance, because the specification keeps compression on the schematic. The tables are generated into doc/datasheet_values.rst by doc/datasheet_tables.py, which ``make datasheet`` runs on build/signoff/bohvane after each sign-off run. The limits are the specification's.
 
 3.1 Over the corners
 ~~~~~~~~~~~~~~~~~~~~

@@ -400,7 +400,7 @@ The landed design was reviewed for what the capacitance-only extraction cannot s
      - moderate
      - CI took 36 min, 28 of them the weak_pullup fault rerunning the 520 ns tran bench at six corners.
      - A 12 ns pd bench carries pd_leakage and pd_isolation, and weak_pullup is aimed at it. The tran bench keeps wake-up, power-up gain, the 50 ohm kick and the re-assertion (own row pd_reassert), and no fault reruns it.
-     - Clean-clone CI time: @CITIME@. weak_pullup fails pd_leakage. Closed.
+     - Clean-clone CI time: 21 min 12 s on 8 cores (commit 97f8cb7), against 31 to 36 min before. weak_pullup fails pd_leakage. Closed.
    * - R40
      - serious
      - Q1's base was fed through one 2 by 2 via stack from Metal5 to Metal1 (10.3 to 12.7 ohm), Q2's base likewise (about 9 ohm).

@@ -27,7 +27,7 @@ The core carries its own supply decoupling (lna_decap): 20 pF of cap_cmim direct
 
 ## 1. Results
 
-The table below gives each figure at the typical corner and at the worst of the six sign-off corners: the five locked ones and ss_cold_rcbcs (slow HBT at 1.14 V and -40 C with bcs passives), which the bias review added. Unless a row says otherwise, every figure comes from the clean-clone CI run of commit @RUN@ (`.ci/run`, @CITIME@ on 8 cores), which ran `signoff run signoff/bohvane.toml` on the extracted core with the lumped coils and with vcc fed through 1 nH and 0.1 ohm. Compression runs the schematic transistors with the extracted wiring capacitance, as the specification keeps it on the schematic.
+The table below gives each figure at the typical corner and at the worst of the six sign-off corners: the five locked ones and ss_cold_rcbcs (slow HBT at 1.14 V and -40 C with bcs passives), which the bias review added. Unless a row says otherwise, every figure comes from the clean-clone CI run of commit 97f8cb7 (`.ci/run`, 21 min 12 s on 8 cores), which ran `signoff run signoff/bohvane.toml` on the extracted core with the lumped coils and with vcc fed through 1 nH and 0.1 ohm. Compression runs the schematic transistors with the extracted wiring capacitance, as the specification keeps it on the schematic.
 
 | Figure | Limit | Typical | Worst corner |
 |---|---|---|---|
@@ -80,7 +80,7 @@ The drawn wiring is measured by the wiring bench, which has no corner, at 85 C w
 | Resistor straps against the resistor's value | at most 5 % | 4.43 % (RC2) |
 | Wires, vias and contacts over their current limit at ff_hot | 0 | 0 |
 
-The most loaded element of the current check carries 0.98 of its limit at the ff_hot currents of this run (Ic2 8.53 mA), so the margin there is thin.
+In that run the current check took the ff_hot currents of an earlier sizing (Ic2 7.69 mA). layout/wiring.py now holds this run's ff_hot currents (Ic2 8.53 mA), and on the same GDS its most loaded element carries 0.98 of its limit, so the margin there is thin.
 
 The mismatch rows draw fixed-seed mismatch for every device of the core. Over 30 samples of dc at tt, Ic1 spreads 5.8 % and Ic2 3.6 % (sigma over mean, rows ic1_spread and ic2_spread, at most 6 % and 4 %). Over 30 samples of p1db at each of ss_cold, ff_cold and ss_cold_rcbcs, the least of the 90 input P1dB figures is -17.38 dBm (row ip1db_mismatch_cold). Over ten samples at tt, S21 runs from 15.71 to 16.13 dB and S11 from -16.85 to -15.99 dB.
 
