@@ -125,8 +125,8 @@ def card_key(model, nets):
 
 def match_cards(lines, devices, wanted):
     """{schematic device: line number} for the wanted devices, pairing cards by model and nets."""
-    # Inner nets that the extraction left unnamed match any net that the
-    # netlist lacks, as the decoupling's nd1 to nd4 do.
+    # An inner net that the extraction leaves unnamed matches any net that
+    # the netlist lacks.
     schematic = {net for _, nets in devices.values() for net in nets}
     parsed = [(number, p1db_bench.element_nets(line.lower().split())) for number, line in lines
               if line.lower().startswith("x")]
