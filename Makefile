@@ -2,28 +2,74 @@
 # Makefile  Bohvane benches, tests and sign-off
 # ------------------------------------------------------------------------------
 
-PYTHON  ?= python3
-CONFIG  := signoff/bohvane.toml
-CONFIGS := signoff/lna_core.toml $(CONFIG)
-BENCHES := dc sp noise pd kick tran p1db wiring wired
-CORNER  ?= ss_cold
+CONFIG      := signoff/bohvane.toml
+CONFIGS     := signoff/lna_core.toml $(CONFIG)
+BENCHES     := dc sp noise pd kick tran p1db wiring wired
+SIM_BENCHES := $(BENCHES) model
+SIM_OUT     := build/signoff/bohvane.sim
+CORES       ?= $(shell nproc)
+CORNER      ?= ss_cold
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: sim test measure-test signoff noise-load p1db-steps overdrive touchstone crossings plots gds layout-image linearity datasheet clean
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+# The venv goes first on PATH for every recipe, because the benches' post
+# scripts and commands call plain python3. A nested make (a fault's build in
+# signoff's copy of the tree) inherits BOHVANE_VENV and uses the venv of the
+# tree that started it, since the copy may leave out large built files.
 
-# every bench at the typical corner, then the results table
-sim: gds
-	@for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt | grep -v '^row .*mismatch' || exit 1; \
+export BOHVANE_VENV ?= $(CURDIR)/build/venv
+VENV_DONE := $(BOHVANE_VENV)/installed
+PACKAGES  := numpy scikit-rf pytest klayout matplotlib
+HOST_PATH := $(PATH)
+
+export PATH := $(BOHVANE_VENV)/bin:$(HOST_PATH)
+PYTHON      ?= python3
+
+.DEFAULT_GOAL := sim
+
+.PHONY: setup tools sim test measure-test signoff noise-load p1db-steps overdrive touchstone crossings plots gds layout-image linearity datasheet clean
+
+setup: tools $(VENV_DONE)
+
+# machine tools, which no registry provides
+tools:
+	@for tool in ngspice iverilog vvp signoff; do \
+	  command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH; it comes with the machine image" >&2; exit 1; }; \
 	done
+	@test -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models" || \
+	  { echo "setup: no ihp-sg13g2 kit under PDK_ROOT=$$PDK_ROOT" >&2; exit 1; }
+
+# A venv without its stamp, left by an interrupted install, is made again.
+# Any other folder in its place is left alone.
+$(VENV_DONE): | tools
+	@echo "setup: Python packages into $(BOHVANE_VENV): $(PACKAGES)"
+	@if [ -e "$(BOHVANE_VENV)" ] && [ ! -e "$(BOHVANE_VENV)/pyvenv.cfg" ]; then \
+	  echo "setup: $(BOHVANE_VENV) exists and is not a venv" >&2; exit 1; \
+	fi
+	@rm -rf "$(BOHVANE_VENV)"
+	@PATH='$(HOST_PATH)' python3 -m venv "$(BOHVANE_VENV)" || \
+	  { echo "setup: python3 -m venv failed; Python 3 with its venv module is needed" >&2; exit 1; }
+	@"$(BOHVANE_VENV)/bin/python" -m pip install -q --no-cache-dir --disable-pip-version-check $(PACKAGES) || \
+	  { echo "setup: pip could not install $(PACKAGES)" >&2; exit 1; }
+	@touch "$@"
+
+# ------------------------------------------------------------------------------
+# Benches and sign-off
+# ------------------------------------------------------------------------------
+
+# every bench at the typical corner, side by side on every core, then the
+# results table
+sim: setup gds
+	signoff sim $(CONFIG) $(SIM_BENCHES) --corner tt -j $(CORES) --out $(SIM_OUT)
 	@echo
-	@head -n 2 build/signoff/bohvane.sim.dc/spec/table.md
-	@for bench in $(BENCHES); do tail -n +3 build/signoff/bohvane.sim.$$bench/spec/table.md; done
+	@cat $(SIM_OUT)/spec/table.md
 
 test: measure-test signoff
 
-measure-test:
+measure-test: setup
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, each run even when one before it fails
@@ -31,11 +77,11 @@ signoff: gds
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # NF with the load noiseless and with its noise, one netlist
-noise-load:
+noise-load: setup
 	signoff sim $(CONFIG) noise --corner tt --at loadnoise=0,1
 
 # settled tones from -21 to -11 dBm against the ramp's P1dB, outside CI
-p1db-steps:
+p1db-steps: setup
 	signoff sim $(CONFIG) p1db --corner $(CORNER) --samples 0 --at steps=1 --out build/signoff/p1db-steps-$(CORNER)
 
 # held tones from -36 to +5 dBm at the corners of most swing and least P1dB,
@@ -43,39 +89,45 @@ p1db-steps:
 # are printed from the overdrive.csv of each corner's run.
 OVERDRIVE_CORNERS := ff_hot,ss_cold
 OVERDRIVE_OUT     := build/signoff/overdrive
-overdrive:
+overdrive: setup
 	@signoff sim $(CONFIG) p1db --corner $(OVERDRIVE_CORNERS) --samples 0 --at overdrive=1 --out $(OVERDRIVE_OUT); \
 	status=$$?; echo; \
 	$(PYTHON) measure/overdrive.py --corners $(OVERDRIVE_CORNERS) $(OVERDRIVE_OUT)/spec/p1db/*/overdrive.csv && exit $$status
 
-# one Touchstone file a corner from the sp runs of a sign-off, outside CI
-RUN        ?= build/signoff/bohvane
-SP_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_cold_rcbcs
-touchstone:
-	$(PYTHON) measure/touchstone.py $(RUN) build/touchstone --corners $(SP_CORNERS)
-
 # every bench once at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold,ff_cold,ss_cold_rcbcs,ff_hot_low,ss_rcbcs_hot,ff_rcwcs_hot
-crossings:
+crossings: setup
 	signoff sim benches/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 
-# curves for the README, from the corner runs of make signoff
-plots:
-	$(PYTHON) doc/plots.py build/signoff doc/img
+# ------------------------------------------------------------------------------
+# Files from the last run
+# ------------------------------------------------------------------------------
+# These read the newer of the runs that make test and make sim leave, or the
+# folder that RUN names. A make sim run has the typical corner alone.
 
-# datasheet tables from the last make signoff; DATASHEET passes options such as --no-model
-datasheet:
-	$(PYTHON) doc/datasheet_tables.py build/signoff/bohvane $(DATASHEET)
+RUN ?=
 
-# model two-tone sweep, -40 to 0 dBm per tone, at every corner of the last
-# make signoff, outside CI; MODEL_PARAMS=model/sample_params.txt runs the sample
-MODEL_PARAMS ?= $(wildcard build/signoff/bohvane/spec/model/*/model_params.txt)
-linearity:
-	@test -n "$(MODEL_PARAMS)" || { echo "linearity: no model_params.txt under build/signoff/bohvane/spec/model; run make signoff or give MODEL_PARAMS" >&2; exit 1; }
-	$(PYTHON) model/linearity.py build/linearity $(MODEL_PARAMS)
+# one Touchstone file a corner from the sp runs, outside CI; SP_CORNERS picks some
+SP_CORNERS ?=
+touchstone: setup
+	$(PYTHON) measure/touchstone.py $(RUN) build/touchstone $(if $(SP_CORNERS),--corners $(SP_CORNERS))
+
+# curves for the README
+plots: setup
+	$(PYTHON) doc/plots.py $(RUN) doc/img
+
+# datasheet tables; DATASHEET passes options such as --no-model
+datasheet: setup
+	$(PYTHON) doc/datasheet_tables.py $(RUN) $(DATASHEET)
+
+# model two-tone sweep, -40 to 0 dBm per tone, at every corner of the run,
+# outside CI; MODEL_PARAMS=model/sample_params.txt runs the sample instead
+MODEL_PARAMS ?=
+linearity: setup
+	$(PYTHON) model/linearity.py build/linearity $(if $(RUN),--run $(RUN)) $(MODEL_PARAMS)
 
 # drawn core from the kit's PCells; rebuilt every time, since a fault patches its script
-gds:
+gds: setup
 	$(PYTHON) layout/lna_core.py build/gds/lna_core.gds
 
 # picture of the drawn core

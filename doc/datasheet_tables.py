@@ -14,9 +14,11 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from measure import MeasureError, runs  # noqa: E402
+
 PROGRAM = "doc/datasheet_tables.py"
 CONFIG  = "signoff/bohvane.toml"
-RUN     = "build/signoff/bohvane"
 OUT     = "doc/datasheet_values.rst"
 TYPICAL = "tt"
 
@@ -764,7 +766,8 @@ def render(run, command):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog=PROGRAM, description="Write the datasheet tables of one sign-off run.")
-    parser.add_argument("run", nargs="?", default=RUN, help=f"sign-off run folder (default {RUN})")
+    parser.add_argument("run", nargs="?",
+                        help="sign-off run folder (default: the newer run of make test and make sim)")
     parser.add_argument("--config", default=CONFIG, help=f"configuration of that run (default {CONFIG})")
     parser.add_argument("--out", default=OUT, help=f"generated file (default {OUT})")
     parser.add_argument("--dc", help="folder with spec/dc/CORNER/run.log at every corner (default: the run folder)")
@@ -774,10 +777,15 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        run = Run(arguments.run, arguments.config, dc_folder=arguments.dc,
+        found = runs.find(arguments.run)
+        print(found.describe())
+        if not (found.folder / "report.json").is_file():
+            raise DatasheetError(f"{found.folder} has no report.json, so it is a signoff sim run: the datasheet needs "
+                                 "the report and every corner of a signoff run such as make test's (RUN=build/signoff/bohvane)")
+        run = Run(found.folder, arguments.config, dc_folder=arguments.dc,
                   dc_corners=not arguments.no_dc_corners, model=not arguments.no_model)
         text = render(run, " ".join(["python3", PROGRAM] + [shlex.quote(arg) for arg in argv]))
-    except DatasheetError as error:
+    except (DatasheetError, MeasureError) as error:
         print(f"datasheet_tables: {error}", file=sys.stderr)
         return 1
 

@@ -2,6 +2,7 @@
 # plots.py  Datasheet curves from the sign-off run folders
 # ------------------------------------------------------------------------------
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -11,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from measure import p1db, sp, wrdata  # noqa: E402
+from measure import MeasureError, p1db, runs, sp, wrdata  # noqa: E402
 from measure.noise import noise_factor  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ss_cold_rcbcs"]
@@ -32,9 +33,9 @@ def finish(figure, axis, xlabel, title, path):
     figure.savefig(path, dpi=90)
 
 
-def sparameters(spec, out):
+def sparameters(spec, out, corners=CORNERS):
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
-    for corner in CORNERS:
+    for corner in corners:
         freq, vectors = wrdata.read(spec / "sp" / corner / "sp.dat", scale="frequency")
         ghz = freq / 1e9
         left.plot(ghz, sp.db(vectors["s_2_1"]), label=corner)
@@ -51,18 +52,18 @@ def sparameters(spec, out):
     figure.savefig(out / "sparameters.png", dpi=90)
 
 
-def noise(spec, out):
+def noise(spec, out, corners=CORNERS):
     figure, axis = plt.subplots(figsize=(4.5, 3.2))
-    for corner in CORNERS:
+    for corner in corners:
         freq, vectors = wrdata.read(spec / "noise" / corner / "noise.dat", scale="frequency")
         axis.plot(freq / 1e9, 10 * np.log10(noise_factor(vectors["inoise_spectrum"])), label=corner)
     axis.axhline(4, color="k", linewidth=0.8)
     finish(figure, axis, "frequency (GHz)", "noise figure (dB)", out / "noise.png")
 
 
-def compression(spec, out, start_ns=10.0, cycles=6):
+def compression(spec, out, corners=CORNERS, start_ns=10.0, cycles=6):
     figure, axis = plt.subplots(figsize=(4.5, 3.2))
-    for corner in CORNERS:
+    for corner in corners:
         time, vectors = wrdata.read(spec / "p1db" / corner / "p1db.dat", scale="time")
         vs1, vout1 = p1db.window_fundamentals(time, vectors["v(vs)"], vectors["v(rfout)"],
                                               start_ns * 1e-9, p1db.F0, cycles)
@@ -72,14 +73,34 @@ def compression(spec, out, start_ns=10.0, cycles=6):
     finish(figure, axis, "available input power (dBm)", "gain at 5.5 GHz (dB)", out / "compression.png")
 
 
-def main(build, out):
-    spec = Path(build) / "bohvane" / "spec"
-    out = Path(out)
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="plots.py", description="Datasheet curves from one sign-off run")
+    parser.add_argument("run", nargs="?",
+                        help="sign-off run folder (default: the newer run of make test and make sim)")
+    parser.add_argument("out", help="folder for the pictures")
+    args = parser.parse_args(argv)
+
+    picked = {}
+    try:
+        run = runs.find(args.run)
+        print(run.describe())
+        for bench in ("sp", "noise", "p1db"):
+            picked[bench], note = runs.corners(run, bench, every=CORNERS)
+            if note:
+                print(note)
+    except MeasureError as error:
+        print(f"plots.py: error: {error}", file=sys.stderr)
+        return 1
+
+    spec = run.folder / "spec"
+    out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    sparameters(spec, out)
-    noise(spec, out)
-    compression(spec, out)
+    sparameters(spec, out, picked["sp"])
+    noise(spec, out, picked["noise"])
+    compression(spec, out, picked["p1db"])
+    print(f"curves: {out}")
+    return 0
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    sys.exit(main())

@@ -14,7 +14,7 @@ import skrf
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import MeasureError, wrdata  # noqa: E402
+from measure import MeasureError, runs, wrdata  # noqa: E402
 
 Z0      = 50.0
 NAMES   = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
@@ -92,17 +92,26 @@ def convert(run, out, corners):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="touchstone.py",
                                      description="Touchstone files from the sp runs of a sign-off")
-    parser.add_argument("run", help="sign-off run folder, such as build/signoff/bohvane")
+    parser.add_argument("run", nargs="?",
+                        help="sign-off run folder (default: the newer run of make test and make sim)")
     parser.add_argument("out", help="folder for bohvane_CORNER.s2p")
-    parser.add_argument("--corners", default=",".join(CORNERS),
-                        help="corners, with commas between them (%(default)s)")
+    parser.add_argument("--corners",
+                        help=f"corners, with commas between them (default: {','.join(CORNERS)}, "
+                             "or tt alone from a typical-only run)")
     args = parser.parse_args(argv)
-    corners = [corner for corner in args.corners.split(",") if corner]
-    if not corners:
-        parser.error("--corners names no corner")
+    wanted = None
+    if args.corners is not None:
+        wanted = [corner for corner in args.corners.split(",") if corner]
+        if not wanted:
+            parser.error("--corners names no corner")
 
     try:
-        written = convert(args.run, args.out, corners)
+        run = runs.find(args.run)
+        print(run.describe())
+        corners, note = runs.corners(run, "sp", wanted, CORNERS)
+        if note:
+            print(note)
+        written = convert(run.folder, args.out, corners)
     except (MeasureError, ValueError) as error:
         print(f"touchstone.py: error: {error}", file=sys.stderr)
         return 1

@@ -11,7 +11,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from measure import MeasureError, twotone  # noqa: E402
+from measure import MeasureError, runs, twotone  # noqa: E402
 
 LEVELS = "-40:0:1"
 
@@ -59,11 +59,22 @@ def main():
     parser = argparse.ArgumentParser(prog="linearity.py",
                                      description="model two-tone sweep from -40 to 0 dBm per tone")
     parser.add_argument("outdir", help="folder for each corner's run and the plot")
-    parser.add_argument("params", nargs="+", help="model_params.txt of each corner")
+    parser.add_argument("params", nargs="*",
+                        help="model_params.txt of each corner (default: those of the run)")
+    parser.add_argument("--run", help="sign-off run folder (default: the newer run of make test and make sim)")
     args = parser.parse_args()
+    if args.run and args.params:
+        parser.error("give --run or parameter files, not both")
 
     sweeps, intercepts = {}, {}
     try:
+        if not args.params:
+            run = runs.find(args.run)
+            print(run.describe())
+            corners, note = runs.corners(run, "model")
+            if note:
+                print(note)
+            args.params = [str(run.folder / "spec" / "model" / corner / "model_params.txt") for corner in corners]
         for params in args.params:
             corner = corner_name(params)
             if corner in sweeps:

@@ -112,6 +112,7 @@ def test_missing_corner_and_real_columns_fail(tmp_path):
 
 def test_command_exit_status(tmp_path):
     run = sign_off_run(tmp_path / "run", ["tt"])
+    (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
     done = subprocess.run([sys.executable, "measure/touchstone.py", str(run), str(tmp_path / "out"),
                            "--corners", "tt"], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
