@@ -142,33 +142,37 @@ The IP has no synthesised logic. The power-down inverter is two transistors in l
 
 ## 5. Use
 
-Two commands cover the work.
+A fresh clone needs two commands, and each sets up its own Python first. make checks that ngspice, iverilog, vvp, signoff and the IHP kit under $PDK_ROOT are present and stops with a message when one is missing. It then installs numpy, scikit-rf, pytest, klayout and matplotlib from PyPI into a venv at build/venv with the python3 found on PATH. The venv is built once (26 s) and is reused while its stamp file build/venv/installed exists. It is placed first on PATH for every recipe, because the benches' scripts call plain python3. Nothing is read from HOME, so an empty one will do.
 
-| Command | What it does |
-|---|---|
-| `make sim` | builds the drawn core and runs every bench at the typical corner (the model bench aside), then prints the results table |
-| `make test` | runs the tests with pytest, then `signoff run` on signoff/lna_core.toml and signoff/bohvane.toml, with the corners, mismatch samples and planted faults |
+The two commands are listed below. The times were measured on a fresh clone with 8 cores and `env -i`, while other simulations shared the machine.
 
-The targets below run outside CI.
+| Command | What it does | Time |
+|---|---|---|
+| `make sim` | builds the drawn core, runs every bench at the typical corner (the model bench included) side by side on all cores into build/signoff/bohvane.sim, then prints the results table | 6 min 11 s the first time (26 s of it the venv), 4 min 58 s after |
+| `make test` | runs the tests with pytest, then `signoff run` on signoff/lna_core.toml and signoff/bohvane.toml, with the corners, mismatch samples and planted faults, into build/signoff/lna_core and build/signoff/bohvane | 21 min 12 s (clean-clone CI run of 97f8cb7) |
 
-| Command | What it does |
-|---|---|
-| `make gds` | draws the core into build/gds/lna_core.gds; `make sim` and `make signoff` call it first |
-| `make layout-image` | redraws doc/img/layout.png |
-| `make crossings` | runs every bench once at the crossings of the ranges (doc/crossings.rst) |
-| `make p1db-steps CORNER=ss_cold` | settled tones around the compression point at one corner |
-| `make noise-load` | the noise bench with and without the load's noise, on one netlist |
-| `make overdrive` | held tones from -36 to +5 dBm at ff_hot and ss_cold, with gain and both collectors' peak Vce |
-| `make linearity` | the model's two tones from -40 to 0 dBm at each corner's parameters of the last `make signoff`, with a plot of the fundamental and IM3 |
-| `make touchstone` | one .s2p file a corner in build/touchstone from the sp runs of the last `make signoff` |
-| `make plots` | redraws the curves from the last `make signoff` |
-| `make datasheet` | regenerates doc/datasheet_values.rst from the last `make signoff` |
+`make sim` is one `signoff sim signoff/bohvane.toml dc sp noise pd kick tran p1db wiring wired model --corner tt -j N`, with N from nproc (CORES=N overrides it). It includes the mismatch samples at tt.
 
-CI runs `.ci/run`, which installs its Python packages and calls `make test`.
+The targets below run outside CI. Those that read results take the newer finished run of `make test` (build/signoff/bohvane) and `make sim` (build/signoff/bohvane.sim), or the folder that RUN names. Each prints the folder it reads, the command that made it, when it finished and its corners. A `make sim` run holds tt alone, so they work on tt and say so. A corner that the run lacks stops them with a message.
+
+| Command | What it does | Run it reads |
+|---|---|---|
+| `make gds` | draws the core into build/gds/lna_core.gds; `make sim` and `make signoff` call it first | none |
+| `make layout-image` | redraws doc/img/layout.png | none |
+| `make crossings` | runs every bench once at the crossings of the ranges (doc/crossings.rst) | none |
+| `make p1db-steps CORNER=ss_cold` | settled tones around the compression point at one corner | none |
+| `make noise-load` | the noise bench with and without the load's noise, on one netlist | none |
+| `make overdrive` | held tones from -36 to +5 dBm at ff_hot and ss_cold, with gain and both collectors' peak Vce | none |
+| `make touchstone` | one .s2p file a corner in build/touchstone from the sp bench (SP_CORNERS=tt,ss_cold picks corners) | newer run, or RUN |
+| `make linearity` | the model's two tones from -40 to 0 dBm at each corner's parameters, with a plot of the fundamental and IM3 in build/linearity (MODEL_PARAMS=model/sample_params.txt runs the sample) | newer run, or RUN |
+| `make plots` | redraws the curves in doc/img, which hold tt alone when drawn from a `make sim` run | newer run, or RUN |
+| `make datasheet` | regenerates doc/datasheet_values.rst | a `signoff run` folder, because it needs report.json and every corner; it stops on a `make sim` run |
+
+CI runs `.ci/run`, which installs make and patch from Debian when they are missing and calls `make test`.
 
 ## 6. Tools
 
-The project needs ngspice 45, Icarus Verilog 13 (iverilog and vvp, for the model's testbench), the IHP SG13G2 kit under $PDK_ROOT (/opt/pdk by default), GNU make, patch, Python 3 with numpy, scikit-rf, pytest and klayout (its klayout.db module draws and checks the layout, and klayout.pex measures the wiring), and `signoff`, the sign-off command of this machine. matplotlib is needed only for `make plots` and `make linearity`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs ngspice 45, Icarus Verilog 13 (iverilog and vvp, for the model's testbench), the IHP SG13G2 kit under $PDK_ROOT (/opt/pdk by default), GNU make, patch, Python 3 with its venv module, and `signoff`, the sign-off command of this machine. These come with the machine image. make installs the Python packages itself: numpy, scikit-rf, pytest, klayout (its klayout.db module draws and checks the layout, and klayout.pex measures the wiring) and matplotlib. The kit's PCell library warns that the Python package psutil is missing, which the layout does not need. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 ## 7. Files
 
