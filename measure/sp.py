@@ -24,6 +24,9 @@ FORMATS = {
     "s21_peak_ghz":      "{:.4f}",
     "mu_min":            "{:#.8g}",
     "mu_min_above_1ghz": "{:#.8g}",
+    "mu_min_ghz":        "{:.4f}",
+    "k_min":             "{:#.8g}",
+    "delta_max":         "{:#.8g}",
 }
 
 
@@ -35,9 +38,21 @@ def db(values):
     return 20 * np.log10(np.abs(values))
 
 
+def determinant(s11, s21, s12, s22):
+    return s11 * s22 - s12 * s21
+
+
 def mu(s11, s21, s12, s22):
-    delta = s11 * s22 - s12 * s21
+    delta = determinant(s11, s21, s12, s22)
     return (1 - np.abs(s11) ** 2) / (np.abs(s22 - np.conj(s11) * delta) + np.abs(s12 * s21))
+
+
+def rollett(s11, s21, s12, s22):
+    """Rollett's K; infinite where S12 S21 is zero."""
+    delta = determinant(s11, s21, s12, s22)
+    with np.errstate(divide="ignore"):
+        return ((1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2)
+                / (2 * np.abs(s12 * s21)))
 
 
 def peak_frequency(freq, values_db):
@@ -63,6 +78,7 @@ def figures(freq, s11, s21, s12, s22):
     s21_db = db(s21[inside])
     stability = mu(s11, s21, s12, s22)
     peak = peak_frequency(freq[span], db(s21[span]))
+    least = int(np.argmin(np.where(span, stability, np.inf)))
     return {
         "s21_min_db":        float(s21_db.min()),
         "s21_ripple_db":     float(s21_db.max() - s21_db.min()),
@@ -72,6 +88,9 @@ def figures(freq, s11, s21, s12, s22):
         "s21_peak_ghz":      peak / 1e9,
         "mu_min":            float(stability[span].min()),
         "mu_min_above_1ghz": float(stability[upper].min()),
+        "mu_min_ghz":        float(freq[least]) / 1e9,
+        "k_min":             float(rollett(s11, s21, s12, s22)[span].min()),
+        "delta_max":         float(np.abs(determinant(s11, s21, s12, s22))[span].max()),
     }
 
 

@@ -87,9 +87,77 @@ def test_mu_near_one_printed(tmp_path, capsys):
     assert code == 0, err
     lines = dict(line.split(" = ") for line in out.splitlines())
     assert list(lines) == ["s21_min_db", "s21_ripple_db", "s11_max_db", "s22_max_db", "s12_max_db",
-                           "s21_peak_ghz", "mu_min", "mu_min_above_1ghz"]
+                           "s21_peak_ghz", "mu_min", "mu_min_above_1ghz", "mu_min_ghz", "k_min", "delta_max"]
     assert lines["mu_min"] == "1.0000400"
     assert lines["s21_min_db"] == "9.5424"
+
+
+# ------------------------------------------------------------------------------
+# Rollett's K and |delta|
+# ------------------------------------------------------------------------------
+
+def test_series_resistor_k_is_one(tmp_path):
+    # a lone series element has K = 1; delta = S11^2 - S21^2 = -9/11
+    frequency = skrf.Frequency(0.1, 20, 400, unit="GHz")
+    network = skrf.media.DefinedGammaZ0(frequency, z0=50).resistor(10)
+    s = network.s
+    result = sp.figures(frequency.f, s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1])
+    assert result["k_min"] == pytest.approx(1.0, abs=1e-9)
+    assert result["delta_max"] == pytest.approx(9 / 11, abs=1e-9)
+
+
+def test_matched_attenuator():
+    # 6 dB matched pad, S21 = S12 = a = 0.5: K = (1 + a^4) / (2 a^2), |delta| = a^2
+    freq = np.linspace(0.1e9, 20e9, 200)
+    zero, half = 0 * freq + 0j, 0 * freq + 0.5
+    result = sp.figures(freq, zero, half, half, zero)
+    assert result["k_min"] == pytest.approx(2.125, rel=1e-12)
+    assert result["delta_max"] == pytest.approx(0.25, rel=1e-12)
+
+
+def test_k_general_point_is_symmetric_in_the_ports():
+    s11, s21, s12, s22 = 0.3j, 2.0, 0.1, 0.4
+    # |delta|^2 = 0.0544, K = (1 - 0.09 - 0.16 + 0.0544) / (2 x 0.2)
+    assert sp.rollett(s11, s21, s12, s22) == pytest.approx(2.011, rel=1e-12)
+    assert sp.rollett(s22, s21, s12, s11) == pytest.approx(2.011, rel=1e-12)
+    assert abs(sp.determinant(s11, s21, s12, s22)) == pytest.approx(0.0544 ** 0.5, rel=1e-12)
+
+
+def test_large_delta_with_k_above_one():
+    # S21 = 2, S12 = 0.8, matched: K = 3.56 / 3.2 > 1 but |delta| = 1.6, and mu = 1 / 1.6
+    freq = np.linspace(0.1e9, 20e9, 200)
+    zero = 0 * freq + 0j
+    result = sp.figures(freq, zero, zero + 2, zero + 0.8, zero)
+    assert result["k_min"] == pytest.approx(1.1125, rel=1e-12)
+    assert result["delta_max"] == pytest.approx(1.6, rel=1e-12)
+    assert result["mu_min"] == pytest.approx(0.625, rel=1e-12)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_k_least_and_delta_greatest_in_either_order(rising):
+    # matched pad whose S21 = S12 runs from 0.3 to 0.7: K least and |delta| greatest at 0.7
+    freq = np.linspace(0.1e9, 20e9, 300)
+    through = np.linspace(0.3, 0.7, 300) if rising else np.linspace(0.7, 0.3, 300)
+    zero = 0 * freq + 0j
+    result = sp.figures(freq, zero, through + 0j, through + 0j, zero)
+    assert result["k_min"] == pytest.approx((1 + 0.7 ** 4) / (2 * 0.7 ** 2), rel=1e-12)
+    assert result["delta_max"] == pytest.approx(0.49, rel=1e-12)
+
+
+def test_mu_frequency_at_the_dip():
+    freq = np.linspace(0.1e9, 20e9, 797)
+    s22 = np.where(np.isclose(freq, 18.75e9, rtol=0, atol=1e6), 0.95, 0.5)
+    result = sp.figures(freq, 0 * freq + 0.1j, 0 * freq + 5, 0 * freq + 0.01, s22 + 0j)
+    assert result["mu_min_ghz"] == pytest.approx(18.75, abs=1e-9)
+
+
+def test_k_infinite_where_s12_vanishes():
+    # a point with S12 = 0 has K infinite, and the least comes from the rest
+    freq = np.linspace(0.1e9, 20e9, 300)
+    zero = 0 * freq + 0j
+    reverse = np.where(np.arange(300) == 10, 0, 0.5) + 0j
+    result = sp.figures(freq, zero, zero + 0.5, reverse, zero)
+    assert result["k_min"] == pytest.approx(2.125, rel=1e-12)
 
 
 # ------------------------------------------------------------------------------
