@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -41,8 +42,13 @@ def network(path):
 # Run description
 # ------------------------------------------------------------------------------
 # The deck's title gives the conditions, and the second line of its cells file
-# says how the core was made. A run that lacks either is refused, because its
-# file could not say what it holds.
+# says how the core was made. The second header line names the pad pair and
+# the package from the deck's parameters, where a later .param overrides an
+# earlier one as in ngspice. A run that lacks any of these is refused, because
+# its file could not say what it holds.
+
+PAD_PAIR = ("diodevdd_2kv", "diodevss_2kv")
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 def read_lines(path):
     try:
@@ -63,7 +69,50 @@ def describe(folder, corner):
 
     conditions = deck[0][len("* run at "):].strip()
     core = cells[1][2:].strip()
-    return f"Bohvane at {corner} ({conditions}), {core}, with the lumped coils, z0 {Z0:g} ohm, from {folder}"
+    return (f"Bohvane at {corner} ({conditions}), {core}, with the lumped coils, z0 {Z0:g} ohm, from {folder}\n"
+            + package(folder / "run.sp", deck))
+
+
+def spice_number(text, where):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    if not match:
+        raise MeasureError(f"{where}: '{text}' is not a number")
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+
+
+def parameters(path, deck):
+    """Final value of every plain .param of a deck."""
+    values = {}
+    for number, line in enumerate(deck, start=1):
+        if not line.lower().startswith(".param "):
+            continue
+        for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line[len(".param "):]):
+            if not value.startswith("{"):
+                values[name.lower()] = spice_number(value, f"{path}:{number}")
+    return values
+
+
+def package(path, deck):
+    """Pad pair and supply and ground impedance of an sp deck."""
+    values = parameters(path, deck)
+    missing = [name for name in ("esd", "lsupply", "lground") if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: no .param {', '.join(missing)}, so the pads and package are unknown")
+    series = [line.split() for line in deck if line.lower().startswith("rsup ")]
+    if len(series) != 1 or len(series[0]) < 4:
+        raise MeasureError(f"{path}: no single rsup line giving the supply resistance")
+    resistance = spice_number(series[0][3], path)
+
+    if values["esd"]:
+        models = {line.split()[-1].lower() for line in deck if line.lower().startswith("x")}
+        if not all(name in models for name in PAD_PAIR):
+            raise MeasureError(f"{path}: esd is set but the deck has no {' and '.join(PAD_PAIR)}")
+        pads = f"ESD pair {' and '.join(PAD_PAIR)} at rfin and rfout on the die ground"
+    else:
+        pads = "no ESD pair at rfin and rfout"
+    ground = (f"{values['lground'] * 1e9:g} nH between die ground and board" if values["lground"]
+              else "ideal ground")
+    return f"{pads}, vcc fed through {values['lsupply'] * 1e9:g} nH and {resistance:g} ohm, {ground}"
 
 
 # ------------------------------------------------------------------------------

@@ -18,7 +18,10 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError, touchstone, wrdata  # noqa: E402
 
 NAMES = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
-DECK  = "* run at ff, 1.26 V, 85 C, res wcs, cap bcs, hbt bcs\n.subckt coil a b gnd l=1n\n.ends coil\n"
+DECK  = ("* run at ff, 1.26 V, 85 C, res wcs, cap bcs, hbt bcs\n.subckt coil a b gnd l=1n\n"
+         ".param rs = {2*3.14159265*5.5e9*l/10}\n.ends coil\n.param lsupply=1n\nrsup  vsup vpkg 0.1\n"
+         ".param esd=1 lground=0\nxdi1  vcc rfin  0 diodevdd_2kv\nxdi2  vcc rfin  0 diodevss_2kv\n"
+         ".param vdd=1.26\n")
 CELLS = "* The cells of bench sp\n* lna_core, extracted by Magic\n"
 
 
@@ -59,10 +62,57 @@ def test_round_trip(tmp_path):
     # S21 and S12 are equal in a passive network; S11 and S22 are not
     assert not np.allclose(back.s[:, 0, 0], back.s[:, 1, 1])
 
-    first = (tmp_path / "out" / "bohvane_ff_hot.s2p").read_text().splitlines()[0]
+    first, second = (tmp_path / "out" / "bohvane_ff_hot.s2p").read_text().splitlines()[:2]
     assert first.startswith("!") and "ff_hot (ff, 1.26 V, 85 C" in first
     assert "extracted by Magic" in first and "lumped coils" in first
     assert str(run / "spec" / "sp" / "ff_hot") in first
+    assert second == ("!ESD pair diodevdd_2kv and diodevss_2kv at rfin and rfout on the die ground, "
+                      "vcc fed through 1 nH and 0.1 ohm, ideal ground")
+
+
+# ------------------------------------------------------------------------------
+# Pads and package
+# ------------------------------------------------------------------------------
+
+def header(run, corner="tt"):
+    touchstone.convert(run, run.parent / "out", [corner])
+    return (run.parent / "out" / f"bohvane_{corner}.s2p").read_text().splitlines()[1]
+
+
+def append(run, text, corner="tt"):
+    deck = run / "spec" / "sp" / corner / "run.sp"
+    deck.write_text(deck.read_text() + text)
+
+
+def test_later_parameters_override_the_defaults(tmp_path):
+    run = sign_off_run(tmp_path / "run", ["tt"])
+    append(run, ".param esd=0\n.param lground=0.25n lsupply=3n\n")
+    assert header(run) == "!no ESD pair at rfin and rfout, vcc fed through 3 nH and 0.1 ohm, " \
+                          "0.25 nH between die ground and board"
+
+
+def test_pad_pair_named_but_not_placed_fails(tmp_path):
+    run = sign_off_run(tmp_path / "run", ["tt"])
+    deck = run / "spec" / "sp" / "tt" / "run.sp"
+    deck.write_text(deck.read_text().replace("diodevss_2kv", "diodevss_4kv"))
+    with pytest.raises(MeasureError, match="diodevss_2kv"):
+        touchstone.convert(run, tmp_path / "out", ["tt"])
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".param esd=1 lground=0", ".param lground=0", "no .param esd"),
+    (".param lsupply=1n", "", "no .param lsupply"),
+    (".param lsupply=1n", ".param lsupply=1x0n", "not a number"),
+    ("rsup  vsup vpkg 0.1\n", "", "rsup"),
+])
+def test_unknown_package_fails(tmp_path, old, new, message):
+    run = sign_off_run(tmp_path / "run", ["tt"])
+    deck = run / "spec" / "sp" / "tt" / "run.sp"
+    assert old in deck.read_text()
+    deck.write_text(deck.read_text().replace(old, new))
+    with pytest.raises(MeasureError, match=message):
+        touchstone.convert(run, tmp_path / "out", ["tt"])
+    assert not (tmp_path / "out").exists()
 
 
 def test_ports_not_swapped(tmp_path):
