@@ -14,6 +14,12 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from measure import MeasureError, band, sp, wrdata  # noqa: E402
+from measure.noise import noise_factor  # noqa: E402
+
 PROGRAM = "doc/datasheet_tables.py"
 CONFIG  = "signoff/bohvane.toml"
 RUN     = "build/signoff/bohvane"
@@ -47,6 +53,7 @@ FILTER_NF_DB   = 2.0
 MIXER_NF_DB    = 11.1
 S21_ROW        = "s21_min"
 NF_ROW         = "nf_max"
+EDGES_HZ       = band.BAND
 
 LOGS = {
     "dc":    "run.log",
@@ -73,6 +80,15 @@ WAKE_FIGURES = [
 OTHER_FIGURES = [
     ("sp",   "mu_min_above_1ghz", "mu, least from 1 to 20 GHz", 4),
     ("p1db", "op1db_dbm",         "Output P1dB (dBm)",          2),
+]
+
+# stability at each corner from its sp.dat: name, heading, decimals
+STABILITY_FIGURES = [
+    ("s12_max_db", "S12, greatest in band (dB)",   2),
+    ("mu_min",     "mu, least",                    4),
+    ("mu_min_ghz", "mu least at (GHz)",            3),
+    ("k_min",      "K, least",                     4),
+    ("delta_max",  "|delta|, greatest",            4),
 ]
 
 DECIMALS = {"dB": 2, "dBm": 2, "V": 3, "mW": 2, "mA": 3, "uA": 3, "ns": 3, "": 4,
@@ -329,6 +345,17 @@ def receiver_nf_db(gain_db, nf_db):
     return friis_nf_db([(gain_db, nf_db), (-FILTER_LOSS_DB, FILTER_NF_DB), (0.0, MIXER_NF_DB)])
 
 
+def at_frequency(freq, values, frequency, path):
+    """The value at the one point that lies on frequency."""
+    index = np.flatnonzero(np.abs(freq - frequency) <= frequency * band.EDGE_TOLERANCE)
+    if index.size != 1:
+        raise DatasheetError(f"{path}: {index.size} points at {frequency / 1e9:g} GHz, expected 1")
+    value = float(values[index[0]])
+    if not math.isfinite(value):
+        raise DatasheetError(f"{path}: value at {frequency / 1e9:g} GHz is not finite")
+    return value
+
+
 # ------------------------------------------------------------------------------
 # Reading a run
 # ------------------------------------------------------------------------------
@@ -365,6 +392,8 @@ class Run:
         self.dc = self.read_dc(self.dc_folder, dc_corners)
         self.dc_samples = self.read_dc_samples(self.folder)
         self.printed = self.read_corner_figures(WAKE_FIGURES + OTHER_FIGURES)
+        self.stability = {corner: self.read_stability(corner) for corner in self.all_corners()}
+        self.edges = {corner: self.read_edges(corner) for corner in self.all_corners()}
         self.model = self.read_model() if model else None
         if not model and (self.folder / "spec" / "model").exists():
             raise DatasheetError(f"{self.folder} has a model bench; drop --no-model")
@@ -415,6 +444,32 @@ class Run:
                     printed.setdefault((bench_name, name), {})[corner] = value
         return printed
 
+    def read_stability(self, corner):
+        path = self.folder / "spec" / "sp" / corner / "sp.dat"
+        try:
+            with np.errstate(divide="ignore"):
+                figures = sp.measure(path)
+        except MeasureError as error:
+            raise DatasheetError(str(error)) from None
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise DatasheetError(f"{path}: {name} is not finite")
+        return figures
+
+    def read_edges(self, corner):
+        """{edge in Hz: (S21 in dB, NF in dB)} at both band edges of one corner."""
+        folder = self.folder / "spec"
+        try:
+            freq, vectors = wrdata.read(folder / "sp" / corner / "sp.dat", scale="frequency")
+            gain = sp.db(wrdata.column(vectors, "s_2_1", complex_=True))
+            noise_freq, vectors = wrdata.read(folder / "noise" / corner / "noise.dat", scale="frequency")
+            noise = 10 * np.log10(noise_factor(wrdata.column(vectors, "inoise_spectrum")))
+        except MeasureError as error:
+            raise DatasheetError(str(error)) from None
+        return {edge: (at_frequency(freq, gain, edge, folder / "sp" / corner / "sp.dat"),
+                       at_frequency(noise_freq, noise, edge, folder / "noise" / corner / "noise.dat"))
+                for edge in EDGES_HZ}
+
     def read_model(self):
         corners = set()
         for spec in self.specs:
@@ -453,10 +508,18 @@ class Run:
         limit_nf = by_name[NF_ROW].get("max")
         if limit_gain is None or limit_nf is None:
             raise DatasheetError(f"rows {S21_ROW} and {NF_ROW} need a min and a max for the receiver cascade")
+        edges = {}
+        for edge in EDGES_HZ:
+            edge_gain = min(((corner, figures[edge][0]) for corner, figures in self.edges.items()),
+                            key=lambda entry: entry[1])
+            edge_nf = max(((corner, figures[edge][1]) for corner, figures in self.edges.items()),
+                          key=lambda entry: entry[1])
+            edges[edge] = {"gain": edge_gain, "nf": edge_nf, "cascade": receiver_nf_db(edge_gain[1], edge_nf[1])}
         return {
             "gain":     gain,
             "nf":       noise,
             "cascade":  receiver_nf_db(gain[1], noise[1]),
+            "edges":    edges,
             "limit":    (limit_gain, limit_nf),
             "limit_nf": receiver_nf_db(limit_gain, limit_nf),
         }
@@ -643,6 +706,20 @@ def other_block(run):
                                "bench (schematic transistors with the extracted wiring capacitance).")
 
 
+def stability_block(run):
+    rows = []
+    for corner in run.all_corners():
+        figures = run.stability[corner]
+        rows.append([corner] + [f"{figures[name]:.{decimals}f}" for name, _, decimals in STABILITY_FIGURES])
+    lines = ["The stability figures below come from each corner's sp bench (extracted core, sp.dat) through "
+             "measure/sp.py. S12 is the greatest from 5.15 to 5.925 GHz, and mu, Rollett's K and the magnitude of "
+             "delta = S11 S22 - S12 S21 are taken from 0.1 to 20 GHz. K above 1 with the magnitude of delta below 1, "
+             "like mu above 1, makes the two-port unconditionally stable.", ""]
+    lines += table([16] + [16] * len(STABILITY_FIGURES),
+                   ["Corner"] + [heading for _, heading, _ in STABILITY_FIGURES], rows)
+    return lines
+
+
 def power_block(run):
     rows = []
     for name in run.all_corners():
@@ -673,13 +750,21 @@ def receiver_block(run):
     rows = [
         ["This run, worst corners", f"{number(gain, 'dB')} ({gain_where})", f"{number(nf, 'dB')} ({nf_where})",
          number(receiver["cascade"], "dB"), number(receiver["cascade"] - nf, "dB")],
-        ["Limit rows", number(limit_gain, "dB"), number(limit_nf, "dB"),
-         number(receiver["limit_nf"], "dB"), number(receiver["limit_nf"] - limit_nf, "dB")],
     ]
+    for edge, figures in receiver["edges"].items():
+        (edge_gain_where, edge_gain), (edge_nf_where, edge_nf) = figures["gain"], figures["nf"]
+        rows.append([f"At {edge / 1e9:g} GHz, worst corners", f"{number(edge_gain, 'dB')} ({edge_gain_where})",
+                     f"{number(edge_nf, 'dB')} ({edge_nf_where})", number(figures["cascade"], "dB"),
+                     number(figures["cascade"] - edge_nf, "dB")])
+    rows.append(["Limit rows", number(limit_gain, "dB"), number(limit_nf, "dB"),
+                 number(receiver["limit_nf"], "dB"), number(receiver["limit_nf"] - limit_nf, "dB")])
+    edges = " and ".join(f"{edge / 1e9:g}" for edge in receiver["edges"])
     lines = [f"The cascade below puts the amplifier ahead of a filter with {FILTER_LOSS_DB:g} dB of loss and "
              f"{FILTER_NF_DB:g} dB of noise figure and a mixer with {MIXER_NF_DB:g} dB of noise figure, by Friis. "
              f"The amplifier's gain is the least {S21_ROW} and its noise figure the greatest {NF_ROW} over every "
-             "corner of the run (extracted core), which may come from different corners.", ""]
+             "corner of the run (extracted core), which may come from different corners. At each band edge "
+             f"({edges} GHz) the gain is the least S21 of the sp bench and the noise figure the greatest of the "
+             "noise bench at that frequency, again over every corner.", ""]
     lines += table([28, 18, 18, 16, 20],
                    ["Case", "LNA gain (dB)", "LNA NF (dB)", "Cascade NF (dB)", "Added behind the LNA (dB)"], rows)
     return lines
@@ -732,6 +817,16 @@ def substitutions(run):
     definitions["cascade.lna_nf"] = f"{number(receiver['nf'][1], 'dB')} dB"
     definitions["cascade.nf"] = f"{number(receiver['cascade'], 'dB')} dB"
     definitions["cascade.limit_nf"] = f"{number(receiver['limit_nf'], 'dB')} dB"
+    for label, edge in zip(("low_edge", "high_edge"), EDGES_HZ):
+        definitions[f"cascade.{label}_nf"] = f"{number(receiver['edges'][edge]['cascade'], 'dB')} dB"
+
+    for name in ("k_min", "mu_min"):
+        corner = min(run.stability, key=lambda key: run.stability[key][name])
+        definitions[f"stability.{name}"] = f"{run.stability[corner][name]:.4f} at {corner}"
+    corner = max(run.stability, key=lambda key: run.stability[key]["delta_max"])
+    definitions["stability.delta_max"] = f"{run.stability[corner]['delta_max']:.4f} at {corner}"
+    corner = max(run.stability, key=lambda key: run.stability[key]["s12_max_db"])
+    definitions["stability.s12_max"] = f"{run.stability[corner]['s12_max_db']:.2f} dB at {corner}"
     for corner in run.all_corners():
         figures = run.dc.get(corner)
         definitions[f"power.{corner}"] = f"{number(figures['power_mw'], 'mW')} mW" if figures else NOT_IN_RUN
@@ -750,6 +845,7 @@ def render(run, command):
     lines += block("electrical", electrical_block(run))
     lines += block("mismatch", mismatch_block(run))
     lines += block("other", other_block(run))
+    lines += block("stability", stability_block(run))
     lines += block("wake", wake_block(run))
     lines += block("power", power_block(run))
     lines += block("receiver", receiver_block(run))

@@ -13,6 +13,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "doc"))
 
 import datasheet_tables as tables  # noqa: E402
+import numpy as np  # noqa: E402
+from measure import wrdata  # noqa: E402
+from measure.noise import BOLTZMANN  # noqa: E402
 
 LOCKED  = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 CORNERS = LOCKED + ["ss_cold_rcbcs"]
@@ -108,6 +111,10 @@ NF   = {"tt": 2.4, "ss_cold": 1.9, "ss_hot": 3.5, "ff_cold": 1.8, "ff_hot": 2.6,
 IIP3 = {"tt": -7.5, "ss_cold": -8.5, "ss_hot": -7.0, "ff_cold": -8.0, "ff_hot": -6.5, "ss_cold_rcbcs": -9.0}
 DC   = {corner: (14.0 + index, 3.5 + index / 10, 7.0 + index / 100) for index, corner in enumerate(CORNERS)}
 
+SP_FREQ    = np.linspace(0.1e9, 20e9, 797)
+NOISE_FREQ = np.linspace(5.15e9, 5.925e9, 32)
+S12_DB     = -34.0
+
 PARAMETERS = "# from the transistors\nGAIN_DB = {gain}\nNF_DB = 2.4\nA3 = -0.9\nA5 = 0.25\n" \
              "KNEE_V = 0.31\nSPAN_V = 0.12\nWAKE_NS = 69.3\nISOLATION_DB = -28.9\n"
 
@@ -119,6 +126,31 @@ PARAMETERS = "# from the transistors\nGAIN_DB = {gain}\nNF_DB = 2.4\nA3 = -0.9\n
 def write(path, text):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
+
+
+def ramp(freq, low, high):
+    """low at 5.15 GHz and high at 5.925 GHz, straight in between and beyond."""
+    return low + (high - low) * (freq - 5.15e9) / 0.775e9
+
+
+def write_sp(folder, s11, s21, s12, s22):
+    shape = SP_FREQ.shape
+    parts = [np.broadcast_to(np.asarray(s, dtype=complex), shape) for s in (s11, s21, s12, s22)]
+    wrdata.write(folder / "sp.dat", "frequency", SP_FREQ, dict(zip(("s_1_1", "s_2_1", "s_1_2", "s_2_2"), parts)))
+
+
+def write_band(run, corner, gain_db=None, nf_db=None):
+    """sp.dat and noise.dat of one corner with S21 and NF in dB given at both band edges."""
+    if gain_db:
+        folder = run / "spec" / "sp" / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        write_sp(folder, 0.1, 10 ** (ramp(SP_FREQ, *gain_db) / 20), 10 ** (S12_DB / 20), 0.1)
+    if nf_db:
+        folder = run / "spec" / "noise" / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        factor = 10 ** (ramp(NOISE_FREQ, *nf_db) / 10)
+        wrdata.write(folder / "noise.dat", "frequency", NOISE_FREQ,
+                     {"inoise_spectrum": np.sqrt((factor - 1) * 4 * BOLTZMANN * 290 * 50)})
 
 
 def make_run(folder, s21=S21, nf=NF):
@@ -166,6 +198,7 @@ def make_run(folder, s21=S21, nf=NF):
         write(run / "spec" / "sp" / corner / "post.log",
               f"s22_max_db = {-7 + index / 10}\nmu_min_above_1ghz = 1.0398\n")
         write(run / "spec" / "p1db" / corner / "command.log", f"ip1db_dbm = -14.5\nop1db_dbm = {index - 1.0}\n")
+        write_band(run, corner, (s21[corner], s21[corner]), (nf[corner], nf[corner]))
 
         model = run / "spec" / "model" / corner
         write(model / "model_params.txt", PARAMETERS.format(gain=15.0 + index))
@@ -296,6 +329,67 @@ def test_cascade_takes_the_worst_corner_in_either_order(project):
     assert row(out.read_text(), "receiver", "Limit rows")[3] == "6.08"
 
 
+def test_cascade_at_each_band_edge_takes_the_worst_corner_in_either_order(project):
+    # ss_hot is worst at 5.15 GHz and ff_cold at 5.925 GHz, then the other way round
+    for low, high in (("ss_hot", "ff_cold"), ("ff_cold", "ss_hot")):
+        folder = project / low
+        folder.mkdir()
+        run = make_run(project)
+        write_band(run, low, (11.5, 14.0), (3.9, 2.0))
+        write_band(run, high, (14.0, 11.8), (2.0, 3.7))
+        code, out = generate(folder, run)
+        assert code == 0
+        text = out.read_text()
+        assert row(text, "receiver", "At 5.15 GHz")[1:4] == [f"11.50 ({low})", f"3.90 ({low})",
+                                                           f"{tables.receiver_nf_db(11.5, 3.9):.2f}"]
+        assert row(text, "receiver", "At 5.925 GHz")[1:4] == [f"11.80 ({high})", f"3.70 ({high})",
+                                                            f"{tables.receiver_nf_db(11.8, 3.7):.2f}"]
+        assert row(text, "receiver", "This run")[1] == "12.50 (ss_hot)"
+        assert f".. |cascade.high_edge_nf| replace:: {tables.receiver_nf_db(11.8, 3.7):.2f} dB" in text
+
+
+def test_band_edge_missing_from_the_data_fails(project, capsys):
+    run = make_run(project)
+    noise = run / "spec" / "noise" / "ff_hot" / "noise.dat"
+    freq, vectors = wrdata.read(noise, scale="frequency")
+    wrdata.write(noise, "frequency", freq[:-1], {"inoise_spectrum": vectors["inoise_spectrum"][:-1]})
+    code, out = generate(project, run)
+    assert code == 1 and not out.exists()
+    assert "0 points at 5.925 GHz" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Stability
+# ------------------------------------------------------------------------------
+
+def test_stability_of_a_matched_pad(project):
+    # matched 6 dB pad (S11 and S22 1e-6 to keep them finite in dB): S12 -6.02 dB, mu = 1 / 0.25, K = (1 + 1/16) / 0.5, |delta| = 0.25
+    run = make_run(project)
+    write_sp(run / "spec" / "sp" / "ff_cold", 1e-6, 0.5, 0.5, 1e-6)
+    code, out = generate(project, run)
+    assert code == 0
+    text = out.read_text()
+    assert rows(text, "stability")[0][0] == "Corner" and len(rows(text, "stability")) == len(CORNERS) + 1
+    assert row(text, "stability", "ff_cold")[1:] == ["-6.02", "4.0000", "0.100", "2.1250", "0.2500"]
+    assert row(text, "stability", "tt")[1] == f"{S12_DB:.2f}"
+    assert ".. |stability.delta_max| replace:: 0.2500 at ff_cold" in text
+    assert ".. |stability.s12_max| replace:: -6.02 dB at ff_cold" in text
+
+
+def test_stability_worst_corner_in_either_order(project):
+    # S12 S21 of 0.6 at one corner and 0.4 at the other: the larger gives the least K and mu
+    for first, second in (("ss_cold", "ff_hot"), ("ff_hot", "ss_cold")):
+        folder = project / first
+        folder.mkdir()
+        run = make_run(project)
+        write_sp(run / "spec" / "sp" / first, 1e-6, 2.0, 0.3, 1e-6)
+        write_sp(run / "spec" / "sp" / second, 1e-6, 2.0, 0.2, 1e-6)
+        code, out = generate(folder, run)
+        text = out.read_text()
+        assert f".. |stability.k_min| replace:: {(1 + 0.36) / 1.2:.4f} at {first}" in text
+        assert f".. |stability.mu_min| replace:: {1 / 0.6:.4f} at {first}" in text
+
+
 # ------------------------------------------------------------------------------
 # Options and failures
 # ------------------------------------------------------------------------------
@@ -403,6 +497,11 @@ GARBLED = {
     "model figure missing":     lambda run: replace_in(run / "spec" / "model" / "ss_cold" / "command.log", "failures", "fails"),
     "tran log missing":         lambda run: (run / "spec" / "tran" / "ff_cold" / "post.log").unlink(),
     "wake not printed":         lambda run: replace_in(run / "spec" / "tran" / "tt" / "post.log", "wake_ns", "wake"),
+    "sp data missing":          lambda run: (run / "spec" / "sp" / "ss_hot" / "sp.dat").unlink(),
+    "sp data garbled":          lambda run: replace_in(run / "spec" / "sp" / "tt" / "sp.dat", "e", "x"),
+    "noise data missing":       lambda run: (run / "spec" / "noise" / "ff_cold" / "noise.dat").unlink(),
+    "noise column missing":     lambda run: replace_in(run / "spec" / "noise" / "tt" / "noise.dat",
+                                                       "inoise_spectrum", "onoise_spectrum"),
 }
 
 
