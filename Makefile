@@ -84,3 +84,38 @@ layout-image: gds
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Datasheet runs, outside CI
+# ------------------------------------------------------------------------------
+
+.PHONY: esd temperature supply
+
+# sp at tt with the pad pair and without it, one Touchstone file each
+ESD_OUT := build/signoff/esd
+esd: gds
+	signoff sim $(CONFIG) sp -j 2 --corner tt --samples 0 --at esd=0,1 --out $(ESD_OUT)
+	$(PYTHON) measure/touchstone.py $(ESD_OUT) build/touchstone --corners tt_esd_0.0,tt_esd_1.0
+
+# gain, NF and P1dB at tt and 1.2 V from -40 to 85 C, and their curves. The
+# rows judge every point, and s21_peak, a 27 C row, misses below about 10 C,
+# so the curves are drawn whatever the status and the status is kept.
+TEMPERATURES    := -40,-20,0,27,45,65,85
+TEMPERATURE_OUT := build/signoff/temperature
+temperature: gds
+	@signoff sim $(CONFIG) sp noise p1db -j 2 --corner tt --samples 0 --at temp=$(TEMPERATURES) --out $(TEMPERATURE_OUT); \
+	status=$$?; \
+	$(PYTHON) -c 'import sys; sys.path.insert(0, "doc"); import plots; plots.temperature("$(TEMPERATURE_OUT)", "doc/img")' \
+	  && exit $$status
+
+# mu over the supply inductance and a common ground inductance, tt and ff_cold
+SUPPLY_INDUCTANCE := 0,0.5n,1n,1.5n,2n,2.5n,3n
+GROUND_INDUCTANCE := 0,0.1n,0.2n,0.3n,0.4n,0.45n,0.5n
+SUPPLY_OUT        := build/signoff/supply
+supply: gds
+	@mkdir -p build/signoff; signoff sim $(CONFIG) sp -j 2 --corner tt,ff_cold --samples 0 --at lsupply=$(SUPPLY_INDUCTANCE) \
+	  --at lground=$(GROUND_INDUCTANCE) --out $(SUPPLY_OUT) > $(SUPPLY_OUT).log; \
+	status=$$?; \
+	for log in $(SUPPLY_OUT)/spec/sp/*/post.log; do \
+	  printf '%-36s %s  %s\n' "$$(basename $$(dirname $$log))" "$$(grep '^mu_min =' $$log)" "$$(grep '^mu_min_ghz =' $$log)"; \
+	done; exit $$status

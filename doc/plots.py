@@ -2,6 +2,7 @@
 # plots.py  Datasheet curves from the sign-off run folders
 # ------------------------------------------------------------------------------
 
+import re
 import sys
 from pathlib import Path
 
@@ -70,6 +71,51 @@ def compression(spec, out, start_ns=10.0, cycles=6):
         axis.plot(pin, pout - pin, label=corner)
     axis.axvline(-18, color="k", linewidth=0.8)
     finish(figure, axis, "available input power (dBm)", "gain at 5.5 GHz (dB)", out / "compression.png")
+
+
+# ------------------------------------------------------------------------------
+# Temperature sweep
+# ------------------------------------------------------------------------------
+
+TEMPERATURE_FIGURES = [
+    ("sp",    "post.log",    "s21_min_db", "S21, least in band (dB)",  11),
+    ("noise", "post.log",    "nf_max_db",  "NF, greatest in band (dB)", 4),
+    ("p1db",  "command.log", "ip1db_dbm",  "input P1dB (dBm)",        -18),
+]
+
+
+def printed(path, name):
+    """The one value printed as 'name = number' in a bench log."""
+    found = re.findall(rf"^{name} = (\S+)$", Path(path).read_text(), re.M)
+    if len(found) != 1:
+        raise ValueError(f"{path}: {name} printed {len(found)} times")
+    return float(found[0])
+
+
+def temperature_points(spec, bench, log, name):
+    """(temperature, value) of every temp sweep folder of one bench, coldest first."""
+    points = []
+    for folder in sorted((spec / bench).iterdir()):
+        match = re.fullmatch(r"tt_temp_(-?[0-9.]+)", folder.name)
+        if match:
+            points.append((float(match[1]), printed(folder / log, name)))
+    if len(points) < 2:
+        raise ValueError(f"{spec / bench}: {len(points)} temperature folders")
+    return sorted(points)
+
+
+def temperature(run, out):
+    spec = Path(run) / "spec"
+    figure, axes = plt.subplots(1, 3, figsize=(9, 3))
+    for axis, (bench, log, name, title, limit) in zip(axes, TEMPERATURE_FIGURES):
+        points = temperature_points(spec, bench, log, name)
+        axis.plot(*zip(*points), marker="o")
+        axis.axhline(limit, color="k", linewidth=0.8)
+        axis.grid(True, color="0.8", linewidth=0.5)
+        axis.set_xlabel("temperature (C)")
+        axis.set_title(title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(Path(out) / "temperature.png", dpi=90)
 
 
 def main(build, out):
