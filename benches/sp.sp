@@ -22,12 +22,14 @@ riref iref 0    1meg
 * esd=0 leaves out the pad pair at rfin and rfout. lground puts a common
 * inductance between the die ground (the amplifier and the pad pair) and the
 * board (ports, sources and reference). At lground=0 the die ground is node 0
-* itself, so the default netlist is unchanged.
+* itself, so the default netlist is unchanged. ngspice takes no braces in an
+* .if, and signoff wants {esd} used, hence the copy in pads.
 .param esd=1 lground=0
+.param pads={esd}
 .if (lground > 0)
 lgnd  die  0     {lground}
 xdut  rfin rfout vcc die iref pd lna
-.if (esd)
+.if (pads)
 xdi1  vcc rfin  die diodevdd_2kv
 xdi2  vcc rfin  die diodevss_2kv
 xdo1  vcc rfout die diodevdd_2kv
@@ -35,7 +37,7 @@ xdo2  vcc rfout die diodevss_2kv
 .endif
 .else
 xdut  rfin rfout vcc 0 iref pd lna
-.if (esd)
+.if (pads)
 xdi1  vcc rfin  0 diodevdd_2kv
 xdi2  vcc rfin  0 diodevss_2kv
 xdo1  vcc rfout 0 diodevdd_2kv
