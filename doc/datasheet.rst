@@ -66,13 +66,13 @@ The amplifier is the subcircuit lna in cells/lna.spice, whose ports are listed b
      - RF output, 50 ohm, DC-blocked by C3
    * - vcc
      - supply
-     - 1.14 to 1.26 V, decoupled inside the core (section 2.2)
+     - 1.14 to 1.26 V, decoupled inside the core (section 2.3)
    * - gnd
      - supply
      - ground and substrate
    * - iref
      - in
-     - reference current drawn out of the pin by the receiver's bias generator (section 2.2)
+     - reference current drawn out of the pin by the receiver's bias generator (section 2.3)
    * - pd
      - in
      - power-down, active high, CMOS levels referred to vcc
@@ -105,10 +105,55 @@ The drawn core lna_core in cells/lna_core.spice has the ports below. The coils c
      - as lna
      - as for lna. gnd is drawn as several pins on one net, beside each stage's emitter resistor, each mirror, the bias capacitors and the decoupling. Every one must be connected.
 
-2.2 Operating conditions
-~~~~~~~~~~~~~~~~~~~~~~~~
+2.2 Absolute maximum ratings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The amplifier is specified over the conditions below, which are also those of every testbench.
+Stress beyond the ratings below can damage the amplifier. They are not operating conditions. Only the input power rating comes from a simulation, and the others are design choices whose basis is given beside each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 8 7 53
+
+   * - Parameter
+     - Min
+     - Max
+     - Unit
+     - Basis
+   * - Supply vcc
+     - 0
+     - 1.4
+     - V
+     - design choice, not simulated above 1.26 V. Every collector sits at or below vcc at DC, and 1.4 V is the least BVceo of npn13g2 in the process specification (section 6.2). A reverse supply forward-biases the substrate diodes of the pad pair.
+   * - Available input power at rfin
+     -
+     - -11.9
+     - dBm
+     - simulated (``make overdrive``, section 6.2). Above it the collector-emitter voltage of Q1 exceeds 1.6 V.
+   * - pd
+     - 0
+     - vcc
+     - V
+     - design choice, not simulated outside the supply rails. pd drives only the gates of an sg13_lv inverter.
+   * - Reference current iref
+     - 0
+     - 119.3
+     - uA
+     - design choice. Every bias current scales with iref, and at the ff_hot currents (iref 119.3 uA) the most loaded drawn wire already carries 98 % of the process specification's current limit (current_ratio_max of the wiring bench).
+   * - Junction temperature
+     - -40
+     - 105
+     - C
+     - design choice, simulated only up to 85 C. The process specification rates its current densities for 11 years at 105 C (SG13G2 Process Specification, Rev. 1.2, section 2.15).
+   * - Storage temperature
+     - -55
+     - 125
+     - C
+     - design choice. No document of the PDK gives a storage temperature, and the package of the product sets it.
+
+2.3 Recommended operating conditions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The amplifier is specified over the conditions below. Band, supply, temperature, reference, pd drive and terminations are also those of every testbench.
 
 .. list-table::
    :header-rows: 1
@@ -144,35 +189,93 @@ The amplifier is specified over the conditions below, which are also those of ev
      - 119.3
      - uA
      - proportional to absolute temperature, 100 uA x T / 300.15 K, drawn out of the pin to ground with 1 Mohm in parallel. The pin sits near vcc - 0.6 V.
-   * - pd
+   * - pd low, amplifier on
      -
+     - 0
      -
+     - V
+     - The testbenches drive pd through 1 kohm with 100 ps edges. Levels between 0 V and vcc are not simulated.
+   * - pd high, powered down
      -
+     - vcc
      -
-     - high powers the amplifier down. The testbenches drive it through 1 kohm with 100 ps edges.
-   * - Supply impedance
+     - V
      -
+   * - Supply inductance
+     - 0
      - 1
-     -
+     - 3
      - nH
-     - every testbench feeds vcc through 1 nH and 0.1 ohm in series, as a bond wire and pad do. Ground is ideal in every testbench; the ground inductance that keeps mu above 1 is not stated yet (signoff/pending)
+     - in series with 0.1 ohm, as a bond wire and pad. Every testbench uses 1 nH (section 6.5).
+   * - Common ground inductance
+     - 0
+     - 0
+     - 0.4
+     - nH
+     - between the die ground and the board. mu falls below 1 at 0.45 nH (section 6.5). Every testbench has an ideal ground.
    * - Source and load impedance
      -
      - 50
      -
      - ohm
-     - the testbenches add the kit's 2 kV ESD pair (diodevdd_2kv, diodevss_2kv) at rfin and rfout
-   * - Maximum input in operation
+     - with the kit's 2 kV ESD pair at rfin and rfout (section 2.4)
+   * - Available input power in operation
      -
      -
-     - -10.2
+     - -11.9
      - dBm
-     - available input power at which the collector-emitter voltage of either stage reaches 1.6 V. Q1 reaches it first, at -10.22 dBm at ff_hot and -8.40 dBm at ss_cold (``make overdrive``, held tones on the schematic transistors with the extracted wiring capacitance, section 6.2, on the design before the output match and the decoupling changed; not run again)
+     - the level at which the collector-emitter voltage of either stage reaches 1.6 V (section 6.2)
+
+2.4 ESD
+~~~~~~~
+
+The amplifier has no ESD protection of its own. Every testbench places the kit's diodevdd_2kv and diodevss_2kv at rfin and at rfout, between the pad, vcc and the die ground, as the pad ring of the product must, and every figure of this datasheet includes that pair unless a sentence says otherwise. The protection level is the kit's rating of the pair, and no discharge was simulated.
+
+The pair loads both ports. The table below compares the sp bench at tt with and without it (``make esd``, which sets the deck parameter esd to 1 and 0, on the extracted core of commit ad41c0d).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 10
+
+   * - Figure
+     - With the pair
+     - Without
+     - Unit
+   * - S21, least in band
+     - 15.90
+     - 15.95
+     - dB
+   * - S11, greatest in band
+     - -16.57
+     - -16.27
+     - dB
+   * - S22, greatest in band
+     - -12.71
+     - -15.07
+     - dB
+   * - S12, greatest in band
+     - -33.51
+     - -33.24
+     - dB
+   * - S21 peak
+     - 5.179
+     - 5.195
+     - GHz
+   * - mu, least from 1 to 20 GHz
+     - 1.2068
+     - 1.2233
+     -
+   * - K, least from 0.1 to 20 GHz
+     - 3.5772
+     - 3.4887
+     -
+
+``make esd`` also writes build/touchstone/bohvane_tt_esd_1.0.s2p and bohvane_tt_esd_0.0.s2p, and ``make touchstone`` writes one file a corner from a sign-off run, all with the pair. The second header line of every file names the pad pair, or its absence, and the supply and ground impedance (1 nH and 0.1 ohm in vcc, ideal ground).
 
 3. Electrical characteristics
 -----------------------------
 
-Unless a sentence names another run, every figure in sections 3, 5 and 6 comes from one ``signoff run signoff/bohvane.toml``, the clean-clone CI run of commit 97f8cb7 (``.ci/run``, 21 min 12 s on 8 cores). It simulates the extracted core with the lumped coils and with vcc fed through 1 nH and 0.1 ohm, and compression on the schematic transistors with the extracted wiring capacitance, because the specification keeps compression on the schematic. The tables are generated into doc/datasheet_values.rst by doc/datasheet_tables.py, which ``make datasheet`` runs on build/signoff/bohvane after each sign-off run. The limits are the specification's.
+Unless a sentence names another run, every figure in sections 3, 5 and 6 comes from one ``signoff run signoff/bohvane.toml`` of commit ad41c0d, whose spec check took 647 s and whose faults took 528 s. It simulates the extracted core with the lumped coils and with vcc fed through 1 nH and 0.1 ohm, and compression on the schematic transistors with the extracted wiring capacitance, because the specification keeps compression on the schematic. The tables are generated into doc/datasheet_values.rst by doc/datasheet_tables.py, which ``make datasheet`` runs on build/signoff/bohvane after each sign-off run. The limits are the specification's.
 
 3.1 Over the corners
 ~~~~~~~~~~~~~~~~~~~~
@@ -194,6 +297,15 @@ Unless a sentence names another run, every figure in sections 3, 5 and 6 comes f
 .. include:: datasheet_values.rst
    :start-after: .. block: other
    :end-before: .. end: other
+
+3.4 Stability
+~~~~~~~~~~~~~
+
+.. include:: datasheet_values.rst
+   :start-after: .. block: stability
+   :end-before: .. end: stability
+
+With the ideal ground of the testbenches every corner is unconditionally stable from 0.1 to 20 GHz. K is at least |stability.k_min| and the magnitude of delta at most |stability.delta_max|. mu is least at the bottom of the sweep (|stability.mu_min|), and section 3.3 gives its least value above 1 GHz. S12 is at most |stability.s12_max| in band (row s12_max). Section 6.5 gives the ground inductance at which stability is lost.
 
 4. Typical curves
 -----------------
@@ -220,6 +332,59 @@ The curves below are drawn by ``make plots`` from the corner runs of the same si
 
    The model's two tones at 5.495 and 5.505 GHz from -40 to 0 dBm a tone, with each corner's parameters from the same run (``make linearity``). The fundamental is solid and the third-order product dashed. The legend's IIP3 comes from the lowest pair of this sweep, -40 and -39 dBm, so it lies up to 0.08 dB below row iip3, whose levels start at -60 dBm.
 
+.. figure:: img/temperature.png
+
+   Least S21 and greatest noise figure in band, and input P1dB at 5.5 GHz, at tt and 1.2 V from -40 to 85 C (``make temperature``). The lines are the limits.
+
+The temperature curves come from a run of their own, ``make temperature`` on commit ad41c0d. It runs the sp and noise benches on the extracted core and the p1db bench on the schematic transistors with the extracted wiring capacitance, at the tt process and 1.2 V, with the reference current following the temperature as in every testbench. Its points are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Temp (C)
+     - S21, least (dB)
+     - NF, greatest (dB)
+     - Input P1dB (dBm)
+     - S21 peak (GHz)
+   * - -40
+     - 17.22
+     - 1.92
+     - -16.04
+     - 5.060
+   * - -20
+     - 16.82
+     - 2.08
+     - -15.67
+     - 5.097
+   * - 0
+     - 16.43
+     - 2.24
+     - -15.30
+     - 5.132
+   * - 27
+     - 15.90
+     - 2.46
+     - -14.83
+     - 5.179
+   * - 45
+     - 15.55
+     - 2.61
+     - -14.55
+     - 5.208
+   * - 65
+     - 15.16
+     - 2.78
+     - -14.24
+     - 5.240
+   * - 85
+     - 14.77
+     - 2.95
+     - -13.93
+     - 5.271
+
+Gain falls and noise figure rises with temperature, by about 2.4 dB and 1.0 dB from -40 to 85 C, and input P1dB rises by 2.1 dB as the gain falls. The S21 peak moves up by about 1.7 MHz/C. Row s21_peak is judged at 27 C alone, and at 0 C and below the peak lies under 5.15 GHz, so this run reports the row missed at those three points. The gain stays flat enough there for s21_min and s21_ripple (0.84 dB at -40 C).
+
 5. Receiver cascade
 -------------------
 
@@ -227,7 +392,7 @@ The curves below are drawn by ``make plots`` from the corner runs of the same si
    :start-after: .. block: receiver
    :end-before: .. end: receiver
 
-At the worst corners of the run the receiver's noise figure is |cascade.nf|. An amplifier that just meets the limit rows gives |cascade.limit_nf|, the specification's 6.1 dB. The filter and the mixer add less noise behind this amplifier than behind one at the limit, because its least gain (|cascade.gain|) lies above 11 dB.
+At the worst corners of the run the receiver's noise figure is |cascade.nf| across the band, |cascade.low_edge_nf| at 5.15 GHz and |cascade.high_edge_nf| at 5.925 GHz. An amplifier that just meets the limit rows gives |cascade.limit_nf|, the specification's 6.1 dB. The filter and the mixer add less noise behind this amplifier than behind one at the limit, because its least gain (|cascade.gain|) lies above 11 dB. The filter and mixer figures are those of the SiGe receiver front-end article that the specification cites (the 2 dB filter ahead of the 11.1 dB SSB mixer).
 
 6. Power-down, wake-up and spread
 ---------------------------------
@@ -246,7 +411,9 @@ Wake-up takes |wake.tt| at tt, and at most |wake.slowest|. Only the reference cu
 6.2 Maximum input
 ~~~~~~~~~~~~~~~~~
 
-The maximum input in operation is the available input power at which the collector-emitter voltage of either stage reaches 1.6 V, the npn13G2 rating that the specification uses. ``make overdrive`` holds one tone a level at 5.5 GHz from -36 to +5 dBm at ff_hot, where the collectors swing most, and at ss_cold, where compression comes first. Each tone runs 80 ns from the operating point on the schematic transistors with the extracted wiring capacitance, and its peaks are read over the last 20 ns. Selected levels of that run are listed below.
+The maximum input in operation is the available input power at which the collector-emitter voltage of either stage reaches 1.6 V, the npn13G2 rating that the specification uses. The kit's model card for npn13G2 (sg13g2_hbt_mod.lib, the header of subcircuit npn13G2) gives a maximum collector-to-emitter voltage of 1.6 V and sets vce_max = 1.6 in its VBIC model. The SG13G2 Process Specification (Rev. 1.2, section 3.1, npn13g2) lists NPN13G2_BVCEO with a minimum of 1.4 V and a target of 1.6 V, measured on a 0.07 x 0.9 um2 emitter. The 1.6 V rating is therefore the target, not the minimum.
+
+``make overdrive`` holds one tone a level at 5.5 GHz from -36 to +5 dBm at ff_hot, where the collectors swing most, and at ss_cold, where compression comes first. Each tone runs 80 ns from the operating point on the schematic transistors with the extracted wiring capacitance, and its peaks are read over the last 20 ns. The run on commit ad41c0d measured all 28 levels at both corners with the first integration setting (gear) and took 12 min 22 s. Selected levels are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -260,63 +427,77 @@ The maximum input in operation is the available input power at which the collect
      - ss_cold Vce1 (V)
      - ss_cold Vce2 (V)
    * - -36
-     - 15.27
-     - 1.177
-     - 1.065
-     - 16.05
-     - 1.094
-     - 1.005
+     - 16.08
+     - 1.185
+     - 1.049
+     - 17.15
+     - 1.102
+     - 0.998
+   * - -18
+     - 15.79
+     - 1.382
+     - 1.332
+     - 16.57
+     - 1.275
+     - 1.262
    * - -14
-     - 14.37
-     - 1.426
-     - 1.471
-     - 14.49
-     - 1.306
-     - 1.355
+     - 15.16
+     - 1.512
+     - 1.438
+     - 15.43
+     - 1.385
+     - 1.341
    * - -12
+     - 14.33
+     - 1.596
+     - 1.489
+     - 14.16
+     - 1.460
+     - 1.386
+   * - -11
      - 13.68
-     - 1.506
-     - 1.500
-     - 13.53
-     - 1.385
-     - 1.378
+     - 1.645
+     - 1.513
+     - 13.36
+     - 1.507
+     - 1.402
    * - -10
-     - 12.44
-     - 1.613
-     - 1.522
-     - 12.07
-     - 1.490
-     - 1.398
+     - 12.92
+     - 1.700
+     - 1.533
+     - 12.47
+     - 1.561
+     - 1.412
    * - -8
-     - 10.70
-     - 1.757
-     - 1.528
-     - 10.19
-     - 1.630
-     - 1.400
+     - 11.10
+     - 1.833
+     - 1.548
+     - 10.56
+     - 1.692
+     - 1.414
    * - -5
-     - 7.47
-     - 1.996
-     - 1.506
-     - 6.97
-     - 1.849
-     - 1.385
+     - 7.97
+     - 2.025
+     - 1.531
+     - 7.46
+     - 1.866
+     - 1.396
    * - 0
-     - 2.19
-     - 2.287
-     - 1.500
-     - 1.76
-     - 2.062
-     - 1.377
+     - 2.81
+     - 2.301
+     - 1.504
+     - 2.34
+     - 2.072
+     - 1.379
    * - +5
-     - -2.92
-     - 2.622
-     - 1.494
-     - -3.32
-     - 2.321
-     - 1.372
+     - -2.20
+     - 2.706
+     - 1.502
+     - -2.70
+     - 2.392
+     - 1.379
 
-Q1's collector reaches 1.6 V at -10.22 dBm at ff_hot and at -8.40 dBm at ss_cold, interpolated between the held levels, so the maximum input in operation is -10.2 dBm, 3.4 dB above the P1dB at ff_hot. Q2's collector peaks at 1.53 V at ff_hot and stays below 1.6 V up to +5 dBm. Above -10.2 dBm the amplifier still works but Q1 swings past the rating, up to about 2.6 V at +5 dBm. Deep in compression the figures depend on the integration settings: at +5 dBm and ff_hot, Q1's peak ran from 2.43 to 2.62 V over the settings tried, and at -11 dBm it moved by less than 0.01 V, which moves the 1.6 V point by about 0.15 dB (doc/failures.rst, section 18).
+Q1's collector reaches 1.6 V at -11.92 dBm at ff_hot and at -9.37 dBm at ss_cold, interpolated between the held levels, so the maximum input in operation is -11.9 dBm. Peaks taken from the tone's onset reach 1.6 V 0.06 dB lower at ff_hot (-11.98 dBm). The held tones put the input P1dB at -13.76 dBm at ff_hot and -16.05 dBm at ss_cold, so the maximum input lies 1.8 dB above the P1dB at ff_hot. Q2's collector peaks at 1.548 V at -8 dBm at ff_hot and stays below 1.6 V up to +5 dBm. Above -11.9 dBm the amplifier still works, but Q1 swings past the rating, to 2.71 V at +5 dBm at ff_hot (2.80 V at the onset of the tone). Q1 passes the process specification's minimum BVceo of 1.4 V at about -17.4 dBm at ff_hot and -13.6 dBm at ss_cold. Deep in compression the figures depend on the integration settings: on an earlier design, Q1's peak at +5 dBm and ff_hot ran from 2.43 to 2.62 V over the settings tried, and at -11 dBm it moved by less than 0.01 V, which moves the 1.6 V point by about 0.15 dB (doc/failures.rst, section 18).
 
 6.3 Mismatch spread
 ~~~~~~~~~~~~~~~~~~~
@@ -331,6 +512,65 @@ Section 3.2 gives the fixed-seed mismatch rows, which draw every device of the c
    :end-before: .. end: power
 
 The specification states power at tt, where it is |power.typ|. The stretch row power_corners runs the dc bench at every corner and gates nothing. ff_hot is the worst corner for power, at |power_corners.worst| (section 3.1), and doc/crossings.rst gives the power at the crossings of the ranges.
+
+6.5 Supply and ground inductance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every testbench feeds vcc through 1 nH and 0.1 ohm and has an ideal ground. ``make supply`` runs the sp bench on the extracted core at tt and ff_cold over the supply inductance (lsupply, 0 to 3 nH, in series with 0.1 ohm) and a common inductance between the die ground and the board (lground, 0 to 0.5 nH). The amplifier, its coils and the pad pair sit on the die ground, and the ports, the supply source and the reference sit on the board. The run on commit ad41c0d covered 7 supply and 7 ground values at both corners, 98 points in all.
+
+The supply inductance does not limit stability over the swept range. With lground at most 0.4 nH, mu stays above 1 from 0.1 to 20 GHz at every supply inductance and both corners, and is least at 0.1 GHz (1.00344 at tt and 1.00388 at ff_cold). Above 1 GHz its least falls as the ground inductance grows, as listed below for 1 nH of supply inductance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - lground (nH)
+     - tt, mu least above 1 GHz
+     - ff_cold, mu least above 1 GHz
+   * - 0
+     - 1.2068
+     - 1.1980
+   * - 0.3
+     - 1.1640
+     - 1.1792
+   * - 0.4
+     - 1.0606
+     - 1.0470
+   * - 0.45
+     - 1.0262
+     - 0.9736
+   * - 0.5
+     - 0.9923
+     - 0.9158
+
+The points that fail are listed below. The supply inductance moves their mu by less than 0.001.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 22 22 24
+
+   * - Corner
+     - lground (nH)
+     - lsupply (nH)
+     - mu, least
+     - at (GHz)
+   * - ff_cold
+     - 0.45
+     - 0 to 3
+     - 0.9733 to 0.9736
+     - 20.0
+   * - ff_cold
+     - 0.5
+     - 0 to 3
+     - 0.9156 to 0.9158
+     - 19.725 to 19.75
+   * - tt
+     - 0.5
+     - 0 to 3
+     - 0.9920 to 0.9923
+     - 18.825
+
+The common ground inductance must therefore stay at or below 0.4 nH. That limit holds over the sweep alone. At 0.45 nH and ff_cold the least mu lies at 20 GHz, the top of the sweep, and as the ground inductance falls the dip moves up in frequency, so the margin above 20 GHz at 0.4 nH is not known from this run. The failures are recorded and not fixed in this design. A package ground is to be added to every testbench.
 
 7. Model
 --------
@@ -440,5 +680,7 @@ Every row of the specification is met at every corner of the run, and so is ever
 The sign-off's extraction carries no wire resistance. layout/wiring.py measures the drawn wiring with KLayout's resistance extractor, and the wired bench adds the measured paths to the extracted core (README, section 1). Those figures take the kit's typical via resistance at 85 C, not its maximum.
 
 Stage 1's mirror has no degeneration of its own, so its share of the Ic1 spread stays open (doc/design_review.rst, B3), although the row ic1_spread is met.
+
+The common ground inductance limit of section 6.5 comes from a sweep outside the sign-off, whose testbenches keep an ideal ground, and mu fails at 0.45 nH at ff_cold and at 0.5 nH at tt.
 
 The stretch rows nf_stretch (noise figure at most 3 dB at tt) and s11_stretch (S11 at most -14 dB at tt) gate nothing. This run gives |nf_stretch.typ| and |s11_stretch.typ|, and section 3.1 gives their status.
