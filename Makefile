@@ -116,6 +116,8 @@ supply: gds
 	@mkdir -p build/signoff; signoff sim $(CONFIG) sp -j 2 --corner tt,ff_cold --samples 0 --at lsupply=$(SUPPLY_INDUCTANCE) \
 	  --at lground=$(GROUND_INDUCTANCE) --out $(SUPPLY_OUT) > $(SUPPLY_OUT).log; \
 	status=$$?; \
-	for log in $(SUPPLY_OUT)/spec/sp/*/post.log; do \
-	  printf '%-36s %s  %s\n' "$$(basename $$(dirname $$log))" "$$(grep '^mu_min =' $$log)" "$$(grep '^mu_min_ghz =' $$log)"; \
+	for point in $(SUPPLY_OUT)/spec/sp/*/; do \
+	  mu=$$(grep -h '^mu_min =\|^mu_min_ghz =' $$point/post.log 2>/dev/null | tr '\n' ' '); \
+	  test -n "$$mu" || { mu="no mu_min printed"; status=1; }; \
+	  printf '%-36s %s\n' "$$(basename $$point)" "$$mu"; \
 	done; exit $$status
