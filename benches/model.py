@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+from collections import namedtuple
 
 import numpy as np
 
@@ -22,10 +23,17 @@ F0        = 5.5e9
 PERIOD_NS = 1e9 / F0
 STEPS     = 32
 
-# extracted core with the lumped coils
+# Band edges and centre. lin 32 from 5.15 to 5.925 GHz steps exactly 25 MHz,
+# so its 15th point is 5.5 GHz.
+BAND        = (5.15e9, 5.5e9, 5.925e9)
+BAND_POINTS = 32
+BAND_INDEX  = (0, 14, 31)
+
+# Extracted core with the lumped coils. The three tones are fitted together
+# by least squares, since 8 ns holds no whole period of all three.
 SMALL_DBM     = -40.0
-SMALL_STOP_NS = 8.0
-SMALL_WINDOW  = (4e-9, 8e-9)
+SMALL_STOP_NS = 10.0
+SMALL_WINDOW  = (4e-9, 10e-9)
 
 # Schematic transistors with extracted wiring capacitance, as p1db. The pd
 # release on the extracted core took 77 s at tt against 8 s here, and woke
@@ -36,6 +44,11 @@ WAKE_STOP_NS   = 170.0
 OFF_WINDOW     = (4e-9, 10e-9)
 SETTLED_WINDOW = (150e-9, 170e-9)
 
+# envelope check instants: shares of the transistors' wake time, then of the
+# fitted dead time
+WAKE_SHARES = (0.25, 0.5, 0.75, 1.0)
+DEAD_SHARES = (0.5, 0.9)
+
 # Transistor two-tone against the model's at one level. Gear and the ramp's
 # step put IM3 0.3 to 0.6 dB off; the trapezoidal rule at 64 points a period
 # lands within 0.08 dB of a run at reltol 1e-6.
@@ -44,6 +57,9 @@ TONES_STEPS   = 64
 TONES_SETTLE  = 20e-9
 TONES_HOLD    = 200e-9
 
+# The ramp runs on the trapezoidal rule. Gear at 32 points a period put the
+# transistors' P1dB 0.17 dB high at tt and bent the small-signal end that the
+# cubic term is fitted from.
 RAMP_START_DBM = -40.0
 RAMP_STOP_DBM  = -8.0
 RAMP_SETTLE_NS = p1db_bench.SETTLE_NS
@@ -56,19 +72,26 @@ RAMP_STOP_NS   = RAMP_SETTLE_NS + (RAMP_STOP_DBM - RAMP_START_DBM) / RAMP_RATE
 # levels that holds that slope, and the -30 dBm level meets the transistors.
 TWO_TONE = "-60:-30:5"
 
-PARAMETERS = ["GAIN_DB", "NF_DB", "A3", "A5", "KNEE_V", "SPAN_V", "WAKE_NS", "ISOLATION_DB"]
+PARAMETERS = ["GAIN_LOW_DB", "GAIN_DB", "GAIN_HIGH_DB", "NF_LOW_DB", "NF_DB", "NF_HIGH_DB",
+              "A3", "A5", "KNEE_V", "SPAN_V", "DEAD_NS", "RISE_NS", "ISOLATION_DB"]
 
 FORMATS = {
-    "iip3_dbm":        "{:.4f}",
-    "s21_error_db":    "{:.4f}",
-    "p1db_error_db":   "{:.4f}",
-    "failures":        "{:.0f}",
-    "s21_db":          "{:.4f}",
-    "model_gain_db":   "{:.4f}",
-    "model_ip1db_dbm": "{:.4f}",
-    "ip1db_dbm":       "{:.4f}",
-    "iip3_error_db":   "{:.4f}",
-    "tones_iip3_dbm":  "{:.4f}",
+    "iip3_dbm":           "{:.4f}",
+    "s21_error_db":       "{:.4f}",
+    "edge_error_db":      "{:.4f}",
+    "p1db_error_db":      "{:.4f}",
+    "failures":           "{:.0f}",
+    "s21_db":             "{:.4f}",
+    "s21_low_db":         "{:.4f}",
+    "s21_high_db":        "{:.4f}",
+    "model_gain_db":      "{:.4f}",
+    "model_gain_low_db":  "{:.4f}",
+    "model_gain_high_db": "{:.4f}",
+    "model_ip1db_dbm":    "{:.4f}",
+    "ip1db_dbm":          "{:.4f}",
+    "iip3_error_db":      "{:.4f}",
+    "tones_iip3_dbm":     "{:.4f}",
+    "transistor_wake_ns": "{:.3f}",
 }
 
 
@@ -116,22 +139,26 @@ def schematic(title, header, wiring):
     return [f"* {title}"] + [f".include {name}" for name in includes] + [""] + wiring
 
 
+def sweep():
+    return f"lin {BAND_POINTS} {BAND[0]:g} {BAND[-1]:g}"
+
+
 def sp_deck(header, netlist, vdd):
-    return "\n".join(extracted("model: S21 at 5.5 GHz", header, netlist) + [
+    return "\n".join(extracted("model: S21 across the band", header, netlist) + [
         SUPPLIES.format(vdd=vdd, pd=0), PADS,
         "vp1   rfin  0 dc 0 ac 1 portnum 1 z0 50",
         "vp2   rfout 0 dc 0 ac 0 portnum 2 z0 50",
-        ".control", f"sp lin 1 {F0:g} {F0:g}", WRITE, "wrdata sp.dat s_2_1", ".endc", ".end", ""])
+        ".control", f"sp {sweep()}", WRITE, "wrdata sp.dat s_2_1", ".endc", ".end", ""])
 
 
 def noise_deck(header, netlist, vdd):
     # noiseless source, the 290 K source term added by measure/noise.py
-    return "\n".join(extracted("model: NF at 5.5 GHz", header, netlist) + [
+    return "\n".join(extracted("model: NF across the band", header, netlist) + [
         SUPPLIES.format(vdd=vdd, pd=0), PADS,
         "vs    vs    0     dc 0 ac 1",
         "rs    vs    rfin  50 noisy=0",
         "rl    rfout 0     50 noisy=0",
-        ".control", f"noise v(rfout) vs lin 1 {F0:g} {F0:g}", "setplot noise1", WRITE,
+        ".control", f"noise v(rfout) vs {sweep()}", "setplot noise1", WRITE,
         "wrdata noise.dat inoise_spectrum", ".endc", ".end", ""])
 
 
@@ -145,8 +172,9 @@ def sine(frequency):
 
 def small_deck(header, netlist, vdd):
     step = PERIOD_NS / STEPS
-    source = f"{p1db_bench.amplitude(SMALL_DBM)}*min(time*1e9,1)*{sine(F0)}"
-    return "\n".join(extracted("model: small-signal gain at 5.5 GHz", header, netlist) + [
+    tones = "+".join(sine(frequency) for frequency in BAND)
+    source = f"{p1db_bench.amplitude(SMALL_DBM)}*min(time*1e9,1)*({tones})"
+    return "\n".join(extracted("model: small-signal gain at the band edges and centre", header, netlist) + [
         SUPPLIES.format(vdd=vdd, pd=0), PADS] + source_lines(source) + [
         ".control", "save v(vs) v(rfout)", f"tran {step:.6f}n {SMALL_STOP_NS}n 0 {step:.6f}n",
         "linearize", WRITE, "wrdata small.dat v(vs) v(rfout)", ".endc", ".end", ""])
@@ -176,25 +204,43 @@ def tones_deck(header, wiring, vdd):
 
 def ramp_deck(header, wiring, vdd):
     source = p1db_bench.amplitude(f"{RAMP_START_DBM}+{RAMP_RATE}*max(time*1e9-{RAMP_SETTLE_NS},0)")
-    return p1db_bench.deck("model: compression ramp", header, wiring, vdd, source,
-                            RAMP_STOP_NS, "ramp.dat")
+    text = p1db_bench.deck("model: compression ramp", header, wiring, vdd, source,
+                           RAMP_STOP_NS, "ramp.dat")
+    if text.count(".options method=gear") != 1:
+        fail("the compression ramp deck has no single method=gear line to replace")
+    return text.replace(".options method=gear", ".options method=trap")
 
 
 # ------------------------------------------------------------------------------
 # Transistor figures
 # ------------------------------------------------------------------------------
 
+def band_points(path, frequency, values):
+    """Values at the band's low edge, centre and high edge of a lin 32 sweep."""
+    if frequency.size != BAND_POINTS:
+        raise MeasureError(f"{path}: {frequency.size} frequencies, expected {BAND_POINTS}")
+    picked = []
+    for index, expected in zip(BAND_INDEX, BAND):
+        if abs(frequency[index] - expected) > 1e-6 * expected:
+            raise MeasureError(f"{path}: point {index} lies at {frequency[index]:g} Hz, not {expected:g} Hz")
+        picked.append(values[index])
+    return picked
+
+
 def s21_db(path):
-    _, vectors = wrdata.read(path, scale="frequency")
-    return float(20 * np.log10(abs(wrdata.column(vectors, "s_2_1", complex_=True)[0])))
+    """S21 in dB at 5.15, 5.5 and 5.925 GHz."""
+    frequency, vectors = wrdata.read(path, scale="frequency")
+    s21 = wrdata.column(vectors, "s_2_1", complex_=True)
+    return [float(20 * np.log10(abs(value))) for value in band_points(path, frequency, s21)]
 
 
 def nf_db(path):
-    _, vectors = wrdata.read(path, scale="frequency")
-    density = wrdata.column(vectors, "inoise_spectrum")
-    if density.size != 1 or not density[0] > 0:
-        raise MeasureError(f"{path}: expected one positive noise density")
-    return float(10 * np.log10(noise.noise_factor(density[0])))
+    """NF in dB at 5.15, 5.5 and 5.925 GHz."""
+    frequency, vectors = wrdata.read(path, scale="frequency")
+    density = band_points(path, frequency, wrdata.column(vectors, "inoise_spectrum"))
+    if not all(value > 0 for value in density):
+        raise MeasureError(f"{path}: a noise density at the band points is not positive")
+    return [float(10 * np.log10(noise.noise_factor(value))) for value in density]
 
 
 def window_gain(time, vs, vout, span):
@@ -204,14 +250,31 @@ def window_gain(time, vs, vout, span):
     return float(20 * np.log10(2 * abs(vout1) / abs(vs1)))
 
 
+def tone_amplitudes(time, values, frequencies):
+    """Complex amplitude of each frequency, fitted together with a dc term."""
+    phase = 2 * np.pi * np.outer(time, frequencies)
+    columns = np.column_stack([np.ones_like(time), np.cos(phase), np.sin(phase)])
+    solution, *_ = np.linalg.lstsq(columns, values, rcond=None)
+    count = len(frequencies)
+    return solution[1:count + 1] - 1j * solution[count + 1:]
+
+
 def small_gain_db(path):
+    """Gain in dB at 5.15, 5.5 and 5.925 GHz from the three-tone transient."""
     time, vectors = wrdata.read(path, scale="time")
-    return window_gain(time, wrdata.column(vectors, "v(vs)"), wrdata.column(vectors, "v(rfout)"),
-                       SMALL_WINDOW)
+    inside = (time >= SMALL_WINDOW[0]) & (time <= SMALL_WINDOW[1] * (1 + tone.SLACK))
+    if time[-1] < SMALL_WINDOW[1] * (1 - tone.SLACK) or np.count_nonzero(inside) < 16 * len(BAND):
+        raise MeasureError(f"{path}: data ends at {time[-1] * 1e9:g} ns, before the small-signal window")
+    vs = tone_amplitudes(time[inside], wrdata.column(vectors, "v(vs)")[inside], BAND)
+    vout = tone_amplitudes(time[inside], wrdata.column(vectors, "v(rfout)")[inside], BAND)
+    return [float(20 * np.log10(2 * abs(out) / abs(source))) for out, source in zip(vout, vs)]
+
+
+Wake = namedtuple("Wake", "wake_ns isolation_db dead_ns rise_ns fit_rms_db points")
 
 
 def wake_figures(path):
-    """Wake time in ns and gain with pd high in dB, from the pd release run."""
+    """Wake time, gain with pd high, the fitted dead and rise times, and check points."""
     time, vectors = wrdata.read(path, scale="time")
     vs, vout, pd = (wrdata.column(vectors, name) for name in ("v(vs)", "v(rfout)", "v(pd)"))
     off = window_gain(time, vs, vout, OFF_WINDOW)
@@ -224,7 +287,28 @@ def wake_figures(path):
     if edge + wake > SETTLED_WINDOW[0]:
         raise MeasureError(f"rfout settles {wake * 1e9:.4g} ns after the pd edge, inside the "
                            f"settled window")
-    return wake * 1e9, off
+
+    # one-period envelope after the edge, relative to the on gain
+    start = edge - 0.5 / F0
+    instants = tone.grid(time, start, F0, tone.periods_in(start, SETTLED_WINDOW[1], F0))
+    per_period = instants.size // tone.periods_in(start, SETTLED_WINDOW[1], F0)
+    envelope = tone.envelope(np.interp(instants, time, vout), per_period)
+    centres = (instants[:envelope.size] + (per_period - 1) / (2 * F0 * per_period) - edge) * 1e9
+    level_db = 20 * np.log10(np.maximum(envelope, 1e-30) / settled)
+    leak_db = off - window_gain(time, vs, vout, SETTLED_WINDOW)
+    after = centres >= 0
+    dead, rise, rms = model_fit.fit_wake(centres[after], level_db[after], leak_db)
+
+    instants_ns = [share * wake * 1e9 for share in WAKE_SHARES] + [share * dead for share in DEAD_SHARES]
+    points = [(instant, float(np.interp(instant, centres, level_db))) for instant in instants_ns]
+    return Wake(wake * 1e9, off, dead, rise, rms, points)
+
+
+def write_points(path, points):
+    with open(path, "w") as handle:
+        handle.write("# transistor envelope after the pd edge, written by benches/model.py\n"
+                     "# time_ns  level_db (relative to the on gain)\n")
+        handle.writelines(f"{instant:10.4f} {level:10.4f}\n" for instant, level in points)
 
 
 def tones_level(path):
@@ -263,10 +347,16 @@ def ramp_curve(path, vs_name="v(vs)", vout_name="v(rfout)"):
 # ------------------------------------------------------------------------------
 
 SOURCES = [
-    "GAIN_DB from a -40 dBm transient and NF_DB from .noise, extracted core",
-    "WAKE_NS and ISOLATION_DB from a pd release, schematic transistors with extracted wiring",
+    "GAIN_*_DB from a transient of three -40 dBm tones and NF_*_DB from .noise, extracted core",
+    "LOW at 5.15 GHz, no suffix at 5.5 GHz, HIGH at 5.925 GHz",
+    "DEAD_NS, RISE_NS and ISOLATION_DB from a pd release, schematic transistors with extracted wiring",
     "A3, A5, KNEE_V and SPAN_V fitted to the compression ramp, schematic transistors with extracted wiring",
 ]
+
+
+def edge_error(found, s21_low, s21_high):
+    """Worse of the two band edges, model gain against the extracted S21."""
+    return max(abs(found["model_gain_low_db"] - s21_low), abs(found["model_gain_high_db"] - s21_high))
 
 
 def write_parameters(path, values):
@@ -278,10 +368,10 @@ def write_parameters(path, values):
             handle.write(f"{name:<{width}} = {values[name]:.9g}\n")
 
 
-def run_testbench(params, out_dir):
+def run_testbench(params, points, out_dir):
     os.makedirs(out_dir, exist_ok=True)
     command = [sys.executable, os.path.join(ROOT, "model/run.py"), params, out_dir,
-               "--two-tone", TWO_TONE]
+               "--two-tone", TWO_TONE, "--wake", points]
     result = subprocess.run(command, capture_output=True, text=True)
     with open(os.path.join(out_dir, "run.log"), "w") as log:
         log.write(result.stdout + result.stderr)
@@ -290,7 +380,8 @@ def run_testbench(params, out_dir):
         fail(f"the model testbench could not run (exit {result.returncode}); see {out_dir}/run.log")
 
     found = {}
-    for name in ("model_gain_db", "failures"):
+    for name in ("model_gain_db", "model_gain_low_db", "model_gain_high_db", "failures",
+                 "wake_points_checked"):
         match = re.search(rf"^{name}\s*=\s*(\S+)\s*$", result.stdout, re.MULTILINE)
         if not match:
             fail(f"the model testbench printed no {name}; see {out_dir}/run.log")
@@ -300,6 +391,9 @@ def run_testbench(params, out_dir):
         fail(f"the model testbench printed {len(verdicts)} verdicts; see {out_dir}/run.log")
     if (verdicts[0] == "PASS") != (found["failures"] == 0):
         fail(f"BENCH {verdicts[0]} with {found['failures']:.0f} failures; see {out_dir}/run.log")
+    if found["wake_points_checked"] != len(WAKE_SHARES) + len(DEAD_SHARES):
+        fail(f"the model testbench checked {found['wake_points_checked']:.0f} wake points, not "
+             f"{len(WAKE_SHARES) + len(DEAD_SHARES)}; see {out_dir}/run.log")
     return found
 
 
@@ -335,9 +429,11 @@ def main():
         runs[name] = p1db_bench.simulate(run_dir, name, text)
 
     try:
-        s21 = s21_db(runs["sp"])
-        values = {"GAIN_DB": small_gain_db(runs["small"]), "NF_DB": nf_db(runs["noise"])}
-        values["WAKE_NS"], values["ISOLATION_DB"] = wake_figures(runs["wake"])
+        s21_low, s21, s21_high = s21_db(runs["sp"])
+        values = dict(zip(("GAIN_LOW_DB", "GAIN_DB", "GAIN_HIGH_DB"), small_gain_db(runs["small"])))
+        values.update(zip(("NF_LOW_DB", "NF_DB", "NF_HIGH_DB"), nf_db(runs["noise"])))
+        wake = wake_figures(runs["wake"])
+        values.update(DEAD_NS=wake.dead_ns, RISE_NS=wake.rise_ns, ISOLATION_DB=wake.isolation_db)
 
         # compression curve and fit
         pin, gain, ip1db, gain_ss = ramp_curve(runs["ramp"])
@@ -348,15 +444,21 @@ def main():
         fail(error)
 
     params = os.path.join(run_dir, "model_params.txt")
+    points = os.path.join(run_dir, "wake_points.txt")
     write_parameters(params, values)
+    write_points(points, wake.points)
     print("model parameters from the transistors at this corner")
     for name in PARAMETERS:
         print(f"  {name:<13} {values[name]:.6g}")
     print(f"  limiter fit rms {fit_rms:.4f} dB over {ip1db - model_fit.FIT_HIGH_DB:.2f} to "
           f"{pin[-1]:.2f} dBm; cubic-term IIP3 {model_fit.iip3_from_a3(a3):.2f} dBm")
+    print(f"  wake rise fit rms {wake.fit_rms_db:.3f} dB above {model_fit.NEAR_DB:g} dB; "
+          f"transistor envelope after the pd edge:")
+    for instant, level in wake.points:
+        print(f"    {instant:8.3f} ns  {level:8.2f} dB")
 
     # the model's own runs
-    found = run_testbench(params, os.path.join(run_dir, "model"))
+    found = run_testbench(params, points, os.path.join(run_dir, "model"))
     try:
         _, _, model_ip1db, _ = ramp_curve(os.path.join(run_dir, "model", "ramp.dat"))
         rows = twotone.read(os.path.join(run_dir, "model", "twotone.dat"))
@@ -374,16 +476,22 @@ def main():
           f"IM3 {tones.im3_dbm:.4f} dBm")
 
     figures = {
-        "iip3_dbm":        iip3,
-        "s21_error_db":    abs(found["model_gain_db"] - s21),
-        "p1db_error_db":   abs(model_ip1db - ip1db),
-        "failures":        found["failures"],
-        "s21_db":          s21,
-        "model_gain_db":   found["model_gain_db"],
-        "model_ip1db_dbm": model_ip1db,
-        "ip1db_dbm":       ip1db,
-        "iip3_error_db":   abs(model_tones.iip3_dbm - tones.iip3_dbm),
-        "tones_iip3_dbm":  tones.iip3_dbm,
+        "iip3_dbm":           iip3,
+        "s21_error_db":       abs(found["model_gain_db"] - s21),
+        "edge_error_db":      edge_error(found, s21_low, s21_high),
+        "p1db_error_db":      abs(model_ip1db - ip1db),
+        "failures":           found["failures"],
+        "s21_db":             s21,
+        "s21_low_db":         s21_low,
+        "s21_high_db":        s21_high,
+        "model_gain_db":      found["model_gain_db"],
+        "model_gain_low_db":  found["model_gain_low_db"],
+        "model_gain_high_db": found["model_gain_high_db"],
+        "model_ip1db_dbm":    model_ip1db,
+        "ip1db_dbm":          ip1db,
+        "iip3_error_db":      abs(model_tones.iip3_dbm - tones.iip3_dbm),
+        "tones_iip3_dbm":     tones.iip3_dbm,
+        "transistor_wake_ns": wake.wake_ns,
     }
     for name, value in figures.items():
         if not math.isfinite(value):

@@ -37,6 +37,7 @@ NETLISTS = {
 FIGURE_NETLISTS = {
     "model.tones_iip3_dbm": "schematic, extracted C",
     "model.s21_error_db":   "model against extracted core",
+    "model.edge_error_db":  "model against extracted core",
     "model.p1db_error_db":  "model against schematic, extracted C",
     "model.iip3_error_db":  "model against schematic, extracted C",
 }
@@ -62,8 +63,9 @@ LOGS = {
 }
 
 DC_FIGURES       = ["power_mw", "ic1_ma", "ic2_ma"]
-MODEL_PARAMETERS = ["GAIN_DB", "NF_DB", "A3", "A5", "KNEE_V", "SPAN_V", "WAKE_NS", "ISOLATION_DB"]
-MODEL_FIGURES    = ["iip3_dbm", "s21_error_db", "p1db_error_db", "failures"]
+MODEL_PARAMETERS = ["GAIN_LOW_DB", "GAIN_DB", "GAIN_HIGH_DB", "NF_LOW_DB", "NF_DB", "NF_HIGH_DB",
+                    "A3", "A5", "KNEE_V", "SPAN_V", "DEAD_NS", "RISE_NS", "ISOLATION_DB"]
+MODEL_FIGURES    = ["iip3_dbm", "iip3_error_db", "s21_error_db", "edge_error_db", "p1db_error_db", "failures"]
 
 # printed figures that no row judges: bench, name, heading, decimals
 WAKE_FIGURES = [

@@ -156,3 +156,85 @@ def iip3_from_a3(a3, z0=Z0):
     if a3 == 0:
         raise MeasureError("a3 is zero, so the third-order intercept is unbounded")
     return float(power_dbm(math.sqrt(4 / (3 * abs(a3))), z0))
+
+
+# ------------------------------------------------------------------------------
+# Wake-up
+# ------------------------------------------------------------------------------
+# Dead time, then the step response of two equal poles, 1 - (1 + x) exp(-x)
+# with x = (t - dead) / rise. model/bohvane_lna.sv computes the same.
+
+NEAR_DB     = -20.0
+RISE_STEPS  = 200
+RISE_RANGE  = (0.05, 200.0)
+
+
+def wake_rise(time_ns, dead_ns, rise_ns):
+    x = (np.asarray(time_ns, dtype=float) - dead_ns) / rise_ns
+    x = np.maximum(x, 0.0)
+    return 1 - (1 + x) * np.exp(-x)
+
+
+def rise_at(level):
+    """x at which the rise reaches this fraction of its final value."""
+    low, high = 0.0, 60.0
+    for _ in range(80):
+        middle = (low + high) / 2
+        if 1 - (1 + middle) * math.exp(-middle) < level:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def wake_level(time_ns, dead_ns, rise_ns, leak_db):
+    """Gain relative to the on gain, with the pd-high path in phase below the rise."""
+    rise = wake_rise(time_ns, dead_ns, rise_ns)
+    return rise + (1 - rise) * 10 ** (leak_db / 20)
+
+
+def fit_wake(time_ns, level_db, leak_db, near_db=NEAR_DB):
+    """Dead time and rise time in ns from an envelope relative to the on gain.
+
+    The model crosses near_db where the envelope last rises through it, so it
+    never sits near the on gain while the transistors do not. The rise time is
+    the least-squares fit in dB over the rest of the envelope.
+    """
+    time = np.asarray(time_ns, dtype=float)
+    level = np.asarray(level_db, dtype=float)
+    if time.ndim != 1 or time.shape != level.shape or time.size < 2:
+        raise MeasureError("wake envelope: times and levels must be equal-length lists")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(level))):
+        raise MeasureError("wake envelope holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("wake envelope times do not rise")
+
+    below = np.nonzero(level < near_db)[0]
+    if below.size == 0:
+        raise MeasureError(f"the wake envelope is never more than {-near_db:g} dB below the on gain")
+    last = int(below[-1])
+    if last == level.size - 1:
+        raise MeasureError(f"the wake envelope never rises through {near_db:g} dB")
+    fraction = (near_db - level[last]) / (level[last + 1] - level[last])
+    crossing = time[last] + fraction * (time[last + 1] - time[last])
+    after = time > crossing
+    leak = 10 ** (leak_db / 20)
+    if not leak < 10 ** (near_db / 20):
+        raise MeasureError(f"the pd-high path at {leak_db:.2f} dB is not below {near_db:g} dB")
+    x_near = rise_at((10 ** (near_db / 20) - leak) / (1 - leak))
+
+    def error(rise):
+        dead = crossing - x_near * rise
+        model = 20 * np.log10(wake_level(time[after], dead, rise, leak_db))
+        return float(np.sqrt(np.mean((model - level[after]) ** 2)))
+
+    # coarse grid, then a finer one around the best
+    rises = np.geomspace(*RISE_RANGE, RISE_STEPS)
+    rises = rises[crossing - x_near * rises >= 0]
+    if rises.size == 0:
+        raise MeasureError(f"the envelope crosses {near_db:g} dB at {crossing:.3g} ns, too soon for a dead time")
+    best = min(rises, key=error)
+    fine = best * np.geomspace(0.95, 1.05, RISE_STEPS)
+    fine = fine[crossing - x_near * fine >= 0]
+    best = min(fine, key=error)
+    return float(crossing - x_near * best), float(best), error(best)

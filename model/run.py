@@ -14,8 +14,10 @@ ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP     = "bohvane_lna_tb"
 SOURCES = [os.path.join(ROOT, "model", name) for name in ("bohvane_lna_tb.sv", "bohvane_lna.sv")]
 OUTPUTS = ("ramp.dat", "twotone.dat")
+POINTS  = "wake_points.txt"
 
-PARAMETERS = ("GAIN_DB", "NF_DB", "A3", "A5", "KNEE_V", "SPAN_V", "WAKE_NS", "ISOLATION_DB")
+PARAMETERS = ("GAIN_LOW_DB", "GAIN_DB", "GAIN_HIGH_DB", "NF_LOW_DB", "NF_DB", "NF_HIGH_DB",
+              "A3", "A5", "KNEE_V", "SPAN_V", "DEAD_NS", "RISE_NS", "ISOLATION_DB")
 LINE       = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 FAILURES   = re.compile(r"^failures = (\d+)$")
 
@@ -41,7 +43,7 @@ def number(text, where):
 
 
 def read_parameters(path):
-    """{NAME: value} of the eight datasheet parameters; blank lines and # comments are skipped."""
+    """{NAME: value} of the fitted parameters; blank lines and # comments are skipped."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -67,6 +69,30 @@ def read_parameters(path):
     if missing:
         raise RunError(f"{path}: missing {', '.join(missing)}")
     return values
+
+
+def read_points(path):
+    """Text of the transistor wake envelope, 'time_ns level_db' a line, and its count."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise RunError(f"{path}: {getattr(error, 'strerror', None) or error}") from None
+
+    count = 0
+    for index, line in enumerate(text.splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != 2:
+            raise RunError(f"{path}:{index}: expected 'time_ns level_db', got {line.strip()[:60]!r}")
+        if number(fields[0], f"{path}:{index}") < 0:
+            raise RunError(f"{path}:{index}: time before the pd release")
+        number(fields[1], f"{path}:{index}")
+        count += 1
+    if count == 0:
+        raise RunError(f"{path}: no wake points")
+    return text, count
 
 
 def levels(text, count, option):
@@ -159,6 +185,8 @@ def main(argv=None):
                         help="two-tone levels in dBm per tone (bench default -40:-30:5)")
     parser.add_argument("--ramp", metavar="START:STOP",
                         help="compression ramp in dBm available (bench default -40:-8)")
+    parser.add_argument("--wake", metavar="FILE",
+                        help="transistor wake envelope to check the model against, 'time_ns level_db' lines")
     args = parser.parse_args(joined(sys.argv[1:] if argv is None else argv))
 
     try:
@@ -176,6 +204,14 @@ def main(argv=None):
 
         os.makedirs(args.outdir, exist_ok=True)
         outdir = os.path.abspath(args.outdir)
+        points = os.path.join(outdir, POINTS)
+        if os.path.exists(points):
+            os.remove(points)
+        if args.wake:
+            text, count = read_points(args.wake)
+            with open(points, "w") as handle:
+                handle.write(text)
+            values["WAKE_POINTS"] = count
         program = compile_bench(outdir, values)
         failures = verdict(run_bench(outdir, program), outdir)
     except RunError as error:

@@ -108,8 +108,9 @@ NF   = {"tt": 2.4, "ss_cold": 1.9, "ss_hot": 3.5, "ff_cold": 1.8, "ff_hot": 2.6,
 IIP3 = {"tt": -7.5, "ss_cold": -8.5, "ss_hot": -7.0, "ff_cold": -8.0, "ff_hot": -6.5, "ss_cold_rcbcs": -9.0}
 DC   = {corner: (14.0 + index, 3.5 + index / 10, 7.0 + index / 100) for index, corner in enumerate(CORNERS)}
 
-PARAMETERS = "# from the transistors\nGAIN_DB = {gain}\nNF_DB = 2.4\nA3 = -0.9\nA5 = 0.25\n" \
-             "KNEE_V = 0.31\nSPAN_V = 0.12\nWAKE_NS = 69.3\nISOLATION_DB = -28.9\n"
+PARAMETERS = "# from the transistors\nGAIN_LOW_DB = 15.2\nGAIN_DB = {gain}\nGAIN_HIGH_DB = 14.6\n" \
+             "NF_LOW_DB = 2.3\nNF_DB = 2.4\nNF_HIGH_DB = 2.6\nA3 = -0.9\nA5 = 0.25\n" \
+             "KNEE_V = 0.31\nSPAN_V = 0.12\nDEAD_NS = 51.0\nRISE_NS = 5.6\nISOLATION_DB = -28.9\n"
 
 
 # ------------------------------------------------------------------------------
@@ -170,6 +171,7 @@ def make_run(folder, s21=S21, nf=NF):
         model = run / "spec" / "model" / corner
         write(model / "model_params.txt", PARAMETERS.format(gain=15.0 + index))
         write(model / "command.log", f"BENCH PASS\niip3_dbm = {IIP3[corner]}\ns21_error_db = 0.12\n"
+                                     f"iip3_error_db = 0.45\nedge_error_db = 0.06\n"
                                      f"p1db_error_db = 0.21\nfailures = 0\n")
     return run
 

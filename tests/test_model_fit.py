@@ -118,3 +118,55 @@ def test_garbled_curves_fail(damage):
         gain = gain[:-1]
     with pytest.raises(MeasureError):
         model_fit.fit_polynomial(pin, gain, GAIN, -14.5)
+
+
+# ------------------------------------------------------------------------------
+# Wake-up
+# ------------------------------------------------------------------------------
+
+def wake_record(dead=51.0, rise=5.5, leak_db=-49.0, stop=170.0):
+    time = np.arange(0.0, stop, 0.05)
+    return time, 20 * np.log10(model_fit.wake_level(time, dead, rise, leak_db))
+
+
+def test_rise_reaches_half_and_one_db():
+    assert 1 - (1 + model_fit.rise_at(0.5)) * math.exp(-model_fit.rise_at(0.5)) == pytest.approx(0.5)
+    assert model_fit.rise_at(10 ** (-1 / 20)) == pytest.approx(3.78, abs=0.01)
+    assert model_fit.wake_rise([10.0, 51.0, 56.5], 51.0, 5.5) == pytest.approx([0.0, 0.0, 1 - 2 / math.e])
+
+
+@pytest.mark.parametrize("dead, rise", [(51.0, 5.5), (35.0, 12.0)])
+def test_wake_fit_recovers_dead_and_rise(dead, rise):
+    dead_fit, rise_fit, error = model_fit.fit_wake(*wake_record(dead, rise), -49.0)
+    assert dead_fit == pytest.approx(dead, abs=0.05)
+    assert rise_fit == pytest.approx(rise, rel=0.005)
+    assert error < 0.02
+
+
+def test_wake_fit_never_rises_early():
+    # a slow tail after a steep start: the fitted curve stays 20 dB down until
+    # the record itself passes -20 dB
+    time, level = wake_record(40.0, 3.0)
+    level = np.where(time > 50.0, np.maximum(level, -3.0 * np.exp(-(time - 50.0) / 20.0)), level)
+    dead, rise, _ = model_fit.fit_wake(time, level, -49.0)
+    crossing = time[np.nonzero(level < -20)[0][-1]]
+    fitted = 20 * np.log10(model_fit.wake_level(time, dead, rise, -49.0))
+    assert np.all(fitted[time < crossing] < -20 + 0.1)
+
+
+@pytest.mark.parametrize("damage", ["nan", "falling", "never_on", "always_on", "leak"])
+def test_garbled_wake_records_fail(damage):
+    time, level = wake_record()
+    leak = -49.0
+    if damage == "nan":
+        level[100] = np.nan
+    elif damage == "falling":
+        time = time[::-1]
+    elif damage == "never_on":
+        level = np.full_like(level, -45.0)
+    elif damage == "always_on":
+        level = np.full_like(level, -0.5)
+    else:
+        leak = -10.0
+    with pytest.raises(MeasureError):
+        model_fit.fit_wake(time, level, leak)
