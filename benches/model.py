@@ -58,8 +58,8 @@ TONES_SETTLE  = 20e-9
 TONES_HOLD    = 200e-9
 
 # The ramp runs on the trapezoidal rule. Gear at 32 points a period put the
-# transistors' P1dB 0.17 dB high at tt and bent the small-signal end that the
-# cubic term is fitted from.
+# transistors' P1dB 0.17 dB high at tt, and the model's IIP3 from the fit
+# 0.14 dB high.
 RAMP_START_DBM = -40.0
 RAMP_STOP_DBM  = -8.0
 RAMP_SETTLE_NS = p1db_bench.SETTLE_NS

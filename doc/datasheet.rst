@@ -342,15 +342,21 @@ model/bohvane_lna.sv is a real-number SystemVerilog model of the amplifier for r
    rf_out = env g f(u) + (1 - env) g_off rf_in
    f(u)   = u + A3 u^3 + A5 u^5                                      for |u| <= KNEE_V
    f(u)   = sign(u) (f(KNEE_V) + f'(KNEE_V) SPAN_V tanh((|u| - KNEE_V) / SPAN_V))   beyond
+   env    = 0                                                        for t <= DEAD_NS
+   env    = 1 - (1 + x) exp(-x),   x = (t - DEAD_NS) / RISE_NS       after
 
-where g = 10^(GAIN_DB/20) and g_off = 10^(ISOLATION_DB/20). The limiter starts with the polynomial's value and slope and follows the transistor compression curve through and beyond P1dB. The noise is a seeded Gaussian sample every STEP_PS with a one-sided density of (F - 1) k 290 K 50 ohm on the incident wave, so a run repeats. env is 0 while the amplifier is off and rises as 1 - exp(-t / tau) after pd is released, with tau chosen so that the output settles within 1 dB WAKE_NS after the release.
+where t is the time since pd was released, g_off = 10^(ISOLATION_DB/20), and g is the gain at the channel frequency CHANNEL_GHZ. The model carries its gain and noise figure at 5.15, 5.5 and 5.925 GHz, and takes both in dB on the parabola through these three points, so an instance set to a band edge applies exactly the gain and noise figure fitted there. CHANNEL_GHZ must lie in the band, and the model stops with an error otherwise. The limiter starts with the polynomial's value and slope and follows the transistor compression curve through and beyond P1dB. The noise is a seeded Gaussian sample every STEP_PS with a one-sided density of (F - 1) k 290 K 50 ohm on the incident wave, so a run repeats. With NOISE at 0 the model schedules no noise steps at all. The wake-up is a dead time followed by the step response of two equal poles, which starts gently as the transistors' own rise does.
 
-The model bench of the sign-off run (benches/model.py) sets the parameters at each corner from that corner's transistors. GAIN_DB comes from a -40 dBm transient at 5.5 GHz and NF_DB from a one-point .noise with a noiseless source and the 290 K term added, both on the extracted core. WAKE_NS and ISOLATION_DB come from a pd release with a -30 dBm tone on the schematic transistors with the extracted wiring capacitance, because the same run on the extracted core takes about ten times longer (doc/failures.rst, section 19). A3 and A5 are fitted to the compression ramp from 12 to 3 dB below P1dB, and KNEE_V and SPAN_V to the ramp from 3 dB below P1dB to its end, on the schematic transistors with the extracted wiring capacitance. The bench then runs the model's self-checking testbench in Icarus, which checks gain, pd isolation, wake time, noise figure and the output around power-up and pd, and runs the model's own compression ramp and its two tones. The rows below compare the model with the transistors at every corner.
+The model bench of the sign-off run (benches/model.py) sets the parameters at each corner from that corner's transistors. The gains come from one transient of the extracted core carrying three -40 dBm tones at 5.15, 5.5 and 5.925 GHz, fitted together by least squares, and the noise figures from .noise with a noiseless source and the 290 K term added. The gain is not taken from the S21 that it is held against. DEAD_NS, RISE_NS and ISOLATION_DB come from a pd release with a -30 dBm tone on the schematic transistors with the extracted wiring capacitance, because the same run on the extracted core takes about ten times longer (doc/failures.rst, section 19). The model's envelope is placed to cross 20 dB below the on gain where the transistors' envelope last rises through that level, and RISE_NS is the least-squares fit in dB over the rest of the rise. The model therefore never sits near its on gain while the transistors do not. A3 and A5 are fitted to the compression ramp from 12 to 3 dB below P1dB, and KNEE_V and SPAN_V to the ramp from 3 dB below P1dB to its end, on the schematic transistors with the extracted wiring capacitance. The ramp runs on the trapezoidal rule, because Gear's damping at 32 points a period moved the transistors' P1dB by 0.17 dB at tt.
 
-- model_s21: the gain of the model's own -40 dBm run against S21 from a one-point .sp of the extracted core, at most |model_s21.worst| apart.
+The bench then runs the model's self-checking testbench in Icarus. It checks the gain and noise figure at the three band points, pd isolation, the output around power-up and pd with unknown controls, and the wake-up envelope against the transistors' at six instants after the release (25, 50, 75 and 100 % of the transistors' 1 dB wake time, and 50 and 90 % of DEAD_NS). At each instant the model must lie within 3 dB of the transistors where they are within 20 dB of their on gain, and at least 20 dB below its on gain where they are not. The testbench also runs the model's own compression ramp and two tones. The rows below compare the model with the transistors at every corner.
+
+- model_s21: the gain of the model's own -40 dBm run at 5.5 GHz against S21 of the extracted core from .sp, at most |model_s21.worst| apart.
+- model_edge_s21: the same at 5.15 and 5.925 GHz, the worse edge at most |model_edge_s21.worst| apart.
 - iip3: two tones at 5.495 and 5.505 GHz held from -60 to -30 dBm a tone. The intercept comes from the lowest pair of levels whose IM3 rises 3 dB a dB. The least is |iip3.worst|.
 - p1db_error: the model's input P1dB from its own ramp against the transistors', at most |p1db_error.worst| apart.
 - iip3_error and iip3_transistors: a two-tone at -30 dBm a tone on the schematic transistors with the extracted wiring capacitance. The model's IIP3 at that level is at most |iip3_error.worst| above the transistors', and the transistors' own IIP3 is at least |iip3_transistors.worst|.
+- model_failures: failed checks of the testbench, at most |model_failures.worst|.
 
 7.1 Parameters at each corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -362,13 +368,18 @@ The model bench of the sign-off run (benches/model.py) sets the parameters at ea
 7.2 Limits of the model
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The model must not be used beyond the limits below.
+The model carries gain and noise figure at its channel, compression and limiting, a third- and fifth-order transfer, pd isolation, the wake-up after pd is released and the behaviour with unknown controls. It must not be used beyond the limits below.
 
-- It is memoryless, so it has no AM-PM conversion and no bias response to the signal's envelope. Its IIP3 reads above the transistors' two-tone at -30 dBm a tone at every corner (row iip3_error), so the transistors' figure (row iip3_transistors) is the one to design to.
-- It has no frequency response. The gain is the 5.5 GHz value at every frequency.
-- Its noise is white over the band of its samples (half of 1 / STEP_PS).
+- It is memoryless, so it has no AM-PM conversion and no bias response to the signal's envelope. The transistors' two-tone IM3 is higher than a memoryless transfer fitted to their single-tone compression gives, so the model's IIP3 reads above the transistors' at -30 dBm a tone (row iip3_error). The transistors' figure (row iip3_transistors) is the one to design to.
+- It has no frequency response and no delay. One instance applies the gain and noise figure of its CHANNEL_GHZ to every input frequency, so a signal wider than one channel sees a flat gain, and the output is in phase with the input.
+- It has no port match and no reverse path. rf_in is taken as the incident wave on a matched input and rf_out as the voltage on a 50 ohm load, so S11, S22 and S12 are not modelled and a mismatched source or load is not seen.
+- Its transfer is odd, so it makes no second-order products (no IM2, no second harmonic), and its third and fifth harmonics are not filtered by the output match as the transistors' are.
+- Its parameters exist only at the sign-off corners. Nothing is interpolated in temperature or supply between them, and the defaults are the typical corner's. A testbench that needs the least gain, the greatest noise figure or the least isolation must load that corner's file from section 7.1.
+- Its noise is white over the band of its samples (half of 1 / STEP_PS) and does not change with the signal level.
 - Its limiting is extrapolated past the end of the transistor compression ramp (-8.4 dBm of available input), and it does not model the collector swing past the maximum input of section 6.2.
+- The pd-high path is a constant gain in phase with the input. During the dead time the transistors' output passes through a null and a step about 35 dB below the on gain as the first stage starts, and the model leaves both out.
 - It turns off at once when pd is asserted or vcc or iref is lost. An X or Z on pd, vcc or iref also turns it off.
+- The output is evaluated when rf_in or a control changes, and at every noise step. A held input therefore does not follow the wake-up envelope until it next changes.
 
 7.3 Use in a receiver testbench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -398,26 +409,30 @@ The model's ports are listed below.
      - logic
      - reference current present
 
-Its parameters are listed below. The sign-off run's model bench writes the first eight at each corner into build/signoff/bohvane/spec/model/CORNER/model_params.txt, with the netlist that each comes from, and section 7.1 gives their values. ``python3 model/run.py PARAMS OUTDIR`` runs the testbench on any such file, and ``make linearity`` sweeps the model's two tones from -40 to 0 dBm at every corner's file.
+Its parameters are listed below. The sign-off run's model bench writes the first thirteen at each corner into build/signoff/bohvane/spec/model/CORNER/model_params.txt, with the netlist that each comes from, and section 7.1 gives their values. The defaults in model/bohvane_lna.sv and model/bohvane_lna_tb.sv and the values in model/sample_params.txt are the typical corner's, written by ``python3 model/defaults.py RUN --commit COMMIT``, and each of these files names the run and the commit it came from. ``python3 model/run.py PARAMS OUTDIR`` runs the testbench on any parameter file, and ``--wake FILE`` adds the envelope check against a wake_points.txt of the same run. ``make linearity`` sweeps the model's two tones from -40 to 0 dBm at every corner's file.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 82
+   :widths: 24 76
 
    * - Parameter
      - Meaning
-   * - GAIN_DB
-     - small-signal gain at 5.5 GHz (dB)
-   * - NF_DB
-     - noise figure (dB)
+   * - GAIN_LOW_DB, GAIN_DB, GAIN_HIGH_DB
+     - small-signal gain at 5.15, 5.5 and 5.925 GHz (dB)
+   * - NF_LOW_DB, NF_DB, NF_HIGH_DB
+     - noise figure at 5.15, 5.5 and 5.925 GHz (dB)
    * - A3, A5
      - third- and fifth-order terms of the transfer, on the incident wave (1/V^2, 1/V^4)
    * - KNEE_V, SPAN_V
      - input amplitude where the limiting starts, and the scale of its tanh (V)
-   * - WAKE_NS
-     - wake-up time after pd is released (ns)
+   * - DEAD_NS
+     - time after pd is released during which the amplifier stays off (ns)
+   * - RISE_NS
+     - time constant of the two-pole rise after the dead time (ns)
    * - ISOLATION_DB
      - gain with pd high (dB)
+   * - CHANNEL_GHZ
+     - channel frequency whose gain and noise figure the instance applies, 5.15 to 5.925 (GHz, default 5.5)
    * - NOISE
      - noise on or off
    * - SEED
