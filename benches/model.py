@@ -70,7 +70,8 @@ RAMP_STOP_NS   = RAMP_SETTLE_NS + (RAMP_STOP_DBM - RAMP_START_DBM) / RAMP_RATE
 # Two tones from -60 dBm a tone, where IM3 rises 3 dB a dB at every corner,
 # also with stage 2 at half current. The figure comes from the lowest pair of
 # levels that holds that slope, and the -30 dBm level meets the transistors.
-TWO_TONE = "-60:-30:5"
+# Steps of 10 dB keep the testbench's held levels, 1.5 s of CPU each, to four.
+TWO_TONE = "-60:-30:10"
 
 PARAMETERS = ["GAIN_LOW_DB", "GAIN_DB", "GAIN_HIGH_DB", "NF_LOW_DB", "NF_DB", "NF_HIGH_DB",
               "A3", "A5", "KNEE_V", "SPAN_V", "DEAD_NS", "RISE_NS", "ISOLATION_DB"]

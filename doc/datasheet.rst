@@ -345,15 +345,15 @@ model/bohvane_lna.sv is a real-number SystemVerilog model of the amplifier for r
    env    = 0                                                        for t <= DEAD_NS
    env    = 1 - (1 + x) exp(-x),   x = (t - DEAD_NS) / RISE_NS       after
 
-where t is the time since pd was released, g_off = 10^(ISOLATION_DB/20), and g is the gain at the channel frequency CHANNEL_GHZ. The model carries its gain and noise figure at 5.15, 5.5 and 5.925 GHz, and takes both in dB on the parabola through these three points, so an instance set to a band edge applies exactly the gain and noise figure fitted there. CHANNEL_GHZ must lie in the band, and the model stops with an error otherwise. The limiter starts with the polynomial's value and slope and follows the transistor compression curve through and beyond P1dB. The noise is a seeded Gaussian sample every STEP_PS with a one-sided density of (F - 1) k 290 K 50 ohm on the incident wave, so a run repeats. With NOISE at 0 the model schedules no noise steps at all. The wake-up is a dead time followed by the step response of two equal poles, which starts gently as the transistors' own rise does.
+where t is the time since pd was released, g_off = 10^(ISOLATION_DB/20), and g is the gain at the channel frequency CHANNEL_GHZ. The model carries its gain and noise figure at 5.15, 5.5 and 5.925 GHz, and takes both in dB on the parabola through these three points, so an instance set to a band edge applies exactly the gain and noise figure fitted there. CHANNEL_GHZ must lie in the band, and the model stops with an error otherwise. The limiter starts with the polynomial's value and slope and follows the transistor compression curve through and beyond P1dB. The noise is a seeded Gaussian sample every STEP_PS with a one-sided density of (F - 1) k 290 K 50 ohm on the incident wave, so a run repeats. With NOISE at 0 the model schedules no noise steps at all, and with NOISE at 1 the steps pause while the amplifier is off. The wake-up is a dead time followed by the step response of two equal poles, which starts gently as the transistors' own rise does.
 
-The model bench of the sign-off run (benches/model.py) sets the parameters at each corner from that corner's transistors. The gains come from one transient of the extracted core carrying three -40 dBm tones at 5.15, 5.5 and 5.925 GHz, fitted together by least squares, and the noise figures from .noise with a noiseless source and the 290 K term added. The gain is not taken from the S21 that it is held against. DEAD_NS, RISE_NS and ISOLATION_DB come from a pd release with a -30 dBm tone on the schematic transistors with the extracted wiring capacitance, because the same run on the extracted core takes about ten times longer (doc/failures.rst, section 19). The model's envelope is placed to cross 20 dB below the on gain where the transistors' envelope last rises through that level, and RISE_NS is the least-squares fit in dB over the rest of the rise. The model therefore never sits near its on gain while the transistors do not. A3 and A5 are fitted to the compression ramp from 12 to 3 dB below P1dB, and KNEE_V and SPAN_V to the ramp from 3 dB below P1dB to its end, on the schematic transistors with the extracted wiring capacitance. The ramp runs on the trapezoidal rule, because Gear's damping at 32 points a period moved the transistors' P1dB by 0.17 dB at tt.
+The model bench of the sign-off run (benches/model.py) sets the parameters at each corner from that corner's transistors. The gains come from one transient of the extracted core carrying three -40 dBm tones at 5.15, 5.5 and 5.925 GHz, fitted together by least squares, and the noise figures from .noise with a noiseless source and the 290 K term added. The gain is not taken from the S21 that it is held against. DEAD_NS, RISE_NS and ISOLATION_DB come from a pd release with a -30 dBm tone on the schematic transistors with the extracted wiring capacitance, because the same run on the extracted core takes about ten times longer (doc/failures.rst, section 19). The model's envelope is placed to cross 20 dB below the on gain where the transistors' envelope last rises through that level, and RISE_NS is the least-squares fit in dB over the rest of the rise. The model therefore never sits near its on gain while the transistors do not. A3 is fitted alone to the small-signal end of the compression ramp, from its start at -40 dBm to 6 dB below P1dB. A5 is fitted from there to 2 dB below P1dB with A3 held, and KNEE_V and SPAN_V to the ramp from 3 dB below P1dB to its end, all on the schematic transistors with the extracted wiring capacitance. Fitted jointly with A5 over a wider span, A3 came out smaller and left the model's two-tone IM3 1 to 2 dB below the transistors'. The ramp runs on the trapezoidal rule, because Gear's damping at 32 points a period moved the transistors' P1dB by 0.17 dB at tt.
 
 The bench then runs the model's self-checking testbench in Icarus. It checks the gain and noise figure at the three band points, pd isolation, the output around power-up and pd with unknown controls, and the wake-up envelope against the transistors' at six instants after the release (25, 50, 75 and 100 % of the transistors' 1 dB wake time, and 50 and 90 % of DEAD_NS). At each instant the model must lie within 3 dB of the transistors where they are within 20 dB of their on gain, and at least 20 dB below its on gain where they are not. The testbench also runs the model's own compression ramp and two tones. The rows below compare the model with the transistors at every corner.
 
 - model_s21: the gain of the model's own -40 dBm run at 5.5 GHz against S21 of the extracted core from .sp, at most |model_s21.worst| apart.
 - model_edge_s21: the same at 5.15 and 5.925 GHz, the worse edge at most |model_edge_s21.worst| apart.
-- iip3: two tones at 5.495 and 5.505 GHz held from -60 to -30 dBm a tone. The intercept comes from the lowest pair of levels whose IM3 rises 3 dB a dB. The least is |iip3.worst|.
+- iip3: two tones at 5.495 and 5.505 GHz held at -60, -50, -40 and -30 dBm a tone. The intercept comes from the lowest pair of levels whose IM3 rises 3 dB a dB. The least is |iip3.worst|.
 - p1db_error: the model's input P1dB from its own ramp against the transistors', at most |p1db_error.worst| apart.
 - iip3_error and iip3_transistors: a two-tone at -30 dBm a tone on the schematic transistors with the extracted wiring capacitance. The model's IIP3 at that level is at most |iip3_error.worst| above the transistors', and the transistors' own IIP3 is at least |iip3_transistors.worst|.
 - model_failures: failed checks of the testbench, at most |model_failures.worst|.

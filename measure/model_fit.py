@@ -8,16 +8,17 @@ import numpy as np
 
 from measure import MeasureError
 
-Z0           = 50.0
-FIT_LOW_DB   = 12.0
-FIT_HIGH_DB  = 3.0
-LIMIT_END_DB = 2.0
-MIN_POINTS   = 6
-ANGLES       = 256
-SLOPE_FLOOR  = 0.05
-KNEE_STEPS   = 25
-SPAN_STEPS   = 61
-REFINE       = 3
+Z0            = 50.0
+CUBIC_HIGH_DB = 6.0
+FIFTH_HIGH_DB = 2.0
+FIT_HIGH_DB   = 3.0
+LIMIT_END_DB  = 2.0
+MIN_POINTS    = 6
+ANGLES        = 256
+SLOPE_FLOOR   = 0.05
+KNEE_STEPS    = 25
+SPAN_STEPS    = 61
+REFINE        = 3
 
 
 # ------------------------------------------------------------------------------
@@ -83,18 +84,29 @@ def check_curve(pin_dbm, gain_db):
 
 
 def fit_polynomial(pin_dbm, gain_db, gain_ss_db, ip1db_dbm):
-    """a3 and a5 from the gain 12 to 3 dB below P1dB, least squares on the voltage gain."""
-    pin, gain = check_curve(pin_dbm, gain_db)
-    inside = (pin >= ip1db_dbm - FIT_LOW_DB) & (pin <= ip1db_dbm - FIT_HIGH_DB)
-    if np.count_nonzero(inside) < MIN_POINTS:
-        raise MeasureError(f"{np.count_nonzero(inside)} points from {ip1db_dbm - FIT_LOW_DB:.2f} to "
-                           f"{ip1db_dbm - FIT_HIGH_DB:.2f} dBm, need {MIN_POINTS}")
+    """a3 from the ramp's start to 6 dB below P1dB, then a5 up to 2 dB below with a3 held.
 
-    # G/g - 1 = 3/4 a3 A^2 + 5/8 a5 A^4
-    peak = amplitude(pin[inside])
-    ratio = 10 ** ((gain[inside] - gain_ss_db) / 20) - 1
-    columns = np.column_stack([0.75 * peak ** 2, 0.625 * peak ** 4])
-    (a3, a5), *_ = np.linalg.lstsq(columns, ratio, rcond=None)
+    Least squares on the voltage gain, G/g - 1 = 3/4 a3 A^2 + 5/8 a5 A^4.
+    """
+    pin, gain = check_curve(pin_dbm, gain_db)
+    peak = amplitude(pin)
+    ratio = 10 ** ((gain - gain_ss_db) / 20) - 1
+
+    cubic = pin <= ip1db_dbm - CUBIC_HIGH_DB
+    fifth = (pin > ip1db_dbm - CUBIC_HIGH_DB) & (pin <= ip1db_dbm - FIFTH_HIGH_DB)
+    for name, inside, low, high in (("cubic", cubic, pin[0], ip1db_dbm - CUBIC_HIGH_DB),
+                                    ("fifth-order", fifth, ip1db_dbm - CUBIC_HIGH_DB,
+                                     ip1db_dbm - FIFTH_HIGH_DB)):
+        if np.count_nonzero(inside) < MIN_POINTS:
+            raise MeasureError(f"{np.count_nonzero(inside)} points from {low:.2f} to {high:.2f} dBm "
+                               f"for the {name} term, need {MIN_POINTS}")
+
+    # The cubic term alone takes the small-signal end. Fitted jointly with a5
+    # over a wider span, it came out smaller and left the model's two-tone IM3
+    # 1 to 2 dB below the transistors'.
+    (a3,), *_ = np.linalg.lstsq((0.75 * peak[cubic] ** 2)[:, None], ratio[cubic], rcond=None)
+    rest = ratio[fifth] - 0.75 * a3 * peak[fifth] ** 2
+    (a5,), *_ = np.linalg.lstsq((0.625 * peak[fifth] ** 4)[:, None], rest, rcond=None)
     return float(a3), float(a5)
 
 

@@ -137,8 +137,16 @@ module lna #(
   // ---------------------------------------------------------------------------
   // Each step is scheduled from its index, not from the last delay, so the
   // femtosecond rounding of a 5.681818 ps step does not add up over a run.
+  // While the amplifier is off the noise is not used, so the steps pause and
+  // pick up again on the next grid instant after it turns on.
   if (NOISE != 0) begin : noise_steps
     initial forever begin
+      if (!on) begin
+        noise = 0.0;
+        @(posedge on);
+        steps = $rtoi($ceil($realtime / STEP_PS));
+        #(steps * STEP_PS - $realtime);
+      end
       noise = NOISE_RMS * $dist_normal(state, 0, NORMAL_SCALE) / NORMAL_SCALE;
       update();
       steps = steps + 1;

@@ -282,6 +282,9 @@ module bohvane_lna_tb #(
     hold_off(RESET_SAMPLES);
     controls(1'b1, 1'b1, 1'b0);
 
+    // the noisy models stay off until the noise test
+    pd_noisy = 1'b1;
+
     if (off_nonzero > 0)
       fail($sformatf("reset: %0d samples off with no input gave a non-zero output", off_nonzero));
     if (off_leak > 0)
@@ -530,7 +533,11 @@ module bohvane_lna_tb #(
     integer k, loud;
     real    sum, squares, sum_low, squares_low, sum_high, squares_high;
     real    nf_db, nf_low_db, nf_high_db;
-    rf_in        = 0.0;
+    rf_in    = 0.0;
+    pd_noisy = 1'b0;
+    for (k = 0; k < WAKE_PERIODS * PER_PERIOD; k = k + 1)
+      advance();
+
     sum          = 0.0;
     squares      = 0.0;
     sum_low      = 0.0;
