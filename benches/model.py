@@ -30,7 +30,7 @@ BAND_POINTS = 32
 BAND_INDEX  = (0, 14, 31)
 
 # Extracted core with the lumped coils. The three tones are fitted together
-# by least squares, since 8 ns holds no whole period of all three.
+# by least squares, since whole periods of all three take 40 ns.
 SMALL_DBM     = -40.0
 SMALL_STOP_NS = 10.0
 SMALL_WINDOW  = (4e-9, 10e-9)
@@ -58,8 +58,7 @@ TONES_SETTLE  = 20e-9
 TONES_HOLD    = 200e-9
 
 # The ramp runs on the trapezoidal rule. Gear at 32 points a period put the
-# transistors' P1dB 0.17 dB high at tt, and the model's IIP3 from the fit
-# 0.14 dB high.
+# transistors' P1dB 0.17 dB high at tt.
 RAMP_START_DBM = -40.0
 RAMP_STOP_DBM  = -8.0
 RAMP_SETTLE_NS = p1db_bench.SETTLE_NS
