@@ -204,11 +204,8 @@ def tones_deck(header, wiring, vdd):
 
 def ramp_deck(header, wiring, vdd):
     source = p1db_bench.amplitude(f"{RAMP_START_DBM}+{RAMP_RATE}*max(time*1e9-{RAMP_SETTLE_NS},0)")
-    text = p1db_bench.deck("model: compression ramp", header, wiring, vdd, source,
-                           RAMP_STOP_NS, "ramp.dat")
-    if text.count(".options method=gear") != 1:
-        fail("the compression ramp deck has no single method=gear line to replace")
-    return text.replace(".options method=gear", ".options method=trap")
+    return p1db_bench.deck("model: compression ramp", header, wiring, vdd, source,
+                           RAMP_STOP_NS, "ramp.dat", options=p1db_bench.RAMP_OPTIONS)
 
 
 # ------------------------------------------------------------------------------

@@ -271,8 +271,8 @@ xdo1  vcc rfout 0 diodevdd_2kv
 xdo2  vcc rfout 0 diodevss_2kv
 rl    rfout 0   50
 
-* Past compression the trapezoidal rule stalls in Q1 at the hot fast corners
-* with "timestep too small"; gear integrates through it.
+* Held tones past compression stall in Q1 at the hot fast corners with
+* "timestep too small" on the trapezoidal rule; gear integrates through them.
 .options {options}
 
 .control
@@ -348,8 +348,14 @@ def simulate(run_dir, name, text):
 # Runs
 # ------------------------------------------------------------------------------
 
+# The ramp ends at -8 dBm, short of where the trapezoidal rule stalls, and
+# Gear's damping read P1dB 0.17 dB high at tt against a run at reltol 1e-6.
+RAMP_OPTIONS = "method=trap"
+
+
 def run_ramp(run_dir, header, wiring, vdd):
-    text = deck("p1db ramp", header, wiring, vdd, ramp_source(), STOP_NS, "p1db.dat")
+    text = deck("p1db ramp", header, wiring, vdd, ramp_source(), STOP_NS, "p1db.dat",
+                options=RAMP_OPTIONS)
     data = simulate(run_dir, "p1db", text)
     command = [sys.executable, os.path.join(ROOT, "measure/p1db.py"), data,
                "--start", str(SETTLE_NS), "--cycles", str(CYCLES),

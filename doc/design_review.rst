@@ -448,3 +448,45 @@ The landed design was reviewed for what the capacitance-only extraction cannot s
      - lna_core LVS in the CI run. The datasheet statement is not written yet. Open for the datasheet.
 
 Of the review's smaller points, the compression ramp now starts at -40 dBm, the cq2 to C3 line is short with C3 beside Q2's collector plane, the vcc bus is TopMetal1, and the comment on CC2's devices is corrected. Not done: QR1 still sits at the left end of Q1's row, about 38 um from Q1's centroid, no HBT has a dummy, and CC1's and CC2's bottom plates stay over bare substrate, because a grounded plane under them would add several times their 130 fF to the collector nodes. P2's headroom stands in signoff/pending (doc/failures.rst section 27).
+
+9. Review of the landed design: model, set-up and datasheet
+-----------------------------------------------------------
+
+The same review of the landed design found the rows below in the model, in the set-up a new user meets and in the datasheet. No circuit or layout changed to answer them, so no design review before building was needed. Unless a row says otherwise, the figures are from the clean-clone CI run of commit fba7275 (``.ci/run``, 19 min 24 s on 8 cores), whose model bench ran at all six corners. The model's wake-up and compression come from the schematic transistors with the extracted wiring capacitance, and its gain, noise figure and S21 from the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 30 25 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - R34
+     - serious
+     - The model's wake-up rose at once as 1 - exp(-t/31.9 ns), while the transistors stay about 44 dB down for about 35 ns after pd is released. At 25 ns the model was 38 dB above them, and only the 1 dB point was checked.
+     - A dead time followed by the step response of two equal poles, both fitted by the model bench to the transistors' pd release, with the pd-high path in the fit (doc/failures.rst section 34). The testbench holds the model's envelope against the transistors' at 25, 50, 75 and 100 % of their wake time and at 50 and 90 % of the dead time: within 3 dB where the transistors are within 20 dB of their on gain, and at least 20 dB below it elsewhere.
+     - Row model_failures (0) at every corner, six points checked at each. At tt the model reads -49.5, -49.5, -24.3 and -1.17 dB at 17.7, 35.5, 53.2 and 70.9 ns where the transistors read -49.2, -42.2, -22.8 and -1.00 dB. Closed.
+   * - R35
+     - serious
+     - The model's IIP3 lay 11.1 to 11.2 dB above its P1dB against the transistors' 9.8 to 10.0 dB, so its IM3 was 1.5 to 1.8 dB low at -30 dBm a tone.
+     - A3 fitted alone to the compression ramp's small-signal end, from -40 dBm to 6 dB below P1dB, A5 after it with A3 held, and the compression ramp of the model and p1db benches on the trapezoidal rule (doc/failures.rst sections 31 to 33).
+     - Row iip3_error tightened from 1 dB to 0.5 dB: 0.109 (ff_hot) to 0.351 dB (ss_cold). iip3 (model) is at least -6.43 dBm and iip3_transistors at least -7.18 dBm, both at ss_cold_rcbcs. Closed.
+   * - R36
+     - serious
+     - A new user could not get the model's parameters: no set-up step in the README, the model bench outside ``make sim``, ``make touchstone`` and ``make linearity`` failing after it, and defaults with 18 dB too much pd isolation.
+     - ``make sim`` and ``make test`` build their own venv under build/. ``make sim`` runs every bench at tt, the model bench included, side by side. The targets that read results take the newer run of either and name it. The defaults and model/sample_params.txt are written by model/defaults.py from the typical corner of a sign-off run.
+     - ``make sim`` on a fresh clone under ``env -i`` with an empty HOME (6 min 11 s with other simulations on the machine), and on main at 8a21ba2 (5 min 0 s, the venv rebuilt, machine otherwise idle). ``make touchstone``, ``make linearity`` and ``make plots`` after it. tests/test_measure_runs.py and tests/test_model_defaults.py. The defaults come from this run's tt: ISOLATION_DB -33.17 dB against the transistors' -33.22 dB (pd bench), model P1dB -14.95 dBm against the transistor ramp's -15.00 dBm. Closed.
+   * - R37
+     - moderate
+     - The model carried gain and NF at 5.5 GHz, while the band's worst is at its top edge, so a cascade from the model read 4.92 dB against the datasheet's 5.25 dB at ss_hot.
+     - Gain and NF at 5.15, 5.5 and 5.925 GHz in the model, applied at its channel frequency CHANNEL_GHZ. The gains come from one transient with three tones, not from the S21 they are held against.
+     - Own row model_edge_s21 (model gain against extracted S21 at each band edge, at most 0.5 dB): at most 0.058 dB (ss_cold_rcbcs). At ss_hot the extracted S21 is 14.09 and 13.39 dB at the band edges. Closed.
+   * - R38
+     - moderate
+     - The datasheet had no absolute maximum ratings, no ESD statement and no S12, and its S-parameters and Touchstone files included the benches' ESD pair without saying so.
+     - Ratings and recommended operating conditions, each in a table, an ESD statement with the sp bench at tt with and without the pair (``make esd``), S12, K and the magnitude of delta beside mu at every corner, the pad pair and the supply and ground impedance in every Touchstone header, gain, NF and P1dB against temperature (``make temperature``), the supply and ground sweep (``make supply``), and the receiver cascade at both band edges.
+     - doc/datasheet.rst sections 2.2 to 2.4, 3.4, 4, 5, 6.2 and 6.5, with tests in tests/test_measure_sp.py, tests/test_measure_touchstone.py and tests/test_datasheet_tables.py. K is at least 3.0456 (ss_cold) and the magnitude of delta at most 0.9804 (ff_cold). The survival input is -11.9 dBm (``make overdrive`` at ff_hot, Q1 at 1.6 V). Closed.
+
+``make supply`` also answers part of D2 (section 8): with 0 to 3 nH in the supply mu stays above 1 from 0.1 to 20 GHz at tt and ff_cold, and with up to 0.4 nH of common ground as well. With 0.45 nH it falls to 0.973 at ff_cold, and with 0.5 nH to 0.916 at ff_cold and 0.992 at tt. The datasheet states 0.4 nH as the ground limit, every bench still has an ideal ground, and the item stays in signoff/pending.

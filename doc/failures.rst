@@ -1,7 +1,7 @@
 Bohvane design failures
 =======================
 
-Each failure met while sizing the amplifier is kept here with its cause and fix. Sections 1 to 6 are from the first cut, sections 7 to 17 from the bias rework and the drawn core, sections 18 to 22 from the overdrive record and the model, and sections 23 onward from the wiring, the supply and the output match. Unless a section says otherwise, its figures are from the project's benches run on the schematic at the corner named, by ``signoff sim signoff/bohvane.toml BENCH --corner NAME`` on the design as it stood then, or by the same decks in scratch sweeps that were not kept.
+Each failure met while sizing the amplifier is kept here with its cause and fix. Sections 1 to 6 are from the first cut, sections 7 to 17 from the bias rework and the drawn core, sections 18 to 22 from the overdrive record and the model, sections 23 to 30 from the wiring, the supply and the output match, and sections 31 onward from the model's wake-up, IM3 and band edges and the datasheet's runs. Unless a section says otherwise, its figures are from the project's benches run on the schematic at the corner named, by ``signoff sim signoff/bohvane.toml BENCH --corner NAME`` on the design as it stood then, or by the same decks in scratch sweeps that were not kept.
 
 1. Gain peaked below the band
 -----------------------------
@@ -211,3 +211,38 @@ Each step was judged by ``signoff run signoff/lna_core.toml --only drc,lvs`` and
 - DRC found pSD.b and EXTB.c (a substrate tie too close to RBR1 and RB1), Slt.c.TM1 (a 36 um TopMetal1 ground strap without slits, narrowed to 22 um), M5.f (base and collector Metal5 0.25 um from the wide emitter Metal5, now 0.6 um), TM1.a (Rf's strap entering Cf's plate across its edge), an M4.b notch beside RE2's ground pad and M2.b after RE2 was shortened. Each was mended in the drawing.
 - C3 at 2.9 pF no longer fitted beside CC2 and the bias capacitors, which moved right with the ground column.
 - With the ground column drawn through CB1's and CB2's bottom plates, the wiring measurement merged the gnd pin and those plates into one node and reported them not connected, although LVS joined them. The column now runs beside the capacitors with straps to their plates.
+
+31. Model IM3 from a joint fit of the compression curve
+-------------------------------------------------------
+
+The model's IIP3 lay 11.1 to 11.2 dB above its P1dB, where the transistors' lies 9.8 to 10.0 dB above theirs, so the model read IM3 up to 0.94 dB low against the transistors' two tones at -30 dBm a tone (row iip3_error, ff_cold). Fitting A3 and A5 together over other windows of the ramp, and with the small-signal gain left free, gave 0.48 to 0.98 dB over the six corners of the sign-off run of ad41c0d, read offline from its ramps. A joint memoryless fit to the single-tone curve lets the fifth-order term take up compression that the cubic term must carry in two tones, so A3 comes out too small. A held -24 dBm tone at tt compressed only 0.005 dB more once settled (0.0964 against 0.0917 dB), so the bias's memory is not the cause. The fit was changed (sections 32 and 33).
+
+32. Gear in the compression ramp
+--------------------------------
+
+The model bench ran its transistor ramp with Gear integration at 32 points a period, like the p1db bench. At tt Gear read P1dB at -14.83 dBm, while the trapezoidal rule at the same step read -15.00 dBm, and runs of the same deck at reltol 1e-6, vntol 1e-9 and half the step read -15.00 dBm with the trapezoidal rule and -14.97 dBm with Gear (scratch copies of the model bench's ramp deck at tt, CI run of fba7275). Gear's damping therefore put P1dB 0.17 dB high, and over the six corners the trapezoidal rule read 0.13 to 0.21 dB lower. The model bench's ramp moved to the trapezoidal rule first, and iip3_error fell from 0.64 to 0.50 dB at tt and from 0.94 to 0.67 dB at ff_cold (``signoff sim signoff/bohvane.toml model``), so ff_cold still missed the tightened 0.5 dB (section 33). The p1db bench's ramp, which the ip1db, vce_peak and ip1db_mismatch_cold rows read, now runs on the trapezoidal rule too. It ends at -8 dBm, short of where the trapezoidal rule stalls, and ran at every corner with every mismatch sample: ip1db -17.14 dBm at ss_cold_rcbcs against -16.95 dBm with Gear, and the least of the mismatch samples -17.56 dBm (``signoff sim signoff/bohvane.toml p1db`` at the six corners). Held tones past compression keep Gear.
+
+33. Cubic term from the small-signal end alone
+----------------------------------------------
+
+A3 is now fitted alone on the ramp from -40 dBm to 6 dB below P1dB, and A5 from there to 2 dB below P1dB with A3 held. iip3_error is then 0.11 to 0.35 dB at the six corners (model bench at each corner, one at a time). The price is that on a pure polynomial whose fifth-order term is as strong as the transistors' at tt, A3 reads about 8 % large, and a strongly expanding transfer keeps only the sign of its A3. The limiter still lands the model's P1dB within 0.16 dB of the transistors' at every corner (row p1db_error).
+
+34. Wake fit without the pd-high path
+-------------------------------------
+
+The first fit of the dead time and the rise left out the isolation path that passes the tone while pd is high. On a synthetic record with -30 dB of leakage it put the dead time 0.7 ns early, which would let the model rise while the transistors are still 20 dB down. The fit now includes that path, and a test holds the fitted curve 20 dB down until the record itself passes -20 dB.
+
+35. Model bench CPU time at ff_cold
+-----------------------------------
+
+With two more noisy model instances for the band edges, the model bench took 92.8 s of CPU at ff_cold against its 90 s budget, because each noisy instance stepped through the whole testbench (about 8 s). The noise steps now pause while the model is off, the testbench keeps those instances off until the noise test, and the two-tone levels step 10 dB. The bench then took 76.7 s at ff_cold.
+
+36. Pad pair switched by a deck parameter
+-----------------------------------------
+
+The sp deck first left the ESD pair out with ``.if (esd)``. signoff refused it, saying that the deck never uses {esd}, and ngspice rejects braces inside ``.if``. The deck now sets ``.param pads={esd}`` and switches on ``.if (pads)``. At its default the deck gives sp.dat identical to the earlier deck at tt and ff_cold. A sweep's folders are named by the value as signoff prints it (tt_esd_0.0), which the Makefile's esd target uses.
+
+37. S21 peak below the band when cold
+-------------------------------------
+
+``make temperature`` runs sp, noise and p1db at the tt process and 1.2 V from -40 to 85 C. Below about 10 C the S21 peak falls below 5.15 GHz (5.06 to 5.13 GHz at -40, -20 and 0 C), so the s21_peak row, which is a 27 C row, misses at those points and the target exits non-zero. The least gain in band stays at or above 16.43 dB at those points, and s21_min and s21_ripple hold at the cold corners in the sign-off run. The target draws its curves whatever the status and keeps the status.

@@ -134,9 +134,9 @@ The drawn core, lna_core, adds rf1, e1, c1 and c2 for the four coils, which stay
 
 ## 4. Model and logic
 
-model/bohvane_lna.sv is a real-number SystemVerilog model of lna for receiver testbenches. rf_in is the incident wave at the matched 50 ohm input (half the source EMF) and rf_out the voltage on the 50 ohm load, so their small-signal ratio is S21. The model computes g f(u), with f(u) = u + a3 u^3 + a5 u^5 up to a knee and a tanh limiter past it that starts with the polynomial's value and slope. u is the input plus a seeded input-referred noise from the noise figure. pd, vcc and iref gate the output with a first-order wake-up.
+model/bohvane_lna.sv is a real-number SystemVerilog model of lna for receiver testbenches. rf_in is the incident wave at the matched 50 ohm input (half the source EMF) and rf_out the voltage on the 50 ohm load, so their small-signal ratio is S21. The model computes g f(u), with f(u) = u + a3 u^3 + a5 u^5 up to a knee and a tanh limiter past it that starts with the polynomial's value and slope. u is the input plus a seeded input-referred noise from the noise figure. Gain and noise figure are carried at 5.15, 5.5 and 5.925 GHz, and an instance applies the values of its channel (CHANNEL_GHZ, on the parabola through the three points). pd, vcc and iref gate the output, and after pd is released the model stays off for a dead time and then rises as two equal poles, as the transistors do.
 
-Its parameters come from the transistors at each corner, in the model bench of `signoff run` (benches/model.py). The bench runs a one-point .sp, a one-point .noise and a -40 dBm transient at 5.5 GHz on the extracted core, and a pd release, the compression ramp and a two-tone at -30 dBm on the schematic transistors with the extracted wiring capacitance. It fits a3 and a5 from 12 to 3 dB below P1dB and the limiter past it, writes model_params.txt, and runs the model's self-checking testbench in Icarus. doc/datasheet.rst (section 7) gives the parameters at each corner and the model's limits.
+Its parameters come from the transistors at each corner, in the model bench of `signoff run` (benches/model.py). On the extracted core the bench runs .sp and .noise from 5.15 to 5.925 GHz and one transient carrying three -40 dBm tones at the band edges and centre, whose gains are fitted by least squares. On the schematic transistors with the extracted wiring capacitance it runs a pd release, the compression ramp and a two-tone at -30 dBm. It fits the dead time and the rise to the pd release, a3 alone to the ramp's small-signal end (from -40 dBm to 6 dB below P1dB), a5 from there to 2 dB below P1dB, and the limiter past it. It writes model_params.txt and wake_points.txt and runs the model's self-checking testbench in Icarus, which also holds the model's wake-up envelope against the transistors' at six instants. The defaults of the model and model/sample_params.txt are the typical corner of a sign-off run, written by model/defaults.py, and each file names its run. doc/datasheet.rst (section 7) gives the parameters at each corner and what the model does not carry.
 
 The IP has no synthesised logic. The power-down inverter is two transistors in lna_bias, so there is no RTL, no OpenROAD flow and no logic fault, as signoff/pending also says.
 
@@ -163,6 +163,9 @@ The targets below run outside CI. Those that read results take the newer finishe
 | `make p1db-steps CORNER=ss_cold` | settled tones around the compression point at one corner | none |
 | `make noise-load` | the noise bench with and without the load's noise, on one netlist | none |
 | `make overdrive` | held tones from -36 to +5 dBm at ff_hot and ss_cold, with gain and both collectors' peak Vce | none |
+| `make esd` | the sp bench at tt with the ESD pad pair and without it, with a Touchstone file each | none |
+| `make temperature` | sp, noise and p1db at the tt process and 1.2 V from -40 to 85 C, and doc/img/temperature.png; it exits non-zero because s21_peak, a 27 C row, misses below about 10 C (doc/failures.rst section 37) | none |
+| `make supply` | mu from 0.1 to 20 GHz at tt and ff_cold over 0 to 3 nH of supply inductance and 0 to 0.5 nH of common ground inductance | none |
 | `make touchstone` | one .s2p file a corner in build/touchstone from the sp bench (SP_CORNERS=tt,ss_cold picks corners) | newer run, or RUN |
 | `make linearity` | the model's two tones from -40 to 0 dBm at each corner's parameters, with a plot of the fundamental and IM3 in build/linearity (MODEL_PARAMS=model/sample_params.txt runs the sample) | newer run, or RUN |
 | `make plots` | redraws the curves in doc/img, which hold tt alone when drawn from a `make sim` run | newer run, or RUN |
