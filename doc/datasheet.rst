@@ -275,7 +275,7 @@ The pair loads both ports. The table below compares the sp bench at tt with and 
 3. Electrical characteristics
 -----------------------------
 
-Unless a sentence names another run, every figure in sections 3, 5 and 6 comes from one ``signoff run signoff/bohvane.toml``, the clean-clone CI run of commit fba7275 (``.ci/run``, 19 min 24 s on 8 cores), whose spec check took 586 s and whose faults took 487 s. It simulates the extracted core with the lumped coils and with vcc fed through 1 nH and 0.1 ohm, and compression on the schematic transistors with the extracted wiring capacitance, because the specification keeps compression on the schematic. The tables are generated into doc/datasheet_values.rst by doc/datasheet_tables.py, which ``make datasheet`` runs on the sign-off run folder that ``make test`` leaves (build/signoff/bohvane). The runs outside CI that sections 2.4, 4, 6.2 and 6.5 name were made on the circuit, layout and decks of commit ad41c0d with the esd and lground deck parameters added, which leave the sign-off's figures unchanged at their defaults, and no circuit or layout has changed since. The limits are the specification's.
+Unless a sentence names another run, every figure in sections 3, 5 and 6 comes from one ``signoff run signoff/bohvane.toml``, the clean-clone CI run of commit 9ced0ab (``.ci/run`` under ``env -i`` with an empty HOME, 17 min 27 s on 8 cores), whose spec check took 455 s and whose faults took 523 s. It simulates the extracted core with the lumped coils and with vcc fed through 1 nH and 0.1 ohm, and compression on the schematic transistors with the extracted wiring capacitance, because the specification keeps compression on the schematic. The tables are generated into doc/datasheet_values.rst by doc/datasheet_tables.py, which ``make datasheet`` runs on the sign-off run folder that ``make test`` leaves (build/signoff/bohvane). The runs outside CI that sections 2.4, 6.2 and 6.5 name were made on the circuit, layout and decks of commit ad41c0d with the esd and lground deck parameters added, which leave the sign-off's figures unchanged at their defaults, and no circuit or layout has changed since. The limits are the specification's.
 
 3.1 Over the corners
 ~~~~~~~~~~~~~~~~~~~~
@@ -336,7 +336,7 @@ The curves below are drawn by ``make plots`` from the corner runs of the same si
 
    Least S21 and greatest noise figure in band, and input P1dB at 5.5 GHz, at tt and 1.2 V from -40 to 85 C (``make temperature``). The lines are the limits.
 
-The temperature curves come from a run of their own, ``make temperature`` on commit ad41c0d. It runs the sp and noise benches on the extracted core and the p1db bench on the schematic transistors with the extracted wiring capacitance, at the tt process and 1.2 V, with the reference current following the temperature as in every testbench. Its points are listed below.
+The temperature curves come from a run of their own, ``make temperature`` on the circuit and layout of commit 9ced0ab, with the compression ramp on the trapezoidal rule as in the sign-off run. It runs the sp and noise benches on the extracted core and the p1db bench on the schematic transistors with the extracted wiring capacitance, at the tt process and 1.2 V, with the reference current following the temperature as in every testbench. Its points are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -350,37 +350,37 @@ The temperature curves come from a run of their own, ``make temperature`` on com
    * - -40
      - 17.22
      - 1.92
-     - -16.04
+     - -16.23
      - 5.060
    * - -20
      - 16.82
      - 2.08
-     - -15.67
+     - -15.84
      - 5.097
    * - 0
      - 16.43
      - 2.24
-     - -15.30
+     - -15.47
      - 5.132
    * - 27
      - 15.90
      - 2.46
-     - -14.83
+     - -15.00
      - 5.179
    * - 45
      - 15.55
      - 2.61
-     - -14.55
+     - -14.69
      - 5.208
    * - 65
      - 15.16
      - 2.78
-     - -14.24
+     - -14.37
      - 5.240
    * - 85
      - 14.77
      - 2.95
-     - -13.93
+     - -14.06
      - 5.271
 
 Gain falls and noise figure rises with temperature, by about 2.4 dB and 1.0 dB from -40 to 85 C, and input P1dB rises by 2.1 dB as the gain falls. The S21 peak moves up by about 1.7 MHz/C. Row s21_peak is judged at 27 C alone, and at 0 C and below the peak lies under 5.15 GHz, so this run reports the row missed at those three points. The gain stays flat enough there for s21_min and s21_ripple (0.84 dB at -40 C).

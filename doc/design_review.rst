@@ -452,7 +452,7 @@ Of the review's smaller points, the compression ramp now starts at -40 dBm, the 
 9. Review of the landed design: model, set-up and datasheet
 -----------------------------------------------------------
 
-The same review of the landed design found the rows below in the model, in the set-up a new user meets and in the datasheet. No circuit or layout changed to answer them, so no design review before building was needed. Unless a row says otherwise, the figures are from the clean-clone CI run of commit fba7275 (``.ci/run``, 19 min 24 s on 8 cores), whose model bench ran at all six corners. The model's wake-up and compression come from the schematic transistors with the extracted wiring capacitance, and its gain, noise figure and S21 from the extracted core.
+The same review of the landed design found the rows below in the model, in the set-up a new user meets and in the datasheet. No circuit or layout changed to answer them, so no design review before building was needed. Unless a row says otherwise, the figures are from the clean-clone CI run of commit 9ced0ab (``.ci/run`` under ``env -i`` with an empty HOME, 17 min 27 s on 8 cores), whose model bench ran at all six corners. The model's wake-up and compression come from the schematic transistors with the extracted wiring capacitance, and its gain, noise figure and S21 from the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -490,3 +490,5 @@ The same review of the landed design found the rows below in the model, in the s
      - doc/datasheet.rst sections 2.2 to 2.4, 3.4, 4, 5, 6.2 and 6.5, with tests in tests/test_measure_sp.py, tests/test_measure_touchstone.py and tests/test_datasheet_tables.py. K is at least 3.0456 (ss_cold) and the magnitude of delta at most 0.9804 (ff_cold). The survival input is -11.9 dBm (``make overdrive`` at ff_hot, Q1 at 1.6 V). Closed.
 
 ``make supply`` also answers part of D2 (section 8): with 0 to 3 nH in the supply mu stays above 1 from 0.1 to 20 GHz at tt and ff_cold, and with up to 0.4 nH of common ground as well. With 0.45 nH it falls to 0.973 at ff_cold, and with 0.5 nH to 0.916 at ff_cold and 0.992 at tt. The datasheet states 0.4 nH as the ground limit, every bench still has an ideal ground, and the item stays in signoff/pending.
+
+Refitting the cubic term showed that the compression ramp's Gear integration put the transistors' P1dB 0.13 to 0.21 dB high against the trapezoidal rule, which matched a run at reltol 1e-6 and half the step within 0.002 dB at tt (doc/failures.rst section 32). The p1db bench's ramp, which the locked rows ip1db and vce_peak read, now runs on the trapezoidal rule as well. In the CI run ip1db is at least -17.14 dBm (ss_cold_rcbcs), where Gear read -16.95 dBm, vce_peak at most 1.534 V (ff_hot), and ip1db_mismatch_cold at least -17.56 dBm. The held tones of ``make p1db-steps`` and ``make overdrive`` keep Gear, and the settled-tone check of doc/crossings.rst has not been run again on the trapezoidal ramp.

@@ -27,7 +27,7 @@ The core carries its own supply decoupling (lna_decap): 20 pF of cap_cmim direct
 
 ## 1. Results
 
-The table below gives each figure at the typical corner and at the worst of the six sign-off corners: the five locked ones and ss_cold_rcbcs (slow HBT at 1.14 V and -40 C with bcs passives), which the bias review added. Unless a row says otherwise, every figure comes from the clean-clone CI run of commit 97f8cb7 (`.ci/run`, 21 min 12 s on 8 cores), which ran `signoff run signoff/bohvane.toml` on the extracted core with the lumped coils and with vcc fed through 1 nH and 0.1 ohm. Compression runs the schematic transistors with the extracted wiring capacitance, as the specification keeps it on the schematic.
+The table below gives each figure at the typical corner and at the worst of the six sign-off corners: the five locked ones and ss_cold_rcbcs (slow HBT at 1.14 V and -40 C with bcs passives), which the bias review added. Unless a row says otherwise, every figure comes from the clean-clone CI run of commit 9ced0ab (`.ci/run` under `env -i` with an empty HOME, 17 min 27 s on 8 cores), which ran `signoff run signoff/bohvane.toml` on the extracted core with the lumped coils and with vcc fed through 1 nH and 0.1 ohm. Compression runs the schematic transistors with the extracted wiring capacitance, as the specification keeps it on the schematic, and its ramp runs on the trapezoidal rule (doc/failures.rst section 32).
 
 | Figure | Limit | Typical | Worst corner |
 |---|---|---|---|
@@ -42,8 +42,8 @@ The table below gives each figure at the typical corner and at the worst of the 
 | Noise figure with the drawn wiring's resistance | at most 4 dB | 2.57 dB | 3.74 dB (ss_hot) |
 | Stability factor mu, 0.1 to 20 GHz | above 1 | 1.0034750 | 1.0026735 (ss_cold_rcbcs) |
 | Stability factor mu, 1 to 20 GHz | none | 1.2068 | 1.1712 (ss_cold_rcbcs) |
-| Input P1dB at 5.5 GHz, ramp | at least -18 dBm | -14.83 dBm | -16.95 dBm (ss_cold_rcbcs) |
-| Peak Vce at the P1dB drive | at most 1.6 V | 1.403 V | 1.531 V (ff_hot) |
+| Input P1dB at 5.5 GHz, ramp | at least -18 dBm | -15.00 dBm | -17.14 dBm (ss_cold_rcbcs) |
+| Peak Vce at the P1dB drive | at most 1.6 V | 1.397 V | 1.534 V (ff_hot) |
 | Transient gain at 5.5 GHz from power-up | at least 11 dB | 16.33 dB | 13.86 dB (ss_hot) |
 | Supply power, enabled | at most 16 mW at tt | 15.85 mW |  |
 | P2's source-drain voltage | at least 0.2 V | 0.236 V | 0.124 V (ss_cold), not met |
@@ -54,15 +54,16 @@ The table below gives each figure at the typical corner and at the worst of the 
 | Ring-down after a 10 fC kick into Q2's base, 50 ohm load | at most 3 ns | 0.769 ns | 0.832 ns (ss_hot) |
 | The same into a 5.5 GHz band-pass load | at most 3 ns | 0.744 ns | 0.854 ns (ff_cold) |
 | NF from device parts against the band run | at most 0.03 dB | 0.000 dB | 0.000 dB (tt) |
-| Model two-tone IIP3 at 5.5 GHz | at least -10 dBm | -3.89 dBm | -5.92 dBm (ss_cold_rcbcs) |
-| Model gain against extracted S21 at 5.5 GHz | at most 0.5 dB | 0.019 dB | 0.030 dB (ss_cold_rcbcs) |
-| Model input P1dB against the transistors' | at most 0.5 dB | 0.088 dB | 0.195 dB (ss_cold_rcbcs) |
-| Model input P1dB | at least -18 dBm | -14.74 dBm | -16.75 dBm (ss_cold_rcbcs) |
-| Model IIP3 against a transistor two-tone at -30 dBm | at most 1 dB | 0.64 dB | 0.94 dB (ff_cold) |
+| Model two-tone IIP3 at 5.5 GHz | at least -10 dBm | -4.29 dBm | -6.43 dBm (ss_cold_rcbcs) |
+| Model gain against extracted S21 at 5.5 GHz | at most 0.5 dB | 0.024 dB | 0.039 dB (ss_cold_rcbcs) |
+| Model gain against extracted S21 at 5.15 and 5.925 GHz | at most 0.5 dB | 0.042 dB | 0.058 dB (ss_cold_rcbcs) |
+| Model input P1dB against the transistors' | at most 0.5 dB | 0.054 dB | 0.153 dB (ss_cold_rcbcs) |
+| Model input P1dB | at least -18 dBm | -14.95 dBm | -16.99 dBm (ss_cold_rcbcs) |
+| Model IIP3 against a transistor two-tone at -30 dBm | at most 0.5 dB | 0.29 dB | 0.35 dB (ss_cold) |
 | Transistor two-tone IIP3 at -30 dBm | at least -10 dBm | -4.83 dBm | -7.18 dBm (ss_cold_rcbcs) |
 | Failed checks of the model's testbench | 0 | 0 | 0 |
 
-Supply power is a typical-corner row. The stretch row power_corners runs the same dc bench at every corner and gates nothing: ff_hot draws 19.05 mW. mu above 1 GHz and wake-up have no row; their figures are from the same run's sp and tran benches. The model rows come from the model bench (section 4): its gain, NF and S21 from the extracted core, its compression, wake-up and the transistor two-tone from the schematic transistors with the extracted wiring capacitance. The maximum input in operation, -10.2 dBm at ff_hot where Q1's collector reaches 1.6 V, comes from held tones outside CI (`make overdrive`) on the design before the output match and the decoupling changed, and has not been run again on this one.
+Supply power is a typical-corner row. The stretch row power_corners runs the same dc bench at every corner and gates nothing: ff_hot draws 19.05 mW. mu above 1 GHz and wake-up have no row; their figures are from the same run's sp and tran benches. The model rows come from the model bench (section 4): its gain, NF and S21 from the extracted core, its compression, wake-up and the transistor two-tone from the schematic transistors with the extracted wiring capacitance. The maximum input in operation, -11.9 dBm at ff_hot where Q1's collector reaches 1.6 V, comes from held tones outside CI (`make overdrive`) on the circuit and layout of this design, and is also the datasheet's absolute maximum input (doc/datasheet.rst sections 2.2 and 6.2). The process specification's least BVceo of npn13G2 is 1.4 V, which Q1 passes at about -17.4 dBm at ff_hot, so the 1.6 V rating that the specification uses is the process target, not its minimum.
 
 The drawn wiring is measured by the wiring bench, which has no corner, at 85 C with the kit's typical sheet and via resistances (SG13G2 Process Specification, sections 2.13 to 2.15). The wired bench adds the measured paths at the device terminals of the extracted core and runs the sp and noise decks at every corner. The wiring moves S21 by -0.12 to -0.24 dB and NF by +0.05 to +0.15 dB. NF at ss_hot with the wiring counted is 3.74 dB, just short of the 3.7 dB aimed at. The table below gives the wiring's rows.
 
@@ -80,15 +81,15 @@ The drawn wiring is measured by the wiring bench, which has no corner, at 85 C w
 | Resistor straps against the resistor's value | at most 5 % | 4.43 % (RC2) |
 | Wires, vias and contacts over their current limit at ff_hot | 0 | 0 |
 
-In that run the current check took the ff_hot currents of an earlier sizing (Ic2 7.69 mA). layout/wiring.py now holds this run's ff_hot currents (Ic2 8.53 mA), and on the same GDS its most loaded element carries 0.98 of its limit, so the margin there is thin.
+The current check takes the ff_hot currents of this design (Ic2 8.53 mA). Its most loaded element carries 0.98 of its limit, so the margin there is thin, and the datasheet rates iref at no more than its ff_hot value for that reason.
 
-The mismatch rows draw fixed-seed mismatch for every device of the core. Over 30 samples of dc at tt, Ic1 spreads 5.8 % and Ic2 3.6 % (sigma over mean, rows ic1_spread and ic2_spread, at most 6 % and 4 %). Over 30 samples of p1db at each of ss_cold, ff_cold and ss_cold_rcbcs, the least of the 90 input P1dB figures is -17.38 dBm (row ip1db_mismatch_cold). Over ten samples at tt, S21 runs from 15.71 to 16.13 dB and S11 from -16.85 to -15.99 dB.
+The mismatch rows draw fixed-seed mismatch for every device of the core. Over 30 samples of dc at tt, Ic1 spreads 5.8 % and Ic2 3.6 % (sigma over mean, rows ic1_spread and ic2_spread, at most 6 % and 4 %). Over 30 samples of p1db at each of ss_cold, ff_cold and ss_cold_rcbcs, the least of the 90 input P1dB figures is -17.56 dBm (row ip1db_mismatch_cold). Over ten samples at tt, S21 runs from 15.82 to 16.11 dB and S11 from -16.75 to -16.06 dB.
 
-The verdict of the run is SIGNOFF OPEN, not PASS. Every row of the specification is met at all six corners, and so is every own row but p2_headroom: P2 keeps 0.124 V at ss_cold against 0.2 V, after three recorded attempts (doc/failures.rst section 27), and the row stands in signoff/pending. cf_short_s21 stays a listed miss, because Q2's current rises with Cf shorted and S21 with it (16.16 dB at tt); cf_short_power catches the same patch (20.50 mW at tt). P2 drawn with half its fingers now fails iip3 (-11.16 dBm at ss_cold_rcbcs) and the model's P1dB (-20.83 dBm there). model_gain_offset fails model_s21 at every corner, and weak_pullup fails pd_leakage on the short pd bench (3548 to 4799 uA). signoff/pending also names the items with no sign-off figure: the wire resistance that the extraction leaves out (a 'tool:' row, with the wiring and wired rows standing in), the supply and ground impedance the datasheet does not state yet, and the maximum via resistance. signoff/lna_core.toml, the drawn core alone, ends SIGNOFF PASS in the same run.
+The verdict of the run is SIGNOFF OPEN, not PASS. Every row of the specification is met at all six corners, and so is every own row but p2_headroom: P2 keeps 0.124 V at ss_cold against 0.2 V, after three recorded attempts (doc/failures.rst section 27), and the row stands in signoff/pending. cf_short_s21 stays a listed miss, because Q2's current rises with Cf shorted and S21 with it (16.16 dB at tt); cf_short_power catches the same patch (20.50 mW at tt). P2 drawn with half its fingers fails iip3 (-11.35 dBm at ss_cold_rcbcs) and the model's P1dB (-20.95 dBm there). model_gain_offset fails model_s21 at every corner, and weak_pullup fails pd_leakage on the short pd bench (1167 to 6433 uA). signoff/pending also names the items with no sign-off figure: the wire resistance that the extraction leaves out (a 'tool:' row, with the wiring and wired rows standing in), the ground, which is ideal in every bench while `make supply` finds mu below 1 with more than 0.4 nH of common ground, and the maximum via resistance. signoff/lna_core.toml, the drawn core alone, ends SIGNOFF PASS in the same run.
 
-doc/datasheet.rst is the datasheet, with its tables generated from the same run by doc/datasheet_tables.py. `make touchstone` writes the S-parameters of each corner as .s2p files.
+doc/datasheet.rst is the datasheet, with its tables generated from the same run by doc/datasheet_tables.py. It gives the absolute maximum ratings, the recommended operating conditions, an ESD statement with the S-parameters at tt with and without the benches' pad pair, S12, K and delta at every corner, curves against temperature, the supply and ground inductance limits, and the receiver cascade across the band and at each band edge. `make touchstone` writes the S-parameters of each corner as .s2p files, each naming the pad pair and the supply impedance in its header.
 
-The crossings of the ranges and the settled-tone check of the compression ramp are run outside CI and recorded in doc/crossings.rst, on the design before the output match, the decoupling and the supply impedance changed. They have not been run again on this design.
+The crossings of the ranges and the settled-tone check of the compression ramp are run outside CI and recorded in doc/crossings.rst, on the design before the output match, the decoupling and the supply impedance changed, and with the ramp on Gear. They have not been run again on this design.
 
 ![S-parameters](doc/img/sparameters.png)
 ![Noise figure](doc/img/noise.png)
@@ -144,12 +145,12 @@ The IP has no synthesised logic. The power-down inverter is two transistors in l
 
 A fresh clone needs two commands, and each sets up its own Python first. make checks that ngspice, iverilog, vvp, signoff and the IHP kit under $PDK_ROOT are present and stops with a message when one is missing. It then installs numpy, scikit-rf, pytest, klayout and matplotlib from PyPI into a venv at build/venv with the python3 found on PATH. The venv is built once (26 s) and is reused while its stamp file build/venv/installed exists. It is placed first on PATH for every recipe, because the benches' scripts call plain python3. Nothing is read from HOME, so an empty one will do.
 
-The two commands are listed below. The times were measured on a fresh clone with 8 cores and `env -i`, while other simulations shared the machine.
+The two commands are listed below. The times were measured on 8 cores under `env -i` with an empty HOME and a PATH of the system folders only.
 
 | Command | What it does | Time |
 |---|---|---|
-| `make sim` | builds the drawn core, runs every bench at the typical corner (the model bench included) side by side on all cores into build/signoff/bohvane.sim, then prints the results table | 6 min 11 s the first time (26 s of it the venv), 4 min 58 s after |
-| `make test` | runs the tests with pytest, then `signoff run` on signoff/lna_core.toml and signoff/bohvane.toml, with the corners, mismatch samples and planted faults, into build/signoff/lna_core and build/signoff/bohvane | 21 min 12 s (clean-clone CI run of 97f8cb7) |
+| `make sim` | builds the drawn core, runs every bench at the typical corner (the model bench included) side by side on all cores into build/signoff/bohvane.sim, then prints the results table | 5 min 0 s with the venv built first (commit 8a21ba2 on an otherwise idle machine) |
+| `make test` | runs the tests with pytest, then `signoff run` on signoff/lna_core.toml and signoff/bohvane.toml, with the corners, mismatch samples and planted faults, into build/signoff/lna_core and build/signoff/bohvane | 17 min 27 s with the venv built first (clean-clone CI run of 9ced0ab) |
 
 `make sim` is one `signoff sim signoff/bohvane.toml dc sp noise pd kick tran p1db wiring wired model --corner tt -j N`, with N from nproc (CORES=N overrides it). It includes the mismatch samples at tt.
 
