@@ -11,7 +11,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from measure import MeasureError, overdrive, p1db, report  # noqa: E402
+from measure import MeasureError, overdrive, p1db, report, spice  # noqa: E402
 
 # Schematic transistors with extracted wiring capacitance. The core's
 # schematic files are included here, and its capacitors come from the
@@ -166,16 +166,8 @@ def node_map(blocks):
 # Wiring capacitance from $SIGNOFF_NETLIST
 # ------------------------------------------------------------------------------
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-            "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-VALUE    = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?f?$")
-
-
 def farads(text):
-    match = VALUE.match(text)
-    if not match:
-        return None
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+    return spice.value(text, unit="f")
 
 
 def wiring_capacitors(text, mapping, where="netlist"):

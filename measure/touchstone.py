@@ -15,7 +15,7 @@ import skrf
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import MeasureError, runs, wrdata  # noqa: E402
+from measure import MeasureError, runs, spice, wrdata  # noqa: E402
 
 Z0      = 50.0
 NAMES   = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
@@ -48,7 +48,7 @@ def network(path):
 # its file could not say what it holds.
 
 PAD_PAIR = ("diodevdd_2kv", "diodevss_2kv")
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
 
 def read_lines(path):
     try:
@@ -74,10 +74,10 @@ def describe(folder, corner):
 
 
 def spice_number(text, where):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
-    if not match:
+    number = spice.value(text)
+    if number is None:
         raise MeasureError(f"{where}: '{text}' is not a number")
-    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+    return number
 
 
 def parameters(path, deck):
