@@ -6,24 +6,27 @@
 * Supplies and reference
 * ------------------------------------------------------------------------------
 * vcc is fed from the ideal source through the package (bond wire and pad,
-* 1 nH and 0.1 ohm). Ground stays ideal.
-.param lsupply=1n
+* 1 nH and 0.1 ohm), and the die ground reaches the board through the
+* package ground (0.3 nH and 0.02 ohm, common to every gnd pin).
+.param lsupply=1n lground=0.3n iref_scale=1
 vsup  vsup 0    pwl(0 0 10n {vdd})
 rsup  vsup vpkg 0.1
 lsup  vpkg vcc  {lsupply}
+lgnd  die  gpkg {lground}
+rgnd  gpkg 0    0.02
 vpd   pdi  0    0
 rpd   pdi  pd   1k
-biref iref 0    i = 100u*(temper+273.15)/300.15
+biref iref 0    i = {iref_scale}*100u*(temper+273.15)/300.15
 riref iref 0    1meg
 
 * ------------------------------------------------------------------------------
 * Amplifier between 50 ohm terminations
 * ------------------------------------------------------------------------------
-xdut  rfin rfout vcc 0 iref pd lna
-xdi1  vcc rfin  0 diodevdd_2kv
-xdi2  vcc rfin  0 diodevss_2kv
-xdo1  vcc rfout 0 diodevdd_2kv
-xdo2  vcc rfout 0 diodevss_2kv
+xdut  rfin rfout vcc die iref pd lna
+xdi1  vcc rfin  die diodevdd_2kv
+xdi2  vcc rfin  die diodevss_2kv
+xdo1  vcc rfout die diodevdd_2kv
+xdo2  vcc rfout die diodevss_2kv
 rs    rfin  0 50
 rl    rfout 0 50
 

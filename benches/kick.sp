@@ -7,13 +7,17 @@
 * ------------------------------------------------------------------------------
 * The run starts from the operating point with pd low and no tone, so the
 * output is quiet until the kick.
-.param lsupply=1n
+* The die ground reaches the board through the package ground (0.3 nH and
+* 0.02 ohm, common to every gnd pin).
+.param lsupply=1n lground=0.3n iref_scale=1
 vsup  vsup  0     {vdd}
 rsup  vsup  vpkg  0.1
 lsup  vpkg  vcc   {lsupply}
+lgnd  die   gpkg  {lground}
+rgnd  gpkg  0     0.02
 vpd   pdi   0     0
 rpd   pdi   pd    1k
-biref iref  0     i = 100u*(temper+273.15)/300.15
+biref iref  0     i = {iref_scale}*100u*(temper+273.15)/300.15
 riref iref  0     1meg
 
 * ------------------------------------------------------------------------------
@@ -23,11 +27,11 @@ riref iref  0     1meg
 * amplifier: out of band the output sees a reactance, which is where a
 * fast HBT with wcs passives may oscillate.
 rs    rfin  0     50
-xdut  rfin  rfout vcc 0 iref pd lna
-xdi1  vcc   rfin  0 diodevdd_2kv
-xdi2  vcc   rfin  0 diodevss_2kv
-xdo1  vcc   rfout 0 diodevdd_2kv
-xdo2  vcc   rfout 0 diodevss_2kv
+xdut  rfin  rfout vcc die iref pd lna
+xdi1  vcc   rfin  die diodevdd_2kv
+xdi2  vcc   rfin  die diodevss_2kv
+xdo1  vcc   rfout die diodevdd_2kv
+xdo2  vcc   rfout die diodevss_2kv
 lbp   rfout bp1   5n
 cbp   bp1   bp2   0.1675p
 rl    bp2   0     50

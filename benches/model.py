@@ -16,6 +16,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
+import board  # noqa: E402
 import p1db as p1db_bench  # noqa: E402
 from measure import MeasureError, model_fit, noise, p1db, tone, tran, twotone, wrdata  # noqa: E402
 
@@ -103,26 +104,6 @@ def fail(message):
 # Decks
 # ------------------------------------------------------------------------------
 
-SUPPLIES = """
-* vcc is fed from the ideal source through the package (bond wire and pad,
-* 1 nH and 0.1 ohm). Ground stays ideal.
-vsup  vsup 0    {vdd}
-rsup  vsup vpkg 0.1
-lsup  vpkg vcc  1n
-vpd   pdi  0    {pd}
-rpd   pdi  pd   1k
-biref iref 0    i = 100u*(temper+273.15)/300.15
-riref iref 0    1meg
-"""
-
-PADS = """
-xdut  rfin rfout vcc 0 iref pd lna
-xdi1  vcc rfin  0 diodevdd_2kv
-xdi2  vcc rfin  0 diodevss_2kv
-xdo1  vcc rfout 0 diodevdd_2kv
-xdo2  vcc rfout 0 diodevss_2kv
-"""
-
 WRITE = """set wr_singlescale
 set wr_vecnames
 option numdgt=12"""
@@ -145,7 +126,7 @@ def sweep():
 
 def sp_deck(header, netlist, vdd):
     return "\n".join(extracted("model: S21 across the band", header, netlist) + [
-        SUPPLIES.format(vdd=vdd, pd=0), PADS,
+        board.supplies(vdd), board.PADS,
         "vp1   rfin  0 dc 0 ac 1 portnum 1 z0 50",
         "vp2   rfout 0 dc 0 ac 0 portnum 2 z0 50",
         ".control", f"sp {sweep()}", WRITE, "wrdata sp.dat s_2_1", ".endc", ".end", ""])
@@ -154,7 +135,7 @@ def sp_deck(header, netlist, vdd):
 def noise_deck(header, netlist, vdd):
     # noiseless source, the 290 K source term added by measure/noise.py
     return "\n".join(extracted("model: NF across the band", header, netlist) + [
-        SUPPLIES.format(vdd=vdd, pd=0), PADS,
+        board.supplies(vdd), board.PADS,
         "vs    vs    0     dc 0 ac 1",
         "rs    vs    rfin  50 noisy=0",
         "rl    rfout 0     50 noisy=0",
@@ -175,7 +156,7 @@ def small_deck(header, netlist, vdd):
     tones = "+".join(sine(frequency) for frequency in BAND)
     source = f"{p1db_bench.amplitude(SMALL_DBM)}*min(time*1e9,1)*({tones})"
     return "\n".join(extracted("model: small-signal gain at the band edges and centre", header, netlist) + [
-        SUPPLIES.format(vdd=vdd, pd=0), PADS] + source_lines(source) + [
+        board.supplies(vdd), board.PADS] + source_lines(source) + [
         ".control", "save v(vs) v(rfout)", f"tran {step:.6f}n {SMALL_STOP_NS}n 0 {step:.6f}n",
         "linearize", WRITE, "wrdata small.dat v(vs) v(rfout)", ".endc", ".end", ""])
 
@@ -185,7 +166,7 @@ def wake_deck(header, wiring, vdd):
     pd = f"pwl(0 {vdd} {RELEASE_NS}n {vdd} {RELEASE_NS + 0.1}n 0)"
     source = f"{p1db_bench.amplitude(WAKE_DBM)}*min(time*1e9,1)*{sine(F0)}"
     return "\n".join(schematic("model: pd release", header, wiring) + [
-        SUPPLIES.format(vdd=vdd, pd=pd), PADS] + source_lines(source) + [
+        board.supplies(vdd, pd), board.PADS] + source_lines(source) + [
         ".options method=gear",
         ".control", "save v(vs) v(rfout) v(pd)", f"tran {step:.6f}n {WAKE_STOP_NS}n 0 {step:.6f}n",
         WRITE, "wrdata wake.dat v(vs) v(rfout) v(pd)", ".endc", ".end", ""])
@@ -196,7 +177,7 @@ def tones_deck(header, wiring, vdd):
     stop = (TONES_SETTLE + TONES_HOLD) * 1e9
     source = f"{p1db_bench.amplitude(TONES_DBM)}*min(time*1e9,1)*({sine(twotone.F1)}+{sine(twotone.F2)})"
     return "\n".join(schematic("model: two tones on the transistors", header, wiring) + [
-        SUPPLIES.format(vdd=vdd, pd=0), PADS] + source_lines(source) + [
+        board.supplies(vdd), board.PADS] + source_lines(source) + [
         ".options method=trap",
         ".control", "save v(vs) v(rfout)", f"tran {step:.9f}n {stop:g}n 0 {step:.9f}n",
         WRITE, "wrdata tones.dat v(vs) v(rfout)", ".endc", ".end", ""])

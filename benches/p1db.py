@@ -10,7 +10,9 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 
+import board  # noqa: E402
 from measure import MeasureError, overdrive, p1db, report, spice  # noqa: E402
 
 # Schematic transistors with extracted wiring capacitance. The core's
@@ -244,23 +246,10 @@ def deck(title, header, wiring, vdd, source, stop_ns, data, uniform=True,
     resample = "linearize" if uniform else "* the simulator's own points"
     return "\n".join([f"* {title}"] + [f".include {name}" for name in includes] + [""]
                      + wiring + ["", f"""
-* vcc is fed from the ideal source through the package (bond wire and pad,
-* 1 nH and 0.1 ohm). Ground stays ideal.
-vsup  vsup 0    {vdd}
-rsup  vsup vpkg 0.1
-lsup  vpkg vcc  1n
-vpd   pdi  0    0
-rpd   pdi  pd   1k
-biref iref 0    i = 100u*(temper+273.15)/300.15
-riref iref 0    1meg
-
+{board.supplies(vdd)}
 bvs   vs   0    v = {source}*sin(6.283185307*{F0}*time)
 rs    vs   rfin 50
-xdut  rfin rfout vcc 0 iref pd lna
-xdi1  vcc rfin  0 diodevdd_2kv
-xdi2  vcc rfin  0 diodevss_2kv
-xdo1  vcc rfout 0 diodevdd_2kv
-xdo2  vcc rfout 0 diodevss_2kv
+{board.PADS}
 rl    rfout 0   50
 
 * Held tones past compression stall in Q1 at the hot fast corners with

@@ -11,6 +11,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path[:0] = [ROOT, os.path.join(ROOT, "benches"), os.path.join(ROOT, "layout")]
 
+import board  # noqa: E402
 import p1db as p1db_bench  # noqa: E402
 import wiring  # noqa: E402
 from measure import MeasureError, noise, sp  # noqa: E402
@@ -262,6 +263,12 @@ def deck(name, header, netlist, vdd):
     with open(os.path.join(ROOT, DECKS[name])) as handle:
         lines = handle.read().splitlines()
     body = [line for line in lines[1:] if not line.lower().startswith(".include")]
+
+    # the run's own package and reference, as the plain deck takes them from --at
+    package = [index for index, line in enumerate(body) if line.startswith(".param lsupply=")]
+    if len(package) != 1:
+        raise MeasureError(f"{DECKS[name]} has {len(package)} package .param lines, need 1")
+    body[package[0]] = ".param " + " ".join(f"{key}={board.parameter(key)}" for key in board.DEFAULTS)
     includes = [header, netlist] + [os.path.join(ROOT, name) for name in p1db_bench.TOP]
     return "\n".join([f"* wired: {DECKS[name]} on {os.path.basename(netlist)}"]
                      + [f".include {path}" for path in includes] + [f".param vdd={vdd}"] + body) + "\n"

@@ -8,6 +8,7 @@ from measure import MeasureError
 
 BAND           = (5.15e9, 5.925e9)
 STABILITY      = (0.1e9, 20e9)
+WIDE           = (0.1e9, 40e9)
 ABOVE_1GHZ     = (1e9, 20e9)
 CENTRE         = 5.5e9
 EDGE_TOLERANCE = 1e-6

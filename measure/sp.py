@@ -25,6 +25,8 @@ FORMATS = {
     "mu_min":            "{:#.8g}",
     "mu_min_above_1ghz": "{:#.8g}",
     "mu_min_ghz":        "{:.4f}",
+    "mu_wide_min":       "{:#.8g}",
+    "mu_wide_min_ghz":   "{:.4f}",
     "k_min":             "{:#.8g}",
     "delta_max":         "{:#.8g}",
 }
@@ -74,11 +76,13 @@ def figures(freq, s11, s21, s12, s22):
     inside = band.select(freq, *band.BAND)
     span = band.select(freq, *band.STABILITY)
     upper = band.select(freq, *band.ABOVE_1GHZ)
+    wide = band.select(freq, *band.WIDE)
 
     s21_db = db(s21[inside])
     stability = mu(s11, s21, s12, s22)
     peak = peak_frequency(freq[span], db(s21[span]))
     least = int(np.argmin(np.where(span, stability, np.inf)))
+    least_wide = int(np.argmin(np.where(wide, stability, np.inf)))
     return {
         "s21_min_db":        float(s21_db.min()),
         "s21_ripple_db":     float(s21_db.max() - s21_db.min()),
@@ -89,6 +93,8 @@ def figures(freq, s11, s21, s12, s22):
         "mu_min":            float(stability[span].min()),
         "mu_min_above_1ghz": float(stability[upper].min()),
         "mu_min_ghz":        float(freq[least]) / 1e9,
+        "mu_wide_min":       float(stability[wide].min()),
+        "mu_wide_min_ghz":   float(freq[least_wide]) / 1e9,
         "k_min":             float(rollett(s11, s21, s12, s22)[span].min()),
         "delta_max":         float(np.abs(determinant(s11, s21, s12, s22))[span].max()),
     }

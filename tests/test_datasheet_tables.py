@@ -111,7 +111,7 @@ NF   = {"tt": 2.4, "ss_cold": 1.9, "ss_hot": 3.5, "ff_cold": 1.8, "ff_hot": 2.6,
 IIP3 = {"tt": -7.5, "ss_cold": -8.5, "ss_hot": -7.0, "ff_cold": -8.0, "ff_hot": -6.5, "ss_cold_rcbcs": -9.0}
 DC   = {corner: (14.0 + index, 3.5 + index / 10, 7.0 + index / 100) for index, corner in enumerate(CORNERS)}
 
-SP_FREQ    = np.linspace(0.1e9, 20e9, 797)
+SP_FREQ    = np.linspace(0.1e9, 40e9, 1597)
 NOISE_FREQ = np.linspace(5.15e9, 5.925e9, 32)
 S12_DB     = -34.0
 
