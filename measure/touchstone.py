@@ -92,16 +92,23 @@ def parameters(path, deck):
     return values
 
 
+def series_resistance(path, deck, name, what):
+    cards = [line.split() for line in deck if line.lower().startswith(name + " ")]
+    if len(cards) != 1 or len(cards[0]) < 4:
+        raise MeasureError(f"{path}: no single {name} line giving the {what} resistance")
+    return spice_number(cards[0][3], path)
+
+
 def package(path, deck):
     """Pad pair and supply and ground impedance of an sp deck."""
     values = parameters(path, deck)
     missing = [name for name in ("esd", "lsupply", "lground") if name not in values]
     if missing:
         raise MeasureError(f"{path}: no .param {', '.join(missing)}, so the pads and package are unknown")
-    series = [line.split() for line in deck if line.lower().startswith("rsup ")]
-    if len(series) != 1 or len(series[0]) < 4:
-        raise MeasureError(f"{path}: no single rsup line giving the supply resistance")
-    resistance = spice_number(series[0][3], path)
+    resistance = series_resistance(path, deck, "rsup", "supply")
+    ground_resistance = series_resistance(path, deck, "rgnd", "package ground")
+    if values["lground"] <= 0:
+        raise MeasureError(f"{path}: lground is {values['lground']:g}, so the die ground has no package")
 
     if values["esd"]:
         models = {line.split()[-1].lower() for line in deck if line.lower().startswith("x")}
@@ -110,9 +117,8 @@ def package(path, deck):
         pads = f"ESD pair {' and '.join(PAD_PAIR)} at rfin and rfout on the die ground"
     else:
         pads = "no ESD pair at rfin and rfout"
-    ground = (f"{values['lground'] * 1e9:g} nH between die ground and board" if values["lground"]
-              else "ideal ground")
-    return f"{pads}, vcc fed through {values['lsupply'] * 1e9:g} nH and {resistance:g} ohm, {ground}"
+    return (f"{pads}, vcc fed through {values['lsupply'] * 1e9:g} nH and {resistance:g} ohm, "
+            f"die ground to board through {values['lground'] * 1e9:g} nH and {ground_resistance:g} ohm")
 
 
 # ------------------------------------------------------------------------------
