@@ -88,6 +88,8 @@ STABILITY_FIGURES = [
     ("s12_max_db", "S12, greatest in band (dB)",   2),
     ("mu_min",     "mu, least",                    4),
     ("mu_min_ghz", "mu least at (GHz)",            3),
+    ("mu_wide_min",     "mu, least to 40 GHz",     4),
+    ("mu_wide_min_ghz", "at (GHz)",                3),
     ("k_min",      "K, least",                     4),
     ("delta_max",  "|delta|, greatest",            4),
 ]
@@ -96,7 +98,7 @@ DECIMALS = {"dB": 2, "dBm": 2, "V": 3, "mW": 2, "mA": 3, "uA": 3, "ns": 3, "": 4
             "GHz": 3, "ohm": 3, "pH": 1, "%": 2}
 
 # mu sits within 1e-3 of 1 at 0.1 GHz, so four decimals would hide its margin
-FIGURE_DECIMALS = {"sp.mu_min": 7}
+FIGURE_DECIMALS = {"sp.mu_min": 7, "sp.mu_wide_min": 7}
 
 NUMBER    = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINTED   = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$")
@@ -714,7 +716,8 @@ def stability_block(run):
         rows.append([corner] + [f"{figures[name]:.{decimals}f}" for name, _, decimals in STABILITY_FIGURES])
     lines = ["The stability figures below come from each corner's sp bench (extracted core, sp.dat) through "
              "measure/sp.py. S12 is the greatest from 5.15 to 5.925 GHz, and mu, Rollett's K and the magnitude of "
-             "delta = S11 S22 - S12 S21 are taken from 0.1 to 20 GHz. K above 1 with the magnitude of delta below 1, "
+             "delta = S11 S22 - S12 S21 are taken from 0.1 to 20 GHz, and mu also from 0.1 to 40 GHz. K above 1 with the "
+             "magnitude of delta below 1, "
              "like mu above 1, makes the two-port unconditionally stable.", ""]
     lines += table([16] + [16] * len(STABILITY_FIGURES),
                    ["Corner"] + [heading for _, heading, _ in STABILITY_FIGURES], rows)

@@ -372,7 +372,7 @@ def test_stability_of_a_matched_pad(project):
     assert code == 0
     text = out.read_text()
     assert rows(text, "stability")[0][0] == "Corner" and len(rows(text, "stability")) == len(CORNERS) + 1
-    assert row(text, "stability", "ff_cold")[1:] == ["-6.02", "4.0000", "0.100", "2.1250", "0.2500"]
+    assert row(text, "stability", "ff_cold")[1:] == ["-6.02", "4.0000", "0.100", "4.0000", "0.100", "2.1250", "0.2500"]
     assert row(text, "stability", "tt")[1] == f"{S12_DB:.2f}"
     assert ".. |stability.delta_max| replace:: 0.2500 at ff_cold" in text
     assert ".. |stability.s12_max| replace:: -6.02 dB at ff_cold" in text
