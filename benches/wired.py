@@ -220,19 +220,25 @@ def pin_net(port):
     return port.split(".", 1)[1]
 
 
-def measured_meshes(drawing, devices, temperature):
-    """One mesh for each net that a wiring path runs on, with every port of that net."""
+def path_groups(paths):
+    """{main port: {ports, paths}}, paths that share a port joined, so each net is one group."""
     groups = {}
-    for path, (first, second) in wiring.PATHS.items():
-        group = groups.setdefault(first[0], {"ports": [], "paths": []})
+    for path, (first, second) in paths.items():
+        group = next((found for found in groups.values() if set(first + second) & set(found["ports"])), None)
+        if group is None:
+            group = groups.setdefault(first[0], {"ports": [], "paths": []})
         group["ports"] += [port for port in first + second if port not in group["ports"]]
         group["paths"].append(path)
+    return groups
 
+
+def measured_meshes(drawing, devices, temperature, grade):
+    """One mesh for each net that a wiring path runs on, with every port of that net."""
     meshes = []
-    for main, group in groups.items():
+    for main, group in path_groups(wiring.PATHS).items():
         ports = group["ports"] + [port for port in wiring.same_net(drawing, main)
                                   if port not in group["ports"] and port_known(port, devices)]
-        network = wiring.Network(drawing, ports, temperature)
+        network = wiring.Network(drawing, ports, temperature, grade=grade)
         net = pin_net(main) if main.startswith("pin.") else device_net(devices, main)
         inductance = {}
         if EMITTER_INDUCTANCE in group["paths"]:
@@ -275,6 +281,39 @@ def run(folder, header, netlist, vdd, pdk_root):
     return sp.measure(data["sp"]), noise.measure(data["noise"])
 
 
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def wired_figures(sp_figures, noise_figures, plain_sp, plain_noise):
+    return {
+        "s21_wired_min_db":   sp_figures["s21_min_db"],
+        "nf_wired_max_db":    noise_figures["nf_max_db"],
+        "s21_wired_shift_db": sp_figures["s21_min_db"] - plain_sp["s21_min_db"],
+        "nf_wired_shift_db":  noise_figures["nf_max_db"] - plain_noise["nf_max_db"],
+        "mu_wired_min":       sp_figures["mu_min"],
+    }
+
+
+def worse_of_grades(graded):
+    """{grade: figures} to the worse of each figure, and the typical ones under typical_ names."""
+    worse = {
+        "s21_wired_min_db":   min,
+        "nf_wired_max_db":    max,
+        "s21_wired_shift_db": min,
+        "nf_wired_shift_db":  max,
+        "mu_wired_min":       min,
+    }
+    missing = [grade for grade in wiring.GRADES if grade not in graded]
+    if missing:
+        raise MeasureError(f"no wired run at the {', '.join(missing)} via grade")
+    figures = {}
+    for name, pick in worse.items():
+        figures[name] = pick(found[name] for found in graded.values())
+        figures[f"typical_{name}"] = graded["typical"][name]
+    return figures
+
+
 def main():
     run_dir = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
@@ -283,37 +322,38 @@ def main():
     temperature = float(os.environ["SIGNOFF_TEMP"])
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
 
+    # one spliced netlist a via grade
+    wired_paths = {}
     try:
         drawing = wiring.Drawing(GDS, os.path.splitext(GDS)[0] + ".ports.json")
         devices = schematic_devices()
-        meshes = measured_meshes(drawing, devices, temperature)
         with open(netlist) as handle:
-            wired = splice(handle.read(), meshes, devices)
+            extracted = handle.read()
+        for grade in wiring.GRADES:
+            meshes = measured_meshes(drawing, devices, temperature, grade)
+            wired_paths[grade] = os.path.join(run_dir, f"lna_core_wired_{grade}.spice")
+            with open(wired_paths[grade], "w") as handle:
+                handle.write(splice(extracted, meshes, devices))
+            print(f"wiring at {temperature:g} C, {grade} vias: {sum(len(mesh_lines(mesh)) for mesh in meshes)} "
+                  f"resistors on {', '.join(mesh.net for mesh in meshes)}, written to {wired_paths[grade]}")
     except (OSError, wiring.WiringError, MeasureError) as error:
         fail(error)
-    wired_path = os.path.join(run_dir, "lna_core_wired.spice")
-    with open(wired_path, "w") as handle:
-        handle.write(wired)
-    print(f"wiring at {temperature:g} C: {sum(len(mesh_lines(mesh)) for mesh in meshes)} resistors on "
-          f"{', '.join(mesh.net for mesh in meshes)}, written to {wired_path}")
 
     try:
         plain_sp, plain_noise = run(os.path.join(run_dir, "plain"), header, netlist, vdd, pdk_root)
-        wired_sp, wired_noise = run(os.path.join(run_dir, "wired"), header, wired_path, vdd, pdk_root)
+        graded = {}
+        for grade, path in wired_paths.items():
+            sp_figures, noise_figures = run(os.path.join(run_dir, f"wired_{grade}"), header, path, vdd, pdk_root)
+            graded[grade] = wired_figures(sp_figures, noise_figures, plain_sp, plain_noise)
+        figures = worse_of_grades(graded)
     except MeasureError as error:
         fail(error)
 
-    figures = {
-        "s21_wired_min_db":   wired_sp["s21_min_db"],
-        "nf_wired_max_db":    wired_noise["nf_max_db"],
-        "s21_wired_shift_db": wired_sp["s21_min_db"] - plain_sp["s21_min_db"],
-        "nf_wired_shift_db":  wired_noise["nf_max_db"] - plain_noise["nf_max_db"],
-        "mu_wired_min":       wired_sp["mu_min"],
-    }
     for name, value in figures.items():
         if not math.isfinite(value):
             fail(f"{name} is not finite")
-    print("\n".join(f"{name} = {FORMATS[name].format(value)}" for name, value in figures.items()))
+    print("\n".join(f"{name} = {FORMATS[name.removeprefix('typical_')].format(value)}"
+                     for name, value in figures.items()))
 
 
 if __name__ == "__main__":

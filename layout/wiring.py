@@ -28,9 +28,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # ------------------------------------------------------------------------------
 # SG13G2 Process Specification, Rev. 1.2. Sheet resistance is the typical
 # value of section 2.13 at 25 C with its TC1RSMET* coefficient from the same
-# table. Contact and via resistance are the typical values of section 2.14,
-# which gives no temperature coefficient; they are assumed to rise like
-# Metal2 to Metal5 (3500 ppm/K). Current limits are section 2.15.
+# table. Via resistance is taken at both the typical and the maximum value of
+# section 2.14, which gives no temperature coefficient; it is assumed to rise
+# like Metal2 to Metal5 (3500 ppm/K). No path crosses a contact (17 and 22 ohm),
+# because every port is the Metal1 over a device's contacts. Current limits
+# are section 2.15.
 
 REFERENCE_C   = 25.0
 TEMPERATURE_C = 85.0
@@ -47,16 +49,17 @@ CONDUCTORS = {
     "TopMetal2": (134, 0.011, 3800e-6, 16.0, None, 0.0),
 }
 
-# name: GDS layer, bottom, top, ohm a cut, cut side um, mA a cut, array
-# merge distance um. Cuts closer than the merge distance form one element of
-# their summed area, so an array is one element of known cut count.
+# name: GDS layer, bottom, top, ohm a cut at each grade, cut side um, mA a
+# cut, array merge distance um. Cuts closer than the merge distance form one
+# element of their summed area, so an array is one element of known cut count.
+GRADES = ("typical", "maximum")
 VIAS = {
-    "Via1":    (19,  "Metal1",    "Metal2",    9.0, 0.19, 0.4,  0.3),
-    "Via2":    (29,  "Metal2",    "Metal3",    9.0, 0.19, 0.4,  0.3),
-    "Via3":    (49,  "Metal3",    "Metal4",    9.0, 0.19, 0.4,  0.3),
-    "Via4":    (66,  "Metal4",    "Metal5",    9.0, 0.19, 0.4,  0.3),
-    "TopVia1": (125, "Metal5",    "TopMetal1", 2.2, 0.42, 1.4,  0.5),
-    "TopVia2": (133, "TopMetal1", "TopMetal2", 1.1, 0.9,  10.0, 1.2),
+    "Via1":    (19,  "Metal1",    "Metal2",    (9.0, 20.0), 0.19, 0.4,  0.3),
+    "Via2":    (29,  "Metal2",    "Metal3",    (9.0, 20.0), 0.19, 0.4,  0.3),
+    "Via3":    (49,  "Metal3",    "Metal4",    (9.0, 20.0), 0.19, 0.4,  0.3),
+    "Via4":    (66,  "Metal4",    "Metal5",    (9.0, 20.0), 0.19, 0.4,  0.3),
+    "TopVia1": (125, "Metal5",    "TopMetal1", (2.2, 4.0),  0.42, 1.4,  0.5),
+    "TopVia2": (133, "TopMetal1", "TopMetal2", (1.1, 2.2),  0.9,  10.0, 1.2),
 }
 REQUIRED = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1",
             "Via1", "Via2", "Via3", "Via4", "TopVia1"]
@@ -78,6 +81,8 @@ PATHS = {
     "ground_decap":  (["pin.gnd"], [f"cd{k}.bottom" for k in range(1, 9)]),
     "q1_base":       (["c1.bottom"], ["q1a.b", "q1b.b", "q1c.b"]),
     "q1_emitter":    (["pin.e1"], ["q1a.e", "q1b.e", "q1c.e"]),
+    "cex_emitter":   (["pin.e1"], ["cex.bottom"]),
+    "cex_base":      (["cex.top"], ["q1a.b", "q1b.b", "q1c.b"]),
     "q2_base":       (["c2.bottom", "cf.bottom"], ["q2a.b", "q2b.b"]),
     "q2_emitter":    (["re2.a"], ["q2a.e", "q2b.e"]),
     "feed_c1":       (["pin.c1"], ["rc1.a", "cc1.top"]),
@@ -128,6 +133,12 @@ class WiringError(Exception):
 
 def scale(coefficient, temperature):
     return 1 + coefficient * (temperature - REFERENCE_C)
+
+
+def cut_ohm(name, grade):
+    if grade not in GRADES:
+        raise WiringError(f"unknown via grade {grade}, expected one of {', '.join(GRADES)}")
+    return VIAS[name][3][GRADES.index(grade)]
 
 
 # ------------------------------------------------------------------------------
@@ -224,10 +235,10 @@ def net_regions(drawing, names):
 # ------------------------------------------------------------------------------
 
 class Network:
-    """The resistance network of one set of ports at one temperature."""
+    """The resistance network of one set of ports at one temperature and via grade."""
 
-    def __init__(self, drawing, names, temperature=TEMPERATURE_C, probes=True):
-        self.drawing, self.temperature = drawing, temperature
+    def __init__(self, drawing, names, temperature=TEMPERATURE_C, probes=True, grade="typical"):
+        self.drawing, self.temperature, self.grade = drawing, temperature, grade
         regions = net_regions(drawing, names)
         numbers = {name: index for index, name in enumerate(list(CONDUCTORS) + list(VIAS))}
         self.numbers = numbers
@@ -241,10 +252,10 @@ class Network:
             conductor.layer = numbers[name]
             conductor.resistance = sheet * scale(coefficient, temperature)
             tech.add_conductor(conductor)
-        for name, (_, bottom, top, ohm, side, _, merge) in VIAS.items():
+        for name, (_, bottom, top, _, side, _, merge) in VIAS.items():
             via = pex.RExtractorTechVia()
             via.cut_layer, via.bottom_conductor, via.top_conductor = numbers[name], numbers[bottom], numbers[top]
-            via.resistance = ohm * side * side * scale(VIA_TC, temperature)
+            via.resistance = cut_ohm(name, grade) * side * side * scale(VIA_TC, temperature)
             via.merge_distance = merge
             tech.add_via(via)
 
@@ -490,12 +501,12 @@ def bar_inductance_ph(length_um, width_um):
 # Paths
 # ------------------------------------------------------------------------------
 
-def path_figures(drawing, temperature=TEMPERATURE_C):
+def path_figures(drawing, temperature=TEMPERATURE_C, grade="typical"):
     """Worst resistance of each path, and the bar inductance of the listed ones."""
     figures, failures = {}, []
     for path, (first, second) in PATHS.items():
         try:
-            network = Network(drawing, first + second, temperature)
+            network = Network(drawing, first + second, temperature, grade=grade)
             figures[f"{path}_ohm"] = max(network.resistance(first, [name]) for name in second)
             if path in INDUCTANCE:
                 figures[f"{path}_ph"] = max(route_inductance(network, first[0], name) for name in second)
@@ -521,11 +532,11 @@ def route_inductance(network, first, second):
 # Current density
 # ------------------------------------------------------------------------------
 
-def current_figures(drawing):
+def current_figures(drawing, grade="typical"):
     """Worst current over its limit, and the count over 1, of every wire and cut."""
     ratios = []
     for injected in CURRENTS:
-        network = Network(drawing, list(injected))
+        network = Network(drawing, list(injected), grade=grade)
         for a, b, ohm, amps in network.currents(injected):
             ratios.append(element_ratio(network, a, b, ohm, abs(amps) * 1e3))
         ratios += port_cut_ratios(drawing, injected)
@@ -542,9 +553,9 @@ def element_ratio(network, a, b, ohm, milliamps):
             return milliamps / narrow_limit
         return milliamps / (per_um * width)
 
-    for name, (_, bottom, top, one, _, limit, _) in VIAS.items():
+    for name, (_, bottom, top, _, _, limit, _) in VIAS.items():
         if {bottom, top} == {first, second}:
-            cuts = max(1, round(one * scale(VIA_TC, network.temperature) / ohm))
+            cuts = max(1, round(cut_ohm(name, network.grade) * scale(VIA_TC, network.temperature) / ohm))
             return milliamps / (limit * cuts)
     raise WiringError(f"an element joins {first} and {second}, which no cut layer joins")
 
@@ -665,13 +676,21 @@ def same_net(drawing, port):
     return others
 
 
-def strap_figures(drawing, temperature=TEMPERATURE_C):
-    figures, failures = {}, []
+def strap_figures(drawing, temperature=TEMPERATURE_C, grades=GRADES):
+    """Straps of each resistor as a share of its body, at each via grade."""
+    found = {grade: ({}, []) for grade in grades}
     resistors = schematic_resistors()
     try:
         bodies = body_resistances(resistors, temperature)
     except WiringError as error:
-        return figures, [f"resistor bodies: {error}"]
+        return {grade: ({}, [f"resistor bodies: {error}"]) for grade in grades}
+    for grade in grades:
+        found[grade] = grade_straps(drawing, resistors, bodies, temperature, grade)
+    return found
+
+
+def grade_straps(drawing, resistors, bodies, temperature, grade):
+    figures, failures = {}, []
 
     for name in sorted(resistors):
         try:
@@ -683,7 +702,7 @@ def strap_figures(drawing, temperature=TEMPERATURE_C):
                 others = same_net(drawing, port)
                 if not others:
                     raise WiringError(f"{port} meets no other terminal")
-                network = Network(drawing, [port] + others, temperature, probes=False)
+                network = Network(drawing, [port] + others, temperature, probes=False, grade=grade)
                 straps += network.resistance([port], others)
             figures[f"strap_{name}_pct"] = 100 * straps / bodies[name]
         except WiringError as error:
@@ -697,17 +716,34 @@ def strap_figures(drawing, temperature=TEMPERATURE_C):
 # Command line
 # ------------------------------------------------------------------------------
 
-FORMATS = {"current_over_count": "{:.0f}"}
+FORMATS = {"current_over_count": "{:.0f}", "typical_current_over_count": "{:.0f}"}
 
 
 def measure(drawing):
-    figures, failures = path_figures(drawing)
-    try:
-        figures.update(current_figures(drawing))
-    except WiringError as error:
-        failures.append(f"current density: {error}")
-    straps, more = strap_figures(drawing)
-    return {**figures, **straps}, failures + more
+    """Every figure at both via grades: the worse under its own name, the typical one beside it."""
+    graded, failures = {}, []
+    straps = strap_figures(drawing)
+    for grade in GRADES:
+        figures, failed = path_figures(drawing, grade=grade)
+        try:
+            figures.update(current_figures(drawing, grade))
+        except WiringError as error:
+            failed.append(f"current density: {error}")
+        more, also = straps[grade]
+        graded[grade] = {**figures, **more}
+        failures += [f"{grade} vias: {failure}" for failure in failed + also]
+    return worse_of_grades(graded), failures
+
+
+def worse_of_grades(graded):
+    # Every figure here grows with the harm it measures, so the worse grade
+    # gives the larger value. A figure missing at any grade is left out.
+    figures = {}
+    for name in graded["typical"]:
+        if all(name in found for found in graded.values()):
+            figures[name] = max(found[name] for found in graded.values())
+            figures[f"typical_{name}"] = graded["typical"][name]
+    return figures
 
 
 def main(argv=None):

@@ -87,6 +87,34 @@ def test_two_by_two_stack_metal1_to_metal5(tmp_path):
     assert network.resistance(["pin.a"], ["pin.b"]) == pytest.approx(9.0, rel=0.02)
 
 
+def via_chain(tmp_path):
+    """Metal1 to Metal5 through one cut a level, every cut stacked on the one below."""
+    pad = (0, 0, 1.2, 1.2)
+    shapes = {name: [pad] for name in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")}
+    shapes.update({name: cuts(0.5, 0.5, 1) for name in ("Via1", "Via2", "Via3", "Via4")})
+    ports = {"pin.a": [("Metal1", pad)], "pin.b": [("Metal5", pad)]}
+    return draw(tmp_path, shapes, ports)
+
+
+@pytest.mark.parametrize("grade, ohm", [("typical", 9.0), ("maximum", 20.0)])
+def test_via_chain_at_each_grade(tmp_path, grade, ohm):
+    network = wiring.Network(via_chain(tmp_path), ["pin.a", "pin.b"], temperature=25, grade=grade)
+    assert network.resistance(["pin.a"], ["pin.b"]) == pytest.approx(4 * ohm, rel=0.01)
+
+
+@pytest.mark.parametrize("count", [1, 2, 4])
+def test_parallel_via1_at_maximum(tmp_path, count):
+    shapes = {"Metal1": [(0, 0, 3, 1)], "Metal2": [(0, 0, 3, 1)], "Via1": cuts(0.2, 0.4, count)}
+    ports = {"pin.a": [("Metal1", (0, 0, 3, 1))], "pin.b": [("Metal2", (0, 0, 3, 1))]}
+    network = wiring.Network(draw(tmp_path, shapes, ports), ["pin.a", "pin.b"], temperature=85, grade="maximum")
+    assert network.resistance(["pin.a"], ["pin.b"]) == pytest.approx(20.0 / count * (1 + 3500e-6 * 60), rel=0.01)
+
+
+def test_unknown_grade_fails(tmp_path):
+    with pytest.raises(wiring.WiringError, match="least"):
+        wiring.Network(via_chain(tmp_path), ["pin.a", "pin.b"], grade="least")
+
+
 def test_bar_inductance():
     # 100 um of a 1 um line is near 0.1 nH
     assert wiring.bar_inductance_ph(100, 1) == pytest.approx(115.96, abs=0.05)
@@ -111,13 +139,29 @@ def test_path_takes_the_worst_device(tmp_path, monkeypatch, order):
     assert figures["case_ohm"] == pytest.approx(11.0, rel=0.01)
 
 
+@pytest.mark.parametrize("grades", [("typical", "maximum"), ("maximum", "typical")])
+def test_worse_grade_and_typical_beside_it(tmp_path, monkeypatch, grades):
+    monkeypatch.setattr(wiring, "PATHS", {"chain": (["pin.a"], ["pin.b"])})
+    monkeypatch.setattr(wiring, "INDUCTANCE", [])
+    drawing = via_chain(tmp_path)
+    graded = {grade: wiring.path_figures(drawing, temperature=25, grade=grade)[0] for grade in grades}
+    figures = wiring.worse_of_grades(graded)
+    assert figures["chain_ohm"] == pytest.approx(80.0, rel=0.01)
+    assert figures["typical_chain_ohm"] == pytest.approx(36.0, rel=0.01)
+
+
+def test_figure_missing_at_one_grade_is_left_out():
+    figures = wiring.worse_of_grades({"typical": {"a_ohm": 1.0, "b_ohm": 2.0}, "maximum": {"a_ohm": 3.0}})
+    assert figures == {"a_ohm": 3.0, "typical_a_ohm": 1.0}
+
+
 # ------------------------------------------------------------------------------
 # Current density
 # ------------------------------------------------------------------------------
 
-def worst(drawing, milliamps):
+def worst(drawing, milliamps, grade="typical"):
     injected = {"pin.a": milliamps * 1e-3, "pin.b": -milliamps * 1e-3}
-    network = wiring.Network(drawing, list(injected))
+    network = wiring.Network(drawing, list(injected), grade=grade)
     return max(wiring.element_ratio(network, a, b, ohm, abs(amps) * 1e3)
                for a, b, ohm, amps in network.currents(injected))
 
@@ -132,12 +176,13 @@ def test_narrow_neck_sets_the_density(tmp_path):
     assert worst(bar(tmp_path, neck=0.6), 1.0) == pytest.approx(1 / 0.6, rel=0.02)
 
 
-def test_via_limit_counts_the_cuts(tmp_path):
+@pytest.mark.parametrize("grade", ["typical", "maximum"])
+def test_via_limit_counts_the_cuts(tmp_path, grade):
     shapes = {"Metal1": [(0, 0, 3, 1)], "Metal2": [(0, 0, 3, 1)], "Via1": cuts(0.2, 0.4, 2)}
     ports = {"pin.a": [("Metal1", (0, 0, 3, 1))], "pin.b": [("Metal2", (0, 0, 3, 1))]}
     drawing = draw(tmp_path, shapes, ports)
-    assert worst(drawing, 1.0) == pytest.approx(1.0 / 0.8, rel=0.02)
-    assert worst(drawing, 0.4) == pytest.approx(0.4 / 0.8, rel=0.02)
+    assert worst(drawing, 1.0, grade) == pytest.approx(1.0 / 0.8, rel=0.02)
+    assert worst(drawing, 0.4, grade) == pytest.approx(0.4 / 0.8, rel=0.02)
 
 
 def test_bar_contact_counts_as_a_row():
@@ -176,6 +221,20 @@ def test_missing_port_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(wiring, "PATHS", {"case": (["pin.a"], ["pin.x"])})
     figures, failures = wiring.path_figures(drawing)
     assert "case_ohm" not in figures and failures
+
+
+def test_missing_path_port_fails_at_every_grade(tmp_path, monkeypatch):
+    drawing = via_chain(tmp_path)
+    monkeypatch.setattr(wiring, "PATHS", {"chain": (["pin.a"], ["pin.b"]), "cex_base": (["cex.top"], ["pin.b"])})
+    monkeypatch.setattr(wiring, "INDUCTANCE", [])
+    monkeypatch.setattr(wiring, "CURRENTS", [])
+    monkeypatch.setattr(wiring, "strap_figures", lambda drawing: {grade: ({}, []) for grade in wiring.GRADES})
+    monkeypatch.setattr(wiring, "current_figures", lambda drawing, grade: {})
+    figures, failures = wiring.measure(drawing)
+    assert "cex_base_ohm" not in figures and "typical_cex_base_ohm" not in figures
+    assert figures["chain_ohm"] > figures["typical_chain_ohm"]
+    assert sorted(failure.split(":")[0] for failure in failures) == ["maximum vias", "typical vias"]
+    assert all("cex.top" in failure for failure in failures)
 
 
 def test_unjoined_ports_fail(tmp_path):

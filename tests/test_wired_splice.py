@@ -3,14 +3,17 @@
 # ------------------------------------------------------------------------------
 
 import importlib.util
+import json
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches"), str(ROOT / "layout")]
 
+import wiring  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("wired_bench", ROOT / "benches/wired.py")
@@ -97,3 +100,90 @@ def test_schematic_devices_of_the_core():
     assert devices["re2"] == ("rsil", ["xs2_e2", "gnd", "gnd"])
     assert bench.instances(devices, "cc1") == ["cc1a", "cc1b", "cc1c", "cc1d"]
     assert bench.instances(devices, "q1a") == ["q1a"]
+
+
+# ------------------------------------------------------------------------------
+# Meshes at each via grade
+# ------------------------------------------------------------------------------
+
+def via_chain(tmp_path):
+    """pin.a on Metal1 to pin.b on Metal5, one stacked cut a level."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("lna_core")
+    pad, cut = (0, 0, 1.2, 1.2), (0.5, 0.5, 0.69, 0.69)
+    for name in wiring.REQUIRED:
+        index = layout.layer({**wiring.CONDUCTORS, **wiring.VIAS}[name][0], 0)
+        top.shapes(index).insert(db.DBox(1000, 1000, 1001, 1001))
+        if name != "TopMetal1" and name != "TopVia1":
+            top.shapes(index).insert(db.DBox(*(cut if name.startswith("Via") else pad)))
+    layout.write(str(tmp_path / "chain.gds"))
+    ports = {"pin.a": [{"layer": "Metal1", "box": list(pad)}], "pin.b": [{"layer": "Metal5", "box": list(pad)}]}
+    (tmp_path / "chain.ports.json").write_text(json.dumps({"cell": "lna_core", "units": "um", "ports": ports}))
+    return wiring.Drawing(str(tmp_path / "chain.gds"), str(tmp_path / "chain.ports.json"))
+
+
+@pytest.mark.parametrize("grade, ohm", [("typical", 9.0), ("maximum", 20.0)])
+def test_mesh_of_a_via_chain(tmp_path, monkeypatch, grade, ohm):
+    monkeypatch.setattr(wiring, "PATHS", {"chain": (["pin.a"], ["pin.b"])})
+    meshes = bench.measured_meshes(via_chain(tmp_path), {}, 25, grade)
+    assert [(mesh.net, mesh.ports) for mesh in meshes] == [("a", ["pin.a", "pin.b"])]
+    assert -1 / meshes[0].matrix[0][1] == pytest.approx(4 * ohm, rel=0.01)
+
+
+def test_missing_path_port_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(wiring, "PATHS", {"chain": (["pin.a"], ["cex.bottom"])})
+    with pytest.raises(wiring.WiringError, match="cex.bottom"):
+        bench.measured_meshes(via_chain(tmp_path), {}, 25, "maximum")
+
+
+def test_paths_on_one_net_share_a_mesh():
+    paths = {"q1_base":     (["c1.bottom"], ["q1a.b", "q1b.b"]),
+             "q1_emitter":  (["pin.e1"], ["q1a.e"]),
+             "cex_emitter": (["pin.e1"], ["cex.bottom"]),
+             "cex_base":    (["cex.top"], ["q1a.b", "q1b.b"])}
+    groups = bench.path_groups(paths)
+    assert list(groups) == ["c1.bottom", "pin.e1"]
+    assert groups["c1.bottom"]["ports"] == ["c1.bottom", "q1a.b", "q1b.b", "cex.top"]
+    assert groups["c1.bottom"]["paths"] == ["q1_base", "cex_base"]
+    assert groups["pin.e1"]["ports"] == ["pin.e1", "q1a.e", "cex.bottom"]
+
+
+# ------------------------------------------------------------------------------
+# Worse of the two grades
+# ------------------------------------------------------------------------------
+
+TYPICAL = {"s21_wired_min_db": 13.15, "nf_wired_max_db": 3.74, "s21_wired_shift_db": -0.24,
+           "nf_wired_shift_db": 0.15, "mu_wired_min": 1.0044}
+MAXIMUM = {"s21_wired_min_db": 13.08, "nf_wired_max_db": 3.76, "s21_wired_shift_db": -0.31,
+           "nf_wired_shift_db": 0.18, "mu_wired_min": 1.0040}
+
+
+@pytest.mark.parametrize("order", [("typical", "maximum"), ("maximum", "typical")])
+def test_worse_grade_is_taken(order):
+    graded = {grade: {"typical": TYPICAL, "maximum": MAXIMUM}[grade] for grade in order}
+    figures = bench.worse_of_grades(graded)
+    assert figures["s21_wired_min_db"] == 13.08
+    assert figures["nf_wired_max_db"] == 3.76
+    assert figures["s21_wired_shift_db"] == -0.31
+    assert figures["nf_wired_shift_db"] == 0.18
+    assert figures["mu_wired_min"] == 1.0040
+    assert figures["typical_s21_wired_min_db"] == 13.15
+    assert figures["typical_nf_wired_max_db"] == 3.74
+
+
+def test_lower_noise_at_maximum_still_takes_the_worse():
+    figures = bench.worse_of_grades({"typical": MAXIMUM, "maximum": TYPICAL})
+    assert figures["nf_wired_max_db"] == 3.76 and figures["typical_nf_wired_max_db"] == 3.76
+
+
+def test_missing_grade_fails():
+    with pytest.raises(MeasureError, match="maximum"):
+        bench.worse_of_grades({"typical": TYPICAL})
+
+
+def test_wired_figures_against_the_plain_run():
+    figures = bench.wired_figures({"s21_min_db": 13.0, "mu_min": 1.01}, {"nf_max_db": 3.8},
+                                  {"s21_min_db": 13.3, "mu_min": 1.02}, {"nf_max_db": 3.6})
+    assert figures["s21_wired_shift_db"] == pytest.approx(-0.3)
+    assert figures["nf_wired_shift_db"] == pytest.approx(0.2)
