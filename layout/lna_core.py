@@ -349,8 +349,8 @@ array("Metal1", "Metal5", 115.6, COLLECTOR_TOP + 0.5, x2 - 0.05, y2 - 0.1)
 
 # c1: RC1's far end stacked to TopMetal1, on to CC1 and C2
 x1, y1, x2, y2 = res_strip("rc1", "b")
-rect("Metal1", x1, y1, 125.8, y2)
-array("Metal1", "TopMetal1", x2 + 0.2, y1 + 0.1, 125.8, y2 - 0.1)
+rect("Metal1", x1, y1, 130.8, y2)
+array("Metal1", "TopMetal1", x2 + 0.2, y1 + 0.1, 130.8, y2 - 0.1)
 rect("TopMetal1", 121.5, y1 - 0.2, 126.0, cap_box("cc1")[1] + 1.5)
 rect("TopMetal1", 125.0, 2.0, cap_box("c2")[0] + 2.0, 19.0)
 pin("TopMetal1", "c1", 122.0, 10.0, 125.5, 14.0)
