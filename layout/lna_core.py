@@ -456,7 +456,7 @@ pin("Metal5", "rfout", cap_box("c3")[2] + 0.5, 0.5, cap_box("c3")[2] + 2.5, 3.5)
 # c2: RC2's far end stacked up to CC2's top plate
 x1, y1, x2, y2 = res_strip("rc2", "b")
 rect("Metal1", x1, y1, x2, 25.8)
-array_row("Metal1", "TopMetal1", x1 + 0.08, y2 + 0.12, 257.9, 25.75, 16)
+array_row("Metal1", "TopMetal1", x1 + 0.08, y2 + 0.12, 257.9, 25.75, 13)
 rect("Metal5", 258.5, 13.5, 262.0, cap_box("cc2")[1])
 rect("TopMetal1", x1, 21.5, x2, cap_box("cc2")[1] + 1.5)
 pin("TopMetal1", "c2", 225.0, 22.0, 255.0, 27.0)
@@ -605,11 +605,12 @@ for x in (SUPPLY_STRAP[0] + 0.1, 50.0, 110.0, 170.0, 225.0):
 # damped row: top plates joined, each resistor from the bus up to its square
 for left, right in (("cd5", "cd6"), ("cd6", "cd7"), ("cd7", "cd8")):
     rect("TopMetal1", cap_box(left)[2] - 1.0, cap_box(left)[1] + 10.0, cap_box(right)[0] + 1.0, cap_box(left)[3] - 10.0)
-# The pads reach 6 um past each end, so the arrays are wider than the resistor.
+# The pads reach past each end, 14 um at the bus and 6 um at the square, so
+# the arrays are wider than the resistor.
 for resistor, capacitor in (("rd1", "cd5"), ("rd2", "cd6"), ("rd3", "cd7"), ("rd4", "cd8")):
     x1, y1, x2, y2 = res_strip(resistor, "a")
-    rect("Metal1", x1 - 6.0, 164.9, x2 + 6.0, y2)
-    array_row("Metal1", "TopMetal1", x1 - 5.9, 165.0, x2 + 5.9, y1 - 0.1, 4)
+    rect("Metal1", x1 - 14.0, 164.9, x2 + 14.0, y2)
+    array_row("Metal1", "TopMetal1", x1 - 13.9, 165.0, x2 + 13.9, y1 - 0.1, 8)
     x1, y1, x2, y2 = res_strip(resistor, "b")
     rect("Metal1", x1 - 6.0, y1, x2 + 6.0, 177.6)
     array_row("Metal1", "TopMetal1", x1 - 5.9, y2 + 0.15, x2 + 5.9, 177.5, 4)
