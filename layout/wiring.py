@@ -676,22 +676,18 @@ def same_net(drawing, port):
     return others
 
 
-def strap_figures(drawing, temperature=TEMPERATURE_C, grades=GRADES):
-    """Straps of each resistor as a share of its body, at each via grade."""
-    found = {grade: ({}, []) for grade in grades}
+def strap_figures(drawing, temperature=TEMPERATURE_C):
+    """{grade: (figures, failures)} of every resistor's straps as a share of its body."""
     resistors = schematic_resistors()
     try:
         bodies = body_resistances(resistors, temperature)
     except WiringError as error:
-        return {grade: ({}, [f"resistor bodies: {error}"]) for grade in grades}
-    for grade in grades:
-        found[grade] = grade_straps(drawing, resistors, bodies, temperature, grade)
-    return found
+        return {grade: ({}, [f"resistor bodies: {error}"]) for grade in GRADES}
+    return {grade: grade_straps(drawing, resistors, bodies, temperature, grade) for grade in GRADES}
 
 
 def grade_straps(drawing, resistors, bodies, temperature, grade):
     figures, failures = {}, []
-
     for name in sorted(resistors):
         try:
             straps = 0.0
