@@ -442,9 +442,11 @@ rect("Metal5", npn_bar("q2a", "c")[0], EMITTER[1] + 0.6, 214.0, cap_box("cc2")[1
 rect("Metal5", 214.0, 13.5, 262.0, 19.6)
 rect("Metal1", 213.0, 1.02, 221.7, COLLECTOR_TOP)
 rect("Metal1", 219.72, COLLECTOR_TOP - 0.1, 221.68, res_strip("rf", "a")[3])
+# RC2's cq2 end, its stack running past the body on both sides and up onto
+# the contacts
 x1, y1, x2, y2 = res_strip("rc2", "a")
-rect("Metal1", x1, 13.2, x2, y2)
-array_row("Metal1", "Metal5", x1 + 0.08, 13.6, x2 - 0.08, y1 - 0.15, 16)
+rect("Metal1", 214.1, 13.2, 261.9, y2)
+array_row("Metal1", "Metal5", 214.18, 13.6, 261.82, y2 - 0.05, 12)
 
 # Rf to Cf's top plate
 x1, y1, x2, y2 = res_strip("rf", "b")
@@ -460,9 +462,10 @@ rect("Metal5", cap_box("c3")[2], 0.0, cap_box("c3")[2] + 3.0, 4.0)
 pin("Metal5", "rfout", cap_box("c3")[2] + 0.5, 0.5, cap_box("c3")[2] + 2.5, 3.5)
 
 # c2: RC2's far end stacked up to CC2's top plate
+# One unbroken array from the contacts up gives the most cuts on every level.
 x1, y1, x2, y2 = res_strip("rc2", "b")
 rect("Metal1", x1, y1, x2, 25.8)
-array_row("Metal1", "TopMetal1", x1 + 0.08, y2 + 0.12, 257.9, 25.75, 13)
+array("Metal1", "TopMetal1", x1 + 0.08, y1 + 0.01, 257.9, 25.76)
 rect("Metal5", 258.5, 13.5, 262.0, cap_box("cc2")[1])
 rect("TopMetal1", x1, 21.5, x2, cap_box("cc2")[1] + 1.5)
 pin("TopMetal1", "c2", 225.0, 22.0, 255.0, 27.0)
