@@ -437,6 +437,11 @@ x1, y1, x2, y2 = res_strip("rb2", "b")
 rect("Metal1", x1, y1, x2, -5.2)
 array("Metal1", "Metal5", x1 + 0.03, y2 + 0.1, x2 - 0.03, -5.25)
 
+# base Metal1 past both outer ends, onto the Metal3 plane by Via1 and Via2
+for x1, x2 in ((183.8, npn_bar("q2a", "b")[0]), (npn_bar("q2b", "b")[2], 224.4)):
+    rect("Metal1", x1, -7.0, x2, -1.5)
+    array("Metal1", "Metal3", x1 + 0.1, -6.9, x2 - 0.15, EMITTER[0] - 0.6)
+
 # collectors (cq2): Metal5 up into CC2's bottom plate and right under RC2
 rect("Metal5", npn_bar("q2a", "c")[0], EMITTER[1] + 0.6, 214.0, cap_box("cc2")[1])
 rect("Metal5", 214.0, 13.5, 262.0, 19.6)
