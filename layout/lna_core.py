@@ -340,11 +340,12 @@ array("Metal5", "TopMetal1", 108.3, -11.8, 116.3, -3.4)
 # bases: one Metal5 plane from the arrays down onto C1's bottom plate
 rect("Metal5", npn_bar("q1a", "b")[0], -12.3, 116.6, EMITTER[0] - 0.6)
 
-# Metal4 under the plane, stitched to it by Via4 below and between the bars
-rect("Metal4", npn_bar("q1a", "b")[0], -12.0, 116.6, EMITTER[0] - 0.6)
+# A Metal4 strip under the plane's lower half, stitched to it by Via4, joins
+# the base arrays' Metal4. It stops short of the emitter, because a full
+# Metal4 plane adds enough base capacitance to cost about 0.02 dB of NF at
+# ss_hot.
+rect("Metal4", npn_bar("q1a", "b")[0], -12.0, 116.6, -6.45)
 array("Metal4", "Metal5", npn_bar("q1a", "b")[0] + 0.1, -11.9, 116.5, -7.3)
-for left, right in (("q1a", "q1b"), ("q1b", "q1c")):
-    array("Metal4", "Metal5", npn_bar(left, "b")[2] + 0.4, -7.3, npn_bar(right, "b")[0] - 0.4, EMITTER[0] - 0.7)
 pin("TopMetal1", "rf1", 70.2, -48.0, 75.2, -43.0)
 
 # collectors (cq): Metal5 up into CC1's bottom plate, Metal1 across to RC1
