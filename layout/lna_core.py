@@ -448,6 +448,7 @@ rect("Metal5", npn_bar("q2a", "c")[0], EMITTER[1] + 0.6, 214.0, cap_box("cc2")[1
 rect("Metal5", 214.0, 13.5, 262.0, 19.6)
 rect("Metal1", 213.0, 1.02, 221.7, COLLECTOR_TOP)
 rect("Metal1", 219.72, COLLECTOR_TOP - 0.1, 221.68, res_strip("rf", "a")[3])
+
 # RC2's cq2 end, its stack running past the body on both sides and up onto
 # the contacts
 x1, y1, x2, y2 = res_strip("rc2", "a")
