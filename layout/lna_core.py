@@ -339,6 +339,13 @@ array("Metal5", "TopMetal1", 108.3, -11.8, 116.3, -3.4)
 
 # bases: one Metal5 plane from the arrays down onto C1's bottom plate
 rect("Metal5", npn_bar("q1a", "b")[0], -12.3, 116.6, EMITTER[0] - 0.6)
+
+# A Metal4 strip under the plane's lower half, stitched to it by Via4, joins
+# the base arrays' Metal4. It stops short of the emitter, because a full
+# Metal4 plane adds enough base capacitance to cost about 0.02 dB of NF at
+# ss_hot.
+rect("Metal4", npn_bar("q1a", "b")[0], -12.0, 116.6, -6.45)
+array("Metal4", "Metal5", npn_bar("q1a", "b")[0] + 0.1, -11.9, 116.5, -7.3)
 pin("TopMetal1", "rf1", 70.2, -48.0, 75.2, -43.0)
 
 # collectors (cq): Metal5 up into CC1's bottom plate, Metal1 across to RC1
@@ -431,14 +438,22 @@ x1, y1, x2, y2 = res_strip("rb2", "b")
 rect("Metal1", x1, y1, x2, -5.2)
 array("Metal1", "Metal5", x1 + 0.03, y2 + 0.1, x2 - 0.03, -5.25)
 
+# base Metal1 past both outer ends, onto the Metal3 plane by Via1 and Via2
+for x1, x2 in ((183.8, npn_bar("q2a", "b")[0]), (npn_bar("q2b", "b")[2], 224.4)):
+    rect("Metal1", x1, -7.0, x2, -1.5)
+    array("Metal1", "Metal3", x1 + 0.1, -6.9, x2 - 0.15, EMITTER[0] - 0.6)
+
 # collectors (cq2): Metal5 up into CC2's bottom plate and right under RC2
 rect("Metal5", npn_bar("q2a", "c")[0], EMITTER[1] + 0.6, 214.0, cap_box("cc2")[1])
 rect("Metal5", 214.0, 13.5, 262.0, 19.6)
 rect("Metal1", 213.0, 1.02, 221.7, COLLECTOR_TOP)
 rect("Metal1", 219.72, COLLECTOR_TOP - 0.1, 221.68, res_strip("rf", "a")[3])
+
+# RC2's cq2 end, its stack running past the body on both sides and up onto
+# the contacts
 x1, y1, x2, y2 = res_strip("rc2", "a")
-rect("Metal1", x1, 13.2, x2, y2)
-array_row("Metal1", "Metal5", x1 + 0.08, 13.6, x2 - 0.08, y1 - 0.15, 16)
+rect("Metal1", 214.1, 13.2, 261.9, y2)
+array_row("Metal1", "Metal5", 214.18, 13.6, 261.82, y2 - 0.05, 12)
 
 # Rf to Cf's top plate
 x1, y1, x2, y2 = res_strip("rf", "b")
@@ -454,9 +469,10 @@ rect("Metal5", cap_box("c3")[2], 0.0, cap_box("c3")[2] + 3.0, 4.0)
 pin("Metal5", "rfout", cap_box("c3")[2] + 0.5, 0.5, cap_box("c3")[2] + 2.5, 3.5)
 
 # c2: RC2's far end stacked up to CC2's top plate
+# One unbroken array from the contacts up gives the most cuts on every level.
 x1, y1, x2, y2 = res_strip("rc2", "b")
 rect("Metal1", x1, y1, x2, 25.8)
-array_row("Metal1", "TopMetal1", x1 + 0.08, y2 + 0.12, 257.9, 25.75, 13)
+array("Metal1", "TopMetal1", x1 + 0.08, y1 + 0.01, 257.9, 25.76)
 rect("Metal5", 258.5, 13.5, 262.0, cap_box("cc2")[1])
 rect("TopMetal1", x1, 21.5, x2, cap_box("cc2")[1] + 1.5)
 pin("TopMetal1", "c2", 225.0, 22.0, 255.0, 27.0)
