@@ -246,3 +246,13 @@ The sp deck first left the ESD pair out with ``.if (esd)``. signoff refused it, 
 -------------------------------------
 
 ``make temperature`` runs sp, noise and p1db at the tt process and 1.2 V from -40 to 85 C. Below about 10 C the S21 peak falls below 5.15 GHz (5.06 to 5.13 GHz at -40, -20 and 0 C), so the s21_peak row, which is a 27 C row, misses at those points and the target exits non-zero. The least gain in band stays at or above 16.43 dB at those points, and s21_min and s21_ripple hold at the cold corners in the sign-off run. The target draws its curves whatever the status and keeps the status.
+
+38. Feeds at the maximum via resistance
+---------------------------------------
+
+The wiring rows were first measured at the typical via resistance of the process specification (section 2.14) alone. At its maximum (20 ohm a Via1 to Via4, 4 ohm a TopVia1) three feeds missed their 0.3 ohm rows: c1's feed read 0.384 ohm through RC1's c1-end stack, c2's feed 0.314 ohm because each of its 16 stack pieces held one TopVia1 column, and the vcc feed 0.325 ohm at the first damping resistor (``signoff sim signoff/bohvane.toml wiring`` on the layout of commit e176cfa). RC1's stack was widened, C2's feed stack cut into 13 wider pieces with two TopVia1 columns each, and the damping resistors' supply pads lengthened from 6 to 14 um past the bodies with eight pieces. They now read 0.192, 0.285 and 0.224 ohm at maximum. Pads lengthened to 10 um with six pieces had read 0.300 ohm, still over.
+
+39. Base feeds and RC2's straps at the maximum via resistance
+-------------------------------------------------------------
+
+At maximum via resistance Q1's base feed read 0.581 ohm and Q2's 0.567 ohm against 0.5 ohm, and RC2's straps 6.74 % of its body against 5 %. Each base-bar via array costs about 0.078 ohm a level at maximum, and the arrays are boxed in by the emitter's Metal2 and the n1 Metal3. Three attempts at Q1's base are recorded. Running the outer bars' Metal1 and arrays down to the tie row read worse (0.654 ohm), because the measurement probes a nearly square Metal1 piece at its middle. A whole Metal4 plane under the Metal5 base plane, stitched by Via4, read 0.418 ohm but raised NF at ss_hot by 0.017 dB through its capacitance. A Metal4 strip along the lower edge, joined to the arrays' Metal4, reads 0.459 ohm and is kept. Q2's base Metal1 now runs past both outer bar ends with Via1 and Via2 arrays onto the Metal3 plane (0.438 ohm). RC2's c2 end starts one unbroken array on its contacts and its cq2 stack runs past the body in twelve pieces, which gives 4.65 % (two earlier cuts read 0.26 and 0.35 ohm at an end). On the final layout NF at ss_hot is 3.594 dB against 3.585 dB before, and the wired NF 3.761 dB against 3.760 dB (``signoff sim signoff/bohvane.toml sp noise wired --corner ss_hot``, extracted core).
