@@ -28,10 +28,11 @@ xrf   cq2 fb gnd rppd w=2e-6 l=0.962e-6
 xcf   fb b2  cap_cmim w=36.5e-6 l=36.5e-6
 
 * output match
-* 2.9 pF in series, with LC of 1.8 nH to vcc, brings 50 ohm up to the
-* collector. A larger C3 with a smaller LC lowers S22, a larger LC raises the
-* load line and P1dB.
-xc3   cq2 rfout  cap_cmim w=44.00e-6 l=44.00e-6
+* 2.5 pF in series, with LC of 1.4 nH to vcc, brings 50 ohm up to the
+* collector. A smaller LC or a larger C3 lowers S22 at ff_cold and raises it
+* at ff_hot, so the pair is set where the two corners are near equal and
+* ff_cold keeps room for the mismatch spread.
+xc3   cq2 rfout  cap_cmim w=41.00e-6 l=41.00e-6
 
 * collector feed drop
 * 8 ohm lowers Q2's Vce by about 60 mV for the ff_cold P1dB drive. 20 pF,
