@@ -15,5 +15,5 @@ xle   e1   gnd gnd  coil l=0.4n
 xl1   vcc  c1  gnd  coil l=1.15n
 
 * output match with C3
-xlc   vcc  c2  gnd  coil l=1.4n
+xlc   vcc  c2  gnd  coil l=1.6n
 .ends lna

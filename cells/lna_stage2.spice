@@ -28,10 +28,10 @@ xrf   cq2 fb gnd rppd w=2e-6 l=0.962e-6
 xcf   fb b2  cap_cmim w=36.5e-6 l=36.5e-6
 
 * output match
-* 2.5 pF in series, with LC of 1.4 nH to vcc, brings 50 ohm up to the
-* collector. A smaller LC or a larger C3 lowers S22 at ff_cold and raises it
-* at ff_hot, so the pair is set where the two corners are near equal and
-* ff_cold keeps room for the mismatch spread.
+* 2.5 pF in series, with LC of 1.6 nH to vcc, brings 50 ohm up to the
+* collector. A smaller LC lowers S22 at ff_cold, where mismatch spreads it
+* most, but costs P1dB at ss_cold_rcbcs (0.17 dB from 1.6 to 1.5 nH), and
+* LC is set where both keep room over the mismatch samples.
 xc3   cq2 rfout  cap_cmim w=41.00e-6 l=41.00e-6
 
 * collector feed drop
