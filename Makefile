@@ -171,7 +171,7 @@ supply: gds
 	@mkdir -p build/signoff; signoff sim $(CONFIG) sp -j 2 --corner tt,ff_cold --samples 0 --at lsupply=$(SUPPLY_INDUCTANCE) \
 	  --at lground=$(GROUND_INDUCTANCE) --out $(SUPPLY_OUT) > $(SUPPLY_OUT).log; \
 	status=$$?; \
-	for point in $$(ls -d $(SUPPLY_OUT)/spec/sp/*/ | sort -V); do \
+	for point in $(SUPPLY_OUT)/spec/sp/*/; do \
 	  line=""; \
 	  for figure in $(SUPPLY_FIGURES); do \
 	    value=$$(sed -n "s/^$$figure = //p" $$point/post.log 2>/dev/null | head -n 1); \
