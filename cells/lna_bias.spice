@@ -9,10 +9,14 @@
 * ------------------------------------------------------------------------------
 * 8 um by 1 um fingers, 10 uA each. The iref current alone pulls the shared
 * gate down after pd is released, so the gate area sets the wake-up time.
-* P2 copies about 7% low at ss_cold with 0.14 V across it.
+* P2 keeps 0.120 V at ss_cold and 0.166 V at ss_cold_rcbcs (dc bench,
+* extracted core), since its drain sits at Q2's base voltage plus RB2's drop.
 xp0   iref iref vcc vcc sg13_lv_pmos w=80e-6   l=1e-6 ng=10  as=17.76e-12  ad=14.8e-12   ps=100.44e-6  pd=83.7e-6
 xp1   n1   iref vcc vcc sg13_lv_pmos w=240e-6  l=1e-6 ng=30  as=47.36e-12  ad=44.4e-12   ps=267.84e-6  pd=251.1e-6
-xp2   n2   iref vcc vcc sg13_lv_pmos w=1120e-6 l=1e-6 ng=140 as=210.16e-12 ad=207.2e-12  ps=1188.54e-6 pd=1171.8e-6
+xp2   n2   iref vcc vcc sg13_lv_pmos w=640e-6  l=1e-6 ng=80  as=121.36e-12 ad=118.4e-12  ps=686.34e-6  pd=669.6e-6
+
+* end dummies, one drain strip at each end of the row tied to vcc
+xpd   vcc  iref vcc vcc sg13_lv_pmos w=32e-6   l=1e-6 ng=4   as=8.88e-12   ad=5.92e-12   ps=50.22e-6   pd=33.48e-6
 
 * ------------------------------------------------------------------------------
 * Stage 1 mirror, 1:12, PTAT
@@ -32,21 +36,21 @@ xcb1  n1  gnd     cap_cmim w=36.5e-6 l=36.5e-6
 xrb1  n1  b1  gnd rhigh w=1e-6      l=2e-6
 
 * ------------------------------------------------------------------------------
-* Stage 2 mirror, 1:5.6, near constant over temperature
+* Stage 2 mirror, 1:9.8, near constant over temperature
 * ------------------------------------------------------------------------------
-* QR2 is two Nx=1 devices at Q2's current density, so Q2's own re and rb
-* drops cancel over process. The emitter rhigh (-2300 ppm/K) against RE2's
-* rsil (+3100 ppm/K) offsets the PTAT reference and Q2's self-heating: Ic2
-* moves about 3% from -40 to 85 C where the reference moves 54%. rhigh
-* spreads further than rsil over process, so bcs resistors leave Ic2 about
-* 13% low (corner ss_cold_rcbcs). 40 um wide, so the rhigh is not a few
-* tenths of a um long. RER2 is 68 ohm, 1.2 times five RE2, which sets Q2 at
-* about 5.6 times QR2's current for P1dB at the cold corners. A higher ratio
-* would take the power past its limit at tt.
+* QR2 is two Nx=1 devices, since the kit draws each instance's area apart and
+* one device would spread Ic2 past its row. At 1:9.8 they run at half Q2's
+* current density, and RER2 makes up the 18 mV of Vbe between them. The
+* emitter rhigh (-2300 ppm/K) against RE2's rsil (+3100 ppm/K) offsets the
+* PTAT reference and Q2's self-heating, so Ic2 moves about 4% from -40 to
+* 85 C where the reference moves 54%. rhigh spreads further than rsil over
+* process, so bcs resistors leave Ic2 18% below ss_cold (ss_cold_rcbcs).
+* RER2 is 40 um wide, 159 ohm and about 125 mV at 27 C. RBR2 (8.0 kohm)
+* carries QR2's base current against RB2's drop, so it scales with the ratio.
 xqr2a n2 bq2 eq2 gnd npn13G2 Nx=1
 xqr2b n2 bq2 eq2 gnd npn13G2 Nx=1
-xrer2 eq2 gnd gnd rhigh w=40e-6     l=2.0e-6
-xrbr2 n2  bq2 gnd rhigh w=1e-6      l=2.95e-6
+xrer2 eq2 gnd gnd rhigh w=40e-6     l=4.54e-6
+xrbr2 n2  bq2 gnd rhigh w=1e-6      l=5.29e-6
 xcb2  n2  gnd     cap_cmim w=36.5e-6 l=36.5e-6
 
 * ballast, 0.87 kohm, short to save headroom

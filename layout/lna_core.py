@@ -175,8 +175,8 @@ RES = {
     "rbr1": ("rhigh", 1.0,  25.3,  80.58,  -10.2, 90),
     "rc1":  ("rppd",  20.0, 1.0,   120.3,  24.0,  270),
     "rb2":  ("rhigh", 1.0,  0.5,   166.0,  -8.0,  0),
-    "rbr2": ("rhigh", 1.0,  2.95,  168.2,  -8.0,  0),
-    "rer2": ("rhigh", 40.0, 2.0,   172.5,  -47.0, 90),
+    "rbr2": ("rhigh", 1.0,  5.29,  168.2,  -8.0,  0),
+    "rer2": ("rhigh", 40.0, 4.54,  175.04, -47.0, 90),
     "re2":  ("rsil",  10.0, 14.85, 196.15, -26.0, 0),
     "rf":   ("rppd",  2.0,  0.962, 219.7,  7.0,   0),
     "rc2":  ("rppd",  40.0, 1.0,   220.0,  20.0,  0),
@@ -200,12 +200,12 @@ MOS = {
 BLOCK_X, BLOCK_Y = 300.0, 120.0
 
 # PMOS mirror, one row with a common gate and source. Each character owns one
-# drain strip, which two fingers share: 0 for P0, 1 for P1, 2 for P2.
+# drain strip, which two fingers share: 0 for P0, 1 for P1, 2 for P2, s for a
+# dummy pair tied to vcc.
 MIRROR_X, MIRROR_Y = 0.0, 154.0
 MIRROR_FINGER = (8.0, 1.0)
-MIRROR_DRAINS = ("2212222212202212222212222212202212222212222212202212222212222212"
-                 "20221222221222221220221222")
-MIRROR_FINGERS = {"0": 10, "1": 30, "2": 140}
+MIRROR_DRAINS = "s212221022212212221022212212220122212212220122212212220122212s"
+MIRROR_FINGERS = {"0": 10, "1": 30, "2": 80}
 
 # ground bus along the bottom and the supply strap up the left edge
 GROUND_BUS = (-22.0, -62.0, 360.0, -52.0)
@@ -463,12 +463,13 @@ pin("TopMetal1", "c2", 225.0, 22.0, 255.0, 27.0)
 
 # QR2 pair: collectors to n2, emitters down to RER2, bases to RBR2
 reference_pair(("qr2a", "qr2b"), -5.2)
-rect("Metal1", res_end("rbr2", "b")[0] - 0.4, -5.2, npn_bar("qr2b", "b")[2], -4.2)
+x1, y1, x2, y2 = res_strip("rbr2", "b")
+rect("Metal1", x1 - 0.4, y1, npn_bar("qr2b", "b")[2], y2 + 0.5)
 rect("Metal2", 172.6, EMITTER[0], npn_bar("qr2b", "e")[2], EMITTER[1])
 x1, y1, x2, y2 = res_strip("rer2", "a")
-rect("Metal1", x1, y1, 174.9, -7.02)
-array("Metal1", "Metal2", x2 + 0.1, -29.9, 174.85, -7.5)
-rect("Metal2", x2 + 0.05, -30.0, 176.5, 0.4)
+rect("Metal1", x1, y1, x2 + 2.0, -7.02)
+array("Metal1", "Metal2", x2 + 0.1, -29.9, x2 + 1.95, -7.5)
+rect("Metal2", x2 + 0.05, -30.0, x2 + 3.6, 0.4)
 
 # RER2's ground end to its pad
 x1, y1, x2, y2 = res_strip("rer2", "b")
