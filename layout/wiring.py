@@ -89,15 +89,15 @@ INDUCTANCE = ["q1_base", "q1_emitter"]
 RESISTORS  = ["rppd", "rhigh", "rsil"]
 
 # Bias currents at ff_hot, the corner of most current, from the dc bench at
-# ff_hot in the clean-clone CI run of 3d8f9b0 (ic1_ma 4.4639, ic2_ma 8.5264,
-# power_mw 19.053). The mirrors carry 1, 3 and 14 times iref, 119.3 uA at
-# 85 C; with ic1 and ic2 that is 15.14 mA, against 15.12 mA from the power at
-# 1.26 V.
-IC1  = 4.4639e-3
-IC2  = 8.5264e-3
+# ff_hot on the extracted core with RER2 at 4.43 um (ic1_ma 4.4640, ic2_ma
+# 8.6387, power_mw 18.303). The mirrors carry 1, 3 and 8 times iref, 119.3 uA
+# at 85 C; with ic1 and ic2 that is 14.53 mA, against 14.53 mA from the power
+# at 1.26 V.
+IC1  = 4.4640e-3
+IC2  = 8.6387e-3
 IREF = 100e-6 * (85 + 273.15) / 300.15
 IP1  = 3 * IREF
-IP2  = 14 * IREF
+IP2  = 8 * IREF
 
 # Base currents (tens of uA) are left out, and so are the mirror buses and
 # vcc, whose PMOS sources and drains have no ports.
