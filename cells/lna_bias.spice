@@ -9,11 +9,11 @@
 * ------------------------------------------------------------------------------
 * 8 um by 1 um fingers, 10 uA each. The iref current alone pulls the shared
 * gate down after pd is released, so the gate area sets the wake-up time.
-* P2 keeps 0.122 V at ss_cold and 0.167 V at ss_cold_rcbcs (dc bench,
+* P2 keeps 0.123 V at ss_cold and 0.166 V at ss_cold_rcbcs (dc bench,
 * extracted core), since its drain sits at Q2's base voltage plus RB2's drop.
 xp0   iref iref vcc vcc sg13_lv_pmos w=80e-6   l=1e-6 ng=10  as=17.76e-12  ad=14.8e-12   ps=100.44e-6  pd=83.7e-6
 xp1   n1   iref vcc vcc sg13_lv_pmos w=240e-6  l=1e-6 ng=30  as=47.36e-12  ad=44.4e-12   ps=267.84e-6  pd=251.1e-6
-xp2   n2   iref vcc vcc sg13_lv_pmos w=640e-6  l=1e-6 ng=80  as=121.36e-12 ad=118.4e-12  ps=686.34e-6  pd=669.6e-6
+xp2   n2   iref vcc vcc sg13_lv_pmos w=720e-6  l=1e-6 ng=90  as=136.16e-12 ad=133.2e-12  ps=770.04e-6  pd=753.3e-6
 
 * end dummies, one drain strip at each end of the row tied to vcc
 xpd   vcc  iref vcc vcc sg13_lv_pmos w=32e-6   l=1e-6 ng=4   as=8.88e-12   ad=5.92e-12   ps=50.22e-6   pd=33.48e-6
@@ -36,23 +36,23 @@ xcb1  n1  gnd     cap_cmim w=36.5e-6 l=36.5e-6
 xrb1  n1  b1  gnd rhigh w=1e-6      l=2e-6
 
 * ------------------------------------------------------------------------------
-* Stage 2 mirror, 1:9.7, near constant over temperature
+* Stage 2 mirror, 1:8.6, near constant over temperature
 * ------------------------------------------------------------------------------
 * QR2 is two Nx=1 devices, since the kit draws each instance's area apart and
-* one device would spread Ic2 past its row. At 1:9.7 they run at half Q2's
-* current density, and RER2 makes up the 17 mV of Vbe between them. The
+* one device would spread Ic2 past its row. At 1:8.6 they run at 57% of Q2's
+* current density, and RER2 makes up the 15 mV of Vbe between them. The
 * emitter rhigh (-2300 ppm/K) against RE2's rsil (+3100 ppm/K) offsets the
-* PTAT reference and Q2's self-heating, so Ic2 moves about 4% from -40 to
+* PTAT reference and Q2's self-heating, so Ic2 moves about 3% from -40 to
 * 85 C where the reference moves 54%. rhigh spreads further than rsil over
-* process, so bcs resistors leave Ic2 19% below ss_cold (ss_cold_rcbcs).
-* RER2 is 40 um wide, 155 ohm and about 120 mV at 27 C. It sets Ic2 at
-* 7.72 mA, since the ff_hot current of 8.64 mA already takes RE2's contacts to
-* 99% of their limit. RBR2 (8.0 kohm) carries QR2's base current against
+* process, so bcs resistors leave Ic2 17% below ss_cold (ss_cold_rcbcs).
+* RER2 is 40 um wide, 133 ohm and about 118 mV at 27 C. It sets Ic2 at
+* 7.76 mA, since the ff_hot current of 8.63 mA already takes RE2's contacts to
+* 99% of their limit. RBR2 (7.1 kohm) carries QR2's base current against
 * RB2's drop, so it scales with the ratio.
 xqr2a n2 bq2 eq2 gnd npn13G2 Nx=1
 xqr2b n2 bq2 eq2 gnd npn13G2 Nx=1
-xrer2 eq2 gnd gnd rhigh w=40e-6     l=4.43e-6
-xrbr2 n2  bq2 gnd rhigh w=1e-6      l=5.29e-6
+xrer2 eq2 gnd gnd rhigh w=40e-6     l=3.78e-6
+xrbr2 n2  bq2 gnd rhigh w=1e-6      l=4.69e-6
 xcb2  n2  gnd     cap_cmim w=36.5e-6 l=36.5e-6
 
 * ballast, 0.87 kohm, short to save headroom
