@@ -94,10 +94,35 @@ overdrive: setup
 	status=$$?; echo; \
 	$(PYTHON) measure/overdrive.py --corners $(OVERDRIVE_CORNERS) $(OVERDRIVE_OUT)/spec/p1db/*/overdrive.csv && exit $$status
 
-# every bench once at the crossings of the ranges, outside CI
-CROSSINGS := ss_cold,ff_cold,ss_cold_rcbcs,ff_hot_low,ss_rcbcs_hot,ff_rcwcs_hot
-crossings: setup
-	signoff sim benches/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
+# every bench once at the crossings of the ranges, and iref 5 % low, nominal
+# and 5 % high where each row is least, then held tones at the cold corners,
+# outside CI. Each corner and point runs on its own, so that its table gives
+# the status of that point, and doc/crossings.rst is written from the runs
+# whatever their status. The exit status is kept.
+CROSSINGS      := ss_cold ff_cold ss_cold_rcbcs ff_hot_low ss_rcbcs_hot ff_rcwcs_hot
+CROSSINGS_IREF := p1db:ss_cold p1db:ff_cold p1db:ss_cold_rcbcs sp,noise,wired:ss_hot sp:ff_hot sp:ff_cold dc:tt dc:ff_hot
+CROSSINGS_HELD := ss_cold ff_cold ss_cold_rcbcs
+CROSSINGS_OUT  := build/signoff/crossings
+CROSSINGS_JOBS ?= 2
+crossings: setup gds
+	@rm -rf $(CROSSINGS_OUT); status=0; start=$$(date +%s); \
+	for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $(BENCHES) --corner $$corner --samples 0 -j $(CROSSINGS_JOBS) \
+	    --out $(CROSSINGS_OUT)/$$corner || status=1; \
+	done; \
+	for case in $(CROSSINGS_IREF); do \
+	  benches=$${case%%:*}; corner=$${case#*:}; \
+	  for scale in 0.95 1 1.05; do \
+	    signoff sim benches/crossings.toml $$(echo $$benches | tr , ' ') --corner $$corner --samples 0 -j $(CROSSINGS_JOBS) \
+	      --at iref_scale=$$scale --out $(CROSSINGS_OUT)/iref_$${corner}_$$(echo $$benches | tr , _)_$$scale || status=1; \
+	  done; \
+	done; \
+	for corner in $(CROSSINGS_HELD); do \
+	  signoff sim benches/crossings.toml p1db --corner $$corner --samples 0 --at steps=1 \
+	    --out $(CROSSINGS_OUT)/held_$$corner || status=1; \
+	done; \
+	$(PYTHON) doc/crossings_table.py $(CROSSINGS_OUT) doc/crossings.rst --seconds $$(( $$(date +%s) - start )) \
+	  --cores $(CROSSINGS_JOBS) && exit $$status
 
 # ------------------------------------------------------------------------------
 # Files from the last run

@@ -89,7 +89,7 @@ INDUCTANCE = ["q1_base", "q1_emitter"]
 RESISTORS  = ["rppd", "rhigh", "rsil"]
 
 # Bias currents at ff_hot, the corner of most current, from the dc bench at
-# ff_hot on the extracted core with P2 at 90 fingers (ic1_ma 4.4640, ic2_ma
+# ff_hot on the extracted core of c405ff2 (ic1_ma 4.4640, ic2_ma
 # 8.6257, power_mw 18.435). The mirrors carry 1, 3 and 9 times iref, 119.3 uA
 # at 85 C; with ic1 and ic2 that is 14.64 mA, against 14.63 mA from the power
 # at 1.26 V.
