@@ -137,12 +137,12 @@ def cell(run, name):
     verdict = run.status.get(name)
     figure = run.values.get(name)
     if figure is None:
-        return verdict or ""
+        return f"**{verdict}**" if verdict else ""
     text = f"{figure[0]}"
     if verdict is None:
         raise CrossingsError(f"{run.folder}: row {name} has a value but no status")
     if verdict.split()[0] not in STATUS:
-        return f"{text}, {verdict}"
+        return f"**{text}, {verdict}**"
     if verdict.startswith("missed"):
         return f"**{text}, {verdict}**"
     return text
@@ -237,7 +237,15 @@ figure, one row a figure, with its limit."""
 TT_ROWS = """\
 power and s21_peak are rows of the typical corner, and ``--corner`` applies
 them at every crossing as well, so a miss of either away from tt is recorded
-here but is not a miss of its own row."""
+here but is not a miss of its own row. p2_headroom is an own row that is
+pending, because P2's drain sits at Q2's base voltage plus RB2's drop, which
+leaves P2 below 0.2 V at the cold corners.
+
+signoff marks pd_leakage and pd_reassert as not measured where the leakage is
+a few nA, because a figure that small against its 5 uA limit seems to it to
+lack its unit's prefix. The benches print uA, and the clean-clone CI run of
+789c164, which judges every corner in one run, gave such figures (1.1 nA at
+ss_cold) as met."""
 
 REFERENCE = """\
 The reference ran at 0.95, 1 and 1.05 times nominal at the corners where the
