@@ -25,7 +25,7 @@ TOP       = ["cells/coil.spice", "cells/lna.spice"]
 CORE_NAME = "lna_core"
 
 # core ports that are bench nets; the others are nets of the lna top
-BENCH_NETS   = {"rfout": "rfout", "vcc": "vcc", "gnd": "0", "iref": "iref", "pd": "pd"}
+BENCH_NETS   = {"rfout": "rfout", "vcc": "vcc", "vss": "die", "iref": "iref", "pd": "pd"}
 TOP_PATH     = "xdut."
 CORE_PATH    = "xdut.xcore."
 FLOAT_PREFIX = "float_"

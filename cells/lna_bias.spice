@@ -2,7 +2,7 @@
 * lna_bias.spice  Reference mirror, stage mirrors and power-down
 * ------------------------------------------------------------------------------
 
-.subckt lna_bias vcc gnd iref pd b1 b2
+.subckt lna_bias vcc vss iref pd b1 b2
 
 * ------------------------------------------------------------------------------
 * PMOS mirror
@@ -24,16 +24,16 @@ xpd   vcc  iref vcc vcc sg13_lv_pmos w=32e-6   l=1e-6 ng=4   as=8.88e-12   ad=5.
 * QR1 is two Nx=1 devices at Q1's current density; the kit draws each
 * instance's area apart, so two average better than one. Emitter 12 x R(LE),
 * base compensation 12 x RB1.
-xqr1a n1 bq1 eq1 gnd npn13G2 Nx=1
-xqr1b n1 bq1 eq1 gnd npn13G2 Nx=1
+xqr1a n1 bq1 eq1 vss npn13G2 Nx=1
+xqr1b n1 bq1 eq1 vss npn13G2 Nx=1
 * RER1 is 12 x (R(LE) + 0.068 ohm of Q1's drawn emitter path) less the
 * 0.58 ohm of QR1's own emitter and ground wiring, 16.60 ohm at 27 C
-xrer1 eq1 gnd gnd rppd  w=36e-6     l=2.03e-6
-xrbr1 n1  bq1 gnd rhigh w=1e-6      l=25.3e-6
-xcb1  n1  gnd     cap_cmim w=36.5e-6 l=36.5e-6
+xrer1 eq1 vss vss rppd  w=36e-6     l=2.03e-6
+xrbr1 n1  bq1 vss rhigh w=1e-6      l=25.3e-6
+xcb1  n1  vss     cap_cmim w=36.5e-6 l=36.5e-6
 
 * ballast, 3.0 kohm keeps its noise current small at b1
-xrb1  n1  b1  gnd rhigh w=1e-6      l=2e-6
+xrb1  n1  b1  vss rhigh w=1e-6      l=2e-6
 
 * ------------------------------------------------------------------------------
 * Stage 2 mirror, 1:8.6, near constant over temperature
@@ -49,19 +49,19 @@ xrb1  n1  b1  gnd rhigh w=1e-6      l=2e-6
 * 7.76 mA, since the ff_hot current of 8.63 mA already takes RE2's contacts to
 * 99% of their limit. RBR2 (7.1 kohm) carries QR2's base current against
 * RB2's drop, so it scales with the ratio.
-xqr2a n2 bq2 eq2 gnd npn13G2 Nx=1
-xqr2b n2 bq2 eq2 gnd npn13G2 Nx=1
-xrer2 eq2 gnd gnd rhigh w=40e-6     l=3.78e-6
-xrbr2 n2  bq2 gnd rhigh w=1e-6      l=4.69e-6
-xcb2  n2  gnd     cap_cmim w=36.5e-6 l=36.5e-6
+xqr2a n2 bq2 eq2 vss npn13G2 Nx=1
+xqr2b n2 bq2 eq2 vss npn13G2 Nx=1
+xrer2 eq2 vss vss rhigh w=40e-6     l=3.78e-6
+xrbr2 n2  bq2 vss rhigh w=1e-6      l=4.69e-6
+xcb2  n2  vss     cap_cmim w=36.5e-6 l=36.5e-6
 
 * ballast, 0.87 kohm, short to save headroom
-xrb2  n2  b2  gnd rhigh w=1e-6      l=0.5e-6
+xrb2  n2  b2  vss rhigh w=1e-6      l=0.5e-6
 
 * ------------------------------------------------------------------------------
 * Power-down
 * ------------------------------------------------------------------------------
-xinvn pdb  pd  gnd gnd sg13_lv_nmos w=1e-6  l=0.13e-6      as=0.34e-12 ad=0.34e-12 ps=2.68e-6  pd=2.68e-6
+xinvn pdb  pd  vss vss sg13_lv_nmos w=1e-6  l=0.13e-6      as=0.34e-12 ad=0.34e-12 ps=2.68e-6  pd=2.68e-6
 xinvp pdb  pd  vcc vcc sg13_lv_pmos w=2e-6  l=0.13e-6      as=0.68e-12 ad=0.68e-12 ps=4.68e-6  pd=4.68e-6
 
 * The pull-up carries the whole reference current while pd is high, since
@@ -70,6 +70,6 @@ xinvp pdb  pd  vcc vcc sg13_lv_pmos w=2e-6  l=0.13e-6      as=0.68e-12 ad=0.68e-
 xpu   iref pdb vcc vcc sg13_lv_pmos w=20e-6 l=0.13e-6 ng=4 as=5.3e-12  ad=3.8e-12  ps=32.12e-6 pd=21.52e-6
 
 * bias clamps
-xcl1  n1   pd  gnd gnd sg13_lv_nmos w=2e-6  l=0.13e-6      as=0.68e-12 ad=0.68e-12 ps=4.68e-6  pd=4.68e-6
-xcl2  n2   pd  gnd gnd sg13_lv_nmos w=2e-6  l=0.13e-6      as=0.68e-12 ad=0.68e-12 ps=4.68e-6  pd=4.68e-6
+xcl1  n1   pd  vss vss sg13_lv_nmos w=2e-6  l=0.13e-6      as=0.68e-12 ad=0.68e-12 ps=4.68e-6  pd=4.68e-6
+xcl2  n2   pd  vss vss sg13_lv_nmos w=2e-6  l=0.13e-6      as=0.68e-12 ad=0.68e-12 ps=4.68e-6  pd=4.68e-6
 .ends lna_bias

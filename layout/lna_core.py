@@ -393,7 +393,7 @@ rect("Metal1", x2 - 0.1, -16.5, 45.5, -14.5)
 rect("Metal1", 43.5, -16.5, 45.5, -11.63)
 array("Metal1", "TopMetal1", x1 + 0.1, -19.9, x2 - 0.1, y1 - 0.45)
 rect("TopMetal1", 8.0, GROUND_BUS[1], 30.0, y1 - 0.45)
-pin("Metal1", "gnd", 15.0, -19.8, 25.0, -18.8)
+pin("Metal1", "vss", 15.0, -19.8, 25.0, -18.8)
 
 # ------------------------------------------------------------------------------
 # Stage 2
@@ -418,7 +418,7 @@ x1, y1, x2, y2 = res_strip("re2", "a")
 rect("Metal1", x1, -29.5, x2, y2)
 array("Metal1", "TopMetal1", x1 + 0.08, -29.4, x2 - 0.08, y1 - 0.45)
 rect("TopMetal1", x1, GROUND_BUS[1], x2, y1 - 0.45)
-pin("Metal1", "gnd", x1 + 0.1, -29.4, x2 - 0.1, -28.6)
+pin("Metal1", "vss", x1 + 0.1, -29.4, x2 - 0.1, -28.6)
 put("ptap1", {"w": "9.6u", "l": "1u"}, 186.0, -12.3)
 put("ptap1", {"w": "8.5u", "l": "1u"}, 206.7, -12.3)
 via("Metal1", "Metal2", 187.0, -11.8, 2, 2)
@@ -495,7 +495,7 @@ array("Metal1", "Metal2", x1 - 0.95, -19.9, x2 - 0.03, -9.1)
 rect("Metal2", 167.6, y1, x2, -9.0)
 array("Metal1", "TopMetal1", 167.7, y1 + 0.08, x1 - 0.15, -20.5)
 rect("TopMetal1", 167.6, GROUND_BUS[1], x1 - 0.1, -20.5)
-pin("Metal1", "gnd", 167.7, y1 + 0.1, x1 - 0.15, -20.6)
+pin("Metal1", "vss", 167.7, y1 + 0.1, x1 - 0.15, -20.6)
 
 # RB2 and RBR2 n2 ends joined, n2 from the mirror row between CC1 and CC2
 ax, ay = res_end("rb2", "a")
@@ -521,7 +521,7 @@ via("Metal2", "Metal3", 160.0, 147.2)
 rect("TopMetal1", *GROUND_BUS)
 rect("Metal5", GROUND_COLUMN[0], GROUND_BUS[1], GROUND_COLUMN[1], 190.0)
 array("Metal5", "TopMetal1", GROUND_COLUMN[0], GROUND_BUS[1], GROUND_COLUMN[1], GROUND_BUS[3])
-pin("Metal5", "gnd", GROUND_COLUMN[0] + 0.5, cap_box("cb1")[3] + 1.2, GROUND_COLUMN[1] - 0.5, cap_box("cb2")[1] - 1.2)
+pin("Metal5", "vss", GROUND_COLUMN[0] + 0.5, cap_box("cb1")[3] + 1.2, GROUND_COLUMN[1] - 0.5, cap_box("cb2")[1] - 1.2)
 rect("Metal5", cap_box("cb1")[2], cap_box("cb1")[3] - 9.0, GROUND_COLUMN[0] + 0.5, cap_box("cb1")[3])
 rect("Metal5", cap_box("cb2")[2], cap_box("cb2")[1], GROUND_COLUMN[0] + 0.5, cap_box("cb2")[1] + 9.0)
 rect("Metal5", BLOCK_X - 1.0, BLOCK_Y - 0.3, GROUND_COLUMN[1], BLOCK_Y + 1.3)
@@ -602,8 +602,8 @@ via("Metal1", "Metal2", row_end + 3.15, BUS["s"])
 
 rect("Metal5", cap_box("cd5")[0] - 0.6, cap_box("cd5")[1] - 0.6, cap_box("cd4")[2] + 0.6, cap_box("cd4")[3] + 2.6)
 rect("Metal5", cap_box("cd8")[2], cap_box("cd8")[1] - 0.6, GROUND_COLUMN[1], cap_box("cd8")[1] + 8.0)
-pin("Metal5", "gnd", cap_box("cd1")[0] - 0.4, cap_box("cd1")[3] + 1.0, cap_box("cd4")[2] + 0.4, cap_box("cd4")[3] + 2.4)
-pin("Metal5", "gnd", 280.0, 182.0, 290.0, 188.0)
+pin("Metal5", "vss", cap_box("cd1")[0] - 0.4, cap_box("cd1")[3] + 1.0, cap_box("cd4")[2] + 0.4, cap_box("cd4")[3] + 2.4)
+pin("Metal5", "vss", 280.0, 182.0, 290.0, 188.0)
 
 # direct row: top plates joined and out to the supply strap
 for left, right in (("cd1", "cd2"), ("cd2", "cd3"), ("cd3", "cd4")):

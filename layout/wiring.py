@@ -76,9 +76,9 @@ CUT_SPACE     = 0.18
 # together, to each port of the second, worst over the second.
 
 PATHS = {
-    "ground_stage1": (["pin.gnd"], ["rer1.b", "cb1.bottom"]),
-    "ground_stage2": (["pin.gnd"], ["re2.b", "rer2.b", "cb2.bottom"]),
-    "ground_decap":  (["pin.gnd"], [f"cd{k}.bottom" for k in range(1, 9)]),
+    "ground_stage1": (["pin.vss"], ["rer1.b", "cb1.bottom"]),
+    "ground_stage2": (["pin.vss"], ["re2.b", "rer2.b", "cb2.bottom"]),
+    "ground_decap":  (["pin.vss"], [f"cd{k}.bottom" for k in range(1, 9)]),
     "q1_base":       (["c1.bottom"], ["q1a.b", "q1b.b", "q1c.b"]),
     "q1_emitter":    (["pin.e1"], ["q1a.e", "q1b.e", "q1c.e"]),
     "cex_emitter":   (["pin.e1"], ["cex.bottom"]),
@@ -115,7 +115,7 @@ CURRENTS = [
     {"q2a.e": IC2 / 2, "q2b.e": IC2 / 2, "re2.a": -IC2},
     {"qr1a.e": IP1 / 2, "qr1b.e": IP1 / 2, "rer1.a": -IP1},
     {"qr2a.e": IP2 / 2, "qr2b.e": IP2 / 2, "rer2.a": -IP2},
-    {"re2.b": IC2, "rer2.b": IP2, "rer1.b": IP1, "pin.gnd": -(IC2 + IP2 + IP1)},
+    {"re2.b": IC2, "rer2.b": IP2, "rer1.b": IP1, "pin.vss": -(IC2 + IP2 + IP1)},
 ]
 
 # a strap may add this much of its resistor's body

@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError, touchstone, wrdata  # noqa: E402
 
 NAMES = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
-DECK  = ("* run at ff, 1.26 V, 85 C, res wcs, cap bcs, hbt bcs\n.subckt coil a b gnd l=1n\n"
+DECK  = ("* run at ff, 1.26 V, 85 C, res wcs, cap bcs, hbt bcs\n.subckt coil a b vss l=1n\n"
          ".param rs = {2*3.14159265*5.5e9*l/10}\n.ends coil\n.param lsupply=1n lground=0.3n iref_scale=1\n"
          "rsup  vsup vpkg 0.1\nlgnd  die  gpkg {lground}\nrgnd  gpkg 0    0.02\n"
          ".param esd=1\nxdi1  vcc rfin  die diodevdd_2kv\nxdi2  vcc rfin  die diodevss_2kv\n"

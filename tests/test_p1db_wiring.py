@@ -49,7 +49,7 @@ def capacitors(text, mapping):
     ("xbias_n2", "xdut.xcore.xbias.n2"),
     ("xbias_pdb", "xdut.xcore.xbias.pdb"),
     ("vcc", "vcc"),
-    ("gnd", "0"),
+    ("vss", "die"),
     ("rfout", "rfout"),
     ("iref", "iref"),
     ("pd", "pd"),
@@ -70,15 +70,15 @@ def test_no_device_or_port_of_a_block_leaks_in(mapping):
 def test_extracted_case(mapping):
     found = capacitors((CASES / "lna_core_extracted.spice").read_text(), mapping)
     assert found == [
-        ("xdut.xcore.xs2.e2", "0", pytest.approx(1.2e-15)),
-        ("xdut.xcore.b2", "0", pytest.approx(4.75e-15)),
+        ("xdut.xcore.xs2.e2", "die", pytest.approx(1.2e-15)),
+        ("xdut.xcore.b2", "die", pytest.approx(4.75e-15)),
         ("xdut.c2", "xdut.xcore.b2", pytest.approx(0.35e-15)),
         ("xdut.xcore.xs2.fb", "xdut.c2", pytest.approx(2.1e-15)),
-        ("xdut.rf1", "0", pytest.approx(7.9e-15)),
+        ("xdut.rf1", "die", pytest.approx(7.9e-15)),
         ("xdut.xcore.xbias.n2", "vcc", pytest.approx(0.6e-15)),
         ("iref", "pd", pytest.approx(0.08e-15)),
         ("xdut.c1", "rfout", pytest.approx(0.15e-15)),
-        ("float_net_196_15_n31", "0", pytest.approx(2.3e-15)),
+        ("float_net_196_15_n31", "die", pytest.approx(2.3e-15)),
         ("xdut.xcore.xs2.e2", "float_net_196_15_n31", pytest.approx(0.4e-15)),
     ]
 
@@ -90,10 +90,10 @@ def test_no_capacitors_fails(mapping):
 
 @pytest.mark.parametrize("line", [
     "C8 xs2_e2 1.2f",
-    "C8 xs2_e2 gnd {1.2f}",
-    "C8 xs2_e2 gnd 1.2x",
-    "C8 xs2_e2 gnd -1f",
-    "C8 xs2_e2 gnd 1.2f m=2",
+    "C8 xs2_e2 vss {1.2f}",
+    "C8 xs2_e2 vss 1.2x",
+    "C8 xs2_e2 vss -1f",
+    "C8 xs2_e2 vss 1.2f m=2",
     "X8 c2",
     "1.2f",
 ])
@@ -105,18 +105,18 @@ def test_garbled_capacitor_fails(mapping, line):
 
 @pytest.mark.parametrize("net", ["xs3_e2", "a_12_40#", "e2", "xs2_b2"])
 def test_unmapped_net_fails(mapping, net):
-    text = (CASES / "lna_core_extracted.spice").read_text().replace(".ends", f"C8 {net} gnd 1f\n.ends")
+    text = (CASES / "lna_core_extracted.spice").read_text().replace(".ends", f"C8 {net} vss 1f\n.ends")
     with pytest.raises(MeasureError, match="does not have"):
         bench.wiring_capacitors(text, mapping)
 
 
 def test_values_with_suffixes_and_continuations(mapping):
     text = (CASES / "lna_core_extracted.spice").read_text()
-    text = text.replace(".ends", "C8 b2\n+ gnd 1.5fF\nC9 c2 gnd 2e-15 $ coupling to the pad\nC10 c1 gnd 0.001p\n.ends")
+    text = text.replace(".ends", "C8 b2\n+ vss 1.5fF\nC9 c2 vss 2e-15 $ coupling to the pad\nC10 c1 vss 0.001p\n.ends")
     found = capacitors(text, mapping)
-    assert found[-3:] == [("xdut.xcore.b2", "0", pytest.approx(1.5e-15)),
-                          ("xdut.c2", "0", pytest.approx(2e-15)),
-                          ("xdut.c1", "0", pytest.approx(1e-15))]
+    assert found[-3:] == [("xdut.xcore.b2", "die", pytest.approx(1.5e-15)),
+                          ("xdut.c2", "die", pytest.approx(2e-15)),
+                          ("xdut.c1", "die", pytest.approx(1e-15))]
 
 
 def test_wrong_port_order_fails(mapping):
@@ -126,7 +126,7 @@ def test_wrong_port_order_fails(mapping):
 
 
 def test_capacitor_outside_the_core_fails(mapping):
-    text = (CASES / "lna_core_extracted.spice").read_text() + "C9 b2 gnd 1f\n"
+    text = (CASES / "lna_core_extracted.spice").read_text() + "C9 b2 vss 1f\n"
     with pytest.raises(MeasureError, match="outside"):
         bench.wiring_capacitors(text, mapping)
 
@@ -134,7 +134,7 @@ def test_capacitor_outside_the_core_fails(mapping):
 def test_resistor_body_keeps_a_floating_node(mapping):
     text = (CASES / "lna_core_extracted.spice").read_text()
     found = capacitors(text, mapping)
-    assert ("float_net_196_15_n31", "0", pytest.approx(2.3e-15)) in found
+    assert ("float_net_196_15_n31", "die", pytest.approx(2.3e-15)) in found
     assert ("xdut.xcore.xs2.e2", "float_net_196_15_n31", pytest.approx(0.4e-15)) in found
     lines = bench.wiring_lines(bench.wiring_capacitors(text, mapping), "case")
     assert "rfloat0 float_net_196_15_n31 0 1e15" in lines
@@ -161,6 +161,6 @@ def schematic_text():
 
 
 def test_capacitor_inside_a_block_fails(mapping):
-    text = schematic_text().replace(".ends lna_stage2", "cx e2 gnd 1f\n.ends lna_stage2")
+    text = schematic_text().replace(".ends lna_stage2", "cx e2 vss 1f\n.ends lna_stage2")
     with pytest.raises(MeasureError, match="inside lna_stage2"):
         bench.wiring_capacitors(text, mapping)

@@ -21,20 +21,20 @@ bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
 NETLIST = """* lna_core, extracted
-.subckt lna_core rf1 e1 c1 c2 rfout vcc gnd iref pd
-X1 xs1_cq b1 e1 gnd npn13g2 nx=8
-X2 xs1_cq b1 e1 gnd npn13g2 nx=8
+.subckt lna_core rf1 e1 c1 c2 rfout vcc vss iref pd
+X1 xs1_cq b1 e1 vss npn13g2 nx=8
+X2 xs1_cq b1 e1 vss npn13g2 nx=8
 X3 rf1 b1 cap_cmim l=36.51u w=36.51u
-X4 gnd xs2_e2 gnd rsil l=15u w=10u
-Cw0 b1 gnd 1e-15
+X4 vss xs2_e2 vss rsil l=15u w=10u
+Cw0 b1 vss 1e-15
 .ends lna_core
 """
 
 DEVICES = {
-    "q1a": ("npn13G2", ["xs1_cq", "b1", "e1", "gnd"]),
-    "q1b": ("npn13G2", ["xs1_cq", "b1", "e1", "gnd"]),
+    "q1a": ("npn13G2", ["xs1_cq", "b1", "e1", "vss"]),
+    "q1b": ("npn13G2", ["xs1_cq", "b1", "e1", "vss"]),
     "c1":  ("cap_cmim", ["rf1", "b1"]),
-    "re2": ("rsil", ["xs2_e2", "gnd", "gnd"]),
+    "re2": ("rsil", ["xs2_e2", "vss", "vss"]),
 }
 
 # C1's plate to the two bases, 1 and 2 ohm, nothing between the bases
@@ -70,14 +70,14 @@ def test_emitter_inductance_in_series():
 
 
 def test_reversed_resistor_end_is_found_by_its_net():
-    mesh = bench.Mesh("gnd", ["pin.gnd", "re2.b"], "pin.gnd", [[4.0, -4.0], [-4.0, 4.0]])
+    mesh = bench.Mesh("vss", ["pin.vss", "re2.b"], "pin.vss", [[4.0, -4.0], [-4.0, 4.0]])
     found = cards(bench.splice(NETLIST, [mesh], DEVICES))
-    assert found["X4"][1:4] == ["wire_re2_b", "xs2_e2", "gnd"]
-    assert found["rwire_gnd_0_1"][1:] == ["gnd", "wire_re2_b", "0.25"]
+    assert found["X4"][1:4] == ["wire_re2_b", "xs2_e2", "vss"]
+    assert found["rwire_vss_0_1"][1:] == ["vss", "wire_re2_b", "0.25"]
 
 
 def test_missing_device_fails():
-    lacking = NETLIST.replace("X2 xs1_cq b1 e1 gnd npn13g2 nx=8\n", "")
+    lacking = NETLIST.replace("X2 xs1_cq b1 e1 vss npn13g2 nx=8\n", "")
     with pytest.raises(MeasureError, match="q1b"):
         bench.splice(lacking, [BASE], DEVICES)
 
@@ -96,8 +96,8 @@ def test_net_disagreement_fails():
 
 def test_schematic_devices_of_the_core():
     devices = bench.schematic_devices()
-    assert devices["q1a"] == ("npn13g2", ["xs1_cq", "b1", "e1", "gnd"])
-    assert devices["re2"] == ("rsil", ["xs2_e2", "gnd", "gnd"])
+    assert devices["q1a"] == ("npn13g2", ["xs1_cq", "b1", "e1", "vss"])
+    assert devices["re2"] == ("rsil", ["xs2_e2", "vss", "vss"])
     assert bench.instances(devices, "cc1") == ["cc1a", "cc1b", "cc1c", "cc1d"]
     assert bench.instances(devices, "q1a") == ["q1a"]
 
