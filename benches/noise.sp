@@ -6,14 +6,16 @@
 * Supplies and reference
 * ------------------------------------------------------------------------------
 * vcc is fed from the ideal source through the package (bond wire and pad,
-* 1 nH and 0.1 ohm), and the die ground reaches the board through the
-* package ground (0.3 nH and 0.02 ohm, common to every gnd pin).
-.param lsupply=1n lground=0.3n iref_scale=1
+* 1 nH and 0.1 ohm). The core's ground (vss) and the input ground (vss_in)
+* reach the board each through its own bond wires, 0.3 nH and 0.02 ohm.
+.param lsupply=1n lground=0.3n lground_in=0.3n iref_scale=1
 vsup  vsup 0    {vdd}
 rsup  vsup vpkg 0.1
 lsup  vpkg vcc  {lsupply}
 lgnd  die  gpkg {lground}
 rgnd  gpkg 0    0.02
+lgin  diein gpin {lground_in}
+rgin  gpin 0    0.02
 vpd   pdi  0    0
 rpd   pdi  pd   1k
 biref iref 0    i = {iref_scale}*100u*(temper+273.15)/300.15
@@ -29,9 +31,9 @@ riref iref 0    1meg
 .param loadnoise=0
 vs    vs   0    dc 0 ac 1
 rs    vs   rfin 50 noisy=0
-xdut  rfin rfout vcc die iref pd lna
-xdi1  vcc rfin  die diodevdd_2kv
-xdi2  vcc rfin  die diodevss_2kv
+xdut  rfin rfout vcc die diein iref pd lna
+xdi1  vcc rfin  diein diodevdd_2kv
+xdi2  vcc rfin  diein diodevss_2kv
 xdo1  vcc rfout die diodevdd_2kv
 xdo2  vcc rfout die diodevss_2kv
 rl    rfout 0   50 noisy={loadnoise}

@@ -10,14 +10,16 @@
 * The gain window (340 to 380 ns) starts 250 ns after the release, about
 * 105 ns beyond the slowest wake-up so far (145 ns at ff_cold), because the
 * bias may still change. tran.py fails a run that settles inside the window.
-* The die ground reaches the board through the package ground (0.3 nH and
-* 0.02 ohm, common to every gnd pin).
-.param lsupply=1n lground=0.3n iref_scale=1
+* The core's ground (vss) and the input ground (vss_in) reach the board each
+* through its own bond wires, 0.3 nH and 0.02 ohm.
+.param lsupply=1n lground=0.3n lground_in=0.3n iref_scale=1
 vsup  vsup  0     pwl(0 0 5n {vdd})
 rsup  vsup  vpkg  0.1
 lsup  vpkg  vcc   {lsupply}
 lgnd  die   gpkg  {lground}
 rgnd  gpkg  0     0.02
+lgin  diein gpin {lground_in}
+rgin  gpin  0     0.02
 vpd   pdi   0     pwl(0 0 5n {vdd} 90n {vdd} 90.1n 0 440n 0 440.1n {vdd})
 rpd   pdi   pd    1k
 vref  iref  irefs 0
@@ -32,9 +34,9 @@ riref irefs 0     1meg
 vgate gate  0     pwl(0 1 380n 1 380.01n 0 430n 0 430.01n 1)
 bvs   vs    0     v = 20m*sin(6.283185307*5.5e9*time)*v(gate)
 rs    vs    rfin  50
-xdut  rfin  rfout vcc die iref pd lna
-xdi1  vcc   rfin  die diodevdd_2kv
-xdi2  vcc   rfin  die diodevss_2kv
+xdut  rfin  rfout vcc die diein iref pd lna
+xdi1  vcc   rfin  diein diodevdd_2kv
+xdi2  vcc   rfin  diein diodevss_2kv
 xdo1  vcc   rfout die diodevdd_2kv
 xdo2  vcc   rfout die diodevss_2kv
 rl    rfout 0     50

@@ -102,13 +102,15 @@ def series_resistance(path, deck, name, what):
 def package(path, deck):
     """Pad pair and supply and ground impedance of an sp deck."""
     values = parameters(path, deck)
-    missing = [name for name in ("esd", "lsupply", "lground") if name not in values]
+    missing = [name for name in ("esd", "lsupply", "lground", "lground_in") if name not in values]
     if missing:
         raise MeasureError(f"{path}: no .param {', '.join(missing)}, so the pads and package are unknown")
     resistance = series_resistance(path, deck, "rsup", "supply")
-    ground_resistance = series_resistance(path, deck, "rgnd", "package ground")
-    if values["lground"] <= 0:
-        raise MeasureError(f"{path}: lground is {values['lground']:g}, so the die ground has no package")
+    ground_resistance = series_resistance(path, deck, "rgnd", "core ground")
+    input_resistance = series_resistance(path, deck, "rgin", "input ground")
+    for name in ("lground", "lground_in"):
+        if values[name] <= 0:
+            raise MeasureError(f"{path}: {name} is {values[name]:g}, so a ground pin has no package")
 
     if values["esd"]:
         models = {line.split()[-1].lower() for line in deck if line.lower().startswith("x")}
@@ -118,7 +120,8 @@ def package(path, deck):
     else:
         pads = "no ESD pair at rfin and rfout"
     return (f"{pads}, vcc fed through {values['lsupply'] * 1e9:g} nH and {resistance:g} ohm, "
-            f"die ground to board through {values['lground'] * 1e9:g} nH and {ground_resistance:g} ohm")
+            f"vss to board through {values['lground'] * 1e9:g} nH and {ground_resistance:g} ohm, "
+            f"vss_in through {values['lground_in'] * 1e9:g} nH and {input_resistance:g} ohm")
 
 
 # ------------------------------------------------------------------------------

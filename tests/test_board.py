@@ -27,12 +27,14 @@ def test_defaults_match_the_plain_decks(monkeypatch):
     text = board.supplies("1.2")
     assert card(text, "lgnd") == ["lgnd", "die", "gpkg", "0.3n"]
     assert card(text, "rgnd") == ["rgnd", "gpkg", "0", "0.02"]
+    assert card(text, "lgin") == ["lgin", "diein", "gpin", "0.3n"]
+    assert card(text, "rgin") == ["rgin", "gpin", "0", "0.02"]
     assert card(text, "lsup") == ["lsup", "vpkg", "vcc", "1n"]
     assert card(text, "biref")[5].startswith("1*100u")
 
     # the plain sp deck carries the same defaults
     deck = (ROOT / "benches/sp.sp").read_text()
-    assert ".param lsupply=1n lground=0.3n iref_scale=1" in deck
+    assert ".param lsupply=1n lground=0.3n lground_in=0.3n iref_scale=1" in deck
 
 
 def test_run_parameters_reach_the_deck(monkeypatch):
@@ -44,9 +46,11 @@ def test_run_parameters_reach_the_deck(monkeypatch):
     assert card(text, "vpd")[3] == "1.14"
 
 
-def test_amplifier_and_pads_on_the_die_ground():
-    assert card(board.PADS, "xdut")[4] == "die"
-    for name in ("xdi1", "xdi2", "xdo1", "xdo2"):
+def test_input_pads_on_the_input_ground():
+    assert card(board.PADS, "xdut")[4:6] == ["die", "diein"]
+    for name in ("xdi1", "xdi2"):
+        assert card(board.PADS, name)[3] == "diein"
+    for name in ("xdo1", "xdo2"):
         assert card(board.PADS, name)[3] == "die"
 
 
@@ -54,8 +58,8 @@ def test_wired_deck_takes_the_run_parameters(monkeypatch):
     monkeypatch.setenv("SIGNOFF_LGROUND", "0.45n")
     monkeypatch.setenv("SIGNOFF_IREF_SCALE", "0.95")
     text = wired.deck("sp", "header.lib", "core.spice", "1.2")
-    assert ".param lsupply=1n lground=0.45n iref_scale=0.95" in text.splitlines()
-    assert ".param lsupply=1n lground=0.3n iref_scale=1" not in text
+    assert ".param lsupply=1n lground=0.45n lground_in=0.3n iref_scale=0.95" in text.splitlines()
+    assert ".param lsupply=1n lground=0.3n lground_in=0.3n iref_scale=1" not in text
 
 
 def test_wired_deck_without_package_line_fails(monkeypatch, tmp_path):

@@ -19,8 +19,8 @@ from measure import MeasureError, touchstone, wrdata  # noqa: E402
 
 NAMES = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
 DECK  = ("* run at ff, 1.26 V, 85 C, res wcs, cap bcs, hbt bcs\n.subckt coil a b vss l=1n\n"
-         ".param rs = {2*3.14159265*5.5e9*l/10}\n.ends coil\n.param lsupply=1n lground=0.3n iref_scale=1\n"
-         "rsup  vsup vpkg 0.1\nlgnd  die  gpkg {lground}\nrgnd  gpkg 0    0.02\n"
+         ".param rs = {2*3.14159265*5.5e9*l/10}\n.ends coil\n.param lsupply=1n lground=0.3n lground_in=0.3n iref_scale=1\n"
+         "rsup  vsup vpkg 0.1\nlgnd  die  gpkg {lground}\nrgnd  gpkg 0    0.02\nrgin  gpin 0    0.03\n"
          ".param esd=1\nxdi1  vcc rfin  die diodevdd_2kv\nxdi2  vcc rfin  die diodevss_2kv\n"
          ".param vdd=1.26\n")
 CELLS = "* The cells of bench sp\n* lna_core, extracted by Magic\n"
@@ -68,7 +68,8 @@ def test_round_trip(tmp_path):
     assert "extracted by Magic" in first and "lumped coils" in first
     assert str(run / "spec" / "sp" / "ff_hot") in first
     assert second == ("!ESD pair diodevdd_2kv and diodevss_2kv at rfin and rfout on the die ground, "
-                      "vcc fed through 1 nH and 0.1 ohm, die ground to board through 0.3 nH and 0.02 ohm")
+                      "vcc fed through 1 nH and 0.1 ohm, vss to board through 0.3 nH and 0.02 ohm, "
+                      "vss_in through 0.3 nH and 0.03 ohm")
 
 
 # ------------------------------------------------------------------------------
@@ -89,7 +90,7 @@ def test_later_parameters_override_the_defaults(tmp_path):
     run = sign_off_run(tmp_path / "run", ["tt"])
     append(run, ".param esd=0\n.param lground=0.25n lsupply=3n\n")
     assert header(run) == "!no ESD pair at rfin and rfout, vcc fed through 3 nH and 0.1 ohm, " \
-                          "die ground to board through 0.25 nH and 0.02 ohm"
+                          "vss to board through 0.25 nH and 0.02 ohm, vss_in through 0.3 nH and 0.03 ohm"
 
 
 def test_pad_pair_named_but_not_placed_fails(tmp_path):
@@ -104,9 +105,12 @@ def test_pad_pair_named_but_not_placed_fails(tmp_path):
     (".param esd=1", ".param pads=1", "no .param esd"),
     (".param lsupply=1n lground=0.3n", ".param lground=0.3n", "no .param lsupply"),
     (".param lsupply=1n lground=0.3n", ".param lsupply=1x0n lground=0.3n", "not a number"),
+    (" lground_in=0.3n", "", "no .param lground_in"),
     ("lground=0.3n", "lground=0", "no package"),
     ("rsup  vsup vpkg 0.1\n", "", "rsup"),
     ("rgnd  gpkg 0    0.02\n", "", "rgnd"),
+    ("rgin  gpin 0    0.03\n", "", "rgin"),
+    ("lground_in=0.3n", "lground_in=0", "no package"),
 ])
 def test_unknown_package_fails(tmp_path, old, new, message):
     run = sign_off_run(tmp_path / "run", ["tt"])
