@@ -185,23 +185,25 @@ temperature: gds
 	$(PYTHON) -c 'import sys; sys.path.insert(0, "doc"); import plots; plots.temperature("$(TEMPERATURE_OUT)", "doc/img")' \
 	  && exit $$status
 
-# mu over the supply inductance and the common ground inductance, tt and
-# ff_cold. The package ground is an inductor in every bench, so its sweep
+# mu over the supply inductance and over the inductance of each ground pin,
+# tt and ff_cold. The ground pins are inductors in every bench, so their sweep
 # starts at 0.1 nH. A point that printed no mu fails.
 SUPPLY_INDUCTANCE := 0,0.5n,1n,1.5n,2n,2.5n,3n
-GROUND_INDUCTANCE := 0.1n,0.2n,0.3n,0.4n,0.45n,0.5n,0.6n
-SUPPLY_FIGURES    := mu_min mu_min_ghz mu_wide_min mu_wide_min_ghz
+GROUND_INDUCTANCE := 0.1n,0.2n,0.3n,0.4n,0.5n,0.6n
+SUPPLY_FIGURES    := mu_min mu_min_ghz mu_wide_min mu_wide_min_ghz s11_max_db
 SUPPLY_OUT        := build/signoff/supply
 supply: gds
-	@mkdir -p build/signoff; signoff sim $(CONFIG) sp -j 2 --corner tt,ff_cold --samples 0 --at lsupply=$(SUPPLY_INDUCTANCE) \
-	  --at lground=$(GROUND_INDUCTANCE) --out $(SUPPLY_OUT) > $(SUPPLY_OUT).log; \
-	status=$$?; \
-	for point in $(SUPPLY_OUT)/spec/sp/*/; do \
+	@mkdir -p $(SUPPLY_OUT); status=0; \
+	signoff sim $(CONFIG) sp -j $(CORES) --corner tt,ff_cold --samples 0 --at lsupply=$(SUPPLY_INDUCTANCE) \
+	  --out $(SUPPLY_OUT)/supply > $(SUPPLY_OUT)/supply.log || status=1; \
+	signoff sim $(CONFIG) sp -j $(CORES) --corner tt,ff_cold --samples 0 --at lground=$(GROUND_INDUCTANCE) \
+	  --at lground_in=$(GROUND_INDUCTANCE) --out $(SUPPLY_OUT)/ground > $(SUPPLY_OUT)/ground.log || status=1; \
+	for point in $(SUPPLY_OUT)/supply/spec/sp/*/ $(SUPPLY_OUT)/ground/spec/sp/*/; do \
 	  line=""; \
 	  for figure in $(SUPPLY_FIGURES); do \
 	    value=$$(sed -n "s/^$$figure = //p" $$point/post.log 2>/dev/null | head -n 1); \
 	    test -n "$$value" || { value="none"; status=1; }; \
 	    line="$$line  $$figure $$value"; \
 	  done; \
-	  printf '%-36s%s\n' "$$(basename $$point)" "$$line"; \
+	  printf '%-44s%s\n' "$$(basename $$point)" "$$line"; \
 	done; exit $$status

@@ -492,3 +492,68 @@ The same review of the landed design found the rows below in the model, in the s
 ``make supply`` also answers part of D2 (section 8): with 0 to 3 nH in the supply mu stays above 1 from 0.1 to 20 GHz at tt and ff_cold, and with up to 0.4 nH of common ground as well. With 0.45 nH it falls to 0.973 at ff_cold, and with 0.5 nH to 0.916 at ff_cold and 0.992 at tt. The datasheet states 0.4 nH as the ground limit, every bench still has an ideal ground, and the item stays in signoff/pending.
 
 Refitting the cubic term showed that the compression ramp's Gear integration put the transistors' P1dB 0.13 to 0.21 dB high against the trapezoidal rule, which matched a run at reltol 1e-6 and half the step within 0.002 dB at tt (doc/failures.rst section 32). The p1db bench's ramp, which the locked rows ip1db and vce_peak read, now runs on the trapezoidal rule as well. In the CI run ip1db is at least -17.14 dBm (ss_cold_rcbcs), where Gear read -16.95 dBm, vce_peak at most 1.534 V (ff_hot), and ip1db_mismatch_cold at least -17.56 dBm. The held tones of ``make p1db-steps`` and ``make overdrive`` keep Gear, and the settled-tone check of doc/crossings.rst has not been run again on the trapezoidal ramp.
+
+11. Review of the split package ground
+--------------------------------------
+
+The package ground that every bench gained first left the die on the board's ground, because ngspice takes a node named gnd as the global ground (doc/failures.rst section 40). With the core's ground renamed, a common ground held mu above 1 only to 0.06 nH (section 41), so the ground was split before it was built: LE's return and the input pad pair on a pin of their own, vss_in, and the core on vss, each through its own bond wires. The plan was reviewed once before it was built, by a reviewer who had no part in it, working from the specification, the plan and scratch copies of the extracted sp decks at tt and ff_cold (LE 0.4 nH, LB 1.7 nH, 0.3 nH and 0.02 ohm a pin). Its findings are below. The built split adds 150 ohm in series with 18 fF across LB and takes LE to 0.1 nH (section 42).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 30 25 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - G1
+     - serious
+     - The split as planned is unstable at ff_cold: mu 0.953 to 20 GHz and 0.764 at 22.5 GHz to 40 GHz, 0.887 at tt. Lower LE makes it worse (0.544 at 0.1 nH). The mode lives on the core pin.
+     - The mode is a Colpitts loop of Q1 with LB and both pins. 150 ohm with 18 fF across LB spoils LB's Q there, and LB's substrate terminal goes to vss_in.
+     - Row mu_wide_min at every corner in the sign-off run; ``make supply`` sweeps both pins at tt and ff_cold. At tt and ff_cold mu stays above 1 to 40 GHz with 0.2 to 0.6 nH on vss_in and up to 0.5 nH on vss, and S11 stays below -10 dB with 0.3 to 0.4 nH on vss_in and up to 0.5 nH on vss. Closed.
+   * - G2
+     - serious
+     - The two wires are independent in the benches. With coupling k = 0.3 between them mu is 0.697 at 5.975 GHz and S11 -6.5 dB at ff_cold. A shared 0.05 nH of board gives mu 0.676 to 40 GHz.
+     - Not built. The datasheet states that the pins take separate wires to separate board vias and that no coupling or shared board inductance was simulated.
+     - Open in signoff/pending (ground_split).
+   * - G3
+     - serious
+     - Both pins bonded to one 0.3 nH wire oscillate: S11 +6.18 dB and mu -0.214 at 5.975 GHz at ff_cold. 5 to 20 ohm in series with Q2's base leaves mu at -0.21.
+     - The pin table says the pins never share a wire, pad or paddle. No row holds it.
+     - Open in signoff/pending (ground_split).
+   * - G4
+     - serious
+     - An ESD discharge across the grounds runs through Q1. With rfin pulled below vss and the other pins open, 100 mA leaves rfin at -5.09 V; at 0.4 A Q1's Vce reaches 2.71 V. vss_in driven 100 mA above vss reverse-biases Q1's base-emitter junction by 2.32 V.
+     - A back-to-back diode pair between vss and vss_in on the die. Not built: it costs stability (mu 0.824 to 20 GHz at ff_cold in the review's deck) and needs its own study.
+     - Open in signoff/pending (ground_split).
+   * - G5
+     - moderate
+     - The kit's ESD diodes take the p-substrate as their VSS terminal, and the core's ties are on vss, so on silicon vss_in and vss are joined through the substrate. A resistor of 5, 20 or 50 ohm between the grounds gives mu -0.29, 0.13 and 0.61.
+     - Not built. The benches show an isolation in metal that the die does not have.
+     - Open in signoff/pending (ground_split).
+   * - G6
+     - moderate
+     - Stage 1's current follows a DC offset between the pins, since QR1 sits on vss and Q1's emitter on vss_in: Ic1 moves -9.6 and +10.1 % at +5 and -5 mV.
+     - Not built. The datasheet states the offset limit (1 mV for 2 %).
+     - Open in signoff/pending (ground_split).
+   * - G7
+     - moderate
+     - The benches put wires on the ground pins but none on rfin and rfout. 0.3 nH at each signal pin moves S11 at ff_cold from -9.42 to -12.22 dB.
+     - Not built. The datasheet states that rfin and rfout are taken at the pads.
+     - Open in signoff/pending (ground_split).
+   * - G8
+     - moderate
+     - The rename alone makes the amplifier oscillate behind a common ground, and signoff/lna_core.toml still passed, since it held only a gain row.
+     - The rename and the split landed together. Own rows core_s11_max and core_mu_wide_min in signoff/lna_core.toml.
+     - The core's sign-off in the sign-off run. Closed.
+   * - G9
+     - minor
+     - LB's substrate terminal on vss reads S11 -7.79 dB at ff_cold, and stage 1's decoupling on vss_in mu 0.269.
+     - LB's substrate terminal on vss_in, vcc decoupled to vss.
+     - cells/lna.spice. Closed.
+   * - G10
+     - minor
+     - One ground parameter in board.py and the decks, ``make esd`` with esd=0 also removes the input pair from vss_in, p1db.py names the bench's die node apart from board.py, and the README and datasheet describe an ideal ground.
+     - A second deck parameter lground_in, the documents rewritten. ``make esd`` still removes both pairs, which its text states.
+     - tests/test_board.py; README and doc/datasheet.rst. Closed but for the esd note.

@@ -256,3 +256,28 @@ The wiring rows were first measured at the typical via resistance of the process
 -------------------------------------------------------------
 
 At maximum via resistance Q1's base feed read 0.581 ohm and Q2's 0.567 ohm against 0.5 ohm, and RC2's straps 6.74 % of its body against 5 %. Each base-bar via array costs about 0.078 ohm a level at maximum, and the arrays are boxed in by the emitter's Metal2 and the n1 Metal3. Three attempts at Q1's base are recorded. Running the outer bars' Metal1 and arrays down to the tie row read worse (0.654 ohm), because the measurement probes a nearly square Metal1 piece at its middle. A whole Metal4 plane under the Metal5 base plane, stitched by Via4, read 0.418 ohm but raised NF at ss_hot by 0.017 dB through its capacitance. A Metal4 strip along the lower edge, joined to the arrays' Metal4, reads 0.459 ohm and is kept. Q2's base Metal1 now runs past both outer bar ends with Via1 and Via2 arrays onto the Metal3 plane (0.438 ohm). RC2's c2 end starts one unbroken array on its contacts and its cq2 stack runs past the body in twelve pieces, which gives 4.65 % (two earlier cuts read 0.26 and 0.35 ohm at an end). On the final layout NF at ss_hot is 3.594 dB against 3.585 dB before, and the wired NF 3.761 dB against 3.760 dB (``signoff sim signoff/bohvane.toml sp noise wired --corner ss_hot``, extracted core).
+
+40. A ground named gnd
+----------------------
+
+The package ground added to every bench first changed nothing but the pad pairs. ngspice takes a node named gnd as the global ground, also where it is a subcircuit port, and the core, the top and the coil model all named their ground port gnd. A one-line deck whose subcircuit port gnd sat behind 1 kohm read 0 V there, and the same subcircuit with the port named vss read 0.5 V. In the sp deck at ff_cold with 0.5 nH the die node sat at 1e-13 V while 13.3 mA flowed. The mu dip of 0.917 at 19.7 GHz that the review had read with 0.5 nH of common ground was a mode of the two pad pairs sharing that inductance. The core's ground is now named vss in the cells, the layout's pins, the core's configuration, the wiring measurement and the faults.
+
+41. A common package ground
+---------------------------
+
+With the core's ground renamed and the whole die behind one common ground inductance, mu held above 1 only up to 0.06 nH at all six corners. At 0.07 nH mu was 0.884 at 6.6 GHz at ff_cold, at 0.1 nH 0.585 at ff_cold and 0.851 at tt near 6.5 GHz, and at 0.3 nH -0.20 at ff_cold with S11 at +5.4 dB (scratch copies of the extracted sp decks at the six corners). The output current returns to the die through the same inductance as LE, and at 5.5 GHz 0.3 nH is about 10 ohm against the 50 ohm load, so with about 16 dB of gain the ground's voltage is of the order of the input signal. No choice of LE, LB or damping inside a common ground can hold it. 3 to 30 ohm in series with Q2's base moved mu at ff_cold by at most 0.018, and a resistor between the two halves of a split die ground (5, 20 and 50 ohm) brought the common mode back (mu -0.29, 0.13 and 0.61).
+
+42. The split ground and its mode near 21 GHz
+---------------------------------------------
+
+LE's return and the input pad pair moved to their own ground pin, vss_in, each pin behind 0.3 nH and 0.02 ohm. With LE at 0.4 nH the pin's inductance added to it, and S11 was -9.07 dB at tt. LE at 0.1 or 0.2 nH recovered S11 but showed a mode near 21 GHz (mu 0.54 to 0.72 at ff_cold). It lives on the core pin: shorting that pin removed it, and current injected into the core pin raised the input pin's voltage more than its own. Q1 with LB and the two pins forms a Colpitts loop, since Q1's collector current returns through the decoupling and the core pin, then the board, the input pin and LE. The input pad pair on the core pin (S11 -8.1 dB, mu 0.875), vcc decoupled to the input pin (mu -0.27 to -0.54), L1 fed through 10 or 30 ohm (NF 4.35 to 4.67 dB), RC shunts at c1, c2 and rf1, 50 ohm across LE (mu 0.66 to 0.72), 5 or 15 ohm in series at rf1 (mu 0.75 or 0.91), and 0.2 to 0.6 pF from rf1 to e1 (NF at ss_hot 4.4 to 5.0 dB) all failed. 150 ohm in series with 18 fF across LB spoils LB's Q at the mode and costs about 0.1 dB of NF; 10 fF, or the capacitor alone, left mu at 0.83 to 0.91. With LB's substrate terminal also on vss_in, every sp row and NF hold at all six corners (``signoff sim signoff/bohvane.toml sp noise --corner`` at the six corners on commit a3f4b5a).
+
+43. S22 over mismatch and the output coil
+-----------------------------------------
+
+The own row s22_mismatch (mean plus three sigma of 30 samples at ff_cold) read -9.39 dB with C3 at 2.9 pF and LC at 1.8 nH. C3 2.5 pF with LC 1.4 nH gave -12.28 dB, but ip1db at ss_cold_rcbcs fell to -17.64 dBm, since P1dB there follows LC. LC 1.55 nH, and LC 1.6 nH with C3 at 2.9 pF, each stopped one mismatch sample of the compression ramp at ss_cold_rcbcs with "timestep too small" in Q2. Rf at 142 ohm gave 0.21 dB of P1dB for 0.64 dB of gain and 0.4 dB of S22 at ff_cold, and RC2 halved 0.085 dB of P1dB. C3 2.5 pF with LC 1.6 nH was kept (-10.36 dB with the ideal ground, ``signoff sim signoff/bohvane.toml sp --corner ff_cold --samples 30``).
+
+44. The stage-2 mirror ratio
+----------------------------
+
+A single QR2 at 1:12 held Ic2 over process, but its spread was 4.8 % against the 4 % row (schematic, 30 samples), since the kit draws each instance's area apart, so QR2 stays two devices. Two QR2 at 1:15.6 ran at a third of Q2's current density, and the 27 mV of Vbe that RER2 must then make up amplified the rhigh against rsil spread: Ic2 was 22 % low at ss_hot, 30 % high at ff_cold and moved 7 % over temperature (schematic). At 1:9.8 with Ic2 at 7.86 mA, Ic2 at ff_hot reached 8.80 mA and two of RE2's contacts stood at 101.2 % of their current limit, and with Ic2 set to 7.72 mA the 30-sample compression row held by only 0.012 dB. 1:8.6 with Ic2 at 7.76 mA was kept: power at tt 15.13 mW, 15.88 mW with iref 5 % high, ip1db_mismatch_cold -17.90 dBm (extracted core, ideal core ground, commit c405ff2).
