@@ -2,9 +2,9 @@
 
 Bohvane is a 5.15 to 5.925 GHz low-noise amplifier for the receive front end of an 802.11a/ax radio on IHP SG13G2. It runs from 1.14 to 1.26 V over -40 to 85 C and drives 50 ohm from a 50 ohm source. Two npn13G2 common-emitter stages share the gain. Stage 1 has emitter and base coils and sets noise and input match. Stage 2 is a shunt-feedback stage with an rppd feedback resistor, which keeps the gain flat across the band and sets the output match with its collector coil.
 
-Each stage is biased by its own npn mirror from the reference current. Stage 1's current follows the PTAT reference. Stage 2's is held near constant over temperature by a resistor ratio: Q2's emitter resistor is rsil (+3100 ppm/K) and its mirror's is rhigh (-2300 ppm/K), so Ic2 moves about 3 % from -40 to 85 C where the reference moves 54 % (dc at tt on the schematic, doc/design_review.rst R14). Both collectors are fed through a bypassed rppd drop that keeps their peak Vce well inside the npn13G2 rating. sg13_lv switches on the pd pin shut the amplifier off.
+Each stage is biased by its own npn mirror from the reference current. Stage 1's current follows the PTAT reference. Stage 2's is held near constant over temperature by a resistor ratio: Q2's emitter resistor is rsil (+3100 ppm/K) and its mirror's is rhigh (-2300 ppm/K), so Ic2 moves about 3 % from -40 to 85 C where the reference moves 54 % (dc at tt on the schematic, doc/design_review.rst R14). Both collectors are fed through a bypassed rppd drop that keeps their peak Vce below the 1.6 V that the specification takes as the npn13G2 rating, with little room at ff_hot (section 1). sg13_lv switches on the pd pin shut the amplifier off.
 
-The core carries its own supply decoupling (lna_decap): 20 pF of cap_cmim directly across the supply and 20 pF behind about 10 ohm of rppd, which damps the bond wire's resonance against the direct half. Every bench feeds vcc through 1 nH and 0.1 ohm, as a package does, with an ideal ground. The drawn wiring's resistance is measured from the GDS by layout/wiring.py with KLayout's resistance extractor, because the sign-off's extraction is capacitance only. Its rows hold each ground return, base and emitter feed and collector-load feed, the resistors' straps and every wire's current density, and the wired bench adds the measured paths to the extracted core for S21 and NF at every corner.
+The core carries its own supply decoupling (lna_decap): 20 pF of cap_cmim directly across the supply and 20 pF behind about 10 ohm of rppd, which damps the bond wire's resonance against the direct half. Every bench puts the package between the die and the board, where the ports, the sources and the reference sit: vcc comes through 1 nH and 0.1 ohm, and the ground comes on two pins, each through its own bond wires of 0.3 nH and 0.02 ohm. LE's return, LB's substrate and the input ESD pair use the input ground vss_in, and the core uses vss. Behind one common ground the amplifier oscillates, because its output current would return through the inductance that also carries LE's (doc/failures.rst sections 40 to 42). A 150 ohm rppd in series with 18 fF across LB damps a loop near 21 GHz that Q1 forms with LB and the two ground pins; these two devices sit beside the coils and are not drawn in the core yet. The drawn wiring's resistance is measured from the GDS by layout/wiring.py with KLayout's resistance extractor, because the sign-off's extraction is capacitance only. Its rows hold each ground return, base and emitter feed and collector-load feed, the resistors' straps and every wire's current density, and the wired bench adds the measured paths to the extracted core for S21 and NF at every corner.
 
 ```
  vcc ---------+-------------------------------+----------------------+
@@ -20,8 +20,8 @@ The core carries its own supply decoupling (lna_decap): 20 pF of cap_cmim direct
                       |      |                    |      (2 x Nx5)
                       +-----e1--LE                |          RE2 (rsil)
                              |                    |           |
- gnd ---------------------------------------------------------------------
-        RB1 rhigh from QR1 (2 x Nx1, 1:12)   RB2 rhigh from QR2 (2 x Nx1, 1:5, rhigh emitter)
+ vss_in ---------------------+        vss ------------------------------------
+        RB1 rhigh from QR1 (2 x Nx1, 1:12)   RB2 rhigh from QR2 (2 x Nx1, 1:8.6, rhigh emitter)
  iref --[P0 | P1 -> QR1 | P2 -> QR2]--   pd --[inverter, PMOS pull-up, NMOS clamps]
 ```
 
@@ -69,8 +69,8 @@ The drawn wiring is measured by the wiring bench, which has no corner, at 85 C w
 
 | Path | Limit | Measured |
 |---|---|---|
-| Stage 1 ground return (RER1 to the gnd pins) | at most 0.3 ohm | 0.179 ohm |
-| Stage 2 ground return (RE2 and RER2 to the gnd pins) | at most 0.3 ohm | 0.279 ohm |
+| Stage 1 ground return (RER1 to the vss pins) | at most 0.3 ohm | 0.179 ohm |
+| Stage 2 ground return (RE2 and RER2 to the vss pins) | at most 0.3 ohm | 0.279 ohm |
 | Decoupling ground return | at most 0.3 ohm | 0.127 ohm |
 | Q1's base feed, C1's plate to each base bar | at most 0.5 ohm | 0.409 ohm |
 | Q1's emitter path, each emitter to e1 | at most 0.5 ohm and 30 pH | 0.157 ohm, 2.9 pH |
@@ -106,9 +106,9 @@ The core lna_core holds both stages and the bias, without the four coils. layout
 
 The core measures 382.0 by 363.6 um. The two stages sit in one row across the bottom, each device's Metal2 emitter reaching over its base and collector bars. Every base, emitter and collector strap is fed from its middle through via arrays filling the strap, never through a single stack, because the extraction carries no wire resistance. Q1's base arrays rise to one Metal5 plane that runs onto C1's bottom plate directly below the devices, and Q1's emitters are stacked to a TopMetal1 strap over the row with the e1 pin at its middle. Q2's bases share a Metal5 plane between C2 and Cf, and its emitters drop through the gap between its two devices onto RE2. Each stage's collectors rise to a Metal5 plane that is the bottom plate of its feed capacitor (CC1, CC2), and C3 sits beside Q2's collector plane. Every resistor is strapped along its whole end.
 
-Ground runs on a TopMetal1 bus along the bottom and a Metal5 column up the right edge, which is strapped to the bottom plates of the bias capacitors CB1 and CB2 and runs on to the power-down block and the decoupling plane. A gnd pin is placed beside RER1, RE2 and RER2, between CB1 and CB2, and along the decoupling plane, all on one net. Substrate ties run under each stage within reach of every device (LU.b).
+Ground runs on a TopMetal1 bus along the bottom and a Metal5 column up the right edge, which is strapped to the bottom plates of the bias capacitors CB1 and CB2 and runs on to the power-down block and the decoupling plane. A vss pin is placed beside RER1, RE2 and RER2, between CB1 and CB2, and along the decoupling plane, all on one net. Substrate ties run under each stage within reach of every device (LU.b).
 
-The PMOS mirror runs above the stages as one row of 180 fingers of 8 by 1 um, in which P0, P1 and P2 are interdigitated 1:3:14 with a poly dummy at each end. Its sources reach a Metal2 bus with three vias each, and a TopMetal1 supply bus over the row joins that bus, the vcc pin at its middle and the decoupling block. The decoupling block (cells/lna_decap.spice) fills the top of the core with eight 57.5 um MIMs on one grounded Metal5 plane: the four damped squares in the lower row, whose top plates are joined and fed by four rppd in parallel from the supply bus, and the four direct ones above them, joined on TopMetal1 and fed from both ends of the supply bus. CC1, CC2 and the decoupling squares are each drawn as 57.5 um MIMs because the kit allows at most 5625 um2 in one MIM (MIM.g). CC1's and CC2's bottom plates are left over bare substrate, since a grounded plane under them would add several times their 130 fF of substrate coupling to the collector nodes.
+The PMOS mirror runs above the stages as one row of 8 by 1 um fingers, in which P0, P1 and P2 (10, 30 and 90 fingers) are interdigitated 1:3:9 with a dummy drain strip tied to vcc at each end. Its sources reach a Metal2 bus with three vias each, and a TopMetal1 supply bus over the row joins that bus, the vcc pin at its middle and the decoupling block. The decoupling block (cells/lna_decap.spice) fills the top of the core with eight 57.5 um MIMs on one grounded Metal5 plane: the four damped squares in the lower row, whose top plates are joined and fed by four rppd in parallel from the supply bus, and the four direct ones above them, joined on TopMetal1 and fed from both ends of the supply bus. CC1, CC2 and the decoupling squares are each drawn as 57.5 um MIMs because the kit allows at most 5625 um2 in one MIM (MIM.g). CC1's and CC2's bottom plates are left over bare substrate, since a grounded plane under them would add several times their 130 fF of substrate coupling to the collector nodes.
 
 layout/lna_core.py also writes build/gds/lna_core.ports.json beside the GDS. It lists in top-cell coordinates the metal of every pin, every bipolar terminal, every resistor end (end a being the first node of the schematic card) and every capacitor plate, for the wiring measurement.
 
@@ -127,7 +127,8 @@ The top-level subcircuit lna in cells/lna.spice has the ports below.
 | rfin | in | RF input, 50 ohm, DC-blocked inside by C1 |
 | rfout | out | RF output, 50 ohm, DC-blocked by C3 |
 | vcc | supply | 1.14 to 1.26 V, signed off through 1 nH and 0.1 ohm of package; decoupled inside the core |
-| gnd | supply | ground and substrate, signed off as an ideal ground; the drawn core has several gnd pins, one net, and every one must be connected |
+| vss | supply | the core's ground and substrate, signed off through its own bond wires (0.3 nH and 0.02 ohm); the drawn core has several vss pins, one net, and every one must be connected |
+| vss_in | supply | the input ground: LE's return, LB's substrate and the input ESD pair, signed off through its own bond wires (0.3 nH and 0.02 ohm); it never shares a wire, pad or paddle with vss (doc/datasheet.rst section 6.5) |
 | iref | in | 100 uA at 27 C, proportional to absolute temperature, drawn out of the pin; the pin sits near vcc - 0.6 V |
 | pd | in | power-down, active high, CMOS levels referred to vcc |
 
@@ -166,7 +167,7 @@ The targets below run outside CI. Those that read results take the newer finishe
 | `make overdrive` | held tones from -36 to +5 dBm at ff_hot and ss_cold, with gain and both collectors' peak Vce | none |
 | `make esd` | the sp bench at tt with the ESD pad pair and without it, with a Touchstone file each | none |
 | `make temperature` | sp, noise and p1db at the tt process and 1.2 V from -40 to 85 C, and doc/img/temperature.png; it exits non-zero because s21_peak, a 27 C row, misses below about 10 C (doc/failures.rst section 37) | none |
-| `make supply` | mu from 0.1 to 20 GHz at tt and ff_cold over 0 to 3 nH of supply inductance and 0 to 0.5 nH of common ground inductance | none |
+| `make supply` | mu from 0.1 to 40 GHz and S11 at tt and ff_cold over 0 to 3 nH of supply inductance, and over 0.1 to 0.6 nH on each ground pin | none |
 | `make touchstone` | one .s2p file a corner in build/touchstone from the sp bench (SP_CORNERS=tt,ss_cold picks corners) | newer run, or RUN |
 | `make linearity` | the model's two tones from -40 to 0 dBm at each corner's parameters, with a plot of the fundamental and IM3 in build/linearity (MODEL_PARAMS=model/sample_params.txt runs the sample) | newer run, or RUN |
 | `make plots` | redraws the curves in doc/img, which hold tt alone when drawn from a `make sim` run | newer run, or RUN |
