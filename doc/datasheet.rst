@@ -15,7 +15,7 @@ Bohvane is a low-noise amplifier for the 5.15 to 5.925 GHz receive path of an 80
 - Input P1dB at 5.5 GHz: |ip1db.typ| at tt, |ip1db.worst| (schematic transistors with extracted wiring capacitance)
 - Supply power: |power.typ| at tt (extracted core)
 
-Two npn13G2 common-emitter stages share the gain. Stage 1 has a base coil LB and an emitter coil LE, takes the input through the cap_cmim C1, and sets the noise figure and the input match. Its collector is fed from the coil L1 through a bypassed rppd drop. In stage 2 the rppd resistor Rf, with its blocking capacitor Cf, feeds back from Q2's collector to its base and keeps the gain flat across the band. Stage 2's collector coil LC with the series C3 forms the output match. Each stage is biased by its own npn mirror through an rhigh ballast. A PMOS mirror copies the reference current into both. Stage 1's current follows the PTAT reference, and stage 2's is held near constant over temperature by the ratio of an rhigh to an rsil resistor. sg13_lv switches on pd shut the amplifier off. The core decouples its own supply (lna_decap): 20 pF of cap_cmim directly from vcc to gnd and 20 pF behind about 10 ohm of rppd, which damps the package inductance against the direct half.
+Two npn13G2 common-emitter stages share the gain. Stage 1 has a base coil LB and an emitter coil LE, takes the input through the cap_cmim C1, and sets the noise figure and the input match. Its collector is fed from the coil L1 through a bypassed rppd drop. In stage 2 the rppd resistor Rf, with its blocking capacitor Cf, feeds back from Q2's collector to its base and keeps the gain flat across the band. Stage 2's collector coil LC with the series C3 forms the output match. Each stage is biased by its own npn mirror through an rhigh ballast. A PMOS mirror copies the reference current into both. Stage 1's current follows the PTAT reference, and stage 2's is held near constant over temperature by the ratio of an rhigh to an rsil resistor. sg13_lv switches on pd shut the amplifier off. The core decouples its own supply (lna_decap): 20 pF of cap_cmim directly from vcc to vss and 20 pF behind about 10 ohm of rppd, which damps the package inductance against the direct half. The ground comes on two pins: LE's return, LB's substrate and the input ESD pair on vss_in, and the core on vss, each through its own bond wires, because behind one common ground the output current would return through LE's inductance and the amplifier would oscillate. A 150 ohm rppd in series with 18 fF across LB damps a loop near 21 GHz that Q1 forms with LB and the two pins.
 
 The drawn core lna_core holds every transistor, resistor and capacitor. The four coils are lumped models with a Q of 10 at 5.5 GHz outside it. The block diagram is shown below.
 
@@ -36,10 +36,10 @@ The drawn core lna_core holds every transistor, resistor and capacitor. The four
                  | e1       ^ b1                      ^ b2
               LE coil       |                         |
                  |      +---+-------------------------+----+
-                gnd     |             lna_bias             |
+              vss_in    |             lna_bias             |
                         |  PMOS mirror P0, P1, P2          |
                 iref -->+  QR1 mirror 1:12 and RB1, PTAT   |
-                pd   -->+  QR2 mirror 1:5 and RB2, flat    |
+                pd   -->+  QR2 mirror 1:8.6 and RB2, flat  |
                         |  power-down switches             |
                         +----------------------------------+
 
@@ -67,9 +67,12 @@ The amplifier is the subcircuit lna in cells/lna.spice, whose ports are listed b
    * - vcc
      - supply
      - 1.14 to 1.26 V, decoupled inside the core (section 2.3)
-   * - gnd
+   * - vss
      - supply
-     - ground and substrate
+     - the core's ground and substrate, through its own bond wires (section 2.3)
+   * - vss_in
+     - supply
+     - the input ground: LE's return, LB's substrate and the input ESD pair, through its own bond wires (section 2.3)
    * - iref
      - in
      - reference current drawn out of the pin by the receiver's bias generator (section 2.3)
@@ -91,7 +94,7 @@ The drawn core lna_core in cells/lna_core.spice has the ports below. The coils c
      - input from LB into C1
    * - e1
      - coil
-     - emitters of Q1, to ground through LE
+     - emitters of Q1, to vss_in through LE
    * - c1
      - coil
      - stage-1 collector feed from L1, and the stage-2 input through C2
@@ -101,9 +104,9 @@ The drawn core lna_core in cells/lna_core.spice has the ports below. The coils c
    * - rfout
      - out
      - RF output through C3
-   * - vcc, gnd, iref, pd
+   * - vcc, vss, iref, pd
      - as lna
-     - as for lna. gnd is drawn as several pins on one net, beside each stage's emitter resistor, each mirror, the bias capacitors and the decoupling. Every one must be connected.
+     - as for lna. vss is drawn as several pins on one net, beside each stage's emitter resistor, each mirror, the bias capacitors and the decoupling. Every one must be connected.
 
 2.2 Absolute maximum ratings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -207,12 +210,18 @@ The amplifier is specified over the conditions below. Band, supply, temperature,
      - 3
      - nH
      - in series with 0.1 ohm, as a bond wire and pad. Every testbench uses 1 nH (section 6.5).
-   * - Common ground inductance
-     - 0
-     - 0
+   * - vss inductance
+     - 0.1
+     - 0.3
+     - 0.5
+     - nH
+     - the core's ground pin to the board, with 0.02 ohm. Every testbench uses 0.3 nH (section 6.5).
+   * - vss_in inductance
+     - 0.3
+     - 0.3
      - 0.4
      - nH
-     - between the die ground and the board. mu falls below 1 at 0.45 nH (section 6.5). Every testbench has an ideal ground.
+     - the input ground pin to the board, with 0.02 ohm, on wires, pads and board vias of its own. It is part of the emitter degeneration. Every testbench uses 0.3 nH (section 6.5).
    * - Source and load impedance
      -
      - 50
@@ -229,7 +238,7 @@ The amplifier is specified over the conditions below. Band, supply, temperature,
 2.4 ESD
 ~~~~~~~
 
-The amplifier has no ESD protection of its own. Every testbench places the kit's diodevdd_2kv and diodevss_2kv at rfin and at rfout, between the pad, vcc and the die ground, as the pad ring of the product must, and every figure of this datasheet includes that pair unless a sentence says otherwise. The protection level is the kit's rating of the pair, and no discharge was simulated.
+The amplifier has no ESD protection of its own. Every testbench places the kit's diodevdd_2kv and diodevss_2kv at rfin, between the pad, vcc and vss_in, and at rfout, between the pad, vcc and vss, as the pad ring of the product must, and every figure of this datasheet includes that pair unless a sentence says otherwise. The protection level is the kit's rating of the pair, and no discharge was simulated.
 
 The pair loads both ports. The table below compares the sp bench at tt with and without it (``make esd``, which sets the deck parameter esd to 1 and 0, on the extracted core of commit ad41c0d).
 
@@ -270,7 +279,7 @@ The pair loads both ports. The table below compares the sp bench at tt with and 
      - 3.4887
      -
 
-``make esd`` also writes build/touchstone/bohvane_tt_esd_1.0.s2p and bohvane_tt_esd_0.0.s2p, and ``make touchstone`` writes one file a corner from a sign-off run, all with the pair. The second header line of every file names the pad pair, or its absence, and the supply and ground impedance (1 nH and 0.1 ohm in vcc, ideal ground).
+``make esd`` also writes build/touchstone/bohvane_tt_esd_1.0.s2p and bohvane_tt_esd_0.0.s2p, and ``make touchstone`` writes one file a corner from a sign-off run, all with the pair. The second header line of every file names the pad pair, or its absence, and the supply and ground impedance (1 nH and 0.1 ohm in vcc, 0.3 nH and 0.02 ohm in each of vss and vss_in).
 
 3. Electrical characteristics
 -----------------------------
@@ -305,7 +314,7 @@ Unless a sentence names another run, every figure in sections 3, 5 and 6 comes f
    :start-after: .. block: stability
    :end-before: .. end: stability
 
-With the ideal ground of the testbenches every corner is unconditionally stable from 0.1 to 20 GHz. K is at least |stability.k_min| and the magnitude of delta at most |stability.delta_max|. mu is least at the bottom of the sweep (|stability.mu_min|), and section 3.3 gives its least value above 1 GHz. S12 is at most |stability.s12_max| in band (row s12_max). Section 6.5 gives the ground inductance at which stability is lost.
+With the package of the testbenches every corner is unconditionally stable from 0.1 to 20 GHz, and mu stays above 1 up to 40 GHz. K is at least |stability.k_min| and the magnitude of delta at most |stability.delta_max|. mu is least at the bottom of the sweep (|stability.mu_min|), and section 3.3 gives its least value above 1 GHz. S12 is at most |stability.s12_max| in band (row s12_max). Section 6.5 gives the ground inductances over which stability and the match hold.
 
 4. Typical curves
 -----------------

@@ -281,3 +281,16 @@ The own row s22_mismatch (mean plus three sigma of 30 samples at ff_cold) read -
 ----------------------------
 
 A single QR2 at 1:12 held Ic2 over process, but its spread was 4.8 % against the 4 % row (schematic, 30 samples), since the kit draws each instance's area apart, so QR2 stays two devices. Two QR2 at 1:15.6 ran at a third of Q2's current density, and the 27 mV of Vbe that RER2 must then make up amplified the rhigh against rsil spread: Ic2 was 22 % low at ss_hot, 30 % high at ff_cold and moved 7 % over temperature (schematic). At 1:9.8 with Ic2 at 7.86 mA, Ic2 at ff_hot reached 8.80 mA and two of RE2's contacts stood at 101.2 % of their current limit, and with Ic2 set to 7.72 mA the 30-sample compression row held by only 0.012 dB. 1:8.6 with Ic2 at 7.76 mA was kept: power at tt 15.13 mW, 15.88 mW with iref 5 % high, ip1db_mismatch_cold -17.90 dBm (extracted core, ideal core ground, commit c405ff2).
+
+45. Input P1dB behind the package ground
+----------------------------------------
+
+With the split ground input P1dB fell by about 2.7 dB at tt and missed the -18 dBm row at the cold corners: -18.85 dBm at ss_cold, -18.15 at ff_cold and -20.16 at ss_cold_rcbcs, where the small-signal gain rose from 16.8 to 18.1 dB and output P1dB fell by 1.4 dB (``signoff sim signoff/bohvane.toml p1db`` at the six corners on commit a3f4b5a). The output current returns through vss's 0.3 nH, so vss moves at about 0.21 times the output voltage, and that reaches stage 1 through Q1's Cbc and the b1 and e1 wiring capacitance to vss. Stage 1's gain measured against vss rises by 1.3 dB, and it compresses by 0.34 dB at P1dB where it compressed by 0.11 dB on an ideal pin. A series trap that shorts vss at 5.5 GHz gives -17.92 dBm and one at 11 GHz changes nothing, so the fundamental alone does it. The trims below were run on scratch copies of the ramp deck at ss_cold_rcbcs.
+
+- C3 alone at 1.6 to 4.0 pF: -19.94 to -20.29 dBm. C2 at 0.7 or 0.8 pF: -20.3 dBm.
+- L1 1.05 nH, LC 2.2 nH and C3 1.2 pF, which cancels the ground wire's reactance in the load: -18.86 dBm, with -17.39 at ss_cold and -16.54 at ff_cold, but S22 at ff_cold at -10.65 dB, too close for the mismatch row. C3 at 1.4 pF: -18.98 dBm with S22 -11.38 dB.
+- On top of that, Cf at 1.2 or 3.0 pF, or RC2 at 4 ohm: -18.79 to -18.88 dBm. LC 2.4 nH with L1 1.0 nH: -18.58 dBm with S22 -9.88 dB.
+- RB2 and RBR2 at half or a quarter: -19.64 and -18.97 dBm with NF at ss_hot 3.85 and 4.08 dB. RB1 and RBR1 at 1 kohm: -18.24 dBm with NF 4.16 dB. LE at 0.2 nH: -17.84 dBm with NF 3.99 dB and S22 -9.85 dB. Cex at 0.5 pF: -18.15 dBm with NF 4.41 dB.
+- About 8 % more Ic2: -19.58 dBm, with power at tt past 15.2 mW and RE2's contacts past their current limit at ff_hot. 5 pF from vss to vss_in made the amplifier unstable.
+
+NF at ss_hot bounds every trim that lowers the gain ahead of Q2. A second vss bond (0.15 nH) with C3 at 1.8 pF reaches -18.03 dBm, and moving Q1's b1 and e1 wiring capacitance off vss another 0.8 dB, neither yet built. The row stands in signoff/pending.
