@@ -493,6 +493,41 @@ The same review of the landed design found the rows below in the model, in the s
 
 Refitting the cubic term showed that the compression ramp's Gear integration put the transistors' P1dB 0.13 to 0.21 dB high against the trapezoidal rule, which matched a run at reltol 1e-6 and half the step within 0.002 dB at tt (doc/failures.rst section 32). The p1db bench's ramp, which the locked rows ip1db and vce_peak read, now runs on the trapezoidal rule as well. In the CI run ip1db is at least -17.14 dBm (ss_cold_rcbcs), where Gear read -16.95 dBm, vce_peak at most 1.534 V (ff_hot), and ip1db_mismatch_cold at least -17.56 dBm. The held tones of ``make p1db-steps`` and ``make overdrive`` keep Gear, and the settled-tone check of doc/crossings.rst has not been run again on the trapezoidal ramp.
 
+10. Review of the wired and decoupled design
+--------------------------------------------
+
+The landed design with its wiring redrawn, its on-chip decoupling and a package in the supply was reviewed once more, by a reviewer who had no part in it, for the ground a package gives, the reference's tolerance, the wiring's maximum resistance and the documents. The rows below are its findings and what became of them. The stage-2 mirror change and the ground split were settled on scratch runs before they were built; the split's own review is section 11. Unless a row says otherwise, the figures are from the clean-clone CI run named in the README, on the extracted core with the lumped coils, vcc through 1 nH and 0.1 ohm, and vss and vss_in each through 0.3 nH and 0.02 ohm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 30 25 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - R55
+     - serious
+     - Every bench had an ideal ground. With a common 0.5 nH between die and board, mu fell to 0.917 at 19.7 GHz at ff_cold, and mu was judged only to 20 GHz.
+     - The 0.917 was a mode of the pad pairs alone, because ngspice took the core's ground port gnd as the global ground (doc/failures.rst section 40). The core's ground is now vss. Behind one common ground the amplifier holds only to 0.06 nH (section 41), so the ground is split: vss_in takes LE's return, LB's substrate and the input pad pair, vss the core, each through 0.3 nH and 0.02 ohm in every bench, with LE at 0.1 nH and LB damped (section 42). The sp bench sweeps to 40 GHz, with the own row mu_wide_min. A series rppd at Q2's base moved mu by at most 0.018 and was not built.
+     - mu_wide_min at every corner of the sign-off run; ``make supply`` over the supply and both ground pins at tt and ff_cold; the core's own rows core_s11_max and core_mu_wide_min. The 0.5 nH aim holds on vss (with vss_in at 0.3 to 0.4 nH), not as a common ground. Input P1dB now misses at the cold corners (section 45) and the split's review findings G2 to G7 are open, both in signoff/pending.
+   * - R56
+     - serious
+     - Power at tt was 15.85 mW against 16 mW with every current a fixed ratio of iref, so iref 1 % high failed the power row. The bias branches drew 1.8 mA.
+     - The stage-2 mirror runs at 1:8.6 (P2 90 fingers, RER2 133 ohm, RBR2 7.1 kohm), so the branches draw about 1.3 mA with Ic2 within 1.4 % of before. A higher ratio spread Ic2 over process and temperature (doc/failures.rst section 44). Own row power_iref_high (dc bench at tt with iref_scale 1.05, at most 16 mW). ``make crossings`` runs iref 5 % low and high where each row is least and writes doc/crossings.rst.
+     - power at tt 15.13 mW and power_iref_high 15.88 mW in the sign-off run. p2_headroom reads 0.122 V at ss_cold and stays in signoff/pending. doc/crossings.rst names its run and design.
+   * - R57
+     - minor
+     - The README said peak Vce stays well inside the rating, drew the stage-2 mirror as 1:5, lna_bias.spice gave P2 0.14 V, and bohvane.toml said ff_hot draws about 18 mW.
+     - Each rewritten from the runs of this design.
+     - Read in README.md, cells/lna_bias.spice and signoff/bohvane.toml. Closed.
+   * - R58
+     - minor
+     - Cex's path, which moves NF most, had no wiring row, and the wiring took only the typical via resistance.
+     - Own rows wiring_cex_emitter and wiring_cex_base (at most 1 ohm, from the wired bench's 0.1 dB of NF an ohm). Every wiring row and the wired bench take the worse of the typical and the maximum via resistance of the SG13G2 Process Specification, section 2.14. Feeds, base feeds and RC2's straps that missed at the maximum were redrawn (doc/failures.rst sections 38 and 39). The base-feed figures stay square counting, which reads 1.6 to 1.8 times a fine mesh, and the README says so.
+     - Wiring rows and wired bench in the sign-off run. Closed.
+
 11. Review of the split package ground
 --------------------------------------
 

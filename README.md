@@ -65,23 +65,25 @@ The table below gives each figure at the typical corner and at the worst of the 
 
 Supply power is a typical-corner row. The stretch row power_corners runs the same dc bench at every corner and gates nothing: ff_hot draws 19.05 mW. mu above 1 GHz and wake-up have no row; their figures are from the same run's sp and tran benches. The model rows come from the model bench (section 4): its gain, NF and S21 from the extracted core, its compression, wake-up and the transistor two-tone from the schematic transistors with the extracted wiring capacitance. The maximum input in operation, -11.9 dBm at ff_hot where Q1's collector reaches 1.6 V, comes from held tones outside CI (`make overdrive`) on the circuit and layout of this design, and is also the datasheet's absolute maximum input (doc/datasheet.rst sections 2.2 and 6.2). The process specification's least BVceo of npn13G2 is 1.4 V, which Q1 passes at about -17.4 dBm at ff_hot, so the 1.6 V rating that the specification uses is the process target, not its minimum.
 
-The drawn wiring is measured by the wiring bench, which has no corner, at 85 C with the kit's typical sheet and via resistances (SG13G2 Process Specification, sections 2.13 to 2.15). The wired bench adds the measured paths at the device terminals of the extracted core and runs the sp and noise decks at every corner. The wiring moves S21 by -0.12 to -0.24 dB and NF by +0.05 to +0.15 dB. NF at ss_hot with the wiring counted is 3.74 dB, just short of the 3.7 dB aimed at. The table below gives the wiring's rows.
+The drawn wiring is measured by the wiring bench, which has no corner, at 85 C with the kit's typical sheet resistance and with both the typical and the maximum contact and via resistance (SG13G2 Process Specification, sections 2.13 to 2.15); each row takes the worse of the two. The wired bench adds the measured paths at the device terminals of the extracted core, at both via grades, and runs the sp and noise decks at every corner. The table below gives the wiring's rows, at the maximum via resistance with the typical in brackets. The base-feed figures come from square counting on the wide Metal5 base planes, which reads 1.6 to 1.8 times a fine finite-difference mesh of the same wiring, so they err high.
 
 | Path | Limit | Measured |
 |---|---|---|
-| Stage 1 ground return (RER1 to the vss pins) | at most 0.3 ohm | 0.179 ohm |
-| Stage 2 ground return (RE2 and RER2 to the vss pins) | at most 0.3 ohm | 0.279 ohm |
-| Decoupling ground return | at most 0.3 ohm | 0.127 ohm |
-| Q1's base feed, C1's plate to each base bar | at most 0.5 ohm | 0.409 ohm |
-| Q1's emitter path, each emitter to e1 | at most 0.5 ohm and 30 pH | 0.157 ohm, 2.9 pH |
-| Q2's base feed | at most 0.5 ohm | 0.395 ohm |
-| Q2's emitter path, each emitter to RE2 | at most 0.5 ohm | 0.334 ohm |
-| Collector-load feeds, c1 and c2 to RC1 and RC2 | at most 0.3 ohm | 0.198 and 0.178 ohm |
-| vcc feed to the decoupling | at most 0.3 ohm | 0.218 ohm |
-| Resistor straps against the resistor's value | at most 5 % | 4.43 % (RC2) |
+| Stage 1 ground return (RER1 to the vss pins) | at most 0.3 ohm | 0.179 (0.179) ohm |
+| Stage 2 ground return (RE2 and RER2 to the vss pins) | at most 0.3 ohm | 0.282 (0.279) ohm |
+| Decoupling ground return | at most 0.3 ohm | 0.127 (0.127) ohm |
+| Q1's base feed, C1's plate to each base bar | at most 0.5 ohm | 0.459 (0.313) ohm |
+| Q1's emitter path, each emitter to e1 | at most 0.5 ohm and 30 pH | 0.251 (0.157) ohm, 2.9 pH |
+| Cex's bottom plate to e1 | at most 1 ohm | 0.845 (0.816) ohm |
+| Cex's top plate to each Q1 base bar | at most 1 ohm | 0.728 (0.553) ohm |
+| Q2's base feed | at most 0.5 ohm | 0.438 (0.325) ohm |
+| Q2's emitter path, each emitter to RE2 | at most 0.5 ohm | 0.440 (0.334) ohm |
+| Collector-load feeds, c1 and c2 to RC1 and RC2 | at most 0.3 ohm | 0.192 (0.110) and 0.173 (0.096) ohm |
+| vcc feed to the decoupling | at most 0.3 ohm | 0.224 (0.208) ohm |
+| Resistor straps against the resistor's value | at most 5 % | 4.65 % (RC2) |
 | Wires, vias and contacts over their current limit at ff_hot | 0 | 0 |
 
-The current check takes the ff_hot currents of this design (Ic2 8.53 mA). Its most loaded element carries 0.98 of its limit, so the margin there is thin, and the datasheet rates iref at no more than its ff_hot value for that reason.
+The current check takes the ff_hot currents of this design (Ic2 8.63 mA). Its most loaded element, a contact of RE2, carries 0.99 of its limit, so the margin there is thin, and the datasheet rates iref at no more than its ff_hot value for that reason.
 
 The mismatch rows draw fixed-seed mismatch for every device of the core. Over 30 samples of dc at tt, Ic1 spreads 5.8 % and Ic2 3.6 % (sigma over mean, rows ic1_spread and ic2_spread, at most 6 % and 4 %). Over 30 samples of p1db at each of ss_cold, ff_cold and ss_cold_rcbcs, the least of the 90 input P1dB figures is -17.56 dBm (row ip1db_mismatch_cold). Over ten samples at tt, S21 runs from 15.82 to 16.11 dB and S11 from -16.75 to -16.06 dB.
 
