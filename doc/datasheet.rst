@@ -525,61 +525,67 @@ The specification states power at tt, where it is |power.typ|. The stretch row p
 6.5 Supply and ground inductance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every testbench feeds vcc through 1 nH and 0.1 ohm and has an ideal ground. ``make supply`` runs the sp bench on the extracted core at tt and ff_cold over the supply inductance (lsupply, 0 to 3 nH, in series with 0.1 ohm) and a common inductance between the die ground and the board (lground, 0 to 0.5 nH). The amplifier, its coils and the pad pair sit on the die ground, and the ports, the supply source and the reference sit on the board. The run on commit ad41c0d covered 7 supply and 7 ground values at both corners, 98 points in all.
+Every testbench feeds vcc through 1 nH and 0.1 ohm and brings each ground pin from the board through 0.3 nH and 0.02 ohm of its own: vss for the core, the output pad pair and the coils L1 and LC, and vss_in for LE's return, LB's substrate and the input pad pair. The ports, the supply source and the reference sit on the board. ``make supply`` runs the sp bench on the extracted core at tt and ff_cold, once over the supply inductance (0 to 3 nH) and once over both ground inductances (0.1 to 0.6 nH each), on the circuit and layout of commit 1d660c9.
 
-The supply inductance does not limit stability over the swept range. With lground at most 0.4 nH, mu stays above 1 from 0.1 to 20 GHz at every supply inductance and both corners, and is least at 0.1 GHz (1.00344 at tt and 1.00388 at ff_cold). Above 1 GHz its least falls as the ground inductance grows, as listed below for 1 nH of supply inductance.
+The supply inductance does not limit the amplifier. From 0 to 3 nH mu stays above 1 up to 40 GHz and is least at 0.1 GHz (1.0025 at tt and 1.0028 at ff_cold), and S11 stays at or below -12.9 dB at ff_cold and -13.3 dB at tt.
+
+The ground pins set the limits. vss_in is part of LE's degeneration, so it sets the input match, and vss carries the output current. The table below gives S11 at tt and ff_cold over the two inductances. Every point in it has mu above 1 from 0.1 to 40 GHz except vss 0.6 nH with vss_in 0.2 nH at ff_cold (0.928 at 5.55 GHz), and with vss_in at 0.1 nH the amplifier oscillates at ff_cold once vss reaches 0.4 nH.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 35 35
+   :widths: 16 14 14 14 14 14 14
 
-   * - lground (nH)
-     - tt, mu least above 1 GHz
-     - ff_cold, mu least above 1 GHz
-   * - 0
-     - 1.2068
-     - 1.1980
+   * - vss (nH)
+     - tt, vss_in 0.2
+     - tt, vss_in 0.3
+     - tt, vss_in 0.4
+     - ff_cold, vss_in 0.2
+     - ff_cold, vss_in 0.3
+     - ff_cold, vss_in 0.4
+   * - 0.1
+     - -12.25
+     - -16.78
+     - -19.11
+     - -13.57
+     - -18.23
+     - -17.32
+   * - 0.2
+     - -11.73
+     - -16.82
+     - -17.09
+     - -13.18
+     - -17.59
+     - -15.30
    * - 0.3
-     - 1.1640
-     - 1.1792
+     - -10.67
+     - -14.59
+     - -15.26
+     - -11.54
+     - -14.59
+     - -13.56
    * - 0.4
-     - 1.0606
-     - 1.0470
-   * - 0.45
-     - 1.0262
-     - 0.9736
+     - -9.56
+     - -12.96
+     - -13.85
+     - -9.93
+     - -12.52
+     - -12.13
    * - 0.5
-     - 0.9923
-     - 0.9158
+     - -8.65
+     - -11.72
+     - -12.74
+     - -8.63
+     - -10.97
+     - -10.96
+   * - 0.6
+     - -7.89
+     - -10.74
+     - -11.84
+     - -7.57
+     - -9.76
+     - -10.00
 
-The points that fail are listed below. The supply inductance moves their mu by less than 0.001.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 16 22 22 24
-
-   * - Corner
-     - lground (nH)
-     - lsupply (nH)
-     - mu, least
-     - at (GHz)
-   * - ff_cold
-     - 0.45
-     - 0 to 3
-     - 0.9733 to 0.9736
-     - 20.0
-   * - ff_cold
-     - 0.5
-     - 0 to 3
-     - 0.9156 to 0.9158
-     - 19.725 to 19.75
-   * - tt
-     - 0.5
-     - 0 to 3
-     - 0.9920 to 0.9923
-     - 18.825
-
-The common ground inductance must therefore stay at or below 0.4 nH. That limit holds over the sweep alone. At 0.45 nH and ff_cold the least mu lies at 20 GHz, the top of the sweep, and as the ground inductance falls the dip moves up in frequency, so the margin above 20 GHz at 0.4 nH is not known from this run. The failures are recorded and not fixed in this design. A package ground is to be added to every testbench.
+S11 is given in dB, greatest from 5.15 to 5.925 GHz. vss_in must therefore stay from 0.3 to 0.4 nH and vss at or below 0.5 nH, which section 2.3 states. The input P1dB of the testbenches' 0.3 nH on vss misses the specification at the cold corners (section 8), and less inductance on vss helps it. The sweep moves one pair of ideal wires to an ideal board. Coupling between the two wires, board inductance that they share, both pins on one wire and the substrate between the two grounds each break stability in the review's runs (doc/design_review.rst, section 11), so the two pins must take separate wires and separate board vias. None of those cases is in the testbenches.
 
 7. Model
 --------
