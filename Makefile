@@ -122,7 +122,8 @@ crossings: setup gds
 	    --out $(CROSSINGS_OUT)/held_$$corner || status=1; \
 	done; \
 	$(PYTHON) doc/crossings_table.py $(CROSSINGS_OUT) doc/crossings.rst --seconds $$(( $$(date +%s) - start )) \
-	  --cores $(CROSSINGS_JOBS) && exit $$status
+	  --cores $(CROSSINGS_JOBS) --design "the circuit and layout of commit $$(git describe --always --dirty 2>/dev/null || echo unknown)" \
+	  && exit $$status
 
 # ------------------------------------------------------------------------------
 # Files from the last run
