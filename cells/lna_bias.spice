@@ -12,11 +12,12 @@
 * P2 keeps 0.123 V at ss_cold and 0.166 V at ss_cold_rcbcs (dc bench,
 * extracted core), since its drain sits at Q2's base voltage plus RB2's drop.
 xp0   iref iref vcc vcc sg13_lv_pmos w=80e-6   l=1e-6 ng=10  as=17.76e-12  ad=14.8e-12   ps=100.44e-6  pd=83.7e-6
-xp1   n1   iref vcc vcc sg13_lv_pmos w=240e-6  l=1e-6 ng=30  as=47.36e-12  ad=44.4e-12   ps=267.84e-6  pd=251.1e-6
+xp1   n1   iref vcc vcc sg13_lv_pmos w=224e-6  l=1e-6 ng=28  as=44.2e-12   ad=41.44e-12  ps=249.98e-6  pd=234.36e-6
 xp2   n2   iref vcc vcc sg13_lv_pmos w=720e-6  l=1e-6 ng=90  as=136.16e-12 ad=133.2e-12  ps=770.04e-6  pd=753.3e-6
 
-* end dummies, one drain strip at each end of the row tied to vcc
-xpd   vcc  iref vcc vcc sg13_lv_pmos w=32e-6   l=1e-6 ng=4   as=8.88e-12   ad=5.92e-12   ps=50.22e-6   pd=33.48e-6
+* dummies, one drain strip at each end of the row and one in the middle, tied
+* to vcc
+xpd   vcc  iref vcc vcc sg13_lv_pmos w=48e-6   l=1e-6 ng=6   as=12.04e-12  ad=8.88e-12   ps=68.08e-6   pd=50.22e-6
 
 * ------------------------------------------------------------------------------
 * Stage 1 mirror, 1:12, PTAT

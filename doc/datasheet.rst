@@ -702,15 +702,17 @@ Its parameters are listed below. The sign-off run's model bench writes the first
    :start-after: .. block: run
    :end-before: .. end: run
 
-Every row of the specification is met at every corner of the run, and so is every own row but p2_headroom, so the verdict is SIGNOFF OPEN and not SIGNOFF PASS.
+Behind the package ground of the testbenches one row of the specification misses: input P1dB at the cold corners. The own rows that follow from it miss as well, and so does p2_headroom. Every missed row stands in signoff/pending, so the verdict is SIGNOFF OPEN and not SIGNOFF PASS.
 
+- ip1db. Input P1dB is |ip1db.worst| against -18 dBm. The output current returns through the 0.3 nH of vss, whose voltage reaches stage 1 through Q1's Cbc and the b1 and e1 wiring. That raises the gain by about 1.3 dB and compresses stage 1 early. The trims of the coils, C3 and the bias resistors that were tried are in doc/failures.rst, section 45. Less inductance on vss, or Q1's wiring kept off vss, is where the margin is.
+- ip1db_mismatch_cold, model_ip1db and iip3_transistors follow from the same cause at the cold corners.
 - p2_headroom. P2 keeps |p2_headroom.worst| of source-drain voltage against 0.2 V. Its drain sits at Q2's base voltage plus the base-compensation drop, and three attempts did not reach 0.2 V without giving up RE2's degeneration (doc/failures.rst, section 27).
 - cf_short_s21. With Cf shorted, Rf pulls Q2's base up towards its collector, so Q2's current and S21 rise and s21_min still passes. cf_short_power catches the same patch by the power row.
 
-The sign-off's extraction carries no wire resistance. layout/wiring.py measures the drawn wiring with KLayout's resistance extractor, and the wired bench adds the measured paths to the extracted core (README, section 1). Those figures take the kit's typical via resistance at 85 C, not its maximum.
+The sign-off's extraction carries no wire resistance. layout/wiring.py measures the drawn wiring with KLayout's resistance extractor, and the wired bench adds the measured paths to the extracted core (README, section 1), at the worse of the kit's typical and maximum via resistance at 85 C.
 
 Stage 1's mirror has no degeneration of its own, so its share of the Ic1 spread stays open (doc/design_review.rst, B3), although the row ic1_spread is met.
 
-The common ground inductance limit of section 6.5 comes from a sweep outside the sign-off, whose testbenches keep an ideal ground, and mu fails at 0.45 nH at ff_cold and at 0.5 nH at tt.
+The two ground pins are modelled as separate ideal wires to an ideal board. Coupling between them, board inductance that they share, the substrate between the two grounds and an ESD discharge across them are not in the testbenches, and each breaks stability or stresses Q1 in the review's runs (section 6.5 and doc/design_review.rst, section 11). The 150 ohm rppd and 18 fF cap_cmim that damp LB are simulated but not yet drawn.
 
 The stretch rows nf_stretch (noise figure at most 3 dB at tt) and s11_stretch (S11 at most -14 dB at tt) gate nothing. This run gives |nf_stretch.typ| and |s11_stretch.typ|, and section 3.1 gives their status.

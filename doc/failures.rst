@@ -294,3 +294,8 @@ With the split ground input P1dB fell by about 2.7 dB at tt and missed the -18 d
 - About 8 % more Ic2: -19.58 dBm, with power at tt past 15.2 mW and RE2's contacts past their current limit at ff_hot. 5 pF from vss to vss_in made the amplifier unstable.
 
 NF at ss_hot bounds every trim that lowers the gain ahead of Q2. A second vss bond (0.15 nH) with C3 at 1.8 pF reaches -18.03 dBm, and moving Q1's b1 and e1 wiring capacitance off vss another 0.8 dB, neither yet built. The row stands in signoff/pending.
+
+46. Stage-1 current after LE shrank
+-----------------------------------
+
+LE's lumped model carries its Q = 10 resistance at DC too, and RER1 was sized at 12 times LE's 1.38 ohm. With LE at 0.1 nH its resistance is 0.35 ohm, so Q1's Vbe rose against QR1's and Ic1 went from 3.59 to 3.88 mA at tt. Power at tt became 15.49 mW, and 16.26 mW with iref 5 % high, which failed power_iref_high in the sign-off run of commit 1d660c9. RER1 at 12 times the new resistance would be about 4.6 ohm, and its straps would then be 16 % of its body against the 5 % row. P1 went from 30 to 28 fingers instead (a dummy drain strip in the middle of the mirror row): Ic1 3.62 mA, power 15.15 mW, and 15.90 mW with iref 5 % high (dc bench at tt). Q1's emitter now degenerates its share of the area mismatch less, and ic1_spread reads 6.1 % against 6 % (30 samples at tt), which stands in signoff/pending.

@@ -94,14 +94,14 @@ INDUCTANCE = ["q1_base", "q1_emitter"]
 RESISTORS  = ["rppd", "rhigh", "rsil"]
 
 # Bias currents at ff_hot, the corner of most current, from the dc bench at
-# ff_hot on the extracted core of c405ff2 (ic1_ma 4.4640, ic2_ma
-# 8.6257, power_mw 18.435). The mirrors carry 1, 3 and 9 times iref, 119.3 uA
-# at 85 C; with ic1 and ic2 that is 14.64 mA, against 14.63 mA from the power
-# at 1.26 V.
-IC1  = 4.4640e-3
-IC2  = 8.6257e-3
+# ff_hot on the extracted core of the split-ground design with P1 at 28
+# fingers (ic1_ma 4.5377, ic2_ma 8.6277, power_mw 18.500). The mirrors carry
+# 1, 2.8 and 9 times iref, 119.3 uA at 85 C; with ic1 and ic2 that is 14.69 mA,
+# against 14.68 mA from the power at 1.26 V.
+IC1  = 4.5377e-3
+IC2  = 8.6277e-3
 IREF = 100e-6 * (85 + 273.15) / 300.15
-IP1  = 3 * IREF
+IP1  = 2.8 * IREF
 IP2  = 9 * IREF
 
 # Base currents (tens of uA) are left out, and so are the mirror buses and
