@@ -240,7 +240,7 @@ The amplifier is specified over the conditions below. Band, supply, temperature,
 
 The amplifier has no ESD protection of its own. Every testbench places the kit's diodevdd_2kv and diodevss_2kv at rfin, between the pad, vcc and vss_in, and at rfout, between the pad, vcc and vss, as the pad ring of the product must, and every figure of this datasheet includes that pair unless a sentence says otherwise. The protection level is the kit's rating of the pair, and no discharge was simulated.
 
-The pair loads both ports. The table below compares the sp bench at tt with and without it (``make esd``, which sets the deck parameter esd to 1 and 0, on the extracted core of commit ad41c0d).
+The pair loads both ports. The table below compares the sp bench at tt with and without it (``make esd``, which sets the deck parameter esd to 1 and 0, on the extracted core of commit fb1df83). Without the pair the input ground vss_in carries only LE's return and LB's substrate, so the run also shows how much of the input match the pair's capacitance to vss_in sets.
 
 .. list-table::
    :header-rows: 1
@@ -251,32 +251,32 @@ The pair loads both ports. The table below compares the sp bench at tt with and 
      - Without
      - Unit
    * - S21, least in band
-     - 15.90
-     - 15.95
+     - 16.79
+     - 16.85
      - dB
    * - S11, greatest in band
-     - -16.57
-     - -16.27
+     - -14.48
+     - -12.66
      - dB
    * - S22, greatest in band
-     - -12.71
-     - -15.07
+     - -17.83
+     - -15.33
      - dB
    * - S12, greatest in band
-     - -33.51
-     - -33.24
+     - -28.87
+     - -28.80
      - dB
    * - S21 peak
-     - 5.179
-     - 5.195
+     - 5.363
+     - 5.421
      - GHz
    * - mu, least from 1 to 20 GHz
-     - 1.2068
-     - 1.2233
+     - 1.1440
+     - 1.1483
      -
    * - K, least from 0.1 to 20 GHz
-     - 3.5772
-     - 3.4887
+     - 2.0526
+     - 1.9503
      -
 
 ``make esd`` also writes build/touchstone/bohvane_tt_esd_1.0.s2p and bohvane_tt_esd_0.0.s2p, and ``make touchstone`` writes one file a corner from a sign-off run, all with the pair. The second header line of every file names the pad pair, or its absence, and the supply and ground impedance (1 nH and 0.1 ohm in vcc, 0.3 nH and 0.02 ohm in each of vss and vss_in).
