@@ -163,7 +163,7 @@ The targets below run outside CI. Those that read results take the newer finishe
 |---|---|---|
 | `make gds` | draws the core into build/gds/lna_core.gds; `make sim` and `make signoff` call it first | none |
 | `make layout-image` | redraws doc/img/layout.png | none |
-| `make crossings` | runs every bench once at the crossings of the ranges (doc/crossings.rst) | none |
+| `make crossings` | every bench at the crossings of the ranges, the benches where each row is least at iref 5 % low, nominal and 5 % high, and held tones at the three cold corners; writes doc/crossings.rst (CROSSINGS_JOBS=N runs N simulations at a time) | none |
 | `make p1db-steps CORNER=ss_cold` | settled tones around the compression point at one corner | none |
 | `make noise-load` | the noise bench with and without the load's noise, on one netlist | none |
 | `make overdrive` | held tones from -36 to +5 dBm at ff_hot and ss_cold, with gain and both collectors' peak Vce | none |
