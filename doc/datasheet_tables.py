@@ -104,6 +104,7 @@ NUMBER    = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINTED   = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$")
 SAMPLE    = re.compile(r"^(\S+) sample (\d+)$")
 STATISTIC = re.compile(r"^(\S+), (\S+) of (\d+) samples$")
+AT        = re.compile(r"^(\S+)(?: [A-Za-z_]\w*=\S+)+$")
 
 NOT_IN_RUN   = "not in this run"
 FAULT_STATES = {"pass": "caught", "fail": "not caught"}
@@ -188,7 +189,10 @@ def read_values(path, specs, corner_names):
         corner = place(line["where"])[0]
         if corner not in corner_names:
             raise DatasheetError(f"{where}: '{line['where']}' names no corner of the configuration")
-        values.setdefault(spec["name"], []).append((line["where"], to_float(line["value"], where)))
+        # a row's own parameters (at = {...}) are in its definition, so its place is the corner
+        at = AT.match(line["where"])
+        place_name = at[1] if at else line["where"]
+        values.setdefault(spec["name"], []).append((place_name, to_float(line["value"], where)))
     if not values:
         raise DatasheetError(f"{path}: no figures")
     return values
@@ -202,6 +206,9 @@ def place(where):
     match = STATISTIC.match(where)
     if match:
         return match[1], None, match[2]
+    match = AT.match(where)
+    if match:
+        return match[1], None, None
     if not re.fullmatch(r"\S+", where):
         raise DatasheetError(f"values.csv: '{where}' is neither a corner, a sample nor a statistic")
     return where, None, None

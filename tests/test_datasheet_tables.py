@@ -542,3 +542,23 @@ def test_model_bench_figures_name_their_netlist():
     assert tables.netlist({"name": "iip3", "figure": "model.iip3_dbm"}) == "model"
     assert tables.netlist({"name": "t", "figure": "model.tones_iip3_dbm"}) == tables.NETLISTS["p1db"]
     assert "extracted core" in tables.netlist({"name": "e", "figure": "model.s21_error_db"})
+
+
+# ------------------------------------------------------------------------------
+# Places with a row's own parameters
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("where, expected", [
+    ("tt iref_scale=1.05", ("tt", None, None)),
+    ("ff_hot lground=0.5n lground_in=0.3n", ("ff_hot", None, None)),
+    ("ss_cold sample 7", ("ss_cold", 7, None)),
+    ("tt", ("tt", None, None)),
+])
+def test_place_of_a_parameter_point(where, expected):
+    assert tables.place(where) == expected
+
+
+@pytest.mark.parametrize("where", ["tt iref_scale", "tt =1.05", "tt iref_scale=1.05 extra"])
+def test_garbled_place_fails(where):
+    with pytest.raises(tables.DatasheetError):
+        tables.place(where)
