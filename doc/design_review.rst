@@ -302,6 +302,49 @@ The shift at tt is given below, from ``signoff sim signoff/bohvane.toml BENCH --
      - -14.51 dBm
      -
 
+On the split-ground design the same comparison at tt reads as below: ``signoff sim signoff/bohvane.toml sp noise --corner tt --samples 0 --schematic`` on commit fb1df83, against the extracted core in that commit's sign-off run. The wiring capacitance now moves the match much more, because the redrawn base planes, feeds and the larger decoupling all load the tanks: the S21 peak moves from 6.08 to 5.36 GHz and S22 from -7.46 to -17.83 dB. The design is centred on the extracted core, so the schematic alone misses S22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Schematic
+     - Extracted
+     - Shift
+   * - S21, least in band
+     - 14.650 dB
+     - 16.790 dB
+     - +2.14 dB
+   * - S21 variation in band
+     - 0.709 dB
+     - 0.534 dB
+     - -0.18 dB
+   * - S21 peak
+     - 6.077 GHz
+     - 5.363 GHz
+     - -0.71 GHz
+   * - S11, greatest in band
+     - -15.70 dB
+     - -14.48 dB
+     - +1.22 dB
+   * - S22, greatest in band
+     - -7.46 dB
+     - -17.83 dB
+     - -10.37 dB
+   * - NF, greatest in band
+     - 2.600 dB
+     - 2.558 dB
+     - -0.04 dB
+   * - mu, least from 0.1 to 40 GHz
+     - 1.0025
+     - 1.0025
+     - 0
+   * - mu, least from 1 to 20 GHz
+     - 1.1422
+     - 1.1440
+     - +0.0018
+
 7. Review of the model
 ----------------------
 

@@ -27,43 +27,46 @@ The core carries its own supply decoupling (lna_decap): 20 pF of cap_cmim direct
 
 ## 1. Results
 
-The table below gives each figure at the typical corner and at the worst of the six sign-off corners: the five locked ones and ss_cold_rcbcs (slow HBT at 1.14 V and -40 C with bcs passives), which the bias review added. Unless a row says otherwise, every figure comes from the clean-clone CI run of commit 9ced0ab (`.ci/run` under `env -i` with an empty HOME, 17 min 27 s on 8 cores), which ran `signoff run signoff/bohvane.toml` on the extracted core with the lumped coils and with vcc fed through 1 nH and 0.1 ohm. Compression runs the schematic transistors with the extracted wiring capacitance, as the specification keeps it on the schematic, and its ramp runs on the trapezoidal rule (doc/failures.rst section 32).
+The table below gives each figure at the typical corner and at the worst of the six sign-off corners: the five locked ones and ss_cold_rcbcs (slow HBT at 1.14 V and -40 C with bcs passives), which the bias review added. Unless a row says otherwise, every figure comes from the clean-clone CI run of commit fb1df83 (`.ci/run` under `env -i` with an empty HOME, 16 min 5 s on 8 cores), which ran `signoff run signoff/bohvane.toml` on the extracted core with the lumped coils, vcc fed through 1 nH and 0.1 ohm, and vss and vss_in each through 0.3 nH and 0.02 ohm. Compression runs the schematic transistors with the extracted wiring capacitance, as the specification keeps it on the schematic, and its ramp runs on the trapezoidal rule (doc/failures.rst section 32).
 
 | Figure | Limit | Typical | Worst corner |
 |---|---|---|---|
-| S21, least in band | at least 11 dB | 15.90 dB | 13.39 dB (ss_hot) |
-| S21 variation in band | at most 1.5 dB | 0.59 dB | 0.92 dB (ss_cold_rcbcs) |
-| Frequency of the S21 peak | 5.15 to 5.925 GHz at tt | 5.18 GHz | |
-| S11, greatest in band | at most -10 dB | -16.57 dB | -13.02 dB (ff_hot) |
-| S22, greatest in band | at most -10 dB | -12.71 dB | -11.00 dB (ff_cold) |
-| S12, greatest in band | at most -25 dB | -33.51 dB | -32.97 dB (ss_cold) |
-| Noise figure, greatest in band, 290 K source | at most 4 dB | 2.46 dB | 3.59 dB (ss_hot) |
-| S21, least in band, with the drawn wiring's resistance | at least 11 dB | 15.69 dB | 13.15 dB (ss_hot) |
-| Noise figure with the drawn wiring's resistance | at most 4 dB | 2.57 dB | 3.74 dB (ss_hot) |
-| Stability factor mu, 0.1 to 20 GHz | above 1 | 1.0034750 | 1.0026735 (ss_cold_rcbcs) |
-| Stability factor mu, 1 to 20 GHz | none | 1.2068 | 1.1712 (ss_cold_rcbcs) |
-| Input P1dB at 5.5 GHz, ramp | at least -18 dBm | -15.00 dBm | -17.14 dBm (ss_cold_rcbcs) |
-| Peak Vce at the P1dB drive | at most 1.6 V | 1.397 V | 1.534 V (ff_hot) |
-| Transient gain at 5.5 GHz from power-up | at least 11 dB | 16.33 dB | 13.86 dB (ss_hot) |
-| Supply power, enabled | at most 16 mW at tt | 15.85 mW |  |
-| P2's source-drain voltage | at least 0.2 V | 0.236 V | 0.124 V (ss_cold), not met |
-| Wake-up from pd released | none | 69.3 ns | 100.3 ns (ff_cold) |
-| Supply current with pd held high, beyond iref | at most 5 uA | 0.006 uA | 0.258 uA (ff_hot) |
-| The same before release and after re-assertion | at most 5 uA | 0.015 uA | 0.264 uA (ff_hot) |
-| Gain with pd high | at most -20 dB | -33.2 dB | -31.3 dB (ss_cold_rcbcs) |
-| Ring-down after a 10 fC kick into Q2's base, 50 ohm load | at most 3 ns | 0.769 ns | 0.832 ns (ss_hot) |
-| The same into a 5.5 GHz band-pass load | at most 3 ns | 0.744 ns | 0.854 ns (ff_cold) |
+| S21, least in band | at least 11 dB | 16.79 dB | 13.64 dB (ss_hot) |
+| S21 variation in band | at most 1.5 dB | 0.53 dB | 0.86 dB (ss_cold_rcbcs) |
+| Frequency of the S21 peak | 5.15 to 5.925 GHz at tt | 5.36 GHz | |
+| S11, greatest in band | at most -10 dB | -14.48 dB | -11.83 dB (ss_cold) |
+| S22, greatest in band | at most -10 dB | -17.83 dB | -13.14 dB (ff_hot) |
+| S22, mean plus three sigma of 30 mismatch samples | at most -10 dB at ff_cold | | -12.87 dB (ff_cold) |
+| S12, greatest in band | at most -25 dB | -28.87 dB | -28.29 dB (ss_cold_rcbcs) |
+| Noise figure, greatest in band, 290 K source | at most 4 dB | 2.56 dB | 3.79 dB (ss_hot) |
+| S21, least in band, with the drawn wiring's resistance | at least 11 dB | 16.47 dB | 13.29 dB (ss_hot) |
+| Noise figure with the drawn wiring's resistance | at most 4 dB | 2.68 dB | 3.96 dB (ss_hot) |
+| Stability factor mu, 0.1 to 20 GHz | above 1 | 1.0025229 | 1.0019388 (ss_cold_rcbcs) |
+| Stability factor mu, 0.1 to 40 GHz | above 1 | 1.0025229 | 1.0019388 (ss_cold_rcbcs) |
+| Stability factor mu, 1 to 20 GHz | none | 1.1440 | 1.1194 (ss_cold_rcbcs) |
+| Input P1dB at 5.5 GHz, ramp | at least -18 dBm | -17.48 dBm | -19.98 dBm (ss_cold_rcbcs), not met |
+| Peak Vce at the P1dB drive | at most 1.6 V | 1.402 V | 1.543 V (ff_hot) |
+| Transient gain at 5.5 GHz from power-up | at least 11 dB | 17.24 dB | 14.12 dB (ss_hot) |
+| Supply power, enabled | at most 16 mW at tt | 15.15 mW |  |
+| Supply power with iref 5 % high | at most 16 mW at tt | 15.90 mW |  |
+| P2's source-drain voltage | at least 0.2 V | 0.238 V | 0.122 V (ss_cold), not met |
+| Wake-up from pd released | none | 62.1 ns | 93.2 ns (ff_cold) |
+| Supply current with pd held high, beyond iref | at most 5 uA | 0.004 uA | 0.182 uA (ff_hot) |
+| The same before release and after re-assertion | at most 5 uA | 0.013 uA | 0.188 uA (ff_hot) |
+| Gain with pd high | at most -20 dB | -30.1 dB | -28.1 dB (ss_cold_rcbcs) |
+| Ring-down after a 10 fC kick into Q2's base, 50 ohm load | at most 3 ns | 0.477 ns | 0.642 ns (ss_cold) |
+| The same into a 5.5 GHz band-pass load | at most 3 ns | 0.741 ns | 0.824 ns (ss_cold_rcbcs) |
 | NF from device parts against the band run | at most 0.03 dB | 0.000 dB | 0.000 dB (tt) |
-| Model two-tone IIP3 at 5.5 GHz | at least -10 dBm | -4.29 dBm | -6.43 dBm (ss_cold_rcbcs) |
-| Model gain against extracted S21 at 5.5 GHz | at most 0.5 dB | 0.024 dB | 0.039 dB (ss_cold_rcbcs) |
-| Model gain against extracted S21 at 5.15 and 5.925 GHz | at most 0.5 dB | 0.042 dB | 0.058 dB (ss_cold_rcbcs) |
-| Model input P1dB against the transistors' | at most 0.5 dB | 0.054 dB | 0.153 dB (ss_cold_rcbcs) |
-| Model input P1dB | at least -18 dBm | -14.95 dBm | -16.99 dBm (ss_cold_rcbcs) |
-| Model IIP3 against a transistor two-tone at -30 dBm | at most 0.5 dB | 0.29 dB | 0.35 dB (ss_cold) |
-| Transistor two-tone IIP3 at -30 dBm | at least -10 dBm | -4.83 dBm | -7.18 dBm (ss_cold_rcbcs) |
+| Model two-tone IIP3 at 5.5 GHz | at least -10 dBm | -6.68 dBm | -9.14 dBm (ss_cold_rcbcs) |
+| Model gain against extracted S21 at 5.5 GHz | at most 0.5 dB | 0.030 dB | 0.055 dB (ss_cold_rcbcs) |
+| Model gain against extracted S21 at 5.15 and 5.925 GHz | at most 0.5 dB | 0.059 dB | 0.085 dB (ss_cold_rcbcs) |
+| Model input P1dB against the transistors' | at most 0.5 dB | 0.102 dB | 0.230 dB (ff_cold) |
+| Model input P1dB | at least -18 dBm | -17.38 dBm | -19.94 dBm (ss_cold_rcbcs), not met |
+| Model IIP3 against a transistor two-tone at -30 dBm | at most 0.5 dB | 0.24 dB | 0.37 dB (ss_cold_rcbcs) |
+| Transistor two-tone IIP3 at -30 dBm | at least -10 dBm | -7.34 dBm | -10.33 dBm (ss_cold_rcbcs), not met |
 | Failed checks of the model's testbench | 0 | 0 | 0 |
 
-Supply power is a typical-corner row. The stretch row power_corners runs the same dc bench at every corner and gates nothing: ff_hot draws 19.05 mW. mu above 1 GHz and wake-up have no row; their figures are from the same run's sp and tran benches. The model rows come from the model bench (section 4): its gain, NF and S21 from the extracted core, its compression, wake-up and the transistor two-tone from the schematic transistors with the extracted wiring capacitance. The maximum input in operation, -11.9 dBm at ff_hot where Q1's collector reaches 1.6 V, comes from held tones outside CI (`make overdrive`) on the circuit and layout of this design, and is also the datasheet's absolute maximum input (doc/datasheet.rst sections 2.2 and 6.2). The process specification's least BVceo of npn13G2 is 1.4 V, which Q1 passes at about -17.4 dBm at ff_hot, so the 1.6 V rating that the specification uses is the process target, not its minimum.
+Supply power is a typical-corner row. The stretch row power_corners runs the same dc bench at every corner and gates nothing: ff_hot draws 18.50 mW. mu above 1 GHz and wake-up have no row; their figures are from the same run's sp and tran benches. The model rows come from the model bench (section 4): its gain, NF and S21 from the extracted core, its compression, wake-up and the transistor two-tone from the schematic transistors with the extracted wiring capacitance. The maximum input in operation, -11.9 dBm at ff_hot where Q1's collector reaches 1.6 V, comes from held tones outside CI (`make overdrive`) on the design before the split ground, and has not been run again (doc/datasheet.rst sections 2.2 and 6.2). The process specification's least BVceo of npn13G2 is 1.4 V, which Q1 passed at about -17.4 dBm at ff_hot in that run, so the 1.6 V rating that the specification uses is the process target, not its minimum.
 
 The drawn wiring is measured by the wiring bench, which has no corner, at 85 C with the kit's typical sheet resistance and with both the typical and the maximum contact and via resistance (SG13G2 Process Specification, sections 2.13 to 2.15); each row takes the worse of the two. The wired bench adds the measured paths at the device terminals of the extracted core, at both via grades, and runs the sp and noise decks at every corner. The table below gives the wiring's rows, at the maximum via resistance with the typical in brackets. The base-feed figures come from square counting on the wide Metal5 base planes, which reads 1.6 to 1.8 times a fine finite-difference mesh of the same wiring, so they err high.
 
@@ -85,13 +88,13 @@ The drawn wiring is measured by the wiring bench, which has no corner, at 85 C w
 
 The current check takes the ff_hot currents of this design (Ic2 8.63 mA). Its most loaded element, a contact of RE2, carries 0.99 of its limit, so the margin there is thin, and the datasheet rates iref at no more than its ff_hot value for that reason.
 
-The mismatch rows draw fixed-seed mismatch for every device of the core. Over 30 samples of dc at tt, Ic1 spreads 5.8 % and Ic2 3.6 % (sigma over mean, rows ic1_spread and ic2_spread, at most 6 % and 4 %). Over 30 samples of p1db at each of ss_cold, ff_cold and ss_cold_rcbcs, the least of the 90 input P1dB figures is -17.56 dBm (row ip1db_mismatch_cold). Over ten samples at tt, S21 runs from 15.82 to 16.11 dB and S11 from -16.75 to -16.06 dB.
+The mismatch rows draw fixed-seed mismatch for every device of the core. Over 30 samples of dc at tt, Ic1 spreads 6.1 % and Ic2 2.9 % (sigma over mean, rows ic1_spread and ic2_spread, at most 6 % and 4 %), so ic1_spread misses (doc/failures.rst section 46). Over 30 samples of p1db at each of ss_cold, ff_cold and ss_cold_rcbcs, the least of the 90 input P1dB figures is -20.57 dBm (row ip1db_mismatch_cold). Over 30 samples of sp at ff_cold, S22's mean plus three sigma is -12.87 dB (row s22_mismatch). Over ten samples at tt, S21 runs from 16.66 to 17.17 dB and S11 from -14.43 to -14.08 dB.
 
-The verdict of the run is SIGNOFF OPEN, not PASS. Every row of the specification is met at all six corners, and so is every own row but p2_headroom: P2 keeps 0.124 V at ss_cold against 0.2 V, after three recorded attempts (doc/failures.rst section 27), and the row stands in signoff/pending. cf_short_s21 stays a listed miss, because Q2's current rises with Cf shorted and S21 with it (16.16 dB at tt); cf_short_power catches the same patch (20.50 mW at tt). P2 drawn with half its fingers fails iip3 (-11.35 dBm at ss_cold_rcbcs) and the model's P1dB (-20.95 dBm there). model_gain_offset fails model_s21 at every corner, and weak_pullup fails pd_leakage on the short pd bench (1167 to 6433 uA). signoff/pending also names the items with no sign-off figure: the wire resistance that the extraction leaves out (a 'tool:' row, with the wiring and wired rows standing in), the ground, which is ideal in every bench while `make supply` finds mu below 1 with more than 0.4 nH of common ground, and the maximum via resistance. signoff/lna_core.toml, the drawn core alone, ends SIGNOFF PASS in the same run.
+The verdict of the run is SIGNOFF OPEN, not PASS, once its two fault entries below stand in signoff/pending. With both ground pins behind their bond wires, input P1dB misses the specification at ss_cold (-18.67 dBm) and ss_cold_rcbcs (-19.98 dBm): the output current returns through vss's 0.3 nH, and that voltage reaches stage 1 and raises the gain by about 1.3 dB (doc/failures.rst section 45). ip1db_mismatch_cold, model_ip1db and iip3_transistors miss with it at the slow cold corners. ic1_spread misses by 0.1 %, and p2_headroom keeps its 0.122 V at ss_cold after three recorded attempts (section 27). Every other row of the specification and every other own row is met at all six corners, and each missed row stands in signoff/pending with its figure. cf_short_s21 stays a listed miss, because Q2's current rises with Cf shorted and S21 with it; cf_short_power catches the same patch (20.25 mW at tt). P2 drawn with half its fingers can no longer be caught by the model's P1dB, which misses without it, and at ss_cold_rcbcs the model bench refuses the fit because the transistors' P1dB falls to -24.6 dBm, so both p2_half entries stand in signoff/pending. model_gain_offset fails model_s21 at every corner (0.945 to 0.993 dB), and weak_pullup fails pd_leakage on the short pd bench (820 to 4164 uA). signoff/pending also names what no sign-off figure covers: the wire resistance that the extraction leaves out (a 'tool:' row, with the wiring and wired rows standing in), the split ground's cases that no bench models (coupling and shared inductance between the two ground wires, the substrate between the grounds, an ESD discharge across them), and the LB damping devices, which are not drawn yet. signoff/lna_core.toml, the drawn core alone, ends SIGNOFF PASS in the same run.
 
-doc/datasheet.rst is the datasheet, with its tables generated from the same run by doc/datasheet_tables.py. It gives the absolute maximum ratings, the recommended operating conditions, an ESD statement with the S-parameters at tt with and without the benches' pad pair, S12, K and delta at every corner, curves against temperature, the supply and ground inductance limits, and the receiver cascade across the band and at each band edge. `make touchstone` writes the S-parameters of each corner as .s2p files, each naming the pad pair and the supply impedance in its header.
+doc/datasheet.rst is the datasheet, with its tables generated from the same run by doc/datasheet_tables.py. It gives the absolute maximum ratings, the recommended operating conditions with the inductance each ground pin may have, an ESD statement with the S-parameters at tt with and without the benches' pad pair, S12, K and delta at every corner, curves against temperature, the supply and ground inductance limits, and the receiver cascade across the band and at each band edge. `make touchstone` writes the S-parameters of each corner as .s2p files, each naming the pad pair and the supply and ground impedances in its header.
 
-The crossings of the ranges and the settled-tone check of the compression ramp are run outside CI and recorded in doc/crossings.rst, on the design before the output match, the decoupling and the supply impedance changed, and with the ramp on Gear. They have not been run again on this design.
+The crossings of the ranges, the reference 5 % low and high where each row is least, and the settled-tone check of the compression ramp at the cold corners are run outside CI by `make crossings` and recorded in doc/crossings.rst, which names its run.
 
 ![S-parameters](doc/img/sparameters.png)
 ![Noise figure](doc/img/noise.png)
@@ -118,7 +121,7 @@ signoff/lna_core.toml judges the drawn core alone, with capacitance-only extract
 
 layout/rules.py measures two of the kit's rules on a GDS with its own code: LU.b (every part of an N+ active area in PWell within 20 um of a pSD tie) and the wide-line spacing rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR. It reads the layer numbers and values from the kit's DRC deck, prints a count for each rule and exits non-zero on any violation or on a layout it cannot read. On the drawn core it reports none. Its tests build small layouts that pass and fail each rule, and apply tie_far to a copy of the script.
 
-doc/design_review.rst (section 6) gives the shift from schematic to extracted core at tt for the earlier drawing (S21 fell by 0.15 dB and NF by 0.04 dB, and S11 improved by 2.3 dB). It has not been measured again on the redrawn core.
+doc/design_review.rst (section 6) gives the shift from schematic to extracted core at tt, for the first drawing and for this design. On this design the wiring capacitance moves the S21 peak from 6.08 to 5.36 GHz, raises the least in-band S21 from 14.65 to 16.79 dB and takes S22 from -7.46 to -17.83 dB, while NF moves by 0.04 dB, so the match is centred on the extracted core.
 
 ## 3. Ports
 
