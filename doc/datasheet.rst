@@ -284,7 +284,7 @@ The pair loads both ports. The table below compares the sp bench at tt with and 
 3. Electrical characteristics
 -----------------------------
 
-Unless a sentence names another run, every figure in sections 3, 5 and 6 comes from one ``signoff run signoff/bohvane.toml``, the clean-clone CI run of commit 9ced0ab (``.ci/run`` under ``env -i`` with an empty HOME, 17 min 27 s on 8 cores), whose spec check took 455 s and whose faults took 523 s. It simulates the extracted core with the lumped coils and with vcc fed through 1 nH and 0.1 ohm, and compression on the schematic transistors with the extracted wiring capacitance, because the specification keeps compression on the schematic. The tables are generated into doc/datasheet_values.rst by doc/datasheet_tables.py, which ``make datasheet`` runs on the sign-off run folder that ``make test`` leaves (build/signoff/bohvane). The runs outside CI that sections 2.4, 6.2 and 6.5 name were made on the circuit, layout and decks of commit ad41c0d with the esd and lground deck parameters added, which leave the sign-off's figures unchanged at their defaults, and no circuit or layout has changed since. The limits are the specification's.
+Unless a sentence names another run, every figure in sections 3, 5 and 6 comes from one ``signoff run signoff/bohvane.toml``, the clean-clone CI run of commit fb1df83 (``.ci/run`` under ``env -i`` with an empty HOME, 16 min 5 s on 8 cores). It simulates the extracted core with the lumped coils, with vcc fed through 1 nH and 0.1 ohm and with vss and vss_in each through 0.3 nH and 0.02 ohm, and compression on the schematic transistors with the extracted wiring capacitance, because the specification keeps compression on the schematic. The tables are generated into doc/datasheet_values.rst by doc/datasheet_tables.py, which ``make datasheet`` runs on the sign-off run folder that ``make test`` leaves (build/signoff/bohvane). Sections 2.4 and 6.5 were run on the circuit and layout of the same design. Section 4 (``make temperature``) and section 6.2 (``make overdrive``) were run on the design before the ground was split and the stage-2 mirror changed, and have not been run again. The limits are the specification's.
 
 3.1 Over the corners
 ~~~~~~~~~~~~~~~~~~~~
