@@ -345,7 +345,7 @@ The curves below are drawn by ``make plots`` from the corner runs of the same si
 
    Least S21 and greatest noise figure in band, and input P1dB at 5.5 GHz, at tt and 1.2 V from -40 to 85 C (``make temperature``). The lines are the limits.
 
-The temperature curves come from a run of their own, ``make temperature`` on the circuit and layout of commit 9ced0ab, with the compression ramp on the trapezoidal rule as in the sign-off run. It runs the sp and noise benches on the extracted core and the p1db bench on the schematic transistors with the extracted wiring capacitance, at the tt process and 1.2 V, with the reference current following the temperature as in every testbench. Its points are listed below.
+The temperature curves come from a run of their own, ``make temperature`` on the circuit and layout of commit 9ced0ab, before the ground was split and while every bench still held the core on the board's ground, so they show that design and not this one. That run used the compression ramp on the trapezoidal rule as in the sign-off run. It runs the sp and noise benches on the extracted core and the p1db bench on the schematic transistors with the extracted wiring capacitance, at the tt process and 1.2 V, with the reference current following the temperature as in every testbench. Its points are listed below.
 
 .. list-table::
    :header-rows: 1

@@ -156,7 +156,7 @@ The two commands are listed below. The times were measured on 8 cores under `env
 | Command | What it does | Time |
 |---|---|---|
 | `make sim` | builds the drawn core, runs every bench at the typical corner (the model bench included) side by side on all cores into build/signoff/bohvane.sim, then prints the results table | 5 min 0 s with the venv built first (commit 8a21ba2 on an otherwise idle machine) |
-| `make test` | runs the tests with pytest, then `signoff run` on signoff/lna_core.toml and signoff/bohvane.toml, with the corners, mismatch samples and planted faults, into build/signoff/lna_core and build/signoff/bohvane | 17 min 27 s with the venv built first (clean-clone CI run of 9ced0ab) |
+| `make test` | runs the tests with pytest, then `signoff run` on signoff/lna_core.toml and signoff/bohvane.toml, with the corners, mismatch samples and planted faults, into build/signoff/lna_core and build/signoff/bohvane | 16 min 5 s with the venv built first (clean-clone CI run of fb1df83) |
 
 `make sim` is one `signoff sim signoff/bohvane.toml dc sp noise pd kick tran p1db wiring wired model --corner tt -j N`, with N from nproc (CORES=N overrides it). It includes the mismatch samples at tt.
 
