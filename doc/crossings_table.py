@@ -238,14 +238,16 @@ figure, one row a figure, with its limit."""
 TT_ROWS = """\
 power and s21_peak are rows of the typical corner, and ``--corner`` applies
 them at every crossing as well, so a miss of either away from tt is recorded
-here but is not a miss of its own row. p2_headroom is an own row that is
-pending, because P2's drain sits at Q2's base voltage plus RB2's drop, which
-leaves P2 below 0.2 V at the cold corners.
+here but is not a miss of its own row. The rows that stand in signoff/pending
+miss here too where they miss in CI: p2_headroom, because P2's drain sits at
+Q2's base voltage plus RB2's drop, and input P1dB with the rows that follow it
+at the slow cold crossings, because the output current returns through the
+core ground pin's inductance.
 
 signoff marks pd_leakage and pd_reassert as not measured where the leakage is
 a few nA, because a figure that small against its 5 uA limit seems to it to
 lack its unit's prefix. The benches print uA, and the clean-clone CI run of
-789c164, which judges every corner in one run, gave such figures (1.1 nA at
+fb1df83, which judges every corner in one run, gave such figures (1.7 nA at
 ss_cold) as met."""
 
 REFERENCE = """\

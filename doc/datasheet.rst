@@ -141,7 +141,7 @@ Stress beyond the ratings below can damage the amplifier. They are not operating
      - 0
      - 119.3
      - uA
-     - design choice. Every bias current scales with iref, and at the ff_hot currents (iref 119.3 uA) the most loaded drawn wire already carries 98 % of the process specification's current limit (current_ratio_max of the wiring bench).
+     - design choice. Every bias current scales with iref, and at the ff_hot currents (iref 119.3 uA) the most loaded drawn contact already carries 99 % of the process specification's current limit (current_ratio_max of the wiring bench).
    * - Junction temperature
      - -40
      - 105
@@ -191,7 +191,7 @@ The amplifier is specified over the conditions below. Band, supply, temperature,
      - 100
      - 119.3
      - uA
-     - proportional to absolute temperature, 100 uA x T / 300.15 K, drawn out of the pin to ground with 1 Mohm in parallel. The pin sits near vcc - 0.6 V.
+     - proportional to absolute temperature, 100 uA x T / 300.15 K, drawn out of the pin to ground with 1 Mohm in parallel. The pin sits near vcc - 0.6 V. From nominal to 5 % high every row that holds at nominal still holds (doc/crossings.rst). At 5 % low nf_wired_max misses at ss_hot (4.02 dB against 4 dB) and ip1db at ff_cold (-18.11 dBm against -18 dBm), so the stated range is 0 to +5 %, short of the plus or minus 5 % aimed at.
    * - pd low, amplifier on
      -
      - 0
