@@ -559,7 +559,7 @@ The landed design with its wiring redrawn, its on-chip decoupling and a package 
      - serious
      - Power at tt was 15.85 mW against 16 mW with every current a fixed ratio of iref, so iref 1 % high failed the power row. The bias branches drew 1.8 mA.
      - The stage-2 mirror runs at 1:8.6 (P2 90 fingers, RER2 133 ohm, RBR2 7.1 kohm), so the branches draw about 1.3 mA with Ic2 within 1.4 % of before. A higher ratio spread Ic2 over process and temperature (doc/failures.rst section 44). Own row power_iref_high (dc bench at tt with iref_scale 1.05, at most 16 mW). ``make crossings`` runs iref 5 % low and high where each row is least and writes doc/crossings.rst.
-     - power at tt 15.13 mW and power_iref_high 15.88 mW in the sign-off run. p2_headroom reads 0.122 V at ss_cold and stays in signoff/pending. doc/crossings.rst names its run and design.
+     - power at tt 15.15 mW and power_iref_high 15.90 mW in the sign-off run, with P1 at 28 fingers after LE shrank (doc/failures.rst section 46). ``make crossings`` on commit 448dccf: every row that holds at nominal holds at iref 5 % high, but at 5 % low nf_wired_max misses at ss_hot (4.017 dB) and ip1db at ff_cold (-18.11 dBm), so the stated range is 0 to +5 % and iref_range stands in signoff/pending. p2_headroom reads 0.122 V at ss_cold and stays pending.
    * - R57
      - minor
      - The README said peak Vce stays well inside the rating, drew the stage-2 mirror as 1:5, lna_bias.spice gave P2 0.14 V, and bohvane.toml said ff_hot draws about 18 mW.

@@ -94,7 +94,7 @@ The verdict of the run is SIGNOFF OPEN, not PASS, once its two fault entries bel
 
 doc/datasheet.rst is the datasheet, with its tables generated from the same run by doc/datasheet_tables.py. It gives the absolute maximum ratings, the recommended operating conditions with the inductance each ground pin may have, an ESD statement with the S-parameters at tt with and without the benches' pad pair, S12, K and delta at every corner, curves against temperature, the supply and ground inductance limits, and the receiver cascade across the band and at each band edge. `make touchstone` writes the S-parameters of each corner as .s2p files, each naming the pad pair and the supply and ground impedances in its header.
 
-The crossings of the ranges, the reference 5 % low and high where each row is least, and the settled-tone check of the compression ramp at the cold corners are run outside CI by `make crossings` and recorded in doc/crossings.rst, which names its run.
+The crossings of the ranges, the reference 5 % low and high where each row is least, and the settled-tone check of the compression ramp at the cold corners are run outside CI by `make crossings` and recorded in doc/crossings.rst, which names its run. In its run on commit 448dccf every row that holds at nominal still holds with iref 5 % high, but with iref 5 % low nf_wired_max misses at ss_hot (4.02 dB) and ip1db at ff_cold (-18.11 dBm), so the reference range that the runs support is 0 to +5 %, not the plus or minus 5 % aimed at (signoff/pending, iref_range). The settled tones put P1dB 0.19 to 0.43 dB above the ramp at the cold corners, so the ramp's figures err low.
 
 ![S-parameters](doc/img/sparameters.png)
 ![Noise figure](doc/img/noise.png)
