@@ -90,7 +90,7 @@ The current check takes the ff_hot currents of this design (Ic2 8.63 mA). Its mo
 
 The mismatch rows draw fixed-seed mismatch for every device of the core. Over 30 samples of dc at tt, Ic1 spreads 6.1 % and Ic2 2.9 % (sigma over mean, rows ic1_spread and ic2_spread, at most 6 % and 4 %), so ic1_spread misses (doc/failures.rst section 46). Over 30 samples of p1db at each of ss_cold, ff_cold and ss_cold_rcbcs, the least of the 90 input P1dB figures is -20.57 dBm (row ip1db_mismatch_cold). Over 30 samples of sp at ff_cold, S22's mean plus three sigma is -12.87 dB (row s22_mismatch). Over ten samples at tt, S21 runs from 16.66 to 17.17 dB and S11 from -14.43 to -14.08 dB.
 
-The verdict of the run is SIGNOFF OPEN, not PASS, once its two fault entries below stand in signoff/pending. With both ground pins behind their bond wires, input P1dB misses the specification at ss_cold (-18.67 dBm) and ss_cold_rcbcs (-19.98 dBm): the output current returns through vss's 0.3 nH, and that voltage reaches stage 1 and raises the gain by about 1.3 dB (doc/failures.rst section 45). ip1db_mismatch_cold, model_ip1db and iip3_transistors miss with it at the slow cold corners. ic1_spread misses by 0.1 %, and p2_headroom keeps its 0.122 V at ss_cold after three recorded attempts (section 27). Every other row of the specification and every other own row is met at all six corners, and each missed row stands in signoff/pending with its figure. cf_short_s21 stays a listed miss, because Q2's current rises with Cf shorted and S21 with it; cf_short_power catches the same patch (20.25 mW at tt). P2 drawn with half its fingers can no longer be caught by the model's P1dB, which misses without it, and at ss_cold_rcbcs the model bench refuses the fit because the transistors' P1dB falls to -24.6 dBm, so both p2_half entries stand in signoff/pending. model_gain_offset fails model_s21 at every corner (0.945 to 0.993 dB), and weak_pullup fails pd_leakage on the short pd bench (820 to 4164 uA). signoff/pending also names what no sign-off figure covers: the wire resistance that the extraction leaves out (a 'tool:' row, with the wiring and wired rows standing in), the split ground's cases that no bench models (coupling and shared inductance between the two ground wires, the substrate between the grounds, an ESD discharge across them), and the LB damping devices, which are not drawn yet. signoff/lna_core.toml, the drawn core alone, ends SIGNOFF PASS in the same run.
+The run of fb1df83 ended SIGNOFF FAIL only because its two p2_half fault entries below were not yet in signoff/pending. They are listed now, and with them every failure of the run is listed, so the sign-off of this tree ends SIGNOFF OPEN, not PASS. With both ground pins behind their bond wires, input P1dB misses the specification at ss_cold (-18.67 dBm) and ss_cold_rcbcs (-19.98 dBm): the output current returns through vss's 0.3 nH, and that voltage reaches stage 1 and raises the gain by about 1.3 dB (doc/failures.rst section 45). ip1db_mismatch_cold, model_ip1db and iip3_transistors miss with it at the slow cold corners. ic1_spread misses by 0.1 %, and p2_headroom keeps its 0.122 V at ss_cold after three recorded attempts (section 27). Every other row of the specification and every other own row is met at all six corners, and each missed row stands in signoff/pending with its figure. cf_short_s21 stays a listed miss, because Q2's current rises with Cf shorted and S21 with it; cf_short_power catches the same patch (20.25 mW at tt). P2 drawn with half its fingers can no longer be caught by the model's P1dB, which misses without it, and at ss_cold_rcbcs the model bench refuses the fit because the transistors' P1dB falls to -24.6 dBm, so both p2_half entries stand in signoff/pending. model_gain_offset fails model_s21 at every corner (0.945 to 0.993 dB), and weak_pullup fails pd_leakage on the short pd bench (820 to 4164 uA). signoff/pending also names what no sign-off figure covers: the wire resistance that the extraction leaves out (a 'tool:' row, with the wiring and wired rows standing in), the split ground's cases that no bench models (coupling and shared inductance between the two ground wires, the substrate between the grounds, an ESD discharge across them), and the LB damping devices, which are not drawn yet. signoff/lna_core.toml, the drawn core alone, ends SIGNOFF PASS in the same run.
 
 doc/datasheet.rst is the datasheet, with its tables generated from the same run by doc/datasheet_tables.py. It gives the absolute maximum ratings, the recommended operating conditions with the inductance each ground pin may have, an ESD statement with the S-parameters at tt with and without the benches' pad pair, S12, K and delta at every corner, curves against temperature, the supply and ground inductance limits, and the receiver cascade across the band and at each band edge. `make touchstone` writes the S-parameters of each corner as .s2p files, each naming the pad pair and the supply and ground impedances in its header.
 
