@@ -129,7 +129,7 @@ Stress beyond the ratings below can damage the amplifier. They are not operating
      - design choice, not simulated above 1.26 V. Every collector sits at or below vcc at DC, and 1.4 V is the least BVceo of npn13g2 in the process specification (section 6.2). A reverse supply forward-biases the substrate diodes of the pad pair.
    * - Available input power at rfin
      -
-     - -11.9
+     - -14.6
      - dBm
      - simulated (``make overdrive``, section 6.2). Above it the collector-emitter voltage of Q1 exceeds 1.6 V.
    * - pd
@@ -231,7 +231,7 @@ The amplifier is specified over the conditions below. Band, supply, temperature,
    * - Available input power in operation
      -
      -
-     - -11.9
+     - -14.6
      - dBm
      - the level at which the collector-emitter voltage of either stage reaches 1.6 V (section 6.2)
 
@@ -284,7 +284,7 @@ The pair loads both ports. The table below compares the sp bench at tt with and 
 3. Electrical characteristics
 -----------------------------
 
-Unless a sentence names another run, every figure in sections 3, 5 and 6 comes from one ``signoff run signoff/bohvane.toml``, the clean-clone CI run of commit fb1df83 (``.ci/run`` under ``env -i`` with an empty HOME, 16 min 5 s on 8 cores). It simulates the extracted core with the lumped coils, with vcc fed through 1 nH and 0.1 ohm and with vss and vss_in each through 0.3 nH and 0.02 ohm, and compression on the schematic transistors with the extracted wiring capacitance, because the specification keeps compression on the schematic. The tables are generated into doc/datasheet_values.rst by doc/datasheet_tables.py, which ``make datasheet`` runs on the sign-off run folder that ``make test`` leaves (build/signoff/bohvane). Sections 2.4 and 6.5 were run on the circuit and layout of the same design. Section 4 (``make temperature``) and section 6.2 (``make overdrive``) were run on the design before the ground was split and the stage-2 mirror changed, and have not been run again. The limits are the specification's.
+Unless a sentence names another run, every figure in sections 3, 5 and 6 comes from one ``signoff run signoff/bohvane.toml``, the clean-clone CI run of commit fb1df83 (``.ci/run`` under ``env -i`` with an empty HOME, 16 min 5 s on 8 cores). It simulates the extracted core with the lumped coils, with vcc fed through 1 nH and 0.1 ohm and with vss and vss_in each through 0.3 nH and 0.02 ohm, and compression on the schematic transistors with the extracted wiring capacitance, because the specification keeps compression on the schematic. The tables are generated into doc/datasheet_values.rst by doc/datasheet_tables.py, which ``make datasheet`` runs on the sign-off run folder that ``make test`` leaves (build/signoff/bohvane). Sections 2.4, 4, 6.2 and 6.5 come from runs of their own outside CI, each on the commit that its section names. The limits are the specification's.
 
 3.1 Over the corners
 ~~~~~~~~~~~~~~~~~~~~
@@ -345,7 +345,7 @@ The curves below are drawn by ``make plots`` from the corner runs of the same si
 
    Least S21 and greatest noise figure in band, and input P1dB at 5.5 GHz, at tt and 1.2 V from -40 to 85 C (``make temperature``). The lines are the limits.
 
-The temperature curves come from a run of their own, ``make temperature`` on the circuit and layout of commit 9ced0ab, before the ground was split and while every bench still held the core on the board's ground, so they show that design and not this one. That run used the compression ramp on the trapezoidal rule as in the sign-off run. It runs the sp and noise benches on the extracted core and the p1db bench on the schematic transistors with the extracted wiring capacitance, at the tt process and 1.2 V, with the reference current following the temperature as in every testbench. Its points are listed below.
+The temperature curves come from a run of their own, ``make temperature`` on the circuit and layout of commit efcfc14, with both ground pins behind their bond wires as in the sign-off run and the compression ramp on the trapezoidal rule. It runs the sp and noise benches on the extracted core and the p1db bench on the schematic transistors with the extracted wiring capacitance, at the tt process and 1.2 V, with the reference current following the temperature as in every testbench. Its points are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -357,42 +357,42 @@ The temperature curves come from a run of their own, ``make temperature`` on the
      - Input P1dB (dBm)
      - S21 peak (GHz)
    * - -40
-     - 17.22
-     - 1.92
-     - -16.23
-     - 5.060
+     - 18.45
+     - 1.98
+     - -18.89
+     - 5.266
    * - -20
-     - 16.82
-     - 2.08
-     - -15.84
-     - 5.097
+     - 17.95
+     - 2.15
+     - -18.44
+     - 5.296
    * - 0
-     - 16.43
-     - 2.24
-     - -15.47
-     - 5.132
+     - 17.46
+     - 2.32
+     - -18.01
+     - 5.325
    * - 27
-     - 15.90
-     - 2.46
-     - -15.00
-     - 5.179
+     - 16.79
+     - 2.56
+     - -17.48
+     - 5.363
    * - 45
-     - 15.55
-     - 2.61
-     - -14.69
-     - 5.208
+     - 16.35
+     - 2.72
+     - -17.14
+     - 5.388
    * - 65
-     - 15.16
-     - 2.78
-     - -14.37
-     - 5.240
+     - 15.87
+     - 2.90
+     - -16.77
+     - 5.416
    * - 85
-     - 14.77
-     - 2.95
-     - -14.06
-     - 5.271
+     - 15.39
+     - 3.08
+     - -16.40
+     - 5.442
 
-Gain falls and noise figure rises with temperature, by about 2.4 dB and 1.0 dB from -40 to 85 C, and input P1dB rises by 2.1 dB as the gain falls. The S21 peak moves up by about 1.7 MHz/C. Row s21_peak is judged at 27 C alone, and at 0 C and below the peak lies under 5.15 GHz, so this run reports the row missed at those three points. The gain stays flat enough there for s21_min and s21_ripple (0.84 dB at -40 C).
+Gain falls and noise figure rises with temperature, by about 3.1 dB and 1.1 dB from -40 to 85 C, and input P1dB rises by 2.5 dB as the gain falls. Below about 0 C input P1dB is under -18 dBm even at the tt process (-18.89 dBm at -40 C), for the cause that section 8 gives. The S21 peak moves up by about 1.4 MHz/C and stays inside the band at every point, and S21 varies by at most 0.82 dB in band (at -40 C).
 
 5. Receiver cascade
 -------------------
@@ -422,7 +422,7 @@ Wake-up takes |wake.tt| at tt, and at most |wake.slowest|. Only the reference cu
 
 The maximum input in operation is the available input power at which the collector-emitter voltage of either stage reaches 1.6 V, the npn13G2 rating that the specification uses. The kit's model card for npn13G2 (sg13g2_hbt_mod.lib, the header of subcircuit npn13G2) gives a maximum collector-to-emitter voltage of 1.6 V and sets vce_max = 1.6 in its VBIC model. The SG13G2 Process Specification (Rev. 1.2, section 3.1, npn13g2) lists NPN13G2_BVCEO with a minimum of 1.4 V and a target of 1.6 V, measured on a 0.07 x 0.9 um2 emitter. The 1.6 V rating is therefore the target, not the minimum.
 
-``make overdrive`` holds one tone a level at 5.5 GHz from -36 to +5 dBm at ff_hot, where the collectors swing most, and at ss_cold, where compression comes first. Each tone runs 80 ns from the operating point on the schematic transistors with the extracted wiring capacitance, and its peaks are read over the last 20 ns. The run on commit ad41c0d measured all 28 levels at both corners with the first integration setting (gear) and took 12 min 22 s. Selected levels are listed below.
+``make overdrive`` holds one tone a level at 5.5 GHz from -36 to +5 dBm at ff_hot, where the collectors swing most, and at ss_cold, where compression comes first. Each tone runs 80 ns from the operating point on the schematic transistors with the extracted wiring capacitance, with both ground pins behind their bond wires, and its peaks are read over the last 20 ns. The run on commit efcfc14 measured all 28 levels at both corners with the first integration setting (gear) and took 11 min 35 s. Selected levels are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -436,77 +436,56 @@ The maximum input in operation is the available input power at which the collect
      - ss_cold Vce1 (V)
      - ss_cold Vce2 (V)
    * - -36
-     - 16.08
-     - 1.185
-     - 1.049
-     - 17.15
-     - 1.102
-     - 0.998
+     - 16.96
+     - 1.196
+     - 1.062
+     - 18.36
+     - 1.113
+     - 1.011
    * - -18
-     - 15.79
-     - 1.382
-     - 1.332
-     - 16.57
-     - 1.275
-     - 1.262
+     - 16.41
+     - 1.455
+     - 1.390
+     - 17.22
+     - 1.351
+     - 1.314
+   * - -15
+     - 15.65
+     - 1.580
+     - 1.479
+     - 15.95
+     - 1.473
+     - 1.383
    * - -14
-     - 15.16
-     - 1.512
-     - 1.438
-     - 15.43
-     - 1.385
-     - 1.341
+     - 15.20
+     - 1.631
+     - 1.509
+     - 15.26
+     - 1.522
+     - 1.410
    * - -12
-     - 14.33
-     - 1.596
-     - 1.489
-     - 14.16
-     - 1.460
-     - 1.386
+     - 13.87
+     - 1.750
+     - 1.578
+     - 13.60
+     - 1.636
+     - 1.472
    * - -11
-     - 13.68
-     - 1.645
-     - 1.513
-     - 13.36
-     - 1.507
-     - 1.402
+     - 13.03
+     - 1.820
+     - 1.617
+     - 12.64
+     - 1.704
+     - 1.497
    * - -10
-     - 12.92
-     - 1.700
-     - 1.533
-     - 12.47
-     - 1.561
-     - 1.412
-   * - -8
-     - 11.10
-     - 1.833
-     - 1.548
-     - 10.56
-     - 1.692
-     - 1.414
-   * - -5
-     - 7.97
-     - 2.025
-     - 1.531
-     - 7.46
-     - 1.866
-     - 1.396
-   * - 0
-     - 2.81
-     - 2.301
-     - 1.504
-     - 2.34
-     - 2.072
-     - 1.379
-   * - +5
-     - -2.20
-     - 2.706
-     - 1.502
-     - -2.70
-     - 2.392
-     - 1.379
+     - 12.06
+     - 1.899
+     - 1.648
+     - 11.62
+     - 1.778
+     - 1.512
 
-Q1's collector reaches 1.6 V at -11.92 dBm at ff_hot and at -9.37 dBm at ss_cold, interpolated between the held levels, so the maximum input in operation is -11.9 dBm. Peaks taken from the tone's onset reach 1.6 V 0.06 dB lower at ff_hot (-11.98 dBm). The held tones put the input P1dB at -13.76 dBm at ff_hot and -16.05 dBm at ss_cold, so the maximum input lies 1.8 dB above the P1dB at ff_hot. Q2's collector peaks at 1.548 V at -8 dBm at ff_hot and stays below 1.6 V up to +5 dBm. Above -11.9 dBm the amplifier still works, but Q1 swings past the rating, to 2.71 V at +5 dBm at ff_hot (2.80 V at the onset of the tone). Q1 passes the process specification's minimum BVceo of 1.4 V at about -17.4 dBm at ff_hot and -13.6 dBm at ss_cold. Deep in compression the figures depend on the integration settings: on an earlier design, Q1's peak at +5 dBm and ff_hot ran from 2.43 to 2.62 V over the settings tried, and at -11 dBm it moved by less than 0.01 V, which moves the 1.6 V point by about 0.15 dB (doc/failures.rst, section 18).
+Q1's collector reaches 1.6 V at -14.61 dBm at ff_hot and at -12.59 dBm at ss_cold, interpolated between the held levels, so the maximum input in operation is -14.6 dBm, 2.7 dB below the -11.9 dBm of the design before the ground was split. Peaks taken from the tone's onset reach 1.6 V 0.03 dB lower at ff_hot (-14.64 dBm). The held tones put the input P1dB at -15.97 dBm at ff_hot and -18.48 dBm at ss_cold, so the maximum input lies 1.4 dB above the P1dB at ff_hot. Q2's collector reaches 1.6 V at about -11.6 dBm at ff_hot and 1.76 V at +5 dBm. Above -14.6 dBm the amplifier still works, but Q1 swings past the rating, to 3.34 V at +5 dBm at ff_hot (3.51 V at the onset of the tone). Q1 passes the process specification's minimum BVceo of 1.4 V at about -19.8 dBm at ff_hot and -16.7 dBm at ss_cold, which is below the specification's input P1dB of -18 dBm at ff_hot. Deep in compression the figures depend on the integration settings: on an earlier design, Q1's peak at +5 dBm and ff_hot ran from 2.43 to 2.62 V over the settings tried, and at -11 dBm it moved by less than 0.01 V, which moves the 1.6 V point by about 0.15 dB (doc/failures.rst, section 18).
 
 6.3 Mismatch spread
 ~~~~~~~~~~~~~~~~~~~

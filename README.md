@@ -66,7 +66,7 @@ The table below gives each figure at the typical corner and at the worst of the 
 | Transistor two-tone IIP3 at -30 dBm | at least -10 dBm | -7.34 dBm | -10.33 dBm (ss_cold_rcbcs), not met |
 | Failed checks of the model's testbench | 0 | 0 | 0 |
 
-Supply power is a typical-corner row. The stretch row power_corners runs the same dc bench at every corner and gates nothing: ff_hot draws 18.50 mW. mu above 1 GHz and wake-up have no row; their figures are from the same run's sp and tran benches. The model rows come from the model bench (section 4): its gain, NF and S21 from the extracted core, its compression, wake-up and the transistor two-tone from the schematic transistors with the extracted wiring capacitance. The maximum input in operation, -11.9 dBm at ff_hot where Q1's collector reaches 1.6 V, comes from held tones outside CI (`make overdrive`) on the design before the split ground, and has not been run again (doc/datasheet.rst sections 2.2 and 6.2). The process specification's least BVceo of npn13G2 is 1.4 V, which Q1 passed at about -17.4 dBm at ff_hot in that run, so the 1.6 V rating that the specification uses is the process target, not its minimum.
+Supply power is a typical-corner row. The stretch row power_corners runs the same dc bench at every corner and gates nothing: ff_hot draws 18.50 mW. mu above 1 GHz and wake-up have no row; their figures are from the same run's sp and tran benches. The model rows come from the model bench (section 4): its gain, NF and S21 from the extracted core, its compression, wake-up and the transistor two-tone from the schematic transistors with the extracted wiring capacitance. The maximum input in operation, -14.6 dBm at ff_hot where Q1's collector reaches 1.6 V, comes from held tones outside CI (`make overdrive` on commit efcfc14) and is also the datasheet's absolute maximum input (doc/datasheet.rst sections 2.2 and 6.2). The process specification's least BVceo of npn13G2 is 1.4 V, which Q1 passes at about -19.8 dBm at ff_hot, below the -18 dBm P1dB of the specification, so the 1.6 V rating that the specification uses is the process target, not its minimum.
 
 The drawn wiring is measured by the wiring bench, which has no corner, at 85 C with the kit's typical sheet resistance and with both the typical and the maximum contact and via resistance (SG13G2 Process Specification, sections 2.13 to 2.15); each row takes the worse of the two. The wired bench adds the measured paths at the device terminals of the extracted core, at both via grades, and runs the sp and noise decks at every corner. The table below gives the wiring's rows, at the maximum via resistance with the typical in brackets. The base-feed figures come from square counting on the wide Metal5 base planes, which reads 1.6 to 1.8 times a fine finite-difference mesh of the same wiring, so they err high.
 
@@ -171,7 +171,7 @@ The targets below run outside CI. Those that read results take the newer finishe
 | `make noise-load` | the noise bench with and without the load's noise, on one netlist | none |
 | `make overdrive` | held tones from -36 to +5 dBm at ff_hot and ss_cold, with gain and both collectors' peak Vce | none |
 | `make esd` | the sp bench at tt with the ESD pad pair and without it, with a Touchstone file each | none |
-| `make temperature` | sp, noise and p1db at the tt process and 1.2 V from -40 to 85 C, and doc/img/temperature.png; it exits non-zero because s21_peak, a 27 C row, misses below about 10 C (doc/failures.rst section 37) | none |
+| `make temperature` | sp, noise and p1db at the tt process and 1.2 V from -40 to 85 C, and doc/img/temperature.png; it exits non-zero because input P1dB misses below about 0 C at tt (signoff/pending, ip1db) | none |
 | `make supply` | mu from 0.1 to 40 GHz and S11 at tt and ff_cold over 0 to 3 nH of supply inductance, and over 0.1 to 0.6 nH on each ground pin | none |
 | `make touchstone` | one .s2p file a corner in build/touchstone from the sp bench (SP_CORNERS=tt,ss_cold picks corners) | newer run, or RUN |
 | `make linearity` | the model's two tones from -40 to 0 dBm at each corner's parameters, with a plot of the fundamental and IM3 in build/linearity (MODEL_PARAMS=model/sample_params.txt runs the sample) | newer run, or RUN |
