@@ -131,7 +131,7 @@ Stress beyond the ratings below can damage the amplifier. They are not operating
      -
      - -14.6
      - dBm
-     - simulated (``make overdrive``, section 6.2). Above it the collector-emitter voltage of Q1 exceeds 1.6 V.
+     - simulated at ff_hot and ss_cold with the testbenches' package (``make overdrive``, section 6.2). Above it the collector-emitter voltage of Q1 exceeds 1.6 V at ff_hot. At ff_cold Q1 reaches 1.6 V slightly below it, and well below it with vss at 0.5 nH.
    * - pd
      - 0
      - vcc
@@ -209,19 +209,19 @@ The amplifier is specified over the conditions below. Band, supply, temperature,
      - 1
      - 3
      - nH
-     - in series with 0.1 ohm, as a bond wire and pad. Every testbench uses 1 nH (section 6.5).
+     - in series with 0.1 ohm, as a bond wire and pad. Every testbench uses 1 nH, and the rows of section 3 are taken there (section 6.5).
    * - vss inductance
      - 0.1
      - 0.3
      - 0.5
      - nH
-     - the core's ground pin to the board, with 0.02 ohm. Every testbench uses 0.3 nH (section 6.5).
+     - the core's ground pin to the board, with 0.02 ohm. Every testbench uses 0.3 nH, and the rows of section 3 are taken there (section 6.5).
    * - vss_in inductance
      - 0.3
      - 0.3
      - 0.4
      - nH
-     - the input ground pin to the board, with 0.02 ohm, on wires, pads and board vias of its own. It is part of the emitter degeneration. Every testbench uses 0.3 nH (section 6.5).
+     - the input ground pin to the board, with 0.02 ohm, on wires, pads and board vias of its own. It is part of the emitter degeneration. Every testbench uses 0.3 nH, and the rows of section 3 are taken there (section 6.5).
    * - Source and load impedance
      -
      - 50
@@ -233,7 +233,9 @@ The amplifier is specified over the conditions below. Band, supply, temperature,
      -
      - -14.6
      - dBm
-     - the level at which the collector-emitter voltage of either stage reaches 1.6 V (section 6.2)
+     - the level at which the collector-emitter voltage of either stage reaches 1.6 V, found at ff_hot and ss_cold with the testbenches' package. At ff_cold Q1 reaches 1.6 V slightly below it, and well below it with vss at 0.5 nH (section 6.2).
+
+At the ends of these ranges some rows fail. With vss at 0.5 nH, S11 rises above -10 dB at ss_cold and ff_hot, and input P1dB falls below -18 dBm at tt and ff_cold, besides the slow cold corners where it misses already at 0.3 nH (section 8). With 3 nH on vcc, S11 rises above -10 dB at ss_cold and ff_hot once vss reaches 0.4 nH, and at every corner but ss_hot with vss at 0.5 nH, where mu also falls below 1 in band at ff_cold. With vss_in at 0.4 nH, the noise figure exceeds 4 dB at ss_hot once vss is at 0.5 nH, or at 0.4 nH with 3 nH on vcc. These cases come from sp, noise and held-tone runs at the sign-off corners on the extracted core with the lumped coils and both pad pairs, which no target of the project makes, so no figure is given for them. ``make supply`` crosses the ranges only at tt and ff_cold (section 6.5).
 
 2.4 ESD
 ~~~~~~~
@@ -422,7 +424,7 @@ Wake-up takes |wake.tt| at tt, and at most |wake.slowest|. Only the reference cu
 
 The maximum input in operation is the available input power at which the collector-emitter voltage of either stage reaches 1.6 V, the npn13G2 rating that the specification uses. The kit's model card for npn13G2 (sg13g2_hbt_mod.lib, the header of subcircuit npn13G2) gives a maximum collector-to-emitter voltage of 1.6 V and sets vce_max = 1.6 in its VBIC model. The SG13G2 Process Specification (Rev. 1.2, section 3.1, npn13g2) lists NPN13G2_BVCEO with a minimum of 1.4 V and a target of 1.6 V, measured on a 0.07 x 0.9 um2 emitter. The 1.6 V rating is therefore the target, not the minimum.
 
-``make overdrive`` holds one tone a level at 5.5 GHz from -36 to +5 dBm at ff_hot, where the collectors swing most, and at ss_cold, where compression comes first. Each tone runs 80 ns from the operating point on the schematic transistors with the extracted wiring capacitance, with both ground pins behind their bond wires, and its peaks are read over the last 20 ns. The run on commit efcfc14 measured all 28 levels at both corners with the first integration setting (gear) and took 11 min 35 s. Selected levels are listed below.
+``make overdrive`` holds one tone a level at 5.5 GHz from -36 to +5 dBm at ff_hot and at ss_cold, where compression comes first. Each tone runs 80 ns from the operating point on the schematic transistors with the extracted wiring capacitance, with both ground pins behind their bond wires, and its peaks are read over the last 20 ns. The run on commit efcfc14 measured all 28 levels at both corners with the first integration setting (gear) and took 11 min 35 s. Selected levels are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -485,7 +487,7 @@ The maximum input in operation is the available input power at which the collect
      - 1.778
      - 1.512
 
-Q1's collector reaches 1.6 V at -14.61 dBm at ff_hot and at -12.59 dBm at ss_cold, interpolated between the held levels, so the maximum input in operation is -14.6 dBm, 2.7 dB below the -11.9 dBm of the design before the ground was split. Peaks taken from the tone's onset reach 1.6 V 0.03 dB lower at ff_hot (-14.64 dBm). The held tones put the input P1dB at -15.97 dBm at ff_hot and -18.48 dBm at ss_cold, so the maximum input lies 1.4 dB above the P1dB at ff_hot. Q2's collector reaches 1.6 V at about -11.6 dBm at ff_hot and 1.76 V at +5 dBm. Above -14.6 dBm the amplifier still works, but Q1 swings past the rating, to 3.34 V at +5 dBm at ff_hot (3.51 V at the onset of the tone). Q1 passes the process specification's minimum BVceo of 1.4 V at about -19.8 dBm at ff_hot and -16.7 dBm at ss_cold, which is below the specification's input P1dB of -18 dBm at ff_hot. Deep in compression the figures depend on the integration settings: on an earlier design, Q1's peak at +5 dBm and ff_hot ran from 2.43 to 2.62 V over the settings tried, and at -11 dBm it moved by less than 0.01 V, which moves the 1.6 V point by about 0.15 dB (doc/failures.rst, section 18).
+Q1's collector reaches 1.6 V at -14.61 dBm at ff_hot and at -12.59 dBm at ss_cold, interpolated between the held levels, so the maximum input in operation is -14.6 dBm, 2.7 dB below the -11.9 dBm of the design before the ground was split. It was found at these two corners with the testbenches' package alone. At ff_cold, which the run does not cover, Q1 reaches 1.6 V slightly below -14.6 dBm, and with vss at 0.5 nH well below it; no target of the project runs these cases, so no figure is given for them. Peaks taken from the tone's onset reach 1.6 V 0.03 dB lower at ff_hot (-14.64 dBm). The held tones put the input P1dB at -15.97 dBm at ff_hot and -18.48 dBm at ss_cold, so the maximum input lies 1.4 dB above the P1dB at ff_hot. Q2's collector reaches 1.6 V at about -11.6 dBm at ff_hot and 1.76 V at +5 dBm. Above -14.6 dBm the amplifier still works, but Q1 swings past the rating, to 3.34 V at +5 dBm at ff_hot (3.51 V at the onset of the tone). Q1 passes the process specification's minimum BVceo of 1.4 V at about -19.8 dBm at ff_hot and -16.7 dBm at ss_cold, which is below the specification's input P1dB of -18 dBm at ff_hot. Deep in compression the figures depend on the integration settings: on an earlier design, Q1's peak at +5 dBm and ff_hot ran from 2.43 to 2.62 V over the settings tried, and at -11 dBm it moved by less than 0.01 V, which moves the 1.6 V point by about 0.15 dB (doc/failures.rst, section 18).
 
 6.3 Mismatch spread
 ~~~~~~~~~~~~~~~~~~~
@@ -506,7 +508,7 @@ The specification states power at tt, where it is |power.typ|. The stretch row p
 
 Every testbench feeds vcc through 1 nH and 0.1 ohm and brings each ground pin from the board through 0.3 nH and 0.02 ohm of its own: vss for the core, the output pad pair and the coils L1 and LC, and vss_in for LE's return, LB's substrate and the input pad pair. The ports, the supply source and the reference sit on the board. ``make supply`` runs the sp bench on the extracted core at tt and ff_cold, once over the supply inductance (0 to 3 nH) and once over both ground inductances (0.1 to 0.6 nH each), on the circuit and layout of commit 1d660c9.
 
-The supply inductance does not limit the amplifier. From 0 to 3 nH mu stays above 1 up to 40 GHz and is least at 0.1 GHz (1.0025 at tt and 1.0028 at ff_cold), and S11 stays at or below -12.9 dB at ff_cold and -13.3 dB at tt.
+With both grounds at 0.3 nH, where the supply sweep ran, the supply inductance does not limit the amplifier at tt and ff_cold. From 0 to 3 nH mu stays above 1 up to 40 GHz and is least at 0.1 GHz (1.0025 at tt and 1.0028 at ff_cold), and S11 stays at or below -12.9 dB at ff_cold and -13.3 dB at tt.
 
 The ground pins set the limits. vss_in is part of LE's degeneration, so it sets the input match, and vss carries the output current. The table below gives S11 at tt and ff_cold over the two inductances. Every point in it has mu above 1 from 0.1 to 40 GHz except vss 0.6 nH with vss_in 0.2 nH at ff_cold (0.928 at 5.55 GHz), and with vss_in at 0.1 nH the amplifier oscillates at ff_cold once vss reaches 0.4 nH.
 
@@ -564,7 +566,7 @@ The ground pins set the limits. vss_in is part of LE's degeneration, so it sets 
      - -9.76
      - -10.00
 
-S11 is given in dB, greatest from 5.15 to 5.925 GHz. vss_in must therefore stay from 0.3 to 0.4 nH and vss at or below 0.5 nH, which section 2.3 states. The input P1dB of the testbenches' 0.3 nH on vss misses the specification at the cold corners (section 8), and less inductance on vss helps it. The sweep moves one pair of ideal wires to an ideal board. Coupling between the two wires, board inductance that they share, both pins on one wire and the substrate between the two grounds each break stability in the review's runs (doc/design_review.rst, section 11), so the two pins must take separate wires and separate board vias. None of those cases is in the testbenches.
+S11 is given in dB, greatest from 5.15 to 5.925 GHz. At tt and ff_cold it stays at or below -10 dB with 0.3 to 0.4 nH on vss_in and 0.1 to 0.5 nH on vss, the ranges of section 2.3. The ground sweep ran only at these two corners and with 1 nH on vcc, and the supply sweep only with both grounds at 0.3 nH, so no run of the project crosses the three inductances at every corner; section 2.3 names the rows that fail at the ends of its ranges. The input P1dB of the testbenches' 0.3 nH on vss misses the specification at the slow cold corners (section 8), and less inductance on vss helps it. The sweep moves one pair of ideal wires to an ideal board. Coupling between the two wires, board inductance that they share, both pins on one wire and the substrate between the two grounds each break stability in the review's runs (doc/design_review.rst, section 11), so the two pins must take separate wires and separate board vias. None of those cases is in the testbenches.
 
 7. Model
 --------
@@ -681,9 +683,9 @@ Its parameters are listed below. The sign-off run's model bench writes the first
    :start-after: .. block: run
    :end-before: .. end: run
 
-Behind the package ground of the testbenches one row of the specification misses: input P1dB at the cold corners. The own rows that follow from it miss as well, and so does p2_headroom. Every missed row stands in signoff/pending, so the verdict is SIGNOFF OPEN and not SIGNOFF PASS.
+Behind the package ground of the testbenches one row of the specification misses: input P1dB at the slow cold corners. The own rows that follow from it miss as well, and so does p2_headroom. Every missed row stands in signoff/pending, so the verdict is SIGNOFF OPEN and not SIGNOFF PASS.
 
-- ip1db. Input P1dB is |ip1db.worst| against -18 dBm. The output current returns through the 0.3 nH of vss, whose voltage reaches stage 1 through Q1's Cbc and the b1 and e1 wiring. That raises the gain by about 1.3 dB and compresses stage 1 early. The trims of the coils, C3 and the bias resistors that were tried are in doc/failures.rst, section 45. Less inductance on vss, or Q1's wiring kept off vss, is where the margin is.
+- ip1db. Input P1dB is |ip1db.worst| against -18 dBm. The output current returns through the 0.3 nH of vss, whose voltage reaches stage 1 through Q1's Cbc and the b1 and e1 wiring. That raises the gain by about 1.3 dB and compresses stage 1 early. The trims of the coils, C3 and the bias resistors that were tried are in doc/failures.rst, section 45. Less inductance on vss, or Q1's wiring kept off vss, is where the margin is. With vss at 0.5 nH, the end of the range of section 2.3, input P1dB also misses at tt and ff_cold.
 - ip1db_mismatch_cold, model_ip1db and iip3_transistors follow from the same cause at the cold corners.
 - p2_headroom. P2 keeps |p2_headroom.worst| of source-drain voltage against 0.2 V. Its drain sits at Q2's base voltage plus the base-compensation drop, and three attempts did not reach 0.2 V without giving up RE2's degeneration (doc/failures.rst, section 27).
 - cf_short_s21. With Cf shorted, Rf pulls Q2's base up towards its collector, so Q2's current and S21 rise and s21_min still passes. cf_short_power catches the same patch by the power row.

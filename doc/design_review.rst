@@ -635,3 +635,8 @@ The package ground that every bench gained first left the die on the board's gro
      - One ground parameter in board.py and the decks, ``make esd`` with esd=0 also removes the input pair from vss_in, p1db.py names the bench's die node apart from board.py, and the README and datasheet describe an ideal ground.
      - A second deck parameter lground_in, the documents rewritten. ``make esd`` still removes both pairs, which its text states.
      - tests/test_board.py; README and doc/datasheet.rst. Closed but for the esd note.
+   * - G11
+     - moderate
+     - Found after this review: the package ranges of datasheet section 2.3 fail S11, mu, noise figure and input P1dB at their ends.
+     - The datasheet names the failing ends.
+     - doc/datasheet.rst sections 2.3 and 6.5; no rerun.

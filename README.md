@@ -66,7 +66,7 @@ The table below gives each figure at the typical corner and at the worst of the 
 | Transistor two-tone IIP3 at -30 dBm | at least -10 dBm | -7.34 dBm | -10.33 dBm (ss_cold_rcbcs), not met |
 | Failed checks of the model's testbench | 0 | 0 | 0 |
 
-Supply power is a typical-corner row. The stretch row power_corners runs the same dc bench at every corner and gates nothing: ff_hot draws 18.50 mW. mu above 1 GHz and wake-up have no row; their figures are from the same run's sp and tran benches. The model rows come from the model bench (section 4): its gain, NF and S21 from the extracted core, its compression, wake-up and the transistor two-tone from the schematic transistors with the extracted wiring capacitance. The maximum input in operation, -14.6 dBm at ff_hot where Q1's collector reaches 1.6 V, comes from held tones outside CI (`make overdrive` on commit efcfc14) and is also the datasheet's absolute maximum input (doc/datasheet.rst sections 2.2 and 6.2). The process specification's least BVceo of npn13G2 is 1.4 V, which Q1 passes at about -19.8 dBm at ff_hot, below the -18 dBm P1dB of the specification, so the 1.6 V rating that the specification uses is the process target, not its minimum.
+Supply power is a typical-corner row. The stretch row power_corners runs the same dc bench at every corner and gates nothing: ff_hot draws 18.50 mW. mu above 1 GHz and wake-up have no row; their figures are from the same run's sp and tran benches. The model rows come from the model bench (section 4): its gain, NF and S21 from the extracted core, its compression, wake-up and the transistor two-tone from the schematic transistors with the extracted wiring capacitance. The maximum input in operation, -14.6 dBm at ff_hot where Q1's collector reaches 1.6 V, comes from held tones outside CI at ff_hot and ss_cold with the testbenches' package (`make overdrive` on commit efcfc14) and is also the datasheet's absolute maximum input; at ff_cold Q1 reaches 1.6 V slightly below it, and well below it with vss at 0.5 nH (doc/datasheet.rst sections 2.2 and 6.2). The process specification's least BVceo of npn13G2 is 1.4 V, which Q1 passes at about -19.8 dBm at ff_hot, below the -18 dBm P1dB of the specification, so the 1.6 V rating that the specification uses is the process target, not its minimum.
 
 The drawn wiring is measured by the wiring bench, which has no corner, at 85 C with the kit's typical sheet resistance and with both the typical and the maximum contact and via resistance (SG13G2 Process Specification, sections 2.13 to 2.15); each row takes the worse of the two. The wired bench adds the measured paths at the device terminals of the extracted core, at both via grades, and runs the sp and noise decks at every corner. The table below gives the wiring's rows, at the maximum via resistance with the typical in brackets. The base-feed figures come from square counting on the wide Metal5 base planes, which reads 1.6 to 1.8 times a fine finite-difference mesh of the same wiring, so they err high.
 
