@@ -235,7 +235,7 @@ The amplifier is specified over the conditions below. Band, supply, temperature,
      - dBm
      - the level at which the collector-emitter voltage of either stage reaches 1.6 V, found at ff_hot and ss_cold with the testbenches' package. At ff_cold Q1 reaches 1.6 V slightly below it, and well below it with vss at 0.5 nH (section 6.2).
 
-At the ends of these ranges some rows fail. With vss at 0.5 nH, S11 rises above -10 dB at ss_cold and ff_hot, and input P1dB falls below -18 dBm at tt and ff_cold, besides the slow cold corners where it misses already at 0.3 nH (section 8). With 3 nH on vcc, S11 rises above -10 dB at ss_cold and ff_hot once vss reaches 0.4 nH, and at every corner but ss_hot with vss at 0.5 nH, where mu also falls below 1 in band at ff_cold. With vss_in at 0.4 nH, the noise figure exceeds 4 dB at ss_hot once vss is at 0.5 nH, or at 0.4 nH with 3 nH on vcc. These cases come from sp, noise and held-tone runs at the sign-off corners on the extracted core with the lumped coils and both pad pairs, which no target of the project makes, so no figure is given for them. ``make supply`` crosses the ranges only at tt and ff_cold (section 6.5).
+At the ends of these ranges some rows fail. With vss at 0.5 nH, S11 rises above -10 dB at ss_cold and ff_hot, and input P1dB falls below -18 dBm at tt and ff_cold, besides the slow cold corners where it misses already at 0.3 nH (section 8). With 3 nH on vcc, S11 rises above -10 dB at ss_cold and ff_hot once vss reaches 0.4 nH, and at every corner but ss_hot with vss at 0.5 nH, where mu also falls below 1 in band at ff_cold. With vss_in at 0.4 nH, the noise figure exceeds 4 dB at ss_hot once vss is at 0.5 nH, or at 0.4 nH with 3 nH on vcc. These cases come from sp, noise and held-tone runs at the sign-off corners on the extracted core with the lumped coils and both pad pairs, which no target of the project makes, so no figure is given for them.
 
 2.4 ESD
 ~~~~~~~
@@ -566,7 +566,7 @@ The ground pins set the limits. vss_in is part of LE's degeneration, so it sets 
      - -9.76
      - -10.00
 
-S11 is given in dB, greatest from 5.15 to 5.925 GHz. At tt and ff_cold it stays at or below -10 dB with 0.3 to 0.4 nH on vss_in and 0.1 to 0.5 nH on vss, the ranges of section 2.3. The ground sweep ran only at these two corners and with 1 nH on vcc, and the supply sweep only with both grounds at 0.3 nH, so no run of the project crosses the three inductances at every corner; section 2.3 names the rows that fail at the ends of its ranges. The input P1dB of the testbenches' 0.3 nH on vss misses the specification at the slow cold corners (section 8), and less inductance on vss helps it. The sweep moves one pair of ideal wires to an ideal board. Coupling between the two wires, board inductance that they share, both pins on one wire and the substrate between the two grounds each break stability in the review's runs (doc/design_review.rst, section 11), so the two pins must take separate wires and separate board vias. None of those cases is in the testbenches.
+S11 is given in dB, greatest from 5.15 to 5.925 GHz. At tt and ff_cold it stays at or below -10 dB with 0.3 to 0.4 nH on vss_in and 0.1 to 0.5 nH on vss, the ranges of section 2.3. The ground sweep ran only at these two corners and with 1 nH on vcc, so no run of the project crosses the three inductances at every corner; section 2.3 names the rows that fail at the ends of its ranges. The input P1dB of the testbenches' 0.3 nH on vss misses the specification at the slow cold corners (section 8), and less inductance on vss helps it. The sweep moves one pair of ideal wires to an ideal board. Coupling between the two wires, board inductance that they share, both pins on one wire and the substrate between the two grounds each break stability in the review's runs (doc/design_review.rst, section 11), so the two pins must take separate wires and separate board vias. None of those cases is in the testbenches.
 
 7. Model
 --------
